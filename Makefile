@@ -1,0 +1,36 @@
+CELLS := lna_stage_nm lna_stage_gain lna_bias
+NETLISTS := $(CELLS:%=build/%.spice)
+BENCHES := tran94 sparam noise p1db wakeup idle mirror
+CORNER ?= tt
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist sim sizing test clean
+
+all: sim
+
+netlist: $(NETLISTS)
+
+build/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# MAIN JOB
+sim: netlist
+	@for bench in $(BENCHES); do signoff sim signoff/spelna.toml $$bench --corner $(CORNER) || exit 1; done
+
+# TESTS AND SIGN-OFF
+# Every configuration is run whole. SIGNOFF FAIL or ERROR exits non-zero and fails the target
+# after the pending list is printed.
+test: netlist
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+sizing:
+	python3 sizing/device_sweep.py --out build/sizing
+
+clean:
+	rm -rf build

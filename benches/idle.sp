@@ -1,0 +1,31 @@
+SPELNA idle bench: powered-down supply current, quiet and with a 77 GHz tone at the input
+.include supply.inc
+.include ../spice/spelna.sp
+.include ../spice/spelna_core.sp
+.param supply_l = 100p
+.param iref_c = 50p
+
+* DEVICE UNDER TEST
+Xdut rfin rfout vcc 0 en iref spelna
+Rload rfout 0 50
+
+* TONE
+* -20 dBm available from 50 ohm is 63.2 mV peak open circuit, starting at 1 us.
+Vtone tone 0 sin(0 63.25m 77G 1u)
+Rsource tone rfin 50
+
+* ENABLE
+Ven en_source 0 0
+Ren en_source en 50
+
+.control
+save i(vsupply) i(vref_sense)
+tran 0.5p 1.02u
+let idle = -i(vsupply) - i(vref_sense)
+meas tran idle_quiet avg idle from=0.8u to=1u
+meas tran idle_tone avg idle from=1.01u to=1.02u
+let idle_ua = idle_quiet*1e6
+let idle_tone_ua = idle_tone*1e6
+print idle_ua idle_tone_ua
+.endc
+.end

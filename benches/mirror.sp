@@ -1,0 +1,34 @@
+SPELNA mirror bench: stage collector currents with the amplifier enabled
+.include supply.inc
+.include ../spice/spelna.sp
+.include ../spice/spelna_core.sp
+.param supply_l = 100p
+.param iref_c = 50p
+
+* DEVICE UNDER TEST
+Xdut rfin rfout vcc 0 en iref spelna
+Rsource rfin 0 50
+Rload rfout 0 50
+
+* ENABLE
+Ven en_source 0 {vdd}
+Ren en_source en 50
+
+.control
+save i(l.xdut.xlc1.l1) i(l.xdut.xlc2.l1) i(l.xdut.xlc3.l1) i(l.xdut.xlc4.l1)
+tran 0.1n 200n
+let ic1 = -i(l.xdut.xlc1.l1)
+let ic2 = -i(l.xdut.xlc2.l1)
+let ic3 = -i(l.xdut.xlc3.l1)
+let ic4 = -i(l.xdut.xlc4.l1)
+meas tran ic1_a avg ic1 from=150n to=200n
+meas tran ic2_a avg ic2 from=150n to=200n
+meas tran ic3_a avg ic3 from=150n to=200n
+meas tran ic4_a avg ic4 from=150n to=200n
+let ic1_ma = ic1_a*1e3
+let ic2_ma = ic2_a*1e3
+let ic3_ma = ic3_a*1e3
+let ic4_ma = ic4_a*1e3
+print ic1_ma ic2_ma ic3_ma ic4_ma
+.endc
+.end

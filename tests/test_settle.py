@@ -1,0 +1,253 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "settle.py"
+STAGES = ("ic1", "ic2", "ic3", "ic4")
+FINAL = (3e-3, 3e-3, 4e-3, 4e-3)
+LN50 = math.log(50)
+STEP = 0.2e-9
+TOLERANCE = 0.5e-9
+
+
+def run(*arguments, environment=None):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                            capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return result, figures
+
+
+def wakeup(path, edges, falls, stop, taus, finals=None, overshoot=0.0, sign=1.0):
+    """Write a wakeup file with en edges of 50 ps and exponential stage currents.
+
+    edges and falls are the start times of the rising and falling en ramps. The 50% point
+    of a rising ramp is 25 ps after its start, and each current starts from zero there:
+    ic = final * (1 - (1 + overshoot) * exp(-t / tau)). taus[edge][stage] in seconds.
+    """
+    time = np.arange(0, stop + STEP / 2, STEP)
+    ramps = np.sort(np.concatenate((edges, np.array(edges) + 50e-12, falls, np.array(falls) + 50e-12)))
+    near = np.abs(time[:, None] - ramps[None, :]).min(axis=1) < 1e-12
+    time = np.sort(np.concatenate((time[~near], ramps)))
+    enable = np.zeros_like(time)
+    for start in edges:
+        enable += np.clip((time - start) / 50e-12, 0, 1)
+    for start in falls:
+        enable -= np.clip((time - start) / 50e-12, 0, 1)
+    enable *= 1.2
+    currents = np.zeros((len(time), 4))
+    for number, start in enumerate(edges):
+        middle = start + 25e-12
+        later = [fall for fall in falls if fall > start]
+        end = later[0] + 25e-12 if later else stop + 1
+        on = (time > middle) & (time < end)
+        for stage in range(4):
+            final = (finals[number] if finals else FINAL)[stage]
+            tau = taus[number][stage]
+            currents[on, stage] = final * (1 - (1 + overshoot) * np.exp(-(time[on] - middle) / tau))
+    columns = np.column_stack((time, enable, sign * currents))
+    np.savetxt(path, columns, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    return path
+
+
+EDGES = (100e-9, 1200e-9)
+FALLS = (1100e-9,)
+STOP = 2200e-9
+
+
+# KNOWN ANSWERS
+
+def test_exponential_gives_tau_ln50(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_long_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+
+
+def test_settling_from_above(tmp_path):
+    # The current jumps to 1.5 times its final value and decays down to it.
+    taus = [(30e-9,) * 4, (30e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, overshoot=-1.5)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    # |ic - final| = 0.5 final exp(-t / tau), so the 2% band is reached at tau ln 25.
+    assert figures["settle_ns"] == pytest.approx(30 * math.log(25), abs=TOLERANCE * 1e9)
+
+
+def test_negative_current_sign(tmp_path):
+    taus = [(25e-9,) * 4, (25e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, sign=-1.0)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(25 * LN50, abs=TOLERANCE * 1e9)
+
+
+def test_final_value_is_taken_per_interval(tmp_path):
+    # The stage currents after the second edge settle 10% higher than after the first, so
+    # a final value read at the end of the record would leave the first edge unsettled.
+    taus = [(20e-9,) * 4, (10e-9,) * 4]
+    finals = [FINAL, tuple(1.1 * x for x in FINAL)]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, finals=finals)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(10 * LN50, abs=TOLERANCE * 1e9)
+
+
+def test_time_is_measured_from_the_rising_edge(tmp_path):
+    # Edges at other times and a short power-down of 50 ns, as in the bench.
+    edges, falls, stop = (300e-9, 1450e-9), (1400e-9,), 2500e-9
+    taus = [(15e-9,) * 4, (35e-9,) * 4]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", edges, falls, stop, taus))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(15 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(35 * LN50, abs=TOLERANCE * 1e9)
+
+
+# WORST PICK
+
+@pytest.mark.parametrize("slow, fast", [(0, 3), (3, 0), (1, 2), (2, 1)])
+def test_worst_stage_in_both_orders(tmp_path, slow, fast):
+    stage_taus = [12e-9] * 4
+    stage_taus[slow] = 40e-9
+    stage_taus[fast] = 5e-9
+    taus = [tuple(stage_taus), tuple(stage_taus)]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(40 * LN50, abs=TOLERANCE * 1e9)
+    assert f"worst stage {STAGES[slow]}," in result.stdout
+
+
+def test_long_edge_worse(tmp_path):
+    taus = [(10e-9, 45e-9, 10e-9, 10e-9), (10e-9, 10e-9, 20e-9, 10e-9)]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(45 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_ns"] == pytest.approx(45 * LN50, abs=TOLERANCE * 1e9)
+    assert "worst stage ic2, rising edge 1" in result.stdout
+
+
+def test_short_edge_worse(tmp_path):
+    taus = [(10e-9, 20e-9, 10e-9, 10e-9), (10e-9, 10e-9, 10e-9, 45e-9)]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus))
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(45 * LN50, abs=TOLERANCE * 1e9)
+    assert figures["settle_ns"] == pytest.approx(45 * LN50, abs=TOLERANCE * 1e9)
+    assert "worst stage ic4, rising edge 2" in result.stdout
+
+
+def test_worst_line_is_no_figure(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    result, figures = run(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus))
+    assert set(figures) == {"settle_ns", "settle_long_ns", "settle_short_ns"}
+
+
+def test_reads_signoff_dir(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
+    result, figures = run(environment=environment)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+
+
+# BAD INPUT
+
+def good_lines(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "good.txt", EDGES, FALLS, STOP, taus)
+    return path.read_text().splitlines()
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "wakeup.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def fails(path, words):
+    result, figures = run(path)
+    assert result.returncode != 0
+    assert not figures
+    assert words in result.stderr, result.stderr
+
+
+def test_missing_file(tmp_path):
+    fails(tmp_path / "wakeup.txt", "no such file")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    path.write_text("")
+    fails(path, "empty file")
+
+
+def test_missing_column(tmp_path):
+    lines = good_lines(tmp_path)
+    lines[0] = "time en ic1 ic2 ic4 ic5"
+    fails(write(tmp_path, lines), "lacks column ic3")
+
+
+def test_non_numeric_line(tmp_path):
+    lines = good_lines(tmp_path)
+    lines[500] = lines[500].replace("e", "x", 1)
+    fails(write(tmp_path, lines), "not a number")
+
+
+def test_short_line(tmp_path):
+    lines = good_lines(tmp_path)
+    lines[700] = " ".join(lines[700].split()[:4])
+    fails(write(tmp_path, lines), "4 fields where the header has 6")
+
+
+def test_nan(tmp_path):
+    lines = good_lines(tmp_path)
+    fields = lines[900].split()
+    fields[3] = "nan"
+    lines[900] = " ".join(fields)
+    fails(write(tmp_path, lines), "non-finite")
+
+
+def test_one_rising_edge(tmp_path):
+    taus = [(20e-9,) * 4]
+    fails(wakeup(tmp_path / "wakeup.txt", EDGES[:1], (), STOP, taus), "1 rising edge(s)")
+
+
+def test_enable_never_moves(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 1] = 1.2
+    np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="")
+    fails(path, "no edges")
+
+
+def test_stage_never_on(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    finals = [(3e-3, 0.05e-3, 4e-3, 4e-3), FINAL]
+    fails(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, finals=finals), "ic2 ends at")
+
+
+def test_no_sample_after_edge(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    table = np.loadtxt(path, skiprows=1)
+    # Cut the record at the 50% point of the second edge.
+    keep = table[:, 0] <= EDGES[1] + 25e-12 + 1e-15
+    table = table[keep]
+    table[-1, 0] = EDGES[1] + 25e-12
+    table[-1, 1] = 0.6
+    np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    fails(path, "no sample after the rising edge")
