@@ -8,6 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist sim sizing test clean
 
+MAKEFLAGS += --jobs=4
+
 all: sim
 
 netlist: $(NETLISTS)
@@ -18,8 +20,16 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # MAIN JOB
-sim: netlist
-	@for bench in $(BENCHES); do signoff sim signoff/spelna.toml $$bench --corner $(CORNER) || exit 1; done
+# Each bench has its own run folder, so the benches run in parallel.
+sim: $(BENCHES:%=sim-%)
+	@echo; echo "SPELNA at $(CORNER), schematic (build/signoff/spelna.sim.BENCH/spec/table.md)"
+	@head -n 2 build/signoff/spelna.sim.tran94/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/spelna.sim.$$bench/spec/table.md; done
+
+sim-%: netlist
+	@echo "simulating $* at $(CORNER)"
+	@signoff sim signoff/spelna.toml $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
+	@test -s build/signoff/spelna.sim.$*/spec/table.md || { cat build/sim-$*.log; echo "$* printed no table"; exit 1; }
 
 # TESTS AND SIGN-OFF
 # Every configuration is run whole. SIGNOFF FAIL or ERROR exits non-zero and fails the target

@@ -25,14 +25,15 @@ Ren en_source en 50
 save rfout
 tran 0.266p 3n 1.9n 0.266p
 let source = @vsource[sin]
+let emf = source[1]
 let angle = 2*pi*94e9*time
 let in_phase = v(rfout)*cos(angle)
 let quadrature = v(rfout)*sin(angle)
 meas tran cosine_integral integ in_phase from=2n to=3n
 meas tran sine_integral integ quadrature from=2n to=3n
 let output = 2*sqrt(cosine_integral^2 + sine_integral^2)/1n
-let gain = 20*log10(2*output/source[1])
-echo "output amplitude $&output V, source EMF amplitude $&source[1] V"
+let gain = 20*log10(2*output/emf)
+echo "output amplitude $&output V, source EMF amplitude $&emf V"
 echo "gain_db = $&gain"
 .endc
 .end

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""One-device sweep of npn13G2 at 94 GHz: MAG, NFmin and Zopt against Nx and current."""
-
 import argparse
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -80,13 +79,13 @@ def run_point(folder, corner, emitters, current):
     return {
         "corner": corner, "nx": emitters, "ic_ma": figures["ic_ma"],
         "ic_per_emitter_ma": figures["ic_ma"] / emitters, "k": k,
-        "mag_db": 10 * __import__("math").log10(gain), "mag_kind": "MAG" if k > 1 else "MSG",
+        "mag_db": 10 * math.log10(gain), "mag_kind": "MAG" if k > 1 else "MSG",
         "nfmin_db": figures["nfmin_db"], "zopt_re": figures["zopt_re"], "zopt_im": figures["zopt_im"],
     }
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="npn13G2 at 94 GHz against emitter multiple and current")
     parser.add_argument("--out", default="build/sizing", help="run folder")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()

@@ -13,11 +13,11 @@ R2 a b {coil_parallel*15*2*3.14159265*94e9*inductance + (1 - coil_parallel)*1e12
 .ends coil
 
 * COIL VALUES
-.param lb1 = 90p le1 = 40p lc1 = 120p
-.param lb2 = 90p le2 = 40p lc2 = 120p
-.param ltrap = 305p
-.param lb3 = 80p lc3 = 120p
-.param lb4 = 80p lc4 = 120p
+.param lb1 = 109.5p le1 = 18.3p lc1 = 80.4p
+.param lb2 = 48.4p le2 = 38.5p lc2 = 62.7p
+.param ltrap = 512.6p
+.param lb3 = 94.6p lc3 = 56.1p
+.param lb4 = 97.1p lc4 = 67.9p
 .param lreturn = 5p
 
 .subckt spelna rfin rfout vcc gnd en iref

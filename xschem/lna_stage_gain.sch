@@ -19,23 +19,23 @@ C {lab_pin.sym} -20 0 0 0 {name=l101 lab=b}
 C {lab_pin.sym} 20 30 0 1 {name=l102 lab=e}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=gnd}
 T {Nx = 4 at 4 mA, 1 mA an emitter for fT} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l104 lab=in}
 C {lab_pin.sym} 260 30 0 0 {name=l105 lab=bin}
-T {input DC block, part of the match} 240 45 0 0 0.15 0.15 {}
+T {input DC block, series C of the match} 240 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l106 lab=vbias}
 C {lab_pin.sym} 520 30 0 0 {name=l107 lab=b}
 T {base feed, 2 kohm keeps its noise 0.1 dB below the source} 500 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 780 0 0 0 {name=R2 model=rsil w=2e-6 l=1e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 780 0 0 0 {name=R2 model=rsil w=2e-6 l=3.45e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l108 lab=vcc}
 C {lab_pin.sym} 780 30 0 0 {name=l109 lab=vc}
 T {supply damping for the collector coil} 760 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 model=cap_cmim w=17.38e-6 l=17.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l110 lab=vc}
 C {lab_pin.sym} 1040 30 0 0 {name=l111 lab=gnd}
-T {collector coil return, about 1 pF} 1020 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R3 model=rppd w=2e-6 l=20e-6 b=0 m=1 body=gnd spiceprefix=X}
+T {coil return, 0.46 pF, with R2 about 12 ohm} 1020 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R3 model=rppd w=2e-6 l=26.44e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l112 lab=vc}
 C {lab_pin.sym} 1300 30 0 0 {name=l113 lab=c}
 T {damps the collector coil below the band} 1280 45 0 0 0.15 0.15 {}
