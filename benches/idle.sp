@@ -1,7 +1,6 @@
 SPELNA idle bench: powered-down supply current, quiet and with a 77 GHz tone at the input
 .include supply.inc
 .include ../spice/spelna.sp
-.include ../spice/spelna_core.sp
 .param supply_l = 100p
 .param iref_c = 50p
 
@@ -20,7 +19,9 @@ Ren en_source en 50
 
 .control
 save i(vsupply) i(vref_sense)
-tran 0.5p 1.02u
+* Cap the step at 1 ns rather than the 0.5 ps print step, so the quiet microsecond takes
+* seconds. Once the tone starts, its truncation error holds the step near 0.4 ps.
+tran 0.5p 1.02u 0 1n
 let idle = -i(vsupply) - i(vref_sense)
 meas tran idle_quiet avg idle from=0.8u to=1u
 meas tran idle_tone avg idle from=1.01u to=1.02u

@@ -1,7 +1,6 @@
 SPELNA mirror bench: stage collector currents with the amplifier enabled
 .include supply.inc
 .include ../spice/spelna.sp
-.include ../spice/spelna_core.sp
 .param supply_l = 100p
 .param iref_c = 50p
 
@@ -17,10 +16,10 @@ Ren en_source en 50
 .control
 save i(l.xdut.xlc1.l1) i(l.xdut.xlc2.l1) i(l.xdut.xlc3.l1) i(l.xdut.xlc4.l1)
 tran 0.1n 200n
-let ic1 = -i(l.xdut.xlc1.l1)
-let ic2 = -i(l.xdut.xlc2.l1)
-let ic3 = -i(l.xdut.xlc3.l1)
-let ic4 = -i(l.xdut.xlc4.l1)
+let ic1 = i(l.xdut.xlc1.l1)
+let ic2 = i(l.xdut.xlc2.l1)
+let ic3 = i(l.xdut.xlc3.l1)
+let ic4 = i(l.xdut.xlc4.l1)
 meas tran ic1_a avg ic1 from=150n to=200n
 meas tran ic2_a avg ic2 from=150n to=200n
 meas tran ic3_a avg ic3 from=150n to=200n

@@ -1,7 +1,6 @@
 SPELNA wakeup bench: collector currents after a long and a short power-down
 .include supply.inc
 .include ../spice/spelna.sp
-.include ../spice/spelna_core.sp
 .param supply_l = 100p
 .param iref_c = 50p
 

@@ -207,7 +207,7 @@ T {about 140 kohm} 1380 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 0 0 0 {name=Cfilter model=cap_cmim w=2.6e-05 l=2.6e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l124 lab=vcc}
 C {lab_pin.sym} 1700 30 0 0 {name=l125 lab=gate}
-T {about 1 pF, with the mirror gates 0.5 us} 1680 45 0 0 0.15 0.15 {}
+T {1 pF, about 1 us with the mirror gates and Ckick} 1680 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=Mhold model=sg13_lv_pmos spiceprefix=X w=1e-06 l=1.3e-07 ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 230 0 1 {name=l126 lab=gate}
@@ -220,12 +220,12 @@ C {lab_pin.sym} 20 1070 0 1 {name=l130 lab=vb1}
 C {lab_pin.sym} -20 1100 0 0 {name=l131 lab=base1}
 C {lab_pin.sym} 20 1130 0 1 {name=l132 lab=emitter1}
 C {lab_pin.sym} 20 1100 0 1 {name=l133 lab=gnd}
-T {Nx = 1, one tenth of its stage} -20 1145 0 0 0.15 0.15 {}
+T {Nx = 1, a tenth of stage current} -20 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=Rbase1 model=rppd w=5e-07 l=3.842e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 1070 0 0 {name=l134 lab=vb1}
 C {lab_pin.sym} 200 1130 0 0 {name=l135 lab=base1}
 T {10 x the 2 kohm stage feed} 180 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Remitter1 model=rppd w=1e-05 l=2.6e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Remitter1 model=rppd w=1e-05 l=2.32e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l136 lab=emitter1}
 C {lab_pin.sym} 0 1330 0 0 {name=l137 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=Cdecouple1 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 720 1070 0 1 {name=l144 lab=vb2}
 C {lab_pin.sym} 680 1100 0 0 {name=l145 lab=base2}
 C {lab_pin.sym} 720 1130 0 1 {name=l146 lab=emitter2}
 C {lab_pin.sym} 720 1100 0 1 {name=l147 lab=gnd}
-T {Nx = 1, one tenth of its stage} 680 1145 0 0 0.15 0.15 {}
+T {Nx = 1, a tenth of stage current} 680 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=Rbase2 model=rppd w=5e-07 l=3.842e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 900 1070 0 0 {name=l148 lab=vb2}
 C {lab_pin.sym} 900 1130 0 0 {name=l149 lab=base2}
 T {10 x the 2 kohm stage feed} 880 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=Remitter2 model=rppd w=1e-05 l=2.6e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=Remitter2 model=rppd w=1e-05 l=2.63e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 700 1270 0 0 {name=l150 lab=emitter2}
 C {lab_pin.sym} 700 1330 0 0 {name=l151 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=Cdecouple2 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -266,12 +266,12 @@ C {lab_pin.sym} 1420 1070 0 1 {name=l158 lab=vb3}
 C {lab_pin.sym} 1380 1100 0 0 {name=l159 lab=base3}
 C {lab_pin.sym} 1420 1130 0 1 {name=l160 lab=emitter3}
 C {lab_pin.sym} 1420 1100 0 1 {name=l161 lab=gnd}
-T {Nx = 1, one tenth of its stage} 1380 1145 0 0 0.15 0.15 {}
+T {Nx = 1, a tenth of stage current} 1380 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 1100 0 0 {name=Rbase3 model=rppd w=5e-07 l=3.842e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1600 1070 0 0 {name=l162 lab=vb3}
 C {lab_pin.sym} 1600 1130 0 0 {name=l163 lab=base3}
 T {10 x the 2 kohm stage feed} 1580 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 1300 0 0 {name=Remitter3 model=rppd w=1e-05 l=3.8e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1400 1300 0 0 {name=Remitter3 model=rppd w=1e-05 l=3.84e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1400 1270 0 0 {name=l164 lab=emitter3}
 C {lab_pin.sym} 1400 1330 0 0 {name=l165 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=Cdecouple3 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -288,12 +288,12 @@ C {lab_pin.sym} 2120 1070 0 1 {name=l172 lab=vb4}
 C {lab_pin.sym} 2080 1100 0 0 {name=l173 lab=base4}
 C {lab_pin.sym} 2120 1130 0 1 {name=l174 lab=emitter4}
 C {lab_pin.sym} 2120 1100 0 1 {name=l175 lab=gnd}
-T {Nx = 1, one tenth of its stage} 2080 1145 0 0 0.15 0.15 {}
+T {Nx = 1, a tenth of stage current} 2080 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2300 1100 0 0 {name=Rbase4 model=rppd w=5e-07 l=3.842e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 2300 1070 0 0 {name=l176 lab=vb4}
 C {lab_pin.sym} 2300 1130 0 0 {name=l177 lab=base4}
 T {10 x the 2 kohm stage feed} 2280 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=Remitter4 model=rppd w=1e-05 l=3.8e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=Remitter4 model=rppd w=1e-05 l=3.84e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 2100 1270 0 0 {name=l178 lab=emitter4}
 C {lab_pin.sym} 2100 1330 0 0 {name=l179 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2300 1300 0 0 {name=Cdecouple4 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -343,17 +343,17 @@ C {lab_pin.sym} 1420 530 0 1 {name=l206 lab=release}
 C {lab_pin.sym} 1380 560 0 0 {name=l207 lab=en_on}
 C {lab_pin.sym} 1420 590 0 1 {name=l208 lab=gnd}
 C {lab_pin.sym} 1420 560 0 1 {name=l209 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=Ckick model=cap_cmim w=5.6e-05 l=5.6e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=Ckick model=cap_cmim w=5.2e-05 l=5.2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l210 lab=release}
 C {lab_pin.sym} 1700 430 0 0 {name=l211 lab=gate}
-C {sg13g2_pr/rppd.sym} 2200 700 0 0 {name=Rdelay model=rppd w=5e-07 l=0.0007 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 700 0 0 {name=Rdelay model=rppd w=5e-07 l=0.000376 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 2200 670 0 0 {name=l212 lab=en_on}
 C {lab_pin.sym} 2200 730 0 0 {name=l213 lab=delay}
-T {about 216 kohm} 2180 745 0 0 0.15 0.15 {}
+T {about 193 kohm} 2180 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 700 0 0 {name=Cdelay model=cap_cmim w=2.6e-05 l=2.6e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 670 0 0 {name=l214 lab=delay}
 C {lab_pin.sym} 2400 730 0 0 {name=l215 lab=gnd}
-T {1 pF, pulse 0.69 RC = 150 ns} 2380 745 0 0 0.15 0.15 {}
+T {1 pF, 150 ns pulse at tt} 2380 745 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 700 0 0 {name=Mreset model=sg13_lv_nmos spiceprefix=X w=1e-06 l=1.3e-07 ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 670 0 1 {name=l216 lab=delay}
@@ -422,8 +422,33 @@ C {lab_pin.sym} 4020 930 0 1 {name=l256 lab=iref}
 C {lab_pin.sym} 3980 900 0 0 {name=l257 lab=charge_b}
 C {lab_pin.sym} 4020 870 0 1 {name=l258 lab=gate}
 C {lab_pin.sym} 4020 900 0 1 {name=l259 lab=vcc}
-T {MIRROR} 0 -200 0 0 0.3 0.3 {}
 T {units are separate instances, so each draws its own mismatch} 0 740 0 0 0.15 0.15 {}
+T {3 kohm, gives M0 the outputs' Vds} -20 -75 0 0 0.15 0.15 {}
+T {67 ohm, trimmed on the mirror bench. 7 ohm of it stands for ten times the Le1 series resistance.} -20 1345 0 0 0.15 0.15 {}
+T {75 ohm, trimmed on the mirror bench. 15 ohm of it stands for ten times the Le2 series resistance.} 680 1345 0 0 0.15 0.15 {}
+T {107 ohm, trimmed on the mirror bench. 2 ohm of it stands for ten times the 5 pH emitter return.} 1380 1345 0 0 0.15 0.15 {}
+T {107 ohm, trimmed on the mirror bench. 2 ohm of it stands for ten times the 5 pH emitter return.} 2080 1345 0 0 0.15 0.15 {}
+T {1.5 pF, 3 ns with the 2 kohm feed} 880 1345 0 0 0.15 0.15 {}
+T {1.5 pF, 3 ns with the 2 kohm feed} 1580 1345 0 0 0.15 0.15 {}
+T {1.5 pF, 3 ns with the 2 kohm feed} 2280 1345 0 0 0.15 0.15 {}
+T {pulls the reference to gnd when off} 1080 1145 0 0 0.15 0.15 {}
+T {pulls the reference to gnd when off} 1780 1145 0 0 0.15 0.15 {}
+T {pulls the reference to gnd when off} 2480 1145 0 0 0.15 0.15 {}
+T {minimum inverter} 2180 205 0 0 0.15 0.15 {}
+T {minimum inverter} 2480 45 0 0 0.15 0.15 {}
+T {minimum inverter} 2480 205 0 0 0.15 0.15 {}
+T {pulls the kick down at wake} 1380 605 0 0 0.15 0.15 {}
+T {4 pF. A larger kick drags iref low at fast_cold, a smaller one leaves it high at slow_hot.} 1680 445 0 0 0.15 0.15 {}
+T {minimum inverter} 2880 745 0 0 0.15 0.15 {}
+T {minimum inverter} 2880 905 0 0 0.15 0.15 {}
+T {minimum NAND of en_on and late_b} 3180 745 0 0 0.15 0.15 {}
+T {minimum NAND} 3380 745 0 0 0.15 0.15 {}
+T {minimum NAND} 3180 905 0 0 0.15 0.15 {}
+T {minimum NAND} 3180 1065 0 0 0.15 0.15 {}
+T {minimum inverter} 3680 745 0 0 0.15 0.15 {}
+T {minimum inverter} 3680 905 0 0 0.15 0.15 {}
+T {twice the nMOS width} 3980 945 0 0 0.15 0.15 {}
+T {MIRROR} 0 -200 0 0 0.3 0.3 {}
 T {REFERENCE FILTER} 1400 -200 0 0 0.3 0.3 {}
 T {REFERENCES} 0 900 0 0 0.3 0.3 {}
 T {ENABLE} 2200 -200 0 0 0.3 0.3 {}

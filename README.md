@@ -1,0 +1,79 @@
+# SPELNA
+
+SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
+passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB
+of gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTAT
+reference current into each stage, and an enable pin powers the amplifier down
+between image lines and wakes it within a known time. Coils are lumped inductors of
+Q = 15 outside the drawn core.
+
+```
+ vcc ──────┬───────────────┬───────────────┬───────────────┐
+        R2,C2           R2,C2           R2,C2           R2,C2     coil return, in each stage
+          Lc1             Lc2             Lc3             Lc4
+ rfin ─C1─Lb1─Q1──C1─Lb2─Q2──C1─┬─Lb3─Q3──C1─Lb4─Q4──Cout──────── rfout
+              │           │     Ctrap                              
+             Le1         Le2    Ltrap    Q3, Q4 emitters to gnd through 5 pH returns
+ iref ─┐
+ en ───┴── lna_bias ── vb1..vb4, each into its stage base through 2 kohm rppd
+```
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input from a 50 ohm source, DC blocked inside |
+| rfout | output | RF output into 50 ohm, DC blocked inside |
+| vcc | supply | 1.14 to 1.26 V, through at most 0.5 ohm and 200 pH of supply wiring |
+| gnd | ground | also every npn13G2 substrate terminal |
+| en | input | enable, 1.2 V CMOS level, high is on |
+| iref | input | PTAT bias reference drawn out of the pin, 100 uA at 27 C (84 uA at -20 C, 119 uA at 85 C), at most 50 pF on the line |
+
+The benches feed vcc through 0.5 ohm and 50 to 200 pH, and judge the stability rows at
+both ends of that range. The reference pMOS M0 conducts the iref current in power-down
+too, so the iref line does not slew when en rises. Every bench puts 50 pF on iref to
+show that the wake-up time holds with the largest capacitance allowed.
+
+The core has a pin for each coil terminal (b1in, b1, e1, c1 and vc1 for stage 1, and so
+on, and trap), and `spice/spelna.sp` joins them through the coils. Stages 3 and 4 reach
+gnd through a 5 pH emitter return coil each (`lreturn`), which stands for the via stack
+and strap until the core is drawn.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+| Command | What it does |
+|---|---|
+| `bash .ci/run sim` | the main job: every bench at the typical corner, then the table of results |
+| `bash .ci/run` | the tests, as CI runs them: netlists, pytest, `signoff run` on every configuration in signoff/, then the open items |
+
+`.ci/run` installs what it uses (make, python3 and pip from apt where missing, then
+`requirements.txt`) and takes the kit from `$PDK_ROOT` (default /opt/pdk). With the
+set-up done, `make sim` (add `CORNER=slow_hot` for another corner), `make test` and
+`make sizing` run the same steps directly.
+
+The project needs these tools from the machine image, and CI stops if one is missing:
+
+- `signoff`, the sign-off command. It runs the benches at every corner, judges each
+  row of the specification and prints a verdict as its last line. Only SIGNOFF PASS
+  is signed off. SIGNOFF OPEN means that everything that failed is on the list of
+  open items in `signoff/pending`.
+- ngspice, xschem and the IHP SG13G2 kit.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
+| `spice/` | spelna_core (the core with its wire-load estimates) and spelna (the core with its coils) |
+| `benches/` | one ngspice deck for each bench, and the supply and reference they share |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches |
+| `tests/` | pytest tests of those measurements, which build their own input records |
+| `sizing/` | the one-device sweep behind the stage sizes |
+| `signoff/` | the sign-off configuration, the specification's locked rows and the open items |
+| `doc/` | design notes and the review table |
