@@ -125,18 +125,219 @@ differential evolution search set the values below, which were then rounded.
   37 GHz. At 77 and 94 GHz it is a shunt inductance of 190 and 260 ohm, which with
   the 20 fF coupling capacitor forms a high-pass section. Together with the stagger
   of the four collector tunings it holds the 77 GHz gain 12 dB below the 94 GHz gain
-  at tt (p1db and tran94 benches). The search placed it there because a series
-  trap at 77 GHz cost more in-band gain than it saved in compression.
+  at tt (p1db and tran94 benches). The first cut resonated this branch at 77 GHz.
+  The search moved it to 37 GHz, where it scored better on gain, match and 77 GHz
+  gain together, so the branch keeps the name trap but is no longer a notch.
 - Stages 3 and 4 have a 5 pH emitter return coil each (``lreturn``), because their
   emitters reach gnd through real wiring. The emitter is a core pin, so the drawn
   core can replace the estimate.
 
-Results at the typical corner
------------------------------
+Bias and wake-up
+----------------
 
-TO BE FILLED
+The chip draws its PTAT reference out of iref through M0, a diode-connected pMOS of
+two units. A 3 kohm rppd between M0's drain and gate gives M0 the same Vds as the
+outputs. The gate line reaches M1 to M4 (6, 6, 8 and 8 units of W/L = 20/1 um)
+through a 140 kohm rppd filter with 1 pF of cap_cmim to vcc. With the gate
+capacitance of the mirror, the line settles with a tail of about 1 us, which keeps
+noise on the chip's reference line out of the stage currents. Each output feeds an
+Nx = 1 npn13G2 reference with a 20 kohm base resistor (ten times the stage's 2 kohm
+feed) and an rppd emitter resistor. The emitter resistors were trimmed on the mirror
+bench at tt with self-heating on. Part of each stands for ten times its stage's
+emitter coil resistance (7 ohm for stage 1, 15 ohm for stage 2 and 2 ohm for the
+5 pH returns of stages 3 and 4).
+
+In power-down, a hold pMOS pulls the gate line to vcc and an nMOS clamps each
+reference node to gnd. There is no switch at iref. M0 stays diode-connected and
+carries the bench reference in power-down too, so the iref node barely moves when en
+rises, and an external capacitance on the line does not have to slew. The port table
+allows up to 50 pF on iref, and every bench puts 50 pF there.
+
+When en rises, a one-shot (193 kohm rppd and 1 pF delay, minimum sg13_lv gates)
+closes a transmission gate across the filter resistor for about 150 ns, so the gate
+line charges through M0 in tens of nanoseconds. A 4 pF kick capacitor, pulled down
+as en rises, moves the gate line at once. An nMOS discharges the delay node while en
+is low, so the one-shot re-arms after any power-down, however short.
+
+.. list-table:: Mirror and wake-up (``signoff sim signoff/spelna.toml BENCH --corner C --samples 0``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - ic1 (mA)
+     - ic2 (mA)
+     - ic3 (mA)
+     - ic4 (mA)
+     - settle (ns)
+     - one-shot (ns)
+   * - tt
+     - 3.007
+     - 3.006
+     - 4.000
+     - 3.998
+     - 102.0
+     - 149.1
+   * - slow_hot
+     - 3.407
+     - 3.416
+     - 4.219
+     - 4.218
+     - 149.7
+     - 181.6
+   * - slow_cold
+     - 2.409
+     - 2.417
+     - 3.102
+     - 3.102
+     - 121.2
+     - 176.8
+   * - fast_cold
+     - 2.646
+     - 2.627
+     - 3.728
+     - 3.726
+     - 79.5
+     - 120.5
+
+The one-shot width was read from the gate drive of the transmission gate in a copy
+of the wakeup deck that also saves that node, at the half-swing crossings. Both
+enable edges give the same width to 0.1 ns.
+
+The stage currents follow PTAT less closely than the plan expects. Stages 1 and 2
+stay about 5% from a pure PTAT scaling of their tt currents at every corner, while
+stages 3 and 4 run 11.6% low at slow_hot, 8% low at slow_cold and 10.6% high at
+fast_cold. Only the tt currents are bound. We will look at the reference emitter
+resistors of stages 3 and 4 when the corners are closed.
+
+Cold corners
+------------
+
+The idle and wakeup benches run HBTs at zero current, where self-heating can stall
+ngspice. Both ran to the end at slow_cold and fast_cold, in the sign-off run at their
+corner settings (idle at 85 C) and by hand at -20 C for idle, with
+``method=gear reltol=1e-4``. Some runs (wakeup and idle at fast_cold) log "temperature
+limiting function received NaN" once at the operating point. ngspice then completes
+dynamic gmin stepping, and the figures repeat from run to run.
+
+.. list-table:: Idle current by hand at each corner's own temperature (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - idle_ua
+     - idle_tone_ua
+     - Run time (s)
+   * - slow_cold, -20 C
+     - 0.00017
+     - 0.0028
+     - 150
+   * - fast_cold, -20 C
+     - 0.0031
+     - 0.0074
+     - 121
+   * - tt, 27 C
+     - 0.0025
+     - 0.0097
+     - 133
+
+Results at every corner
+-----------------------
+
+The table gives the RF figures at each corner from the sign-off run
+(``signoff run signoff/spelna.toml``, schematic). The README gives every row with its
+limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 94 GHz (dB)
+     - Gain at 77 GHz (dB)
+     - S21 least (dB)
+     - S11 greatest (dB)
+     - S22 greatest (dB)
+     - NF (dB)
+     - K least
+   * - tt
+     - 24.0
+     - 11.9
+     - 22.2
+     - -16.4
+     - -9.97
+     - 4.53
+     - 17.1
+   * - slow_hot
+     - 17.7
+     - 9.9
+     - 15.9
+     - -16.4
+     - -13.8
+     - 6.26
+     - 33.0
+   * - slow_cold
+     - 20.7
+     - 12.0
+     - 19.0
+     - -15.9
+     - -13.4
+     - 4.64
+     - 18.0
+   * - fast_cold
+     - 28.6
+     - 13.1
+     - 24.3
+     - -12.6
+     - -7.6
+     - 3.34
+     - 10.0
+
+S21 at slow_hot has only 0.9 dB of margin, against the 17 dB that the plan budgets
+for that corner. S22 misses its stretch limit of -10 dB at fast_cold, and at tt by
+0.03 dB. Both come next, with the corners and mismatch.
 
 Design failures
 ---------------
 
-TO BE FILLED
+Each entry gives what went wrong, its cause and its fix.
+
+- **Gain peak at 45 GHz.** The first-cut coils gave 42 dB of gain at 45 GHz. The
+  input DC block and the base coil of each stage were in series resonance below the
+  band. We retuned the whole amplifier with the gain outside the band in the score.
+- **K below 1 with the parallel coil model.** With the first retune, K was above 1
+  with the series-resistor coil and -0.98 with the parallel-resistor coil. The series
+  resistor over-damped the coils below the band and hid the instability. The score
+  now takes the lower K and B1 of both coil models, and stages 3 and 4 carry a
+  3.4 kohm rppd across their collector coil.
+- **Coupling through the supply.** Once vcc was fed through the supply wiring, the
+  four collector coils coupled through the rail. Each coil returns to vcc through its
+  own 0.46 pF of cap_cmim with 12 ohm of rsil in series, which damps the rail
+  resonance, and S21, K and B1 are judged at 50 pH and 200 pH.
+- **Mirror currents printed negative.** The mirror bench negated the collector coil
+  current, which is already positive from vc into the collector. The sign was removed.
+- **Trim in the wrong direction.** A larger reference emitter resistor raises the
+  reference's base voltage, and with it the stage current (about +0.55% an ohm),
+  so the first trim step raised ic1 from 3.13 to 3.22 mA. The resistors were cut
+  instead. The first cut also gave stages 1 and 2 equal resistors, which put their
+  currents 4.6% apart because their emitter coils differ.
+- **One-shot of 279 ns.** The delay resistor was 360 kohm where 200 kohm was meant.
+  It is now 193 kohm, which gives 149 ns at tt.
+- **Wake-up of 489 ns at fast_cold after the short power-down.** The iref node moves
+  13 to 15 mV between power-down and operation (the supply drop across 0.5 ohm and
+  the 4 uA that the filter resistor carries from the held gate line). With 50 pF on
+  iref and M0's 0.5 mS, that takes 90 to 100 ns. A 4.7 pF kick over-drove the gate
+  line and dragged iref 4 mV low, which was still 2.5 mV low when the 120 ns pulse
+  ended, so the gate line crept back through the filter over about 1 us. Sweeping
+  the kick from 50 to 56 um a side showed that a smaller kick leaves iref high at
+  slow_hot and a larger one fails fast_cold. It is 52 um a side (4.1 pF), which
+  gives 79.5 ns at fast_cold and 149.7 ns at slow_hot. A filter resistor that
+  carries no current in power-down would halve the move of iref. We have not tried it.
+- **Idle bench would not finish.** ``tran 0.5p 1.02u`` caps the step at the 0.5 ps
+  print step, about two million steps, and a run was stopped after 14 minutes. The
+  bench now caps the step at 1 ns. During the tone the truncation error still holds
+  the step near 0.4 ps, and a run takes 2 to 2.5 minutes. We have not compared it
+  with a run forced to 0.25 ps throughout.
+- **P1dB bench of 15 minutes a corner.** Four transients to 30 ns took 14.5 minutes
+  at tt, because the truncation error holds the step near 0.3 ps whatever the
+  maximum step. A run at -20 dBm that kept the whole record showed the 77 GHz output
+  envelope steady to 0.02 dB from 2 ns on. The fit window now follows 10 ns, and the
+  bench takes about 6 minutes at fast_cold.
+- **tran94 bench error.** ngspice does not expand an indexed vector in ``$&``, so
+  the EMF amplitude is copied into a scalar before it is printed.

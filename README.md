@@ -20,7 +20,33 @@ Q = 15 outside the drawn core.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (the leaf cells with estimated wire loads)
+in one run of `signoff run signoff/spelna.toml`, the run that CI makes. Nothing is
+drawn or extracted yet. The worst column gives the corner where the figure is worst.
+
+| Row | Limit | tt | Worst | Corner |
+|---|---|---|---|---|
+| Transient gain at 94 GHz (dB) | at least 15 | 24.0 | 17.7 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15 | 22.2 | 15.9 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 20.5 | tt sample 5 |
+| S11, 88 to 100 GHz (dB) | at most -7 | -16.4 | -12.6 | fast_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -9.97 | -7.6 | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 17.1 | 10.0 | fast_cold |
+| B1, 1 to 200 GHz | at least 0 | 0.00038 | 0.00024 | fast_cold |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.53 | 6.26 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | -20 or more | -20.4 | slow_cold |
+| Settling after en rises (ns) | at most 500 | 102 | 150 | slow_hot |
+| Powered-down current at 85 C (uA) | at most 2 | 0.033 | 0.114 | fast_cold |
+| Supply power (mW) | at most 37 at tt | 18.6 | | |
+| Stage current spread, sigma over mean | none | 0.106 to 0.115 | | tt, 20 samples |
+| Verilog-A model against transistors (dB) | at most 1 | not built | | |
+
+The P1dB bench finds no 1 dB compression up to -20 dBm at tt, slow_hot and fast_cold,
+so -20 dBm is a lower bound there. The same run reports a 77 GHz gain of 10 to 13 dB
+against 17.7 to 28.6 dB at 94 GHz, and an idle current of at most 0.12 uA with a
+-20 dBm 77 GHz tone at the input. The open items that CI prints are in
+`signoff/pending`. The design notes in `doc/design_notes.rst` give the sizing, the
+bias cell and each design failure, and `doc/design_review.rst` the review table.
 
 ## Ports
 
