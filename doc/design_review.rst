@@ -60,7 +60,7 @@ First review
      - Each reference emitter resistor stands for ten times its stage's emitter
        coil resistance, and M1 to M4 are trimmed against the mirror bench at tt
        with self-heating on.
-     - mirror bench at every corner, ic spread rows
+     - mirror bench, ic spread rows and the project's ic mean rows (3, 3, 4 and 4 mA within 5% over 20 samples at tt)
      - Fixed at tt (3.007, 3.006, 4.000 and 3.998 mA). Stages 3 and 4 stray 8 to 12% from PTAT at the other corners, which no row binds yet.
    * - 6
      - Subtracting a fixed 100 uA leaves the 1 Mohm current of the bench in the

@@ -21,7 +21,9 @@ Q = 15 outside the drawn core.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads)
-in one run of `signoff run signoff/spelna.toml`, the run that CI makes. Nothing is
+in one run of `signoff run signoff/spelna.toml`, the run that CI makes. The mean stage
+currents come from `signoff sim signoff/spelna.toml mirror --corner tt` after the
+project's own rows for them were added. Nothing is
 drawn or extracted yet. The worst column gives the corner where the figure is worst.
 
 | Row | Limit | tt | Worst | Corner |
@@ -39,6 +41,7 @@ drawn or extracted yet. The worst column gives the corner where the figure is wo
 | Powered-down current at 85 C (uA) | at most 2 | 0.033 | 0.114 | fast_cold |
 | Supply power (mW) | at most 37 at tt | 18.6 | | |
 | Stage current spread, sigma over mean | none | 0.106 to 0.115 | | tt, 20 samples |
+| Mean stage currents over 20 samples (mA) | 3, 3, 4, 4 within 5% (own rows) | 2.97, 2.97, 3.95, 4.05 | | tt, 20 samples |
 | Verilog-A model against transistors (dB) | at most 1 | not built | | |
 
 The P1dB bench finds no 1 dB compression up to -20 dBm at tt, slow_hot and fast_cold,
