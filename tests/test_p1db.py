@@ -1,10 +1,11 @@
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 import pytest
+
+import script_run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "p1db.py"
@@ -17,14 +18,7 @@ POWERS = (-35, -30, -25, -20)
 
 
 def run(*arguments, environment=None):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result, figures
+    return script_run.run(SCRIPT, *arguments, environment=environment)
 
 
 def amplitude_for(power_dbm, gain_db):
@@ -154,10 +148,7 @@ def test_reads_signoff_dir(tmp_path):
 # BAD INPUT
 
 def fails(folder, words):
-    result, figures = run(folder)
-    assert result.returncode != 0
-    assert not figures
-    assert words in result.stderr, result.stderr
+    script_run.fails(SCRIPT, folder, words)
 
 
 def test_missing_folder(tmp_path):

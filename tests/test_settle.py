@@ -1,10 +1,10 @@
 import math
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
+
+import script_run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "settle.py"
@@ -16,14 +16,7 @@ TOLERANCE = 0.5e-9
 
 
 def run(*arguments, environment=None):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result, figures
+    return script_run.run(SCRIPT, *arguments, environment=environment)
 
 
 def wakeup(path, edges, falls, stop, taus, finals=None, overshoot=0.0, sign=1.0):
@@ -178,10 +171,7 @@ def write(tmp_path, lines):
 
 
 def fails(path, words):
-    result, figures = run(path)
-    assert result.returncode != 0
-    assert not figures
-    assert words in result.stderr, result.stderr
+    script_run.fails(SCRIPT, path, words)
 
 
 def test_missing_file(tmp_path):
