@@ -2,14 +2,21 @@
 .include spelna_core.sp
 
 * COIL MODELS
-* Each coil has Q = 15 at 94 GHz. The series form over-damps the coil far below
-* the band, so the stability rows also run the parallel form (coil_parallel = 1).
+* Each coil has Q = 15 at 94 GHz. Its DC resistance is that of a drawn TopMetal2
+* line, 2.2 mohm for each pH, and the rest of its 94 GHz loss sits in Rskin, which
+* Lskin bypasses at DC and below the band like skin effect. The series form still
+* over-damps the coil below the band, so the stability rows also run the parallel
+* form (coil_parallel = 1) with the same DC resistance.
 .param coil_parallel = 0
 .subckt coil a b inductance = 100p
-.param loss = {2*3.14159265*94e9*inductance/15}
+.param reactance = {2*3.14159265*94e9*inductance}
+.param resistance = {2.2e9*inductance}
+.param loss = {reactance/15 - resistance}
 L1 a mid {inductance}
-R1 mid b {(1 - coil_parallel)*loss + 1e-6}
-R2 a b {coil_parallel*15*2*3.14159265*94e9*inductance + (1 - coil_parallel)*1e12}
+Rdc mid skin {resistance}
+Rskin skin b {(1 - coil_parallel)*loss + coil_parallel*1e-6}
+Lskin skin b {10*loss/(2*3.14159265*94e9)}
+Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
 .ends coil
 
 * COIL VALUES
