@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim sizing test clean
+.PHONY: all netlist sim sizing test crossings clean
 
 MAKEFLAGS += --jobs=4
 
@@ -38,6 +38,26 @@ test: netlist
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# Run once outside CI. signoff sim empties a bench's run folder at each start, so the
+# corners of one bench run in turn, and each log is kept under build/crossings.
+CROSSINGS := ss_bcs ff_wcs ff_hot
+CROSSING_BENCHES := sparam mirror wakeup idle
+
+crossings: $(CROSSING_BENCHES:%=crossing-%)
+	@echo; echo "SPELNA at the crossings (crossings/spelna_crossings.toml, build/crossings/BENCH.CORNER.log)"
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; done; done
+
+crossing-%: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "simulating $* at $$corner"; \
+	  signoff sim crossings/spelna_crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 \
+	    || { cat build/crossings/$*.$$corner.log; exit 1; }; \
+	  grep -q "^$* $$corner:" build/crossings/$*.$$corner.log || { cat build/crossings/$*.$$corner.log; echo "$* printed no figure at $$corner"; exit 1; }; \
+	done
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
