@@ -5,8 +5,9 @@ CORNER ?= tt
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist sim sizing test clean
+.PHONY: all netlist layout sim sizing test clean
 
 MAKEFLAGS += --jobs=4
 
@@ -18,6 +19,17 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# DRAWN CORE
+# The LVS schematic is the core with its three leaves in one file.
+build/spelna_core.spice: spice/spelna_core.sp $(NETLISTS)
+	cat $^ > $@
+
+build/spelna_core.gds: layout/spelna_core.py
+	@mkdir -p build
+	$(PYTHON_EXE) layout/spelna_core.py
+
+layout: build/spelna_core.spice build/spelna_core.gds
 
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.
@@ -34,7 +46,7 @@ sim-%: netlist
 # TESTS AND SIGN-OFF
 # Every configuration is run whole. SIGNOFF FAIL or ERROR exits non-zero and fails the target
 # after the pending list is printed.
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

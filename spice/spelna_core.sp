@@ -22,29 +22,4 @@ Xbias iref en vb1 vb2 vb3 vb4 vcc gnd lna_bias
 Xctrap b3in trap cap_cmim w=4.9e-6 l=4.9e-6 m=1
 Xcout c4 rfout cap_cmim w=5.02e-6 l=5.02e-6 m=1
 
-* WIRE LOADS
-* Estimates until the core is drawn: 8 fF for each RF pin and its pad strap,
-* 4 fF for each inner RF net, 20 fF for each bias line.
-Cw_rfin rfin gnd 8f
-Cw_rfout rfout gnd 8f
-Cw_b1in b1in gnd 4f
-Cw_b1 b1 gnd 4f
-Cw_e1 e1 gnd 4f
-Cw_c1 c1 gnd 6f
-Cw_b2in b2in gnd 4f
-Cw_b2 b2 gnd 4f
-Cw_e2 e2 gnd 4f
-Cw_c2 c2 gnd 6f
-Cw_b3in b3in gnd 4f
-Cw_b3 b3 gnd 4f
-Cw_e3 e3 gnd 4f
-Cw_c3 c3 gnd 6f
-Cw_b4in b4in gnd 4f
-Cw_b4 b4 gnd 4f
-Cw_e4 e4 gnd 4f
-Cw_c4 c4 gnd 6f
-Cw_vb1 vb1 gnd 20f
-Cw_vb2 vb2 gnd 20f
-Cw_vb3 vb3 gnd 20f
-Cw_vb4 vb4 gnd 20f
 .ends spelna_core
