@@ -543,6 +543,14 @@ for layer in METALS:
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+
+# PICTURE
+view = pya.LayoutView()
+view.load_layout(GDS)
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 900, 700)
 print(f"spelna_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
 for net in sorted(straps):
     for what, length, width in straps[net]:
