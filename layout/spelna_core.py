@@ -541,6 +541,7 @@ for layer in METALS:
             if net.split("_")[0] != "joint" and other.split("_")[0] != "joint" and not (region & other_region).is_empty():
                 print(f"short on {layer} between {net} and {other}")
 
+top.transform(pya.Trans(0, -grid(BOTTOM)))  # lower left corner at the origin
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 
@@ -552,6 +553,8 @@ view.max_hier()
 view.zoom_fit()
 view.save_image(PNG, 900, 700)
 print(f"spelna_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
+for net, layer, x_pin, y_pin in pins:
+    print(f"pin {net:6} {layer:3} {x_pin:7.2f} {y_pin - BOTTOM:7.2f}")
 for net in sorted(straps):
     for what, length, width in straps[net]:
         print(f"strap {net:6} {what:32} {length:6.2f} um x {width:.1f} um")
