@@ -6,9 +6,10 @@ cell from the chip's PTAT reference. Stages 1 and 2 are degenerated and sized fo
 noise and power match at 3 mA each. Stages 3 and 4 are plain gain stages at 4 mA
 each. Every coil is a lumped inductor of Q = 15 outside the drawn core. These notes
 record how the sizes were chosen and what went wrong on the way. Every figure names
-the run that made it, and all figures here come from the schematic (the leaf cells
-with estimated wire loads in ``spice/spelna_core.sp``). Nothing has been drawn or
-extracted yet.
+the run that made it. Figures before the section on the drawn core come from the
+schematic (the leaf cells with the estimated wire loads that ``spice/spelna_core.sp``
+held until the core was drawn). That section gives the first figures from the
+extracted layout.
 
 Device sizing
 -------------
@@ -292,6 +293,200 @@ limit.
 S21 at slow_hot has only 0.9 dB of margin, against the 17 dB that the plan budgets
 for that corner. S22 misses its stretch limit of -10 dB at fast_cold, and at tt by
 0.03 dB. Both come next, with the corners and mismatch.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/spelna_core.py``, a KLayout script that places the
+kit's SG13_dev PCells one at a time and draws the metal between them. ``make layout``
+writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png`` and the
+LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by the
+three leaf netlists). The device sizes sit together at the top of the script and
+follow the leaf netlists. The stages and the RF path are drawn first and the bias
+cell last, so a change to the bias cell leaves the RF straps alone. The core is
+254.4 um by 189.6 um.
+
+.. image:: spelna_core_layout.png
+
+The four stages sit side by side along the top edge, and every coil terminal is a
+Metal3 pin on that edge in the order of the signal path. Each stage transistor sits
+directly under its base, emitter and collector pins, with its input DC block to the
+left and its collector decoupling (rsil and cap_cmim) to the right. The other pins
+are on the left and right edges.
+
+.. list-table:: Core pins
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Metal
+   * - b1in b1 e1 c1 vc1, b2in b2 e2 c2 vc2, trap, b3in b3 e3 c3 vc3, b4in b4 e4 c4 vc4
+     - top, left to right
+     - Metal3
+   * - rfin
+     - left
+     - Metal2
+   * - rfout
+     - right
+     - Metal3
+   * - vcc, en, iref
+     - left
+     - Metal2
+   * - gnd
+     - left (ground plane)
+     - Metal4
+
+The mirror pMOS are one row of 30 units of 20 um by 1 um in two fingers, with a dummy
+at each end whose gate, source and drain are on vcc. The units are interleaved
+symmetrically about the two M0 units in the middle (D 3 4 1 2 3 4 1 2 3 4 1 2 3 4 0 0
+4 3 2 1 4 3 2 1 4 3 2 1 4 3 D, by mirror output). Each npn13G2 reference sits 13 um
+below the emitters of its stage transistor (6 um between the two outlines), in the
+same orientation and 2.5 um to the right of the stage's first emitter. Each reference then shares its stage's temperature and the gradients
+across it, so that the mirror ratio holds while the stages heat. Its base resistor,
+emitter resistor and 32 um decoupling capacitor lie under it.
+
+The decoupling capacitors, the reference emitter resistors and the substrate ties
+return to one ground plane on Metal4 that covers the core below the RF straps. The
+stage emitters leave the core at their own pins (e1 to e4), because their
+degeneration and return coils are outside it. The plane has 2 um holes on
+a 20 um pitch, because the kit's rules ask for a slit in any metal wider than 30 um.
+The substrate is tied to gnd only, through ptap1 cells beside every npn13G2 and in
+the nMOS row, and the pMOS NWell is tied to vcc by ntap1 cells within 20 um of every
+pMOS.
+
+The straps below become series inductors in ``spice/spelna.sp``. Each is measured from
+the device terminal (or capacitor via island) to the pin, on Metal3 unless stated.
+The emitter straps are the emitter paths of stages 1 and 2. The collector decoupling
+capacitors also reach their vc island through 6 um of 2 um TopMetal1, and those of
+stages 3 and 4 through 11 um more, past their damping resistors.
+
+.. list-table:: Drawn straps (``make layout``)
+   :header-rows: 1
+
+   * - Net
+     - Path
+     - Length (um)
+     - Width (um)
+   * - rfin
+     - pin to DC block, Metal2
+     - 5.5
+     - 2
+   * - b1in, b2in, b3in, b4in
+     - DC block to pin
+     - 11.5
+     - 2
+   * - b3in
+     - trap capacitor to b3in strap
+     - 8.3
+     - 2
+   * - b1, b2, b3, b4
+     - base to pin
+     - 11.1
+     - 2
+   * - e1, e2, e3, e4
+     - emitter to pin
+     - 10.0
+     - 2
+   * - c1, c2, c3, c4
+     - collector to pin
+     - 8.8
+     - 2
+   * - c1
+     - collector to stage 2 DC block, Metal2
+     - 26.4
+     - 2
+   * - c2
+     - collector to stage 3 DC block, Metal2
+     - 36.8
+     - 2
+   * - c3
+     - collector to stage 4 DC block, Metal2
+     - 37.9
+     - 2
+   * - c4
+     - collector to output DC block, Metal2
+     - 37.9
+     - 2
+   * - vc1, vc2, vc3, vc4
+     - decoupling via island to pin
+     - 9.5
+     - 2
+   * - trap
+     - trap capacitor to pin
+     - 16.5
+     - 2
+   * - rfout
+     - output DC block to pin
+     - 6.0
+     - 2
+
+The collector lines to the next DC block are the longest, because each must pass the
+stage's vc pin and decoupling before the next stage's input pin. They are not yet in
+``spice/spelna.sp``.
+
+One run of ``signoff run signoff/spelna_core.toml`` gave SIGNOFF PASS: no DRC error,
+an LVS match of 98 devices and 27 ports, the planted layout fault caught by LVS, and
+S21 of the extracted core with its coils as below. The same run reports 48233 um2 of
+area and 1855 fF of extracted wiring capacitance. The coils and the strap inductance
+are as in ``spice/spelna.sp``, which does not yet hold the straps above.
+
+.. list-table:: S21, least from 88 to 100 GHz (``signoff run signoff/spelna_core.toml``, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+   * - tt
+     - 22.20
+   * - slow_hot
+     - 15.51
+   * - fast_cold
+     - 28.37
+
+``signoff extract signoff/spelna_core.toml`` gives the capacitance on each RF net
+below, in total and the part of it to gnd. The collector nets carry 8 to 10 fF
+against the 6 fF of the schematic's estimate, and the input pins 2.6 fF against 8 fF.
+
+.. list-table:: Extracted capacitance on the RF nets (fF, ``signoff extract``)
+   :header-rows: 1
+
+   * - Net
+     - Stage 1
+     - Stage 2
+     - Stage 3
+     - Stage 4
+   * - bNin
+     - 3.0
+     - 3.0
+     - 7.4
+     - 2.4
+   * - bN
+     - 3.3
+     - 3.3
+     - 2.8
+     - 2.8
+   * - eN
+     - 4.0
+     - 4.0
+     - 3.1
+     - 3.1
+   * - cN
+     - 8.4
+     - 9.7
+     - 9.4
+     - 9.9
+   * - vcN
+     - 7.1
+     - 7.1
+     - 8.7
+     - 8.7
+
+rfin carries 2.6 fF, rfout 2.6 fF and trap 6.6 fF. The b3in figure includes the trap
+capacitor's top plate and its strap.
+
+We have not rerun the models configuration on the extracted core, so every figure in
+the README is still from the schematic. K, B1, S11, noise figure and the other rows
+have not been judged on the extracted core. The straps have not been added to
+``spice/spelna.sp`` or swept.
 
 Design failures
 ---------------

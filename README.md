@@ -23,8 +23,10 @@ Q = 15 outside the drawn core.
 Every figure below comes from the schematic (the leaf cells with estimated wire loads)
 in one run of `signoff run signoff/spelna.toml`, the run that CI makes. The mean stage
 currents come from `signoff sim signoff/spelna.toml mirror --corner tt` after the
-project's own rows for them were added. Nothing is
-drawn or extracted yet. The worst column gives the corner where the figure is worst.
+project's own rows for them were added. These runs predate
+the drawn core. The core is now drawn and passes its own configuration
+(`signoff/spelna_core.toml`, extracted, see the design notes), but the rows below have
+not been rerun on it. The worst column gives the corner where the figure is worst.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
@@ -99,10 +101,11 @@ The project needs these tools from the machine image, and CI stops if one is mis
 | Path | Contents |
 |---|---|
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
-| `spice/` | spelna_core (the core with its wire-load estimates) and spelna (the core with its coils) |
+| `spice/` | spelna_core (the core) and spelna (the core with its coils) |
+| `layout/` | the KLayout script that draws the core (`make layout`) |
 | `benches/` | one ngspice deck for each bench, and the supply and reference they share |
 | `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches |
-| `tests/` | pytest tests of those measurements, which build their own input records |
+| `tests/` | pytest tests of those measurements, which build their own input records, and the planted layout fault |
 | `sizing/` | the one-device sweep behind the stage sizes |
-| `signoff/` | the sign-off configuration, the specification's locked rows and the open items |
+| `signoff/` | the sign-off configurations of the whole amplifier and of the drawn core, the specification's locked rows and the open items |
 | `doc/` | design notes and the review table |
