@@ -211,12 +211,12 @@ for number, stage in enumerate(STAGES, start=1):
     if number == 3:
         # Trap capacitor ahead of stage 3, top plate on b3in
         trap_x = x + 1.5
-        trap_mim = capacitor(TRAP_C, x + 3.5, Y_Q - 10.5)
-        bottom_plate("trap", trap_mim, trap_x, Y_Q - 6.5)
-        strap("trap", "trap capacitor to pin", trap_x, Y_Q - 6.5, TOP)
-        trap_island = (trap_mim.right + 2.5, Y_Q - 7.0)
+        trap_mim = capacitor(TRAP_C, x + 3.2, Y_Q - 1.5 - TRAP_C / 2)
+        bottom_plate("trap", trap_mim, trap_x, Y_Q - 1.5)
+        strap("trap", "trap capacitor to pin", trap_x, Y_Q - 1.5, TOP)
+        trap_island = (trap_mim.center().x, Y_Q + 4.5)
         top_plate("b3in", trap_mim, *trap_island)
-        x = trap_mim.right + 2.0
+        x = trap_mim.right + 1.9
 
     # Input DC block
     in_x = x + 1.5
@@ -235,8 +235,7 @@ for number, stage in enumerate(STAGES, start=1):
         line(in_net, "M2", previous["collector"][0], Y_Q + 1.24, in_x, Y_Q + 1.24, 2.0)
         straps[in_net].append(("collector to next DC block", in_x - previous["collector"][0], 2.0))
     if number == 3:
-        line("b3in", "M3", trap_island[0], trap_island[1], bin_x + 1.0, trap_island[1], 2.0)
-        line("b3in", "M3", bin_x, trap_island[1], bin_x, Y_Q - 1.5, 2.0)
+        line("b3in", "M3", trap_island[0], trap_island[1], bin_x, trap_island[1], 2.0)
         straps["b3in"].append(("trap capacitor to strap", bin_x - trap_island[0], 2.0))
 
     # Stage transistor and its straps
@@ -246,7 +245,7 @@ for number, stage in enumerate(STAGES, start=1):
     stack(f"e{s}", *q["emitter"], "M2", "M3", count=2)
     strap(f"e{s}", "emitter to pin", q["emitter"][0], Y_Q, TOP)
     strap(f"c{s}", "collector to pin", q["collector"][0], q["collector"][1], TOP)
-    substrate_tap(q["right"] + 0.75, Y_Q - 6.5)
+    substrate_tap(q["left"] - 1.2, Y_Q - 6.5)
 
     # Base feed
     vb_x = q["base"][0]
@@ -255,27 +254,31 @@ for number, stage in enumerate(STAGES, start=1):
     stack(f"vb{s}", vb_x, low_end.y, "M1", "M3")
     vb_top = low_end.y
 
-    # Collector decoupling, and the damping resistor of stages 3 and 4
+    # Collector decoupling under the vc pin, reaching under the next stage
+    # The capacitor lies below the top row, so the next stage's input sits just past the vc pin.
     cx = q["collector"][0]
-    vc_x = cx + (stage["damping"] + 3.5 if stage["damping"] else 8.0)
-    dec = capacitor(DECOUPLE, cx + 3.0, Y_Q - 4.0 - DECOUPLE)
+    vc_x = cx + (8.1 if stage["damping"] else 6.0)
+    dec = capacitor(DECOUPLE, vc_x - 1.5, Y_Q - 7.0 - DECOUPLE)
     island_y = Y_Q + 0.5
     top_plate(f"vc{s}", dec, vc_x, island_y)
     strap(f"vc{s}", "decoupling to pin", vc_x, island_y, TOP)
     bottom_plate("gnd", dec, dec.right + 2.0, dec.center().y, low="M4")
-    if stage["damping"]:
-        ends = resistor("rppd", DAMPING_W, stage["damping"], cx + 1.6, TOP - 3.0, rotation=3)
-        ends.sort(key=lambda point: point.x)
-        stack(f"c{s}", ends[0].x, ends[0].y, "M1", "M3")
-        line(f"c{s}", "M3", cx, ends[0].y, ends[0].x, ends[0].y, 0.6)
-        stack(f"vc{s}", ends[1].x, ends[1].y, "M1", "M3")
-        line(f"vc{s}", "M3", ends[1].x, ends[1].y, vc_x, ends[1].y, 1.0)
-    low_end, high_end = resistor("rsil", *SUPPLY_R, vc_x + 2.5, island_y - 3.0 - SUPPLY_R[1])
+    low_end, high_end = resistor("rsil", *SUPPLY_R, vc_x - SUPPLY_R[0] / 2, Y_Q - 6.15)
     stack(f"vc{s}", high_end.x, high_end.y, "M1", "M3")
-    line(f"vc{s}", "M3", vc_x, high_end.y, high_end.x + 0.15, high_end.y, 0.6)
-    line(f"vc{s}", "M3", vc_x, high_end.y - 0.3, vc_x, island_y, 0.6)
+    line(f"vc{s}", "M3", vc_x, Y_Q - 4.0, vc_x, island_y, 0.6)
     stack("vcc", low_end.x, low_end.y, "M1", "M3")
     stage["vcc"] = (low_end.x, low_end.y)
+
+    # Damping resistor of stages 3 and 4, collector end at the top
+    if stage["damping"]:
+        damping_x = cx + 5.1
+        low_end, high_end = resistor("rppd", DAMPING_W, stage["damping"], damping_x - DAMPING_W / 2,
+                                     Y_Q + 3.5 - 0.28 - stage["damping"])
+        stack(f"c{s}", damping_x, high_end.y, "M1", "M3")
+        line(f"c{s}", "M3", cx, high_end.y, damping_x, high_end.y, 0.6)
+        stack(f"vc{s}", damping_x, low_end.y, "M1", "M3")
+        line(f"vc{s}", "M3", damping_x, low_end.y, damping_x, Y_Q - 4.0, 0.6)
+        line(f"vc{s}", "M3", damping_x - 0.3, Y_Q - 4.0, vc_x, Y_Q - 4.0, 0.6)
 
     # Reference transistor beside its stage, in the same orientation
     xr, yr = q["first"] + 2.5, Y_Q - 13.0
@@ -304,15 +307,16 @@ for number, stage in enumerate(STAGES, start=1):
         stack("gnd", xr + offset, low_end.y, "M1", "M4")
 
     # Reference decoupling
-    d_top = min(low_end.y - 2.5, dec.bottom - 3.0)
+    d_top = min(low_end.y - 2.5, dec.bottom - 4.6)
     ref_mim = capacitor(REF_DECOUPLE, vb_x - 1.5, d_top - REF_DECOUPLE)
     top_plate(f"vb{s}", ref_mim, vb_x, d_top + 1.8)
     bottom_plate("gnd", ref_mim, ref_mim.right + 2.0, ref_mim.center().y, low="M4")
+    box("gnd", "M5", ref_mim.right, ref_mim.bottom - 0.6, ref_mim.right + 2.5, ref_mim.top + 0.6)
     stage["vb"] = (vb_x, vb_top)
     stage["bottom"] = ref_mim.bottom
 
     previous = q
-    x = max(vc_x + 6.5, dec.right + 4.5)
+    x = vc_x + 2.4
 
 # OUTPUT DC BLOCK
 out_x = x + 1.5
@@ -320,7 +324,7 @@ mim = capacitor(OUT_C, x + 3.2, Y_Q - 1.5 - OUT_C / 2)
 top_plate("c4", mim, out_x, Y_Q + 1.24, low="M2")
 line("c4", "M2", previous["collector"][0], Y_Q + 1.24, out_x, Y_Q + 1.24, 2.0)
 straps["c4"].append(("collector to output DC block", out_x - previous["collector"][0], 2.0))
-WIDTH = mim.right + 8.0
+WIDTH = max(mim.right + 8.0, dec.right + 4.0)
 out_y = Y_Q - 1.5
 bottom_plate("rfout", mim, mim.right + 2.0, out_y)
 line("rfout", "M3", mim.right + 2.0, out_y, WIDTH, out_y, 2.0)
@@ -393,7 +397,6 @@ def interleave(counts):
 
 bias_top = min(stage["bottom"] for stage in STAGES) - 3.0
 vcc_bus_y = bias_top - 1.0
-line("vcc", "M2", 0, vcc_bus_y, WIDTH, vcc_bus_y, 2.0)
 pins.append(("vcc", "M2", 0.5, vcc_bus_y))
 for stage in STAGES:
     line("vcc", "M3", stage["vcc"][0], vcc_bus_y, stage["vcc"][0], stage["vcc"][1], 0.6)
@@ -507,6 +510,7 @@ for x_gnd in range(int(bias_x), int(spine_x) - 10, 12):
     nmos_sd.reach("gnd", x_gnd + 0.5)
 nmos_sd.draw()
 WIDTH = max(WIDTH, spine_x + 2.0)
+line("vcc", "M2", 0, vcc_bus_y, WIDTH, vcc_bus_y, 2.0)
 
 # GROUND PLANE
 # Metal4 over the whole core below the RF straps, cleared 0.6 um around every other net's Metal4.
@@ -514,12 +518,12 @@ others = pya.Region()
 for (net, layer), region in drawn.items():
     if layer == "M4" and net != "gnd":
         others += region
-# Holes on a 20 um pitch keep every part of it under the 30 um that needs a slit.
+# Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.
 plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(PLANE_TOP))) - others.sized(grid(0.6))
 ground = drawn.setdefault(("gnd", "M4"), pya.Region())
 holes = pya.Region()
-for x_hole in range(10, int(WIDTH), 20):
-    for y_hole in range(int(PLANE_TOP) - 10, int(BOTTOM), -20):
+for x_hole in range(8, int(WIDTH), 15):
+    for y_hole in range(int(PLANE_TOP) - 8, int(BOTTOM), -15):
         holes.insert(pya.Box(grid(x_hole - 1), grid(y_hole - 1), grid(x_hole + 1), grid(y_hole + 1)))
 plane -= holes.not_interacting(ground.sized(grid(1.5)))
 plane = plane.sized(-grid(0.15)).sized(grid(0.15))
