@@ -304,15 +304,17 @@ LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by 
 three leaf netlists). The device sizes sit together at the top of the script and
 follow the leaf netlists. The stages and the RF path are drawn first and the bias
 cell last, so a change to the bias cell leaves the RF straps alone. The core is
-254.4 um by 189.6 um.
+195.9 um by 194.2 um.
 
 .. image:: spelna_core_layout.png
 
 The four stages sit side by side along the top edge, and every coil terminal is a
 Metal3 pin on that edge in the order of the signal path. Each stage transistor sits
 directly under its base, emitter and collector pins, with its input DC block to the
-left and its collector decoupling (rsil and cap_cmim) to the right. The other pins
-are on the left and right edges.
+left. Its supply rsil sits under the vc pin, and its collector decoupling cap_cmim
+lies just below the top row, reaching under the next stage, so the next stage's input
+follows the vc pin closely. The damping rppd of stages 3 and 4 runs down between the
+collector and vc pins. The other pins are on the left and right edges.
 
 .. list-table:: Core pins
    :header-rows: 1
@@ -356,9 +358,8 @@ pMOS.
 
 The straps below become series inductors in ``spice/spelna.sp``. Each is measured from
 the device terminal (or capacitor via island) to the pin, on Metal3 unless stated.
-The emitter straps are the emitter paths of stages 1 and 2. The collector decoupling
-capacitors also reach their vc island through 6 um of 2 um TopMetal1, and those of
-stages 3 and 4 through 11 um more, past their damping resistors.
+The emitter straps are the emitter paths of stages 1 and 2. Each collector decoupling
+capacitor also reaches its vc via island through 9 um of 2 um TopMetal1.
 
 .. list-table:: Drawn straps (``make layout``)
    :header-rows: 1
@@ -377,7 +378,7 @@ stages 3 and 4 through 11 um more, past their damping resistors.
      - 2
    * - b3in
      - trap capacitor to b3in strap
-     - 8.3
+     - 13.2
      - 2
    * - b1, b2, b3, b4
      - base to pin
@@ -393,19 +394,19 @@ stages 3 and 4 through 11 um more, past their damping resistors.
      - 2
    * - c1
      - collector to stage 2 DC block, Metal2
-     - 26.4
+     - 9.9
      - 2
    * - c2
      - collector to stage 3 DC block, Metal2
-     - 36.8
+     - 19.9
      - 2
    * - c3
      - collector to stage 4 DC block, Metal2
-     - 37.9
+     - 12.0
      - 2
    * - c4
      - collector to output DC block, Metal2
-     - 37.9
+     - 12.0
      - 2
    * - vc1, vc2, vc3, vc4
      - decoupling via island to pin
@@ -413,21 +414,21 @@ stages 3 and 4 through 11 um more, past their damping resistors.
      - 2
    * - trap
      - trap capacitor to pin
-     - 16.5
+     - 11.5
      - 2
    * - rfout
      - output DC block to pin
-     - 6.0
+     - 7.3
      - 2
 
-The collector lines to the next DC block are the longest, because each must pass the
-stage's vc pin and decoupling before the next stage's input pin. They are not yet in
-``spice/spelna.sp``.
+Each collector line to the next DC block passes the stage's vc pin first, and the
+line from stage 2 also passes the trap capacitor. None of these straps is in
+``spice/spelna.sp`` yet.
 
 One run of ``signoff run signoff/spelna_core.toml`` gave SIGNOFF PASS: no DRC error,
 an LVS match of 98 devices and 27 ports, the planted layout fault caught by LVS, and
-S21 of the extracted core with its coils as below. The same run reports 48233 um2 of
-area and 1855 fF of extracted wiring capacitance. The coils and the strap inductance
+S21 of the extracted core with its coils as below. The same run reports 38040 um2 of
+area and 1839 fF of extracted wiring capacitance. The coils and the strap inductance
 are as in ``spice/spelna.sp``, which does not yet hold the straps above.
 
 .. list-table:: S21, least from 88 to 100 GHz (``signoff run signoff/spelna_core.toml``, extracted)
@@ -436,15 +437,15 @@ are as in ``spice/spelna.sp``, which does not yet hold the straps above.
    * - Corner
      - S21 (dB)
    * - tt
-     - 22.20
+     - 22.48
    * - slow_hot
-     - 15.51
+     - 15.68
    * - fast_cold
-     - 28.37
+     - 27.18
 
 ``signoff extract signoff/spelna_core.toml`` gives the capacitance on each RF net
-below, in total and the part of it to gnd. The collector nets carry 8 to 10 fF
-against the 6 fF of the schematic's estimate, and the input pins 2.6 fF against 8 fF.
+below, in total. The collector nets carry 6.4 to 8.0 fF against the 6 fF of the
+schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
 
 .. list-table:: Extracted capacitance on the RF nets (fF, ``signoff extract``)
    :header-rows: 1
@@ -456,8 +457,8 @@ against the 6 fF of the schematic's estimate, and the input pins 2.6 fF against 
      - Stage 4
    * - bNin
      - 3.0
-     - 3.0
-     - 7.4
+     - 3.1
+     - 5.1
      - 2.4
    * - bN
      - 3.3
@@ -470,18 +471,19 @@ against the 6 fF of the schematic's estimate, and the input pins 2.6 fF against 
      - 3.1
      - 3.1
    * - cN
-     - 8.4
-     - 9.7
-     - 9.4
-     - 9.9
+     - 6.5
+     - 8.0
+     - 6.4
+     - 7.0
    * - vcN
-     - 7.1
-     - 7.1
-     - 8.7
-     - 8.7
+     - 7.5
+     - 7.4
+     - 11.5
+     - 11.7
 
-rfin carries 2.6 fF, rfout 2.6 fF and trap 6.6 fF. The b3in figure includes the trap
-capacitor's top plate and its strap.
+rfin carries 2.6 fF, rfout 2.9 fF and trap 3.5 fF. The b3in figure includes the trap
+capacitor's top plate and its strap, and vc3 and vc4 include the damping resistors'
+return line.
 
 We have not rerun the models configuration on the extracted core, so every figure in
 the README is still from the schematic. K, B1, S11, noise figure and the other rows

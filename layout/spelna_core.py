@@ -555,7 +555,7 @@ view.load_layout(GDS)
 view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 900, 700)
+view.save_image(PNG, 800, 760)
 print(f"spelna_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
 for net, layer, x_pin, y_pin in pins:
     print(f"pin {net:6} {layer:3} {x_pin:7.2f} {y_pin - BOTTOM:7.2f}")
