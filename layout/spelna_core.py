@@ -129,7 +129,7 @@ def terminals(cell, trans):
 
 
 def resistor(model, width, length, x, y, segments=1, rotation=0):
-    """A straight resistor, or several in series side by side with both ends at the top."""
+    """A straight resistor, or an even number in series side by side, so both ends are at the top."""
     if segments == 1:
         return terminals(*place(model, x, y, rotation, w=f"{width}u", l=f"{length}u", b="0"))
     ends = []
@@ -175,7 +175,7 @@ def strap(net, what, x, y_from, y_to, width=2.0):
 
 
 def npn(nx, x, y):
-    """An npn13G2 with its first emitter at (x, y), its base and collector taken out at the ends."""
+    """An npn13G2 with its first emitter at (x, y), and the points where its terminals are taken out."""
     place("npn13G2", x, y, Nx=nx)
     last = x + 1.85 * (nx - 1)
     collector_y = y + (1.24 if nx > 1 else 1.13)
@@ -543,7 +543,7 @@ for layer in METALS:
     for index, (net, region) in enumerate(nets):
         for other, other_region in nets[index + 1:]:
             if net.split("_")[0] != "joint" and other.split("_")[0] != "joint" and not (region & other_region).is_empty():
-                print(f"short on {layer} between {net} and {other}")
+                print(f"short on {layer} between {net} and {other}", file=sys.stderr)
 
 top.transform(pya.Trans(0, -grid(BOTTOM)))  # lower left corner at the origin
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
