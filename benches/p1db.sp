@@ -19,10 +19,10 @@ Ven en_source 0 {vdd}
 Ren en_source en 50
 
 * TRANSIENTS
-* Each run keeps only 9.9 to 10.3 ns, which holds the last 20 periods after 10 ns. The
-* output envelope at -20 dBm is steady to 0.02 dB from 2 ns on, so 10 ns leaves a wide
-* margin for the bias and thermal nodes. The maximum step of 0.32 ps gives 40 points a
-* period of the 77 GHz tone.
+* Each run keeps only 5.9 to 6.3 ns, which holds the last 20 periods after 6 ns. On the
+* extracted core at tt, the -20 dBm output tone fitted over windows ending at 6.3 and
+* 10.3 ns differs by 0.004 dB. The maximum step of 0.32 ps gives 40 points a period of
+* the 77 GHz tone.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,7 +31,7 @@ let run = 0
 foreach power 35 30 25 20
   alterparam pin_dbm = -$power
   reset
-  tran 0.32p 10.3n 9.9n 0.32p
+  tran 0.32p 6.3n 5.9n 0.32p
   set file = "p1db_m{$power}.txt"
   wrdata $file rfout
   let run = run + 1

@@ -26,7 +26,7 @@ def amplitude_for(power_dbm, gain_db):
     return math.sqrt(2 * 50 * output_watts)
 
 
-def record(amplitude, start=9.9e-9, stop=10.3e-9, seed=1, before=None, change=None):
+def record(amplitude, start=5.9e-9, stop=6.3e-9, seed=1, before=None, change=None):
     """Time and rfout of a 77 GHz tone with harmonics, offset and uneven steps.
 
     before: another amplitude that holds until change (seconds), to test the fit window.
@@ -64,21 +64,21 @@ def interpolate(low, high, gain_low, gain_high, target):
 
 def test_fit_rejects_harmonics_and_offset():
     time, value = record(0.123)
-    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=10e-9)
+    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
     assert amplitude == pytest.approx(0.123, rel=1e-4)
 
 
 def test_fit_uses_last_twenty_periods():
-    change = 10.3e-9 - 20 * PERIOD
+    change = 6.3e-9 - 20 * PERIOD
     time, value = record(0.05, before=0.5, change=change)
-    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=10e-9)
+    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
     assert amplitude == pytest.approx(0.05, rel=1e-3)
 
 
-def test_fit_window_must_follow_10_ns():
-    time, value = record(0.1, stop=10.2e-9)
+def test_fit_window_must_follow_6_ns():
+    time, value = record(0.1, stop=6.2e-9)
     with pytest.raises(MeasureError, match="need it to reach"):
-        fit_tone(time, value, FREQUENCY, 20, earliest=10e-9)
+        fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
 
 
 # KNOWN ANSWERS
@@ -128,7 +128,7 @@ def test_flat_gain_gives_lower_bound(tmp_path):
 def test_startup_before_window_is_ignored(tmp_path):
     # A large start-up tone up to 21 periods before the end must not enter the fit.
     gains = (22.0, 21.8, 21.2, 19.0)
-    change = 10.3e-9 - 20 * PERIOD
+    change = 6.3e-9 - 20 * PERIOD
     for power, gain in zip(POWERS, gains):
         time, value = record(amplitude_for(power, gain), before=1.0, change=change, seed=-power)
         write_record(tmp_path / f"p1db_m{-power}.txt", time, value)
@@ -193,7 +193,7 @@ def test_nan(tmp_path):
 
 def test_short_record(tmp_path):
     write_powers(tmp_path, (22.0, 21.8, 21.2, 19.0))
-    time, value = record(0.1, stop=10.2e-9)
+    time, value = record(0.1, stop=6.2e-9)
     write_record(tmp_path / "p1db_m20.txt", time, value)
     fails(tmp_path, "p1db_m20.txt: record ends at")
 
