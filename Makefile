@@ -58,7 +58,7 @@ CROSSINGS := ss_bcs ff_wcs ff_hot
 CROSSING_BENCHES := sparam mirror wakeup idle
 
 crossings: $(CROSSING_BENCHES:%=crossing-%)
-	@echo; echo "SPELNA at the crossings (crossings/spelna_crossings.toml, build/crossings/BENCH.CORNER.log)"
+	@echo; echo "SPELNA at the crossings (signoff/spelna_crossings.toml, build/crossings/BENCH.CORNER.log)"
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; done; done
 
@@ -66,7 +66,7 @@ crossing-%: netlist
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "simulating $* at $$corner"; \
-	  signoff sim crossings/spelna_crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 \
+	  signoff sim signoff/spelna_crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 \
 	    || { cat build/crossings/$*.$$corner.log; exit 1; }; \
 	  grep -q "^$* $$corner:" build/crossings/$*.$$corner.log || { cat build/crossings/$*.$$corner.log; echo "$* printed no figure at $$corner"; exit 1; }; \
 	done
