@@ -13,8 +13,12 @@ Rload rfout 0 50
 Ven en_source 0 {vdd}
 Ren en_source en 50
 
+* TEMPERATURE
+* The simulator's temperature as a node voltage, for the PTAT targets below.
+Btemperature temperature 0 V = temper
+
 .control
-save i(l.xdut.xlc1.l1) i(l.xdut.xlc2.l1) i(l.xdut.xlc3.l1) i(l.xdut.xlc4.l1)
+save i(l.xdut.xlc1.l1) i(l.xdut.xlc2.l1) i(l.xdut.xlc3.l1) i(l.xdut.xlc4.l1) v(temperature)
 tran 0.1n 200n
 let ic1 = i(l.xdut.xlc1.l1)
 let ic2 = i(l.xdut.xlc2.l1)
@@ -29,5 +33,15 @@ let ic2_ma = ic2_a*1e3
 let ic3_ma = ic3_a*1e3
 let ic4_ma = ic4_a*1e3
 print ic1_ma ic2_ma ic3_ma ic4_ma
+
+* PTAT RATIOS
+* Each current over 3, 3, 4 or 4 mA scaled by (T + 273.15)/300.15.
+meas tran temperature_c avg v(temperature) from=150n to=200n
+let ptat = (temperature_c + 273.15)/300.15
+let ic1_ptat = ic1_a/(3e-3*ptat)
+let ic2_ptat = ic2_a/(3e-3*ptat)
+let ic3_ptat = ic3_a/(4e-3*ptat)
+let ic4_ptat = ic4_a/(4e-3*ptat)
+print ic1_ptat ic2_ptat ic3_ptat ic4_ptat
 .endc
 .end

@@ -136,30 +136,50 @@ Bias and wake-up
 ----------------
 
 The chip draws its PTAT reference out of iref through M0, a diode-connected pMOS of
-two units. A 3 kohm rppd between M0's drain and gate gives M0 the same Vds as the
-outputs. The gate line reaches M1 to M4 (6, 6, 8 and 8 units of W/L = 20/1 um)
-through a 140 kohm rppd filter with 1 pF of cap_cmim to vcc. With the gate
-capacitance of the mirror, the line settles with a tail of about 1 us, which keeps
-noise on the chip's reference line out of the stage currents. Each output feeds an
-Nx = 1 npn13G2 reference with a 20 kohm base resistor (ten times the stage's 2 kohm
-feed) and an rppd emitter resistor. The emitter resistors were trimmed on the mirror
-bench at tt with self-heating on. Part of each stands for ten times its stage's
-emitter coil resistance (7 ohm for stage 1, 15 ohm for stage 2 and 2 ohm for the
-5 pH returns of stages 3 and 4).
+two units of W/L = 20/1 um. The gate line reaches M1 to M4 (6, 6, 8 and 8 units)
+through a 140 kohm rppd filter with 4 pF of cap_cmim to vcc. With the gate
+capacitance of the mirror, the corner from the iref current to a stage current is
+120 kHz at tt (98 kHz at slow_hot and 144 kHz at fast_cold, from an AC run of a copy
+of the mirror deck with a small current beside the reference). It keeps noise on the
+chip's reference line out of the stage currents. Each output reaches its reference
+node through a pMOS switch (Mcut1 to Mcut4, 20 um of W/L = 20/0.3 um for each mirror
+unit). Each reference is an Nx = 1 npn13G2 with an rppd base resistor and an rppd
+emitter resistor, decoupled by 1.5 pF, and feeds its stage base through the stage's
+2 kohm rppd.
 
-In power-down, a hold pMOS pulls the gate line to vcc and an nMOS clamps each
-reference node to gnd. There is no switch at iref. M0 stays diode-connected and
-carries the bench reference in power-down too, so the iref node barely moves when en
-rises, and an external capacitance on the line does not have to slew. The port table
-allows up to 50 pF on iref, and every bench puts 50 pF there.
+In power-down the switches open and an nMOS clamps each reference node to gnd. M0
+keeps carrying the bench reference and nothing else loads the gate line, so the
+filter resistor carries no current and the gate line stays at its operating voltage.
+There is no switch at iref, and an external capacitance on the line does not have to
+slew. The port table allows up to 50 pF on iref, and every bench puts 50 pF there.
+The switches have L = 0.3 um because their leakage at 85 C sets the powered-down
+current (0.25 uA at ff against 1.8 uA with L = 0.13 um).
 
-When en rises, a one-shot (193 kohm rppd and 1 pF delay, minimum sg13_lv gates)
-closes a transmission gate across the filter resistor for about 150 ns, so the gate
-line charges through M0 in tens of nanoseconds. A 4 pF kick capacitor, pulled down
-as en rises, moves the gate line at once. An nMOS discharges the delay node while en
-is low, so the one-shot re-arms after any power-down, however short.
+When en rises, the switches close and M1 to M4 go from their linear region into
+saturation. That moves charge onto the gate line, which sits 36 mV from its settled
+value 5 ns after the edge at slow_cold, and iref also moves by a few millivolts as the
+supply drops. The same edge
+starts a one-shot (193 kohm rppd, 1.7 pF delay and minimum sg13_lv gates) that closes
+a transmission gate across the filter resistor for 200 to 310 ns, so the gate line and
+iref settle together through M0 in tens of nanoseconds. The wake-up rests on the pulse
+lasting longer than about 100 ns, and on no capacitance ratio. In copies of the
+previous 3 us wakeup deck at slow_cold (the first of them also the source of the 36 mV
+above) with a smaller delay capacitor, a 177 ns pulse
+gave 98 ns of settling and a 107 ns pulse 105 ns, against 91 ns at the drawn 298 ns,
+with 0.7% and 1.7% left at 250 ns against 0.4%. An nMOS discharges the delay node
+while en is low, so the one-shot re-arms after any power-down, however short.
 
-.. list-table:: Mirror and wake-up (``signoff sim signoff/spelna.toml BENCH --corner C --samples 0``, schematic)
+Each stage runs at about ten times its reference current. The emitter resistor and a
+base resistor larger than ten times the stage feed set the ratio together. The base
+resistor gains on the stage feed as beta falls (hot, and wcs transistors), which
+makes up for the stage's larger internal emitter drop and its self-heating, so the
+currents follow PTAT. Both resistors were fitted on the mirror bench at the four
+corners: 57 ohm and 33 kohm for stages 1 and 2, 77 ohm and 51 kohm for stages 3
+and 4. The coils' DC resistance (0.04 ohm in Le1, 0.08 ohm in Le2) no longer takes
+part. At slow_cold the outputs keep 0.19 V across M3 and M4, of which Mcut3 and Mcut4
+take 14 mV.
+
+.. list-table:: Mirror (``signoff sim CONFIG mirror --corner C --samples 0``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -167,46 +187,164 @@ is low, so the one-shot re-arms after any power-down, however short.
      - ic2 (mA)
      - ic3 (mA)
      - ic4 (mA)
-     - settle (ns)
-     - one-shot (ns)
+     - ic1_ptat
+     - ic2_ptat
+     - ic3_ptat
+     - ic4_ptat
    * - tt
-     - 3.007
-     - 3.006
-     - 4.000
-     - 3.998
-     - 102.0
-     - 149.1
+     - 3.098
+     - 3.090
+     - 4.075
+     - 4.075
+     - 1.033
+     - 1.030
+     - 1.019
+     - 1.019
    * - slow_hot
-     - 3.407
-     - 3.416
-     - 4.219
-     - 4.218
-     - 149.7
-     - 181.6
+     - 3.681
+     - 3.675
+     - 4.869
+     - 4.869
+     - 1.028
+     - 1.027
+     - 1.020
+     - 1.020
    * - slow_cold
-     - 2.409
-     - 2.417
-     - 3.102
-     - 3.102
-     - 121.2
-     - 176.8
+     - 2.515
+     - 2.509
+     - 3.250
+     - 3.250
+     - 0.994
+     - 0.992
+     - 0.963
+     - 0.963
    * - fast_cold
-     - 2.646
-     - 2.627
-     - 3.728
-     - 3.726
-     - 79.5
-     - 120.5
+     - 2.607
+     - 2.598
+     - 3.265
+     - 3.264
+     - 1.030
+     - 1.027
+     - 0.968
+     - 0.968
+   * - ss_bcs
+     - 3.491
+     - 3.484
+     - 4.594
+     - 4.594
+     - 0.975
+     - 0.973
+     - 0.962
+     - 0.962
+   * - ff_wcs
+     - 2.819
+     - 2.809
+     - 3.681
+     - 3.681
+     - 1.114
+     - 1.110
+     - 1.091
+     - 1.091
+   * - ff_hot
+     - 3.591
+     - 3.581
+     - 4.658
+     - 4.658
+     - 1.003
+     - 1.000
+     - 0.976
+     - 0.976
 
-The one-shot width was read from the gate drive of the transmission gate in a copy
-of the wakeup deck that also saves that node, at the half-swing crossings. Both
-enable edges give the same width to 0.1 ns.
+CONFIG is ``signoff/spelna.toml`` for the four corners and
+``crossings/spelna_crossings.toml`` for ss_bcs, ff_wcs and ff_hot. The ptat columns are
+each current over 3, 3, 4 or 4 mA times (T + 273.15)/300.15 at the simulator's
+temperature.
 
-The stage currents follow PTAT less closely than the plan expects. Stages 1 and 2
-stay about 5% from a pure PTAT scaling of their tt currents at every corner, while
-stages 3 and 4 run 11.6% low at slow_hot, 8% low at slow_cold and 10.6% high at
-fast_cold. Only the tt currents are bound. We will look at the reference emitter
-resistors of stages 3 and 4 when the corners are closed.
+The ratio still rests on the absolute value of rppd, because iref comes from outside
+and nothing cancels rppd's spread. We budget it. At tt transistors, wcs and bcs rppd
+alone move stages 1 and 2 by +3.3% and -3.4% and stages 3 and 4 by +5.0% and -5.2%
+(copies of the mirror deck at tt with the resistor corner changed). The locked
+corners pair wcs rppd with wcs transistors, where the two work against each other.
+At ff_wcs they add, and the currents run 9 to 11% above PTAT.
+
+The kit draws each npn13G2's area with a 10% sigma, so the stage currents spread
+(``signoff sim signoff/spelna.toml mirror --corner tt``, 20 samples, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean (mA)
+     - Sigma over mean
+   * - 1
+     - 2.919
+     - 0.113
+   * - 2
+     - 3.016
+     - 0.125
+   * - 3
+     - 4.032
+     - 0.091
+   * - 4
+     - 4.089
+     - 0.118
+
+.. list-table:: Wake-up (``signoff sim CONFIG wakeup --corner C --samples 0``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Long power-down (ns)
+     - Short power-down (ns)
+     - Worst stage
+     - One-shot (ns)
+   * - tt
+     - 44.1
+     - 13.5
+     - ic2, long
+     - 251
+   * - slow_hot
+     - 33.7
+     - 9.7
+     - ic2, long
+     - 306
+   * - slow_cold
+     - 91.1
+     - 12.0
+     - ic2, long
+     - 298
+   * - fast_cold
+     - 54.0
+     - 24.3
+     - ic4, long
+     - 203
+   * - ss_bcs
+     - 35.2
+     - 8.6
+     - ic2, long
+     - 207
+   * - ff_wcs
+     - 41.5
+     - 48.4
+     - ic3, short
+     - 301
+   * - ff_hot
+     - 29.8
+     - 16.5
+     - ic2, long
+     - 210
+
+Each figure is the time from the 50% point of the en edge until every collector
+current stays within 2% of its settled value. The wakeup bench holds en high for
+800 ns after each edge. ``scripts/settle.py`` takes the settled value at the end of
+each window and fails the run when a current still moves by more than 0.1% over the
+last 200 ns there. The one-shot width was read from the gate drive of the
+transmission gate in a copy of the previous wakeup deck that also saves that node,
+at the half-swing crossings. Both enable edges give the same width to 0.1 ns.
+
+The idle bench at 85 C gives 0.018 uA at slow_hot and 0.250 uA at fast_cold with a
+quiet input, and 0.024 uA and 0.251 uA with the -20 dBm 77 GHz tone, so the tone does
+not turn the stages on (``signoff sim signoff/spelna.toml idle --corner C``,
+schematic).
 
 Cold corners
 ------------

@@ -12,6 +12,13 @@ BAND = 0.02
 LEAST_CURRENT = 0.1e-3
 LEAST_SWING = 0.1
 
+# The settled value is the current at the end of each en-high window, and it counts only
+# when the current stayed within STILL of it over the last TAIL of that window. A bias
+# node behind a large filter resistor can creep for microseconds, and the end of a short
+# window would then be taken for the settled value.
+TAIL = 200e-9
+STILL = 0.001
+
 
 def crossings(time, value, level):
     """Interpolated times and sample indices where value crosses level, rising and falling."""
@@ -57,6 +64,11 @@ def measure(path):
         span = slice(first - 1, end)
         if end <= first or time[end - 1] <= edge:
             raise MeasureError(f"{path}: no sample after the rising edge at {edge * 1e9:.4g} ns")
+        stop = time[end - 1]
+        if stop - edge < TAIL:
+            raise MeasureError(
+                f"{path}: the window after the edge at {edge * 1e9:.4g} ns lasts {(stop - edge) * 1e9:.4g} ns, "
+                f"shorter than the {TAIL * 1e9:g} ns tail that shows a current settled")
         for stage in STAGES:
             current = data[stage][span]
             final = current[-1]
@@ -64,6 +76,14 @@ def measure(path):
                 raise MeasureError(
                     f"{path}: {stage} ends at {final * 1e3:.4g} mA after the edge at {edge * 1e9:.4g} ns; "
                     f"the stage did not turn on (least {LEAST_CURRENT * 1e3:g} mA)")
+            tail = current[time[span] >= stop - TAIL]
+            before = np.interp(stop - TAIL, time[span], current)
+            moved = max(np.abs(tail - final).max(), abs(before - final)) / abs(final)
+            if moved > STILL:
+                raise MeasureError(
+                    f"{path}: {stage} still moves {moved * 100:.3g}% over the last {TAIL * 1e9:g} ns of the "
+                    f"window after the edge at {edge * 1e9:.4g} ns (at most {STILL * 100:g}%), "
+                    f"so the window does not show its settled value")
             settle = settling_time(time[span], current, edge, final)
             results.append((settle, number, edge, stage))
     return results

@@ -19,12 +19,14 @@ def run(*arguments, environment=None):
     return script_run.run(SCRIPT, *arguments, environment=environment)
 
 
-def wakeup(path, edges, falls, stop, taus, finals=None, overshoot=0.0, sign=1.0):
+def wakeup(path, edges, falls, stop, taus, finals=None, overshoot=0.0, sign=1.0, tails=None):
     """Write a wakeup file with en edges of 50 ps and exponential stage currents.
 
     edges and falls are the start times of the rising and falling en ramps. The 50% point
     of a rising ramp is 25 ps after its start, and each current starts from zero there:
     ic = final * (1 - (1 + overshoot) * exp(-t / tau)). taus[edge][stage] in seconds.
+    tails[edge] = (amplitude, tau) adds a slow term -final * amplitude * exp(-t / tau) to
+    every stage after that edge.
     """
     time = np.arange(0, stop + STEP / 2, STEP)
     ramps = np.sort(np.concatenate((edges, np.array(edges) + 50e-12, falls, np.array(falls) + 50e-12)))
@@ -46,6 +48,9 @@ def wakeup(path, edges, falls, stop, taus, finals=None, overshoot=0.0, sign=1.0)
             final = (finals[number] if finals else FINAL)[stage]
             tau = taus[number][stage]
             currents[on, stage] = final * (1 - (1 + overshoot) * np.exp(-(time[on] - middle) / tau))
+            if tails and tails[number]:
+                amplitude, slow = tails[number]
+                currents[on, stage] -= final * amplitude * np.exp(-(time[on] - middle) / slow)
     columns = np.column_stack((time, enable, sign * currents))
     np.savetxt(path, columns, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
     return path
@@ -105,6 +110,72 @@ def test_time_is_measured_from_the_rising_edge(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["settle_long_ns"] == pytest.approx(15 * LN50, abs=TOLERANCE * 1e9)
     assert figures["settle_short_ns"] == pytest.approx(35 * LN50, abs=TOLERANCE * 1e9)
+
+
+def old_settling_ns(path, edge, fall):
+    """Settling time of ic1 with the final value read at the end of the window, as before."""
+    table = np.loadtxt(path, skiprows=1)
+    window = (table[:, 0] > edge + 25e-12) & (table[:, 0] < fall)
+    time, current = table[window, 0], table[window, 2]
+    outside = np.flatnonzero(np.abs(current - current[-1]) > 0.02 * abs(current[-1]))
+    return (time[outside[-1] + 1] - edge) * 1e9
+
+
+def test_slow_tail_that_ends_in_the_window(tmp_path):
+    # A 10% term of 100 ns under a 10 ns step reaches the 2% band at 100 ln 5 ns and has
+    # stopped moving long before the end of the window.
+    taus = [(10e-9,) * 4, (10e-9,) * 4]
+    tails = [(0.1, 100e-9), (0.1, 100e-9)]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, overshoot=-0.1, tails=tails)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(100 * math.log(5), abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(100 * math.log(5), abs=TOLERANCE * 1e9)
+
+
+# SETTLED VALUE
+
+def test_slow_tail_is_not_taken_for_settled(tmp_path):
+    # A 5% term of 1.5 us is still 2.6% short at the end of the 1 us window. Read there,
+    # the current looks settled after about 160 ns, well inside the specification's 500 ns,
+    # but it moves 0.38% over the last 200 ns.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    tails = [(0.05, 1.5e-6), None]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, overshoot=-0.05, tails=tails)
+    assert old_settling_ns(path, EDGES[0], FALLS[0]) == pytest.approx(162, abs=2)
+    fails(path, "ic1 still moves 0.376% over the last 200 ns")
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_still_moving_in_either_window(tmp_path, edge):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    tails = [None, None]
+    tails[edge] = (0.05, 1.5e-6)
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, tails=tails)
+    fails(path, f"after the edge at {EDGES[edge] * 1e9 + 0.025:.4g} ns")
+
+
+def test_tail_at_the_limit(tmp_path):
+    # A 2% term of 1 us moves 0.16% over the last 200 ns and fails, half of it passes.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, tails=[(0.02, 1e-6)] * 2)
+    fails(path, "still moves 0.16")
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, tails=[(0.01, 1e-6)] * 2)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_bump_in_the_tail(tmp_path):
+    # ic3 rises 0.3% and falls back within the last 200 ns of the first window, so its
+    # two ends agree but it has not settled.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    table = np.loadtxt(path, skiprows=1)
+    time = table[:, 0]
+    bump = 0.003 * np.exp(-(((time - (FALLS[0] - 100e-9)) / 20e-9) ** 2))
+    table[:, 4] *= 1 + bump
+    np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    fails(path, "ic3 still moves 0.3")
 
 
 # WORST PICK
@@ -228,6 +299,11 @@ def test_stage_never_on(tmp_path):
     taus = [(20e-9,) * 4, (20e-9,) * 4]
     finals = [(3e-3, 0.05e-3, 4e-3, 4e-3), FINAL]
     fails(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, finals=finals), "ic2 ends at")
+
+
+def test_window_shorter_than_the_tail(tmp_path):
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    fails(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, EDGES[1] + 150e-9, taus), "shorter than the 200 ns tail")
 
 
 def test_no_sample_after_edge(tmp_path):
