@@ -153,31 +153,33 @@ filter resistor carries no current and the gate line stays at its operating volt
 There is no switch at iref, and an external capacitance on the line does not have to
 slew. The port table allows up to 50 pF on iref, and every bench puts 50 pF there.
 The switches have L = 0.3 um because their leakage at 85 C sets the powered-down
-current (0.25 uA at ff against 1.8 uA with L = 0.13 um).
+current. The idle bench gives 0.25 uA with fast_cold's transistors, where switches of
+L = 0.13 um drew 1.8 uA in a short copy of the mirror deck with en low.
 
 When en rises, the switches close and M1 to M4 go from their linear region into
 saturation. That moves charge onto the gate line, which sits 36 mV from its settled
 value 5 ns after the edge at slow_cold, and iref also moves by a few millivolts as the
-supply drops. The same edge
-starts a one-shot (193 kohm rppd, 1.7 pF delay and minimum sg13_lv gates) that closes
-a transmission gate across the filter resistor for 200 to 310 ns, so the gate line and
-iref settle together through M0 in tens of nanoseconds. The wake-up rests on the pulse
-lasting longer than about 100 ns, and on no capacitance ratio. In copies of the
-previous 3 us wakeup deck at slow_cold (the first of them also the source of the 36 mV
-above) with a smaller delay capacitor, a 177 ns pulse
-gave 98 ns of settling and a 107 ns pulse 105 ns, against 91 ns at the drawn 298 ns,
-with 0.7% and 1.7% left at 250 ns against 0.4%. An nMOS discharges the delay node
-while en is low, so the one-shot re-arms after any power-down, however short.
+supply drops. The same edge starts a one-shot (193 kohm rppd, 1.7 pF delay and minimum
+sg13_lv gates) that closes a transmission gate across the filter resistor for 200 to
+310 ns, so the gate line and iref settle together through M0 in tens of nanoseconds.
+The wake-up rests on the pulse lasting longer than about 100 ns, and on no capacitance
+ratio. We ran copies of the previous 3 us wakeup deck at slow_cold with smaller delay
+capacitors (the first of them is also the source of the 36 mV above). A 177 ns pulse
+gave 98 ns of settling and a 107 ns pulse 105 ns, against 91 ns with the drawn 298 ns
+pulse, and left 0.7% and 1.7% at 250 ns against 0.4%. An nMOS discharges the delay
+node while en is low, so the one-shot re-arms after any power-down, however short.
 
 Each stage runs at about ten times its reference current. The emitter resistor and a
 base resistor larger than ten times the stage feed set the ratio together. The base
 resistor gains on the stage feed as beta falls (hot, and wcs transistors), which
 makes up for the stage's larger internal emitter drop and its self-heating, so the
-currents follow PTAT. Both resistors were fitted on the mirror bench at the four
-corners: 57 ohm and 33 kohm for stages 1 and 2, 77 ohm and 51 kohm for stages 3
-and 4. The coils' DC resistance (0.04 ohm in Le1, 0.08 ohm in Le2) no longer takes
-part. At slow_cold the outputs keep 0.19 V across M3 and M4, of which Mcut3 and Mcut4
-take 14 mV.
+currents follow PTAT. Both resistors were fitted at the four corners in copies
+of the mirror deck, to 57 ohm and 33 kohm for stages 1 and 2 and 77 ohm and 51 kohm
+for stages 3 and 4, and the table below is from the mirror bench itself. The coils'
+DC resistance (0.04 ohm in Le1, 0.08 ohm in Le2) no longer takes part. At slow_cold
+M3 and M4 keep 0.19 V from source to drain and Mcut3 and Mcut4 drop 14 mV more. M0
+runs at Vds = Vsg (0.63 V there), so the pMOS ratio is 8% low at slow_cold, and the
+fit takes that in.
 
 .. list-table:: Mirror (``signoff sim CONFIG mirror --corner C --samples 0``, schematic)
    :header-rows: 1
