@@ -259,7 +259,7 @@ fit takes that in.
      - 0.976
 
 CONFIG is ``signoff/spelna.toml`` for the four corners and
-``crossings/spelna_crossings.toml`` for ss_bcs, ff_wcs and ff_hot. The ptat columns are
+``signoff/spelna_crossings.toml`` for ss_bcs, ff_wcs and ff_hot. The ptat columns are
 each current over 3, 3, 4 or 4 mA times (T + 273.15)/300.15 at the simulator's
 temperature.
 
