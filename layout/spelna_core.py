@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -26,21 +27,27 @@ TRAP_C = 4.9
 OUT_C = 5.02
 
 MIRROR = dict(w=20, l=1, ng=2)
-MIRROR_UNITS = {"m0_drain": 2, "vb1": 6, "vb2": 6, "vb3": 8, "vb4": 8}
-REF_BASE = (0.5, 38.42)
-REF_EMITTER = [(10, 2.32), (10, 2.63), (10, 3.84), (10, 3.84)]
+MIRROR_UNITS = {"iref": 2, "drain1": 6, "drain2": 6, "drain3": 8, "drain4": 8}
+REF_BASE = [(0.5, 63.95), (0.5, 63.95), (0.5, 98.98), (0.5, 98.98)]
+REF_EMITTER = [(10, 1.924), (10, 1.924), (10, 2.694), (10, 2.694)]
 REF_DECOUPLE = 32
-DROP = (0.5, 5.5)
 FILTER = (0.5, 269)
 DELAY = (0.5, 376)
-FILTER_C, KICK_C, DELAY_C = 26, 52, 26
+FILTER_C, DELAY_C = 52, 34
+
+# name, w, l, ng, source, drain, with the gate on release_b
+CUT_PMOS = [
+    ("cut1", 120, 0.3, 24, "drain1", "vb1"),
+    ("cut2", 120, 0.3, 24, "drain2", "vb2"),
+    ("cut3", 160, 0.3, 32, "drain3", "vb3"),
+    ("cut4", 160, 0.3, 32, "drain4", "vb4"),
+]
 
 # name, w, l, drain, gate, source
 LOGIC_PMOS = [
-    ("hold", 1, 0.13, "gate", "en_on", "vcc"),
     ("enable_p", 1, 0.13, "en_b", "en", "vcc"),
     ("on_p", 1, 0.13, "en_on", "en_b", "vcc"),
-    ("release_p", 4, 0.13, "release", "en_on", "vcc"),
+    ("release_p", 4, 0.13, "release_b", "en_on", "vcc"),
     ("late_p", 1, 0.13, "late_b", "delay", "vcc"),
     ("pulse_p1", 1, 0.13, "charge_b", "en_on", "vcc"),
     ("pulse_p2", 1, 0.13, "charge_b", "late_b", "vcc"),
@@ -54,7 +61,7 @@ LOGIC_NMOS = [
     ("clamp4", 1, 0.13, "vb4", "en_b", "gnd"),
     ("enable_n", 0.5, 0.13, "en_b", "en", "gnd"),
     ("on_n", 0.5, 0.13, "en_on", "en_b", "gnd"),
-    ("release_n", 2, 0.13, "release", "en_on", "gnd"),
+    ("release_n", 2, 0.13, "release_b", "en_on", "gnd"),
     ("reset", 1, 0.13, "delay", "en_b", "gnd"),
     ("late_n", 0.5, 0.13, "late_b", "delay", "gnd"),
     ("pulse_n1", 1, 0.13, "charge_b", "en_on", "pulse_mid"),
@@ -128,13 +135,18 @@ def terminals(cell, trans):
     return sorted(found, key=lambda point: (point.y, point.x))
 
 
+def on_grid(length):
+    """A length on the 5 nm drawing grid, which a PCell keeps in every shape."""
+    return f"{round(length / 0.005) * 0.005:.3f}u"
+
+
 def resistor(model, width, length, x, y, segments=1, rotation=0):
     """A straight resistor, or an even number in series side by side, so both ends are at the top."""
     if segments == 1:
-        return terminals(*place(model, x, y, rotation, w=f"{width}u", l=f"{length}u", b="0"))
+        return terminals(*place(model, x, y, rotation, w=f"{width}u", l=on_grid(length), b="0"))
     ends = []
     for index in range(segments):
-        ends.append(terminals(*place(model, x + index * 1.5, y, w=f"{width}u", l=f"{round(length / segments, 2)}u", b="0")))
+        ends.append(terminals(*place(model, x + index * 1.5, y, w=f"{width}u", l=on_grid(length / segments), b="0")))
     for index in range(segments - 1):
         joined = 0 if index % 2 == 0 else 1
         a, b = ends[index][joined], ends[index + 1][joined]
@@ -200,6 +212,7 @@ def substrate_tap(x, y):
 
 # FLOOR PLAN
 TOP = 100.0                  # top edge, where the coil pins sit
+FOLD = 11.0                  # longest segment of a folded reference base resistor
 Y_Q = TOP - 10.0             # stage emitters
 PLANE_TOP = Y_Q - 5.5        # the gnd plane stays clear of the RF straps above
 
@@ -287,10 +300,13 @@ for number, stage in enumerate(STAGES, start=1):
     stack(f"vb{s}", vb_x, ref["collector"][1], "M1", "M3")
     substrate_tap(xr + 4.3, yr + 2.6)
 
-    # Base resistor, two segments with both ends at the top
-    rb_x = xr + 6.0
-    vb_end, base_end = resistor("rppd", REF_BASE[0], REF_BASE[1], rb_x, yr + 0.75 - REF_BASE[1] / 2, segments=2)
-    box(f"vb{s}", "M1", xr + 0.8, ref["collector"][1] - 0.12, vb_end.x, ref["collector"][1] + 0.12)
+    # Base resistor, folded below the collector decoupling with both ends at the top
+    rb_x, rb_top = xr + 6.0, dec.bottom - 1.5
+    width, length = REF_BASE[number - 1]
+    segments = 2 * math.ceil(length / (2 * FOLD))
+    vb_end, base_end = resistor("rppd", width, length, rb_x, rb_top - length / segments, segments=segments)
+    box(f"vb{s}", "M1", xr + 0.8, ref["collector"][1] - 0.12, vb_end.x + 0.15, ref["collector"][1] + 0.12)
+    line(f"vb{s}", "M1", vb_end.x, vb_end.y, vb_end.x, ref["collector"][1], 0.3)
     box(f"base{s}", "M1", xr + 0.8, yr - 1.26, xr + 2.15, yr - 1.02)
     stack(f"base{s}", xr + 2.0, yr - 1.14, "M1", "M2")
     line(f"base{s}", "M2", xr + 2.0, yr - 1.14, base_end.x + 0.15, yr - 1.14, 0.3)
@@ -307,7 +323,7 @@ for number, stage in enumerate(STAGES, start=1):
         stack("gnd", xr + offset, low_end.y, "M1", "M4")
 
     # Reference decoupling
-    d_top = min(low_end.y - 2.5, dec.bottom - 4.6)
+    d_top = rb_top - FOLD - 2.6
     ref_mim = capacitor(REF_DECOUPLE, vb_x - 1.5, d_top - REF_DECOUPLE)
     top_plate(f"vb{s}", ref_mim, vb_x, d_top + 1.8)
     bottom_plate("gnd", ref_mim, ref_mim.right + 2.0, ref_mim.center().y, low="M4")
@@ -334,7 +350,7 @@ pins.append(("rfout", "M3", WIDTH - 0.5, out_y))
 
 # BIAS CELL
 class Channel:
-    """Horizontal Metal2 tracks, one for each net."""
+    """Horizontal Metal2 tracks, one for each net, as wide as a via pad so that close pads leave no notch."""
 
     def __init__(self, top_y, nets):
         self.y = {net: top_y - 0.5 - 0.7 * index for index, net in enumerate(nets)}
@@ -359,7 +375,7 @@ class Channel:
 
     def draw(self):
         for net, (low, high) in self.span.items():
-            line(net, "M2", low - 0.15, self.y[net], high + 0.15, self.y[net], 0.3)
+            line(net, "M2", low - 0.195, self.y[net], high + 0.195, self.y[net], 0.39)
 
 
 def mos(model, x, y, w, l, ng, strips, gate, flip, gates, sources):
@@ -387,12 +403,12 @@ def interleave(counts):
     half = {net: count // 2 for net, count in counts.items()}
     order, placed = [], {net: 0 for net in half}
     total = sum(half.values())
-    outputs = [net for net in half if net != "m0_drain"]
-    for step in range(total - half["m0_drain"]):
+    outputs = [net for net in half if net != "iref"]
+    for step in range(total - half["iref"]):
         net = min(outputs, key=lambda name: (placed[name] + 0.5) / half[name] if placed[name] < half[name] else 9)
         order.append(net)
         placed[net] += 1
-    return order + ["m0_drain"] * half["m0_drain"]
+    return order + ["iref"] * half["iref"]
 
 
 bias_top = min(stage["bottom"] for stage in STAGES) - 3.0
@@ -410,7 +426,7 @@ pmos_gates = Channel(vcc_bus_y - 2.0, gate_nets)
 row_height = MIRROR["w"] / MIRROR["ng"]
 p_row_top = pmos_gates.bottom - 1.0
 p_y = p_row_top - row_height
-sd_nets = ["vcc", "m0_drain", "vb1", "vb2", "vb3", "vb4", "gate", "iref", "en_b", "en_on", "release",
+sd_nets = ["vcc", "iref", "drain1", "drain2", "drain3", "drain4", "gate", "en_b", "en_on", "release_b",
            "late_b", "charge_b", "charge"]
 pmos_sd = Channel(p_y - 1.0, sd_nets)
 
@@ -422,10 +438,11 @@ for index, unit in enumerate(units):
         taps.append(cursor)
         cursor += 2.5
     drain = "vcc" if unit == "dummy" else unit
-    gate = "vcc" if unit == "dummy" else ("iref" if unit == "m0_drain" else "gate")
+    gate = {"dummy": "vcc", "iref": "iref"}.get(unit, "gate")
     cursor = mos("pmos", cursor, p_y, MIRROR["w"], MIRROR["l"], MIRROR["ng"], ["vcc", drain, "vcc"],
                  gate, False, pmos_gates, pmos_sd) + 0.7
 taps.append(cursor)
+mirror_right = cursor + 2.5
 cursor += 3.0
 for name, w, l, drain, gate, source in LOGIC_PMOS:
     cursor = mos("pmos", cursor, p_row_top - w, w, l, 1, [source, drain], gate, False, pmos_gates, pmos_sd) + 0.8
@@ -436,13 +453,41 @@ for tap in taps:
     pmos_sd.riser("vcc", tap + 0.75, p_y + 1.5)
 box("vcc", "NWell", bias_x - 0.8, p_y - 0.5, p_right, p_row_top + 0.6)
 
-# nMOS row
-n_sd_nets = ["gnd", "vb1", "vb2", "vb3", "vb4", "en_b", "en_on", "release", "delay", "late_b", "charge_b",
+# Switch row under the mirror, upside down so its strips meet a channel of their own
+cut_sd = Channel(pmos_sd.bottom - 0.5, ["vcc", "drain1", "drain2", "drain3", "drain4", "vb1", "vb2", "vb3", "vb4"])
+cut_y = cut_sd.bottom - 1.0
+cut_finger = max(w / ng for _, w, _, ng, *_ in CUT_PMOS)
+n_sd_nets = ["release_b", "gnd", "vb1", "vb2", "vb3", "vb4", "en_b", "en_on", "delay", "late_b", "charge_b",
              "pulse_mid", "charge", "iref", "gate"]
-nmos_sd = Channel(pmos_sd.bottom - 0.5, n_sd_nets)
+nmos_sd = Channel(cut_y - cut_finger - 1.5, n_sd_nets)
+cut_width = sum(2.5 + ng * (l + 0.38) + 1.1 for _, _, l, ng, *_ in CUT_PMOS) + 2.5
+cursor = (bias_x + mirror_right - cut_width) / 2
+cut_taps, links = [], []
+for name, w, l, ng, source, drain in CUT_PMOS:
+    cut_taps.append(cursor)
+    cursor += 2.5
+    start = cursor
+    strips = [source if index % 2 == 0 else drain for index in range(ng + 1)]
+    cursor = mos("pmos", cursor, cut_y, w, l, ng, strips, "release_b", True, nmos_sd, cut_sd) + 0.8
+    links.append((source, start + 0.15 + 2 * (ng // 4) * (l + 0.38), 2 * (l + 0.38)))
+cut_taps.append(cursor)
+for tap in cut_taps:
+    place("ntap1", tap + 0.25, cut_y - 2.0, w="1u", l="1u")
+    cut_sd.riser("vcc", tap + 0.75, cut_y - 1.5)
+box("vcc", "NWell", cut_taps[0] - 0.8, cut_y - cut_finger - 0.6, cursor + 1.5, cut_y + 0.5)
+
+# Links from each switch's drainN track up to the mirror's, on a source strip clear of the vb lines
+vb_drops = [stage["vb"][0] for stage in STAGES]
+for net, x_link, step in links:
+    while any(abs(x_link - x_drop) < 2.0 for x_drop in vb_drops):
+        x_link += step
+    stack(net, x_link, cut_sd.y[net], "M2", "M3")
+    cut_sd.reach(net, x_link)
+    pmos_sd.drop(net, x_link, cut_sd.y[net])
+
+# nMOS row
 n_y = nmos_sd.bottom - 1.0
-n_gate_nets = ["en_b", "en", "en_on", "delay", "late_b", "charge_b", "charge", "iref", "gate", "m0_drain",
-               "vcc", "release"]
+n_gate_nets = ["en_b", "en", "en_on", "delay", "late_b", "charge_b", "charge", "iref", "gate", "vcc"]
 n_low = n_y - max(w for _, w, *_ in LOGIC_NMOS) - 1.0
 nmos_gates = Channel(n_low, n_gate_nets)
 cursor = bias_x
@@ -458,15 +503,14 @@ nmos_sd.riser("gnd", cursor + 0.5, n_y - 0.5)
 # Passives of the bias cell, each end taken up to the channel above
 passive_top = nmos_gates.bottom - 4.0
 cursor = bias_x
-for net_a, net_b, (width, length), segments in [("m0_drain", "iref", DROP, 2), ("iref", "gate", FILTER, 10),
-                                                 ("en_on", "delay", DELAY, 14)]:
+for net_a, net_b, (width, length), segments in [("iref", "gate", FILTER, 10), ("en_on", "delay", DELAY, 14)]:
     segment = length / segments
     end_a, end_b = resistor("rppd", width, length, cursor, passive_top - 0.43 - segment, segments=segments)
     for net, end in ((net_a, end_a), (net_b, end_b)):
         stack(net, end.x, end.y, "M1", "M3")
         nmos_gates.drop(net, end.x, end.y)
     cursor += segments * 1.5 + 3.0
-for top_net, bottom_net, size in [("vcc", "gate", FILTER_C), ("release", "gate", KICK_C), ("delay", "gnd", DELAY_C)]:
+for top_net, bottom_net, size in [("vcc", "gate", FILTER_C), ("delay", "gnd", DELAY_C)]:
     mim = capacitor(size, cursor + 2.0, passive_top - 3.0 - size)
     top_plate(top_net, mim, cursor + 4.0, passive_top - 1.0)
     nmos_gates.drop(top_net, cursor + 4.0, passive_top - 1.0)
@@ -476,18 +520,20 @@ for top_net, bottom_net, size in [("vcc", "gate", FILTER_C), ("release", "gate",
         bottom_plate(bottom_net, mim, mim.right - 1.0, passive_top - 1.0)
         nmos_gates.drop(bottom_net, mim.right - 1.0, passive_top - 1.0)
     cursor = mim.right + 4.5
-BOTTOM = passive_top - 2.5 - KICK_C - 4.0
+BOTTOM = passive_top - 2.5 - max(FILTER_C, DELAY_C) - 4.0
 
 # vb lines down from the references
 for number, stage in enumerate(STAGES, start=1):
     x_vb, y_vb = stage["vb"]
-    pmos_sd.drop(f"vb{number}", x_vb, y_vb)
+    cut_sd.drop(f"vb{number}", x_vb, y_vb)
 
 # Spines join each net's tracks at the right of the bias cell
-channels = [pmos_gates, pmos_sd, nmos_sd, nmos_gates]
+channels = [pmos_gates, pmos_sd, cut_sd, nmos_sd, nmos_gates]
 spine_x = max(p_right, cursor) + 2.0
 for net in dict.fromkeys(net for channel in channels for net in channel.span):
     used = [channel for channel in channels if net in channel.span]
+    if net.startswith("drain"):  # joined by their links
+        continue
     ys = [channel.y[net] for channel in used] + ([vcc_bus_y] if net == "vcc" else [])
     if len(ys) < 2:
         continue
