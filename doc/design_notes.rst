@@ -442,9 +442,11 @@ kit's SG13_dev PCells one at a time and draws the metal between them. ``make lay
 writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png`` and the
 LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by the
 three leaf netlists). The device sizes sit together at the top of the script and
-follow the leaf netlists. The stages and the RF path are drawn first and the bias
-cell last, so a change to the bias cell leaves the RF straps alone. The core is
-195.9 um by 194.2 um.
+follow the leaf netlists. Every length is drawn on the kit's 5 nm grid, so the
+reference emitter resistors are 1.925 and 2.695 um long against 1.924 and 2.694 um
+in the netlist. The stages and the RF path are drawn first and the bias cell last, so
+a change to the bias cell leaves the RF straps alone. The core is 171.2 um by
+216.7 um.
 
 .. image:: spelna_core_layout.png
 
@@ -481,17 +483,37 @@ collector and vc pins. The other pins are on the left and right edges.
 The mirror pMOS are one row of 30 units of 20 um by 1 um in two fingers, with a dummy
 at each end whose gate, source and drain are on vcc. The units are interleaved
 symmetrically about the two M0 units in the middle (D 3 4 1 2 3 4 1 2 3 4 1 2 3 4 0 0
-4 3 2 1 4 3 2 1 4 3 2 1 4 3 D, by mirror output). Each npn13G2 reference sits 13 um
-below the emitters of its stage transistor (6 um between the two outlines), in the
-same orientation and 2.5 um to the right of the stage's first emitter. Each reference then shares its stage's temperature and the gradients
-across it, so that the mirror ratio holds while the stages heat. Its base resistor,
-emitter resistor and 32 um decoupling capacitor lie under it.
+4 3 2 1 4 3 2 1 4 3 2 1 4 3 D, by mirror output). M0's drains go straight to iref,
+and each output's drains to its own track, drain1 to drain4.
+
+The switches Mcut1 to Mcut4 sit in a row of their own just under the mirror, in that
+order, with ntap1 cells between them. They are drawn upside down in fingers of 5 um
+by 0.3 um (24 for stages 1 and 2, 32 for stages 3 and 4), so their strips meet a
+channel of their own between the two rows and their gates face the nMOS row, where
+release_b runs. Each drainN track in that channel reaches the mirror's drainN track
+through one 9.2 um Metal3 link over its switch, so drainN is the mirror's track and
+that link.
+
+Each npn13G2 reference sits 13 um below the emitters of its stage transistor (6 um
+between the two outlines), in the same orientation and 2.5 um to the right of the
+stage's first emitter. Each reference then shares its stage's temperature and the
+gradients across it, so that the mirror ratio holds while the stages heat. Its
+emitter resistor lies under it. Its base resistor is folded to its right into
+segments of about 10 um (6 for stages 1 and 2, 10 for stages 3 and 4), below the
+collector decoupling capacitor and clear of the damping resistor, and its 32 um
+decoupling capacitor lies below that.
+
+The rest of the bias cell lies under the switch row: the logic nMOS and clamps in one
+row, then the filter resistor, the delay resistor, the 52 um filter capacitor and the
+34 um delay capacitor side by side. Each end of these passives rises straight to the
+gate channel of the nMOS row, which carries the gate line, so the filter capacitor's
+plate is 6 um from the gate line's track.
 
 The decoupling capacitors, the reference emitter resistors and the substrate ties
 return to one ground plane on Metal4 that covers the core below the RF straps. The
 stage emitters leave the core at their own pins (e1 to e4), because their
 degeneration and return coils are outside it. The plane has 2 um holes on
-a 20 um pitch, because the kit's rules ask for a slit in any metal wider than 30 um.
+a 15 um pitch, because the kit's rules ask for a slit in any metal wider than 30 um.
 The substrate is tied to gnd only, through ptap1 cells beside every npn13G2 and in
 the nMOS row, and the pMOS NWell is tied to vcc by ntap1 cells within 20 um of every
 pMOS.
@@ -565,11 +587,11 @@ Each collector line to the next DC block passes the stage's vc pin first, and th
 line from stage 2 also passes the trap capacitor. None of these straps is in
 ``spice/spelna.sp`` yet.
 
-One run of ``signoff run signoff/spelna_core.toml`` gave SIGNOFF PASS: no DRC error,
-an LVS match of 98 devices and 27 ports, the planted layout fault caught by LVS, and
-S21 of the extracted core with its coils as below. The same run reports 38040 um2 of
-area and 1839 fF of extracted wiring capacitance. The coils and the strap inductance
-are as in ``spice/spelna.sp``, which does not yet hold the straps above.
+One run of ``signoff run signoff/spelna_core.toml`` on this layout gave SIGNOFF PASS:
+no DRC error, an LVS match of 99 devices and 27 ports, the planted layout fault caught
+by LVS, and S21 of the extracted core with its coils as below. The same run reports
+37096 um2 of area and 2021 fF of extracted wiring capacitance. The coils and the strap
+inductance are as in ``spice/spelna.sp``, which does not yet hold the straps above.
 
 .. list-table:: S21, least from 88 to 100 GHz (``signoff run signoff/spelna_core.toml``, extracted)
    :header-rows: 1
@@ -577,15 +599,15 @@ are as in ``spice/spelna.sp``, which does not yet hold the straps above.
    * - Corner
      - S21 (dB)
    * - tt
-     - 22.48
+     - 22.43
    * - slow_hot
-     - 15.68
+     - 16.02
    * - fast_cold
-     - 27.18
+     - 26.31
 
-``signoff extract signoff/spelna_core.toml`` gives the capacitance on each RF net
-below, in total. The collector nets carry 6.4 to 8.0 fF against the 6 fF of the
-schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
+``signoff extract signoff/spelna_core.toml`` on this layout gives the capacitance on
+each RF net below, in total. The collector nets carry 6.4 to 8.0 fF against the 6 fF
+of the schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
 
 .. list-table:: Extracted capacitance on the RF nets (fF, ``signoff extract``)
    :header-rows: 1
@@ -625,10 +647,45 @@ rfin carries 2.6 fF, rfout 2.9 fF and trap 3.5 fF. The b3in figure includes the 
 capacitor's top plate and its strap, and vc3 and vc4 include the damping resistors'
 return line.
 
-We have not rerun the models configuration on the extracted core, so every figure in
-the README is still from the schematic. K, B1, S11, noise figure and the other rows
-have not been judged on the extracted core. The straps have not been added to
-``spice/spelna.sp`` or swept.
+Two benches of the models configuration have run on the extracted core, each at one
+corner and without mismatch. The mirror bench at tt
+(``signoff sim signoff/spelna.toml mirror --corner tt --samples 0``) gives the stage
+currents below, against 3.098, 3.090, 4.075 and 4.075 mA on the schematic.
+
+.. list-table:: Mirror at tt (``signoff sim``, extracted)
+   :header-rows: 1
+
+   * - Stage
+     - Current (mA)
+     - Over PTAT
+   * - 1
+     - 3.114
+     - 1.038
+   * - 2
+     - 3.106
+     - 1.035
+   * - 3
+     - 4.111
+     - 1.028
+   * - 4
+     - 4.111
+     - 1.028
+
+The wakeup bench at slow_cold
+(``signoff sim signoff/spelna.toml wakeup --corner slow_cold --samples 0``) ran to the
+end and its deck printed 14.59 mW of supply power, but ``scripts/settle.py`` gave no
+settling time, so neither the settling row nor the power row was judged. The script
+takes the settled value at the sample before en crosses half its swing on the falling
+edge. On the extracted core every collector current has fallen 0.23% by then, 27 ps
+into the edge, and the script reads that as a current still moving. Over the 200 ns
+before the edge begins, the currents move 0.02%. Read by hand from the same record,
+with the settled value taken at the last sample before the edge, the currents settle
+in 79.8 ns after the long power-down and 15.3 ns after the short one, against 91.1
+and 12.0 ns on the schematic.
+
+Every figure in the README is still from the schematic. K, B1, S11, noise
+figure and the other rows have not been judged on the extracted core. The straps have
+not been added to ``spice/spelna.sp`` or swept.
 
 Design failures
 ---------------
