@@ -19,6 +19,10 @@ LEAST_SWING = 0.1
 TAIL = 200e-9
 STILL = 0.001
 
+# A window ends at its last sample with en still within HIGH of its high level, because
+# the currents begin to fall before en reaches the half-swing point of its falling edge.
+HIGH = 0.01
+
 
 def crossings(time, value, level):
     """Interpolated times and sample indices where value crosses level, rising and falling."""
@@ -51,6 +55,7 @@ def measure(path):
     if swing < LEAST_SWING:
         raise MeasureError(f"{path}: en swings {swing:.3g} V, so it has no edges (least {LEAST_SWING} V)")
     level = (enable.min() + enable.max()) / 2
+    high = enable.max() - HIGH * swing
     rising, falling = crossings(time, enable, level)
     if len(rising) < 2:
         raise MeasureError(f"{path}: {len(rising)} rising edge(s) of en, need two (long and short power-down)")
@@ -59,6 +64,8 @@ def measure(path):
     for number, (edge, first) in enumerate(rising, start=1):
         later = [index for moment, index in falling if moment > edge]
         end = later[0] if later else len(time)
+        while end > first and enable[end - 1] < high:
+            end -= 1
         # Start one sample before the edge, so a crossing of the band between that sample
         # and the first one after the edge is still found.
         span = slice(first - 1, end)

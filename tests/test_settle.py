@@ -178,6 +178,28 @@ def test_bump_in_the_tail(tmp_path):
     fails(path, "ic3 still moves 0.3")
 
 
+def test_window_ends_before_the_falling_edge(tmp_path):
+    # The currents fall with en from the start of its falling ramp. Samples 10 and 20 ps into
+    # the ramp are still above en's half swing, and must not be taken for the settled value.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    table = np.loadtxt(path, skiprows=1)
+    rows = []
+    for offset in (10e-12, 20e-12):
+        share = 1 - offset / 50e-12
+        row = table[np.argmin(np.abs(table[:, 0] - FALLS[0]))].copy()
+        row[0] = FALLS[0] + offset
+        row[1] *= share
+        row[2:] *= share
+        rows.append(row)
+    table = np.vstack((table, rows))
+    table = table[np.argsort(table[:, 0])]
+    np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)
+
+
 # WORST PICK
 
 @pytest.mark.parametrize("slow, fast", [(0, 3), (3, 0), (1, 2), (2, 1)])
