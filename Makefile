@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim sizing test clean
+.PHONY: all netlist sim sizing tuning test clean
 
 MAKEFLAGS += --jobs=4
 
@@ -41,6 +41,10 @@ test: netlist
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
+
+# The search takes about 35 minutes with two ngspice runs at once.
+tuning: netlist
+	python3 sizing/rf_tuning.py --out build/tuning
 
 clean:
 	rm -rf build

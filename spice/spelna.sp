@@ -19,42 +19,90 @@ Lskin skin b {10*loss/(2*3.14159265*94e9)}
 Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
 .ends coil
 
+* STRAPS
+* The kit's extraction gives capacitance only, so every strap between a core pin and its
+* coil is a series inductor here, of its drawn length times the inductance of a line over
+* the ground plane. A TopMetal2 strap 5 um wide runs 9.7 um above a Metal1 plane in the
+* kit's typical interconnect stack. The microstrip formula for W/d below 1 (Pozar,
+* Microwave Engineering, section 3.8) gives that line 165 ohm in air, and L = Z0/c gives
+* 0.55 pH for each um whatever the dielectric. Strap losses are left out, because the skin
+* resistance of such a strap gives it a Q near 50 at 94 GHz against the coils' 15.
+.param strap_width = 5
+.param strap_height = 9.7
+.param strap_per_um = {60*ln(8*strap_height/strap_width + strap_width/(4*strap_height))/2.99792458e8*1e-6}
+.param strap_scale = 1
+.subckt strap a b length = 20
+L1 a b {strap_scale*strap_per_um*length}
+.ends strap
+
+* STRAP LENGTHS (um)
+* Estimates for a compact core until the drawn core is measured. The emitter lengths of
+* stages 3 and 4 set their emitter return coils.
+.param strap_rfin = 20 strap_rfout = 20 strap_trap = 20
+.param strap_b1in = 20 strap_b1 = 25 strap_e1 = 12 strap_c1 = 30 strap_vc1 = 20
+.param strap_b2in = 20 strap_b2 = 25 strap_e2 = 12 strap_c2 = 30 strap_vc2 = 20
+.param strap_b3in = 20 strap_b3 = 25 strap_e3 = 10 strap_c3 = 30 strap_vc3 = 20
+.param strap_b4in = 20 strap_b4 = 25 strap_e4 = 10 strap_c4 = 30 strap_vc4 = 20
+
 * COIL VALUES
-.param lb1 = 109.5p le1 = 18.3p lc1 = 80.4p
-.param lb2 = 48.4p le2 = 38.5p lc2 = 62.7p
-.param ltrap = 512.6p
-.param lb3 = 94.6p lc3 = 56.1p
-.param lb4 = 97.1p lc4 = 67.9p
-.param lreturn = 5p
+* Each coil is tuned net of the straps at its ends.
+.param lb1 = 81.6p le1 = 14.8p lc1 = 58.0p
+.param lb2 = 23.0p le2 = 15.8p lc2 = 33.9p
+.param ltrap = 506.5p
+.param lb3 = 58.1p lc3 = 38.0p
+.param lb4 = 60.5p lc4 = 50.0p
 
 .subckt spelna rfin rfout vcc gnd en iref
-Xcore rfin rfout vcc gnd en iref
+Xcore core_rfin core_rfout vcc gnd en iref
 + b1in b1 e1 c1 vc1
 + b2in b2 e2 c2 vc2
 + b3in b3 e3 c3 vc3
 + b4in b4 e4 c4 vc4
 + trap spelna_core
 
+* PORTS
+Xstrap_rfin rfin core_rfin strap length = {strap_rfin}
+Xstrap_rfout core_rfout rfout strap length = {strap_rfout}
+
 * STAGE 1
-Xlb1 b1in b1 coil inductance = {lb1}
-Xle1 e1 gnd coil inductance = {le1}
-Xlc1 vc1 c1 coil inductance = {lc1}
+Xstrap_b1in b1in coil_b1in strap length = {strap_b1in}
+Xlb1 coil_b1in coil_b1 coil inductance = {lb1}
+Xstrap_b1 coil_b1 b1 strap length = {strap_b1}
+Xstrap_e1 e1 coil_e1 strap length = {strap_e1}
+Xle1 coil_e1 gnd coil inductance = {le1}
+Xstrap_vc1 vc1 coil_vc1 strap length = {strap_vc1}
+Xlc1 coil_vc1 coil_c1 coil inductance = {lc1}
+Xstrap_c1 coil_c1 c1 strap length = {strap_c1}
 
 * STAGE 2
-Xlb2 b2in b2 coil inductance = {lb2}
-Xle2 e2 gnd coil inductance = {le2}
-Xlc2 vc2 c2 coil inductance = {lc2}
+Xstrap_b2in b2in coil_b2in strap length = {strap_b2in}
+Xlb2 coil_b2in coil_b2 coil inductance = {lb2}
+Xstrap_b2 coil_b2 b2 strap length = {strap_b2}
+Xstrap_e2 e2 coil_e2 strap length = {strap_e2}
+Xle2 coil_e2 gnd coil inductance = {le2}
+Xstrap_vc2 vc2 coil_vc2 strap length = {strap_vc2}
+Xlc2 coil_vc2 coil_c2 coil inductance = {lc2}
+Xstrap_c2 coil_c2 c2 strap length = {strap_c2}
 
 * TRAP
-Xltrap trap gnd coil inductance = {ltrap}
+Xstrap_trap trap coil_trap strap length = {strap_trap}
+Xltrap coil_trap gnd coil inductance = {ltrap}
 
 * STAGE 3
-Xlb3 b3in b3 coil inductance = {lb3}
-Xle3 e3 gnd coil inductance = {lreturn}
-Xlc3 vc3 c3 coil inductance = {lc3}
+Xstrap_b3in b3in coil_b3in strap length = {strap_b3in}
+Xlb3 coil_b3in coil_b3 coil inductance = {lb3}
+Xstrap_b3 coil_b3 b3 strap length = {strap_b3}
+Xle3 e3 gnd coil inductance = {strap_scale*strap_per_um*strap_e3}
+Xstrap_vc3 vc3 coil_vc3 strap length = {strap_vc3}
+Xlc3 coil_vc3 coil_c3 coil inductance = {lc3}
+Xstrap_c3 coil_c3 c3 strap length = {strap_c3}
 
 * STAGE 4
-Xlb4 b4in b4 coil inductance = {lb4}
-Xle4 e4 gnd coil inductance = {lreturn}
-Xlc4 vc4 c4 coil inductance = {lc4}
+Xstrap_b4in b4in coil_b4in strap length = {strap_b4in}
+Xlb4 coil_b4in coil_b4 coil inductance = {lb4}
+Xstrap_b4 coil_b4 b4 strap length = {strap_b4}
+Xle4 e4 gnd coil inductance = {strap_scale*strap_per_um*strap_e4}
+Xstrap_vc4 vc4 coil_vc4 strap length = {strap_vc4}
+Xlc4 coil_vc4 coil_c4 coil inductance = {lc4}
+Xstrap_c4 coil_c4 c4 strap length = {strap_c4}
 .ends spelna

@@ -19,7 +19,7 @@ Xstage4 c3 b4in b4 e4 c4 vc4 vb4 vcc gnd lna_stage_gain
 Xbias iref en vb1 vb2 vb3 vb4 vcc gnd lna_bias
 
 * TRAP AND OUTPUT
-Xctrap b3in trap cap_cmim w=4.9e-6 l=4.9e-6 m=1
+Xctrap b3in trap cap_cmim w=3.56e-6 l=3.56e-6 m=1
 Xcout c4 rfout cap_cmim w=5.02e-6 l=5.02e-6 m=1
 
 * WIRE LOADS

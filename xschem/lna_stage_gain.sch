@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l101 lab=b}
 C {lab_pin.sym} 20 30 0 1 {name=l102 lab=e}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=gnd}
 T {Nx = 4 at 4 mA, 1 mA an emitter for fT} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l104 lab=in}
 C {lab_pin.sym} 260 30 0 0 {name=l105 lab=bin}
 T {input DC block, series C of the match} 240 45 0 0 0.15 0.15 {}

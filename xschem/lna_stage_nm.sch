@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l101 lab=b}
 C {lab_pin.sym} 20 30 0 1 {name=l102 lab=e}
 C {lab_pin.sym} 20 0 0 1 {name=l103 lab=gnd}
 T {Nx = 6 puts Re Zopt near 50 ohm at 3 mA} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=4.98e-6 l=4.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=4.54e-6 l=4.54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l104 lab=in}
 C {lab_pin.sym} 260 30 0 0 {name=l105 lab=bin}
 T {input DC block, series C of the match} 240 45 0 0 0.15 0.15 {}

@@ -1,0 +1,76 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sizing"))
+import rf_tuning  # noqa: E402
+
+# S21, S11, S22, peak, 94 GHz, 77 GHz, K, B1 for each coil form and supply wiring
+SWEEPS = {
+    ("0", "50p"): "17.5 -20 -12 19.0 18.9 10.3 30 0.0006",
+    ("0", "200p"): "17.3 -21 -13 19.1 19.2 10.1 25 0.0007",
+    ("1", "50p"): "17.6 -19 -14 19.0 19.0 11.0 12 0.0005",
+    ("1", "200p"): "17.4 -22 -11 18.8 18.7 10.0 40 0.0008",
+}
+
+
+def output(order):
+    lines = ["Circuit: SPELNA tuning run", "No. of Data Rows : 200"]
+    lines += [f"sweep {coil} {wiring} {SWEEPS[(coil, wiring)]}" for coil, wiring in order]
+    return "\n".join(lines) + "\n"
+
+
+def test_worst_of_four_sweeps_in_both_orders():
+    forward = rf_tuning.sweep_figures(output(list(SWEEPS)))
+    backward = rf_tuning.sweep_figures(output(list(reversed(list(SWEEPS)))))
+    for figures in (forward, backward):
+        assert figures["s21_min_db"] == 17.3
+        assert figures["s11_max_db"] == -19
+        assert figures["s22_max_db"] == -11
+        assert figures["k_min"] == 12
+        assert figures["b1_min"] == 0.0005
+    # The 94 and 77 GHz gains come from the series coil form as the tran94 and p1db benches use it
+    assert forward["gain_94_db"] == 18.9
+    assert forward["gain_77_db"] == 10.3
+
+
+def test_missing_sweep_fails():
+    with pytest.raises(RuntimeError, match="3 of 4"):
+        rf_tuning.sweep_figures(output(list(SWEEPS)[:3]))
+
+
+def test_garbled_sweep_fails():
+    text = output(list(SWEEPS)).replace("17.5 -20", "17.5 nan")
+    with pytest.raises(RuntimeError, match="not finite"):
+        rf_tuning.sweep_figures(text)
+    text = output(list(SWEEPS)).replace("17.5 -20", "17.5 -2O")
+    with pytest.raises(RuntimeError, match="garbled"):
+        rf_tuning.sweep_figures(text)
+
+
+def corners():
+    corner = {"s21_min_db": 17.5, "s11_max_db": -15, "s22_max_db": -12, "s21_peak_db": 19, "gain_94_db": 19,
+              "gain_77_db": 10, "k_min": 10, "b1_min": 1e-3, "nf_94_db": 5}
+    return {"slow_hot": dict(corner, nf_94_db=6.0), "tt": dict(corner, s21_min_db=22, nf_94_db=4.5),
+            "fast_cold": dict(corner, s21_min_db=24, s21_peak_db=26, gain_94_db=26)}
+
+
+def test_score_of_a_design_inside_every_budget():
+    assert rf_tuning.score(corners()) == pytest.approx(-17.5)
+
+
+def test_score_counts_each_miss_with_its_sign():
+    figures = corners()
+    figures["fast_cold"]["gain_94_db"] = 28
+    figures["fast_cold"]["s21_peak_db"] = 28
+    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2)
+    figures = corners()
+    figures["slow_hot"]["s21_min_db"] = 17.0
+    assert rf_tuning.score(figures) == pytest.approx(-17.0 + 5 * 0.3)
+    figures = corners()
+    figures["tt"]["s11_max_db"] = -9
+    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2)
+    figures = corners()
+    figures["fast_cold"]["k_min"] = 0.7
+    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 5)
