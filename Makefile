@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim sizing tuning test clean
+.PHONY: all netlist sim sizing tuning tuning-report test clean
 
 MAKEFLAGS += --jobs=4
 
@@ -45,6 +45,9 @@ sizing:
 # The search takes about 35 minutes with two ngspice runs at once.
 tuning: netlist
 	python3 sizing/rf_tuning.py --out build/tuning
+
+tuning-report: netlist
+	python3 sizing/rf_tuning.py --report-only --out build/tuning-report
 
 clean:
 	rm -rf build
