@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing test crossings clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings clean
 
 MAKEFLAGS += --jobs=4
 
@@ -73,6 +73,13 @@ crossing-%: netlist
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
+
+# The search takes about 35 minutes with two ngspice runs at once.
+tuning: netlist
+	python3 sizing/rf_tuning.py --out build/tuning
+
+tuning-report: netlist
+	python3 sizing/rf_tuning.py --report-only --out build/tuning-report
 
 clean:
 	rm -rf build
