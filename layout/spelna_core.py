@@ -14,16 +14,16 @@ PNG = os.path.join(ROOT, "doc", "spelna_core_layout.png")
 # DEVICE SIZES
 # These follow spice/spelna_core.sp and build/*.spice. Lengths in um, capacitors square.
 STAGES = [
-    dict(nx=6, c_in=4.98, damping=None),
-    dict(nx=6, c_in=4.98, damping=None),
-    dict(nx=4, c_in=3.6, damping=26.44),
-    dict(nx=4, c_in=3.6, damping=26.44),
+    dict(nx=6, c_in=4.54, damping=None),
+    dict(nx=6, c_in=4.54, damping=None),
+    dict(nx=4, c_in=3.31, damping=26.44),
+    dict(nx=4, c_in=3.31, damping=26.44),
 ]
 FEED = (0.5, 3.6)          # rppd, vbias to base
 SUPPLY_R = (2.0, 3.45)     # rsil, vcc to vc
 DAMPING_W = 2.0            # rppd, vc to c
 DECOUPLE = 17.38           # cap_cmim, vc to gnd
-TRAP_C = 4.9
+TRAP_C = 3.56
 OUT_C = 5.02
 
 MIRROR = dict(w=20, l=1, ng=2)
@@ -234,10 +234,13 @@ for number, stage in enumerate(STAGES, start=1):
     # Input DC block
     in_x = x + 1.5
     c_in = stage["c_in"]
-    mim = capacitor(c_in, x + 3.2, Y_Q - 1.5 - c_in / 2)
+    # Top edge 0.77 um above the emitters, so the via island's TopMetal1 overlaps the plate.
+    mim = capacitor(c_in, x + 3.2, Y_Q + 0.77 - c_in)
     in_net = "rfin" if number == 1 else f"c{number - 1}"
     top_plate(in_net, mim, in_x, Y_Q + 1.24, low="M2")
-    bin_x = mim.right + 2.0
+    # The block keeps a slot of at least 3.6 um, so the reference capacitors of stages 3 and 4
+    # stay far enough apart for TopMetal1 whatever the block's size.
+    bin_x = mim.left + max(c_in, 3.6) + 2.0
     bottom_plate(f"b{s}in", mim, bin_x, Y_Q - 1.5)
     strap(f"b{s}in", "DC block to pin", bin_x, Y_Q - 1.5, TOP)
     if number == 1:

@@ -20,13 +20,16 @@ Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
 .ends coil
 
 * STRAPS
-* The kit's extraction gives capacitance only, so every strap between a core pin and its
-* coil is a series inductor here, of its drawn length times the inductance of a line over
-* the ground plane. A TopMetal2 strap 5 um wide runs 9.7 um above a Metal1 plane in the
-* kit's typical interconnect stack. The microstrip formula for W/d below 1 (Pozar,
-* Microwave Engineering, section 3.8) gives that line 165 ohm in air, and L = Z0/c gives
-* 0.55 pH for each um whatever the dielectric. Strap losses are left out, because the skin
-* resistance of such a strap gives it a Q near 50 at 94 GHz against the coils' 15.
+* The kit's extraction gives capacitance only, so every strap between a device and its
+* core pin is a series inductor here, of its drawn length times 0.55 pH an um. That is a
+* line of 165 ohm, the microstrip formula for W/d below 1 (Pozar, Microwave Engineering,
+* section 3.8) for 5 um of TopMetal2 9.7 um above Metal1 in the kit's typical stack, with
+* L = Z0/c. The drawn straps are 2 um of Metal3 whose return runs at the edge of the
+* Metal4 plane, and the self-inductance of a straight bar of that section (Grover,
+* Inductance Calculations, the formula for a bar of rectangular cross section) gives
+* 0.53 pH an um over 10 um, close enough that one rule serves both. Strap losses are left
+* out, because the skin resistance of a strap gives it a Q near 50 at 94 GHz against the
+* coils' 15.
 .param strap_width = 5
 .param strap_height = 9.7
 .param strap_per_um = {60*ln(8*strap_height/strap_width + strap_width/(4*strap_height))/2.99792458e8*1e-6}
@@ -36,21 +39,24 @@ L1 a b {strap_scale*strap_per_um*length}
 .ends strap
 
 * STRAP LENGTHS (um)
-* Estimates for a compact core until the drawn core is measured. The emitter lengths of
-* stages 3 and 4 set their emitter return coils.
-.param strap_rfin = 20 strap_rfout = 20 strap_trap = 20
-.param strap_b1in = 20 strap_b1 = 25 strap_e1 = 12 strap_c1 = 30 strap_vc1 = 20
-.param strap_b2in = 20 strap_b2 = 25 strap_e2 = 12 strap_c2 = 30 strap_vc2 = 20
-.param strap_b3in = 20 strap_b3 = 25 strap_e3 = 10 strap_c3 = 30 strap_vc3 = 20
-.param strap_b4in = 20 strap_b4 = 25 strap_e4 = 10 strap_c4 = 30 strap_vc4 = 20
+* As drawn by layout/spelna_core.py, which prints them. The trap strap adds the 12.5 um
+* line from the trap capacitor to the b3in strap, and each vc strap the 9 um of TopMetal1
+* from its decoupling capacitor. The emitter lengths of stages 3 and 4 are their return
+* coils. The lines from each collector to the next DC block (10 to 19 um of Metal2) lie
+* inside the core between two of its devices, so no run gives them inductance.
+.param strap_rfin = 5.5 strap_rfout = 7.26 strap_trap = 23.98
+.param strap_b1in = 11.5 strap_b1 = 11.14 strap_e1 = 10 strap_c1 = 8.76 strap_vc1 = 18.5
+.param strap_b2in = 11.5 strap_b2 = 11.14 strap_e2 = 10 strap_c2 = 8.76 strap_vc2 = 18.5
+.param strap_b3in = 11.5 strap_b3 = 11.14 strap_e3 = 10 strap_c3 = 8.76 strap_vc3 = 18.5
+.param strap_b4in = 11.5 strap_b4 = 11.14 strap_e4 = 10 strap_c4 = 8.76 strap_vc4 = 18.5
 
 * COIL VALUES
-* Each coil is tuned net of the straps at its ends.
-.param lb1 = 81.6p le1 = 14.8p lc1 = 58.0p
-.param lb2 = 23.0p le2 = 15.8p lc2 = 33.9p
-.param ltrap = 506.5p
-.param lb3 = 58.1p lc3 = 38.0p
-.param lb4 = 60.5p lc4 = 50.0p
+* Each coil is tuned net of the straps at its ends. Lb1 also takes up the rfin strap.
+.param lb1 = 101.9p le1 = 15.9p lc1 = 70.5p
+.param lb2 = 35.3p le2 = 16.9p lc2 = 46.4p
+.param ltrap = 504.3p
+.param lb3 = 70.4p lc3 = 50.5p
+.param lb4 = 72.8p lc4 = 62.5p
 
 .subckt spelna rfin rfout vcc gnd en iref
 Xcore core_rfin core_rfout vcc gnd en iref
