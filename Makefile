@@ -44,11 +44,19 @@ sim-%: netlist
 	@test -s build/signoff/spelna.sim.$*/spec/table.md || { cat build/sim-$*.log; echo "$* printed no table"; exit 1; }
 
 # TESTS AND SIGN-OFF
-# Every configuration is run whole. SIGNOFF FAIL or ERROR exits non-zero and fails the target
-# after the pending list is printed.
+# Every configuration is run whole, all at once, each into its own log, and the logs are
+# printed in turn. SIGNOFF FAIL or ERROR, or a run that left no exit status, fails the
+# target after the pending list is printed.
 test: netlist layout
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@rm -f build/signoff-*.status; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # CROSSINGS
