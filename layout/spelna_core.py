@@ -29,7 +29,7 @@ OUT_C = 5.02
 MIRROR = dict(w=20, l=1, ng=2)
 MIRROR_UNITS = {"iref": 2, "drain1": 6, "drain2": 6, "drain3": 8, "drain4": 8}
 REF_BASE = [(0.5, 63.95), (0.5, 63.95), (0.5, 98.98), (0.5, 98.98)]
-REF_EMITTER = [(10, 1.924), (10, 1.924), (10, 2.694), (10, 2.694)]
+REF_EMITTER = [(10, 1.6), (10, 1.6), (10, 2.694), (10, 2.694)]
 REF_DECOUPLE = 32
 FILTER = (0.5, 269)
 DELAY = (0.5, 376)

@@ -215,7 +215,7 @@ C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=Rbase1 model=rppd w=5e-07 l=6.395e-05 
 C {lab_pin.sym} 200 1070 0 0 {name=l134 lab=vb1}
 C {lab_pin.sym} 200 1130 0 0 {name=l135 lab=base1}
 T {33 kohm, more than 10 x the 2 kohm stage feed, so the reference gains on the stage as beta falls} 180 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Remitter1 model=rppd w=1e-05 l=1.924e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=Remitter1 model=rppd w=1e-05 l=1.6e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l136 lab=emitter1}
 C {lab_pin.sym} 0 1330 0 0 {name=l137 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=Cdecouple1 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -239,7 +239,7 @@ C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=Rbase2 model=rppd w=5e-07 l=6.395e-05 
 C {lab_pin.sym} 900 1070 0 0 {name=l148 lab=vb2}
 C {lab_pin.sym} 900 1130 0 0 {name=l149 lab=base2}
 T {33 kohm, more than 10 x the 2 kohm stage feed, so the reference gains on the stage as beta falls} 880 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=Remitter2 model=rppd w=1e-05 l=1.924e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=Remitter2 model=rppd w=1e-05 l=1.6e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 700 1270 0 0 {name=l150 lab=emitter2}
 C {lab_pin.sym} 700 1330 0 0 {name=l151 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 900 1300 0 0 {name=Cdecouple2 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -410,8 +410,8 @@ C {lab_pin.sym} 3980 900 0 0 {name=l257 lab=charge_b}
 C {lab_pin.sym} 4020 870 0 1 {name=l258 lab=gate}
 C {lab_pin.sym} 4020 900 0 1 {name=l259 lab=vcc}
 T {units are separate instances, so each draws its own mismatch} 0 740 0 0 0.15 0.15 {}
-T {57 ohm, trimmed with Rbase1 for PTAT stage current at the four corners} -20 1345 0 0 0.15 0.15 {}
-T {57 ohm, as Remitter1. Le2 adds only 0.08 ohm of DC resistance.} 680 1345 0 0 0.15 0.15 {}
+T {49 ohm, trimmed with Rbase1 for PTAT stage current at the four corners, centred at tt} -20 1345 0 0 0.15 0.15 {}
+T {49 ohm, as Remitter1. Le2 adds only 0.08 ohm of DC resistance.} 680 1345 0 0 0.15 0.15 {}
 T {77 ohm, trimmed with Rbase3 for PTAT stage current at the four corners} 1380 1345 0 0 0.15 0.15 {}
 T {77 ohm, trimmed with Rbase3 for PTAT stage current at the four corners} 2080 1345 0 0 0.15 0.15 {}
 T {1.5 pF, 3 ns with the 2 kohm feed} 880 1345 0 0 0.15 0.15 {}
