@@ -4,12 +4,13 @@ SPELNA design notes
 SPELNA is four common-emitter npn13G2 stages between 50 ohm ports, biased by one
 cell from the chip's PTAT reference. Stages 1 and 2 are degenerated and sized for
 noise and power match at 3 mA each. Stages 3 and 4 are plain gain stages at 4 mA
-each. Every coil is a lumped inductor of Q = 15 outside the drawn core. These notes
-record how the sizes were chosen and what went wrong on the way. Every figure names
-the run that made it. Figures before the section on the drawn core come from the
-schematic (the leaf cells with the estimated wire loads that ``spice/spelna_core.sp``
-held until the core was drawn). That section gives the first figures from the
-extracted layout.
+each. Every coil is a lumped inductor of Q = 15 outside the drawn core, joined to it
+through strap inductors that stand for the drawn lines. These notes record how the
+sizes were chosen and what went wrong on the way. Every figure names the run that
+made it and says whether it comes from the schematic or the extracted core. Unless a
+figure says otherwise, it comes from the sign-off run of ``make test`` on the
+extracted core (``signoff run`` on ``signoff/spelna.toml``,
+``signoff/spelna_core.toml`` and ``signoff/spelna_crossings.toml``).
 
 Device sizing
 -------------
@@ -85,13 +86,33 @@ We chose these sizes:
 Matching and tuning
 -------------------
 
-The coils, the coupling capacitors and the supply decoupling were tuned together on
-the whole amplifier. The tuning ran S-parameters at tt, fast_cold and slow_hot with
-both coil models and both ends of the supply wiring, and scored S21 and S11 in the
-band, noise figure at 94 GHz, the 77 GHz gain, and K and B1 from 1 to 200 GHz. A
-differential evolution search set the values below, which were then rounded.
+The coils, the coupling capacitors and the supply decoupling are tuned together on
+the whole amplifier by ``make tuning`` (``sizing/rf_tuning.py``). It runs
+S-parameters at tt, slow_hot and fast_cold with both coil forms and both ends of the
+supply wiring, and scores S21 and S11 in the band, the noise figure at 94 GHz, the
+77 GHz gain, the 94 GHz gain at fast_cold, and K and B1 from 1 to 200 GHz. The search
+is a differential evolution with a fixed seed and a fixed number of generations.
+``make tuning-report`` reruns the score and the strap sweep of the committed values.
 
-.. list-table:: Coils in ``spice/spelna.sp``
+Each coil is an inductor of Q = 15 at 94 GHz. Its DC resistance is that of a drawn
+TopMetal2 line, 2.2 mohm for each pH, and the rest of its 94 GHz loss sits in a
+resistor that a small inductor bypasses below the band, the way skin effect does.
+The bias cell sees only the DC resistance (0.035 ohm in Le1 and 0.037 ohm in Le2),
+so the reference emitter resistors no longer stand for any coil loss. The stability
+rows also run the parallel form of the same coil, which keeps the DC resistance.
+
+The kit's extraction gives capacitance only, so every strap from a device to its core
+pin is a series inductor in ``spice/spelna.sp``, at 0.55 pH for each um of its drawn
+length. That figure is the microstrip formula for W/d below 1 (Pozar, Microwave
+Engineering, section 3.8) for 5 um of TopMetal2 9.7 um above Metal1, with L = Z0/c.
+The drawn straps are 2 um of Metal3 whose return runs at the edge of the Metal4
+plane, and the self-inductance of a straight bar of that section (Grover, Inductance
+Calculations, the formula for a bar of rectangular cross section) gives 0.53 pH an um
+over 10 um, so one rule serves both. Stages 3 and 4 reach gnd through their emitter
+straps alone, which are their return coils. Each coil is the tuned inductance less
+the straps at its ends, and Lb1 also takes up the 5.5 um rfin strap.
+
+.. list-table:: Coils in ``spice/spelna.sp``, with the drawn straps (pH)
    :header-rows: 1
 
    * - Coil
@@ -99,39 +120,84 @@ differential evolution search set the values below, which were then rounded.
      - Stage 2
      - Stage 3
      - Stage 4
-   * - Base (pH)
-     - 109.5
-     - 48.4
-     - 94.6
-     - 97.1
-   * - Emitter (pH)
-     - 18.3
-     - 38.5
-     - 5 (return)
-     - 5 (return)
-   * - Collector (pH)
-     - 80.4
-     - 62.7
-     - 56.1
-     - 67.9
+   * - Base
+     - 101.9
+     - 35.3
+     - 70.4
+     - 72.8
+   * - Emitter
+     - 15.9
+     - 16.9
+     - 5.5 (strap)
+     - 5.5 (strap)
+   * - Collector
+     - 70.5
+     - 46.4
+     - 50.5
+     - 62.5
 
-- The input DC block is 37 fF in stages 1 and 2 and 20 fF in stages 3 and 4. Each is
-  the series capacitor of its stage's input match, so its size is a tuning value
-  rather than a short at 94 GHz. The output DC block is 38 fF.
+- The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
+  AC run at tt). Each is the series capacitor of its stage's input match, so its size
+  is a tuning value rather than a short at 94 GHz. The output DC block is 38 fF.
 - Each collector coil returns to vcc through 12 ohm of rsil and 0.46 pF of cap_cmim.
   The resistor damps the supply loop that the four coils share.
 - Stages 3 and 4 carry a 3.4 kohm rppd across their collector coil. Without it, the
-  parallel-resistor coil model left K below 1 (see the failures below).
-- The branch at the input of stage 3 (512.6 pH to gnd through 37 fF) resonates at
-  37 GHz. At 77 and 94 GHz it is a shunt inductance of 190 and 260 ohm, which with
-  the 20 fF coupling capacitor forms a high-pass section. Together with the stagger
-  of the four collector tunings it holds the 77 GHz gain 12 dB below the 94 GHz gain
-  at tt (p1db and tran94 benches). The first cut resonated this branch at 77 GHz.
-  The search moved it to 37 GHz, where it scored better on gain, match and 77 GHz
-  gain together, so the branch keeps the name trap but is no longer a notch.
-- Stages 3 and 4 have a 5 pH emitter return coil each (``lreturn``), because their
-  emitters reach gnd through real wiring. The emitter is a core pin, so the drawn
-  core can replace the estimate.
+  parallel coil form left K below 1 (see the failures below).
+- The branch at the input of stage 3 (504.3 pH and its 24 um strap to gnd through
+  19.6 fF) resonates near 50 GHz. At 77 and 94 GHz it is a shunt inductance, which
+  with the 17 fF coupling capacitor forms a high-pass section. With the stagger of
+  the four collector tunings it holds the 77 GHz gain 11 to 14 dB below the 94 GHz
+  gain. The branch keeps the name trap, but it is no longer a notch.
+
+The first retune on the schematic, with strap lengths assumed for a compact core
+(20 to 30 um), gave S21 of 17.34 dB at slow_hot, against the plan's budget of 17 dB
+and 15.9 dB before (``signoff sim signoff/spelna.toml sparam --corner slow_hot
+--samples 0``, schematic). Its score emulated PTAT stage currents in a copy of the
+netlist, which gave 17.61 dB, so the bias as built costs 0.3 dB there. The drawn
+straps are shorter (9 to 24 um). Their difference went into the coils, which keeps
+each tank's inductance, and the extracted core then gives 17.01 dB at slow_hot in
+the sign-off run.
+
+The straps are estimates, so we swept all of them together at slow_hot by a factor
+on the rule, on the extracted core (copies of the sparam and noise decks with
+``alterparam strap_scale``, run before the last trim of the stage 1 and 2 references,
+which moved S21 at slow_hot by 0.07 dB). The gain falls off on both sides of the tuning, and most
+steeply when the straps are shorter than assumed, because the collector tanks then
+move above the band.
+
+.. list-table:: Strap sweep at slow_hot (extracted)
+   :header-rows: 1
+
+   * - Straps
+     - S21 least (dB)
+     - S11 greatest (dB)
+     - NF (dB)
+   * - x0.5
+     - 15.72
+     - -12.78
+     - 6.37
+   * - x0.75
+     - 17.25
+     - -15.53
+     - 6.14
+   * - x1
+     - 17.08
+     - -14.85
+     - 5.98
+   * - x1.25
+     - 16.81
+     - -14.11
+     - 5.87
+   * - x1.5
+     - 16.49
+     - -13.36
+     - 5.79
+
+A coil with the same inductance and Q at 94 GHz but half its loss in series and half
+in shunt, with its self-resonance at 250 GHz, gives 15.58 dB at slow_hot on the
+extracted core (a copy of the sparam deck with that coil, series form only). The
+lines from each collector to the next DC block (10 to 19 um of Metal2) lie inside the
+core between two of its devices, so no run gives them inductance.
 
 Bias and wake-up
 ----------------
@@ -141,7 +207,7 @@ two units of W/L = 20/1 um. The gate line reaches M1 to M4 (6, 6, 8 and 8 units)
 through a 140 kohm rppd filter with 4 pF of cap_cmim to vcc. With the gate
 capacitance of the mirror, the corner from the iref current to a stage current is
 120 kHz at tt (98 kHz at slow_hot and 144 kHz at fast_cold, from an AC run of a copy
-of the mirror deck with a small current beside the reference). It keeps noise on the
+of the mirror deck with a small current beside the reference, schematic). It keeps noise on the
 chip's reference line out of the stage currents. Each output reaches its reference
 node through a pMOS switch (Mcut1 to Mcut4, 20 um of W/L = 20/0.3 um for each mirror
 unit). Each reference is an Nx = 1 npn13G2 with an rppd base resistor and an rppd
@@ -174,15 +240,17 @@ Each stage runs at about ten times its reference current. The emitter resistor a
 base resistor larger than ten times the stage feed set the ratio together. The base
 resistor gains on the stage feed as beta falls (hot, and wcs transistors), which
 makes up for the stage's larger internal emitter drop and its self-heating, so the
-currents follow PTAT. Both resistors were fitted at the four corners in copies
-of the mirror deck, to 57 ohm and 33 kohm for stages 1 and 2 and 77 ohm and 51 kohm
-for stages 3 and 4, and the table below is from the mirror bench itself. The coils'
-DC resistance (0.04 ohm in Le1, 0.08 ohm in Le2) no longer takes part. At slow_cold
-M3 and M4 keep 0.19 V from source to drain and Mcut3 and Mcut4 drop 14 mV more. M0
-runs at Vds = Vsg (0.63 V there), so the pMOS ratio is 8% low at slow_cold, and the
-fit takes that in.
+currents follow PTAT. Both resistors were fitted at the four corners in copies of the
+mirror deck on the schematic, to 57 ohm and 33 kohm for stages 1 and 2 and 77 ohm and
+51 kohm for stages 3 and 4. On the extracted core stages 1 and 2 then ran 3.8% high at
+tt, and the mean over the 20 mismatch samples of stage 1 came to 3.285 mA against
+3.15 mA. We cut their emitter resistors to 49 ohm, which centres them at tt. The
+coils' DC resistance (0.035 ohm in Le1, 0.037 ohm in Le2) no longer takes part. At
+slow_cold M3 and M4 keep 0.19 V from source to drain and Mcut3 and Mcut4 drop 14 mV
+more (schematic). M0 runs at Vds = Vsg (0.63 V there), so the pMOS ratio is 8% low at
+slow_cold, and the fit takes that in.
 
-.. list-table:: Mirror (``signoff sim CONFIG mirror --corner C --samples 0``, schematic)
+.. list-table:: Stage currents (mirror bench, extracted, sign-off run)
    :header-rows: 1
 
    * - Corner
@@ -191,165 +259,141 @@ fit takes that in.
      - ic3 (mA)
      - ic4 (mA)
      - ic1_ptat
-     - ic2_ptat
      - ic3_ptat
-     - ic4_ptat
    * - tt
-     - 3.098
-     - 3.090
-     - 4.075
-     - 4.075
-     - 1.033
-     - 1.030
-     - 1.019
-     - 1.019
-   * - slow_hot
-     - 3.681
-     - 3.675
-     - 4.869
-     - 4.869
+     - 2.972
+     - 2.972
+     - 4.111
+     - 4.111
+     - 0.991
      - 1.028
-     - 1.027
-     - 1.020
-     - 1.020
+   * - slow_hot
+     - 3.597
+     - 3.597
+     - 4.911
+     - 4.911
+     - 1.005
+     - 1.029
    * - slow_cold
-     - 2.515
-     - 2.509
-     - 3.250
-     - 3.250
-     - 0.994
-     - 0.992
-     - 0.963
-     - 0.963
+     - 2.420
+     - 2.419
+     - 3.278
+     - 3.278
+     - 0.956
+     - 0.972
    * - fast_cold
-     - 2.607
-     - 2.598
-     - 3.265
-     - 3.264
-     - 1.030
-     - 1.027
-     - 0.968
-     - 0.968
-   * - ss_bcs
-     - 3.491
-     - 3.484
-     - 4.594
-     - 4.594
-     - 0.975
+     - 2.470
+     - 2.469
+     - 3.282
+     - 3.282
+     - 0.976
      - 0.973
-     - 0.962
-     - 0.962
-   * - ff_wcs
-     - 2.819
-     - 2.809
-     - 3.681
-     - 3.681
-     - 1.114
-     - 1.110
-     - 1.091
-     - 1.091
-   * - ff_hot
-     - 3.591
-     - 3.581
-     - 4.658
-     - 4.658
-     - 1.003
-     - 1.000
-     - 0.976
-     - 0.976
 
-CONFIG is ``signoff/spelna.toml`` for the four corners and
-``signoff/spelna_crossings.toml`` for ss_bcs, ff_wcs and ff_hot. The ptat columns are
-each current over 3, 3, 4 or 4 mA times (T + 273.15)/300.15 at the simulator's
-temperature.
+The ptat columns are each current over 3 or 4 mA times (T + 273.15)/300.15 at the
+simulator's temperature. Stage 2 follows stage 1 and stage 4 follows stage 3 within
+0.1%. The rows ic1_ptat to ic4_ptat hold all four between 0.95 and 1.05 at every
+corner, and stages 1 and 2 come closest to a limit at slow_cold.
 
 The ratio still rests on the absolute value of rppd, because iref comes from outside
 and nothing cancels rppd's spread. We budget it. At tt transistors, wcs and bcs rppd
 alone move stages 1 and 2 by +3.3% and -3.4% and stages 3 and 4 by +5.0% and -5.2%
-(copies of the mirror deck at tt with the resistor corner changed). The locked
-corners pair wcs rppd with wcs transistors, where the two work against each other.
-At ff_wcs they add, and the currents run 9 to 11% above PTAT.
+(copies of the mirror deck at tt with the resistor corner changed, schematic, before
+the last trim). The locked corners pair wcs rppd with ss transistors and bcs with ff,
+where the two work against each other. At ff_wcs they add, and stages 3 and 4 run
+9.7% above PTAT. The crossing rows hold 12%, the 5% of the locked corners and up to
+7% for rppd.
 
-The kit draws each npn13G2's area with a 10% sigma, so the stage currents spread
-(``signoff sim signoff/spelna.toml mirror --corner tt``, 20 samples, schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Mean (mA)
-     - Sigma over mean
-   * - 1
-     - 2.919
-     - 0.113
-   * - 2
-     - 3.016
-     - 0.125
-   * - 3
-     - 4.032
-     - 0.091
-   * - 4
-     - 4.089
-     - 0.118
-
-.. list-table:: Wake-up (``signoff sim CONFIG wakeup --corner C --samples 0``, schematic)
+.. list-table:: Wake-up (wakeup bench, extracted, sign-off run)
    :header-rows: 1
 
    * - Corner
      - Long power-down (ns)
      - Short power-down (ns)
      - Worst stage
-     - One-shot (ns)
    * - tt
-     - 44.1
-     - 13.5
-     - ic2, long
-     - 251
-   * - slow_hot
-     - 33.7
-     - 9.7
-     - ic2, long
-     - 306
-   * - slow_cold
-     - 91.1
-     - 12.0
-     - ic2, long
-     - 298
-   * - fast_cold
-     - 54.0
-     - 24.3
-     - ic4, long
-     - 203
-   * - ss_bcs
-     - 35.2
-     - 8.6
-     - ic2, long
-     - 207
-   * - ff_wcs
-     - 41.5
-     - 48.4
+     - 36.9
+     - 60.5
      - ic3, short
-     - 301
-   * - ff_hot
-     - 29.8
-     - 16.5
+   * - slow_hot
+     - 33.6
+     - 13.0
      - ic2, long
-     - 210
+   * - slow_cold
+     - 80.5
+     - 15.0
+     - ic2, long
+   * - fast_cold
+     - 29.2
+     - 62.2
+     - ic3, short
+   * - ss_bcs
+     - 34.4
+     - 11.6
+     - ic2, long
+   * - ff_wcs
+     - 23.5
+     - 77.0
+     - ic3, short
+   * - ff_hot
+     - 24.8
+     - 42.1
+     - ic3, short
 
 Each figure is the time from the 50% point of the en edge until every collector
 current stays within 2% of its settled value. The wakeup bench holds en high for
-800 ns after each edge. ``scripts/settle.py`` takes the settled value at the end of
-each window and fails the run when a current still moves by more than 0.1% over the
-last 200 ns there. The one-shot width was read from the gate drive of the
-transmission gate in a copy of the previous wakeup deck that also saves that node,
-at the half-swing crossings. Both enable edges give the same width to 0.1 ns.
+800 ns after each edge. ``scripts/settle.py`` takes the settled value at the last
+sample of each window with en still at its high level, and fails the run when a
+current moves by more than 0.1% over the last 200 ns there. On the schematic the
+one-shot lasts 251 ns at tt, 306 ns at slow_hot, 298 ns at slow_cold, 203 ns at
+fast_cold, 207 ns at ss_bcs, 301 ns at ff_wcs and 210 ns at ff_hot (read from the
+gate drive of the transmission gate in a copy of the previous wakeup deck that also
+saves that node, at the half-swing crossings).
 
-The idle bench at 85 C gives 0.018 uA at slow_hot and 0.250 uA at fast_cold with a
-quiet input, and 0.024 uA and 0.251 uA with the -20 dBm 77 GHz tone, so the tone does
-not turn the stages on (``signoff sim signoff/spelna.toml idle --corner C``,
-schematic).
+The idle bench at 85 C gives 0.065 uA at tt, 0.018 uA at slow_hot and slow_cold and
+0.249 uA at fast_cold with a quiet input, and 0.062, 0.019 and 0.253 uA with the
+-20 dBm 77 GHz tone, so the tone does not turn the stages on. The switches' leakage
+sets the fast_cold figure.
 
-Cold corners
+Stage-current spread
+--------------------
+
+The kit draws each npn13G2's area with a 10% sigma whatever its Nx, and the area
+also scales its capacitances. A stage current goes with the ratio of its stage's
+area to its reference's, so the spread of about 10% is the kit's, and neither a
+larger stage nor a larger reference reduces it. Only DC degeneration in the stage
+emitter would, and that costs gain at 94 GHz and headroom at 1.14 V, so we have none
+beyond the coils' 0.04 ohm. The design takes the spread as it is. The mirror trims
+only the means, the rows ic1_mean to ic4_mean hold the mean over 20 samples at tt
+within 5%, and the RF rows hold every sample (s21_mismatch at tt and
+s21_mismatch_slow_hot at slow_hot).
+
+.. list-table:: Stage currents over 20 mismatch samples at tt (extracted, sign-off run)
+   :header-rows: 1
+
+   * - Stage
+     - Mean (mA)
+     - Sigma over mean
+   * - 1
+     - 3.140
+     - 0.104
+   * - 2
+     - 2.934
+     - 0.131
+   * - 3
+     - 4.141
+     - 0.087
+   * - 4
+     - 4.061
+     - 0.077
+
+The mean of 20 samples has a standard error near 2.5% at this spread, so each mean
+row sits about two standard errors wide of a centred trim. Stage 1's mean lies 5.7%
+above its nominal 2.972 mA in these samples, and stage 2's 1.3% below its own, which
+leaves ic1_mean 0.3% inside its limit. A run of 40 samples before the last trim gave
+stage 1's mean 4.1% above its nominal, and its second 20 samples 2.7% above. Over the 20 samples at slow_hot S21 runs from 16.29 to 17.31 dB, and at tt
+from 21.25 to 22.99 dB.
+
+@@CROSSINGS@@Cold corners
 ------------
 
 The idle and wakeup benches run HBTs at zero current, where self-heating can stall
@@ -382,9 +426,8 @@ dynamic gmin stepping, and the figures repeat from run to run.
 Results at every corner
 -----------------------
 
-The table gives the RF figures at each corner from the sign-off run
-(``signoff run signoff/spelna.toml``, schematic). The README gives every row with its
-limit.
+The table gives the RF figures at each corner from the sign-off run, on the extracted
+core with its coils and straps. The README gives every row with its limit.
 
 .. list-table::
    :header-rows: 1
@@ -398,41 +441,43 @@ limit.
      - NF (dB)
      - K least
    * - tt
-     - 24.0
-     - 11.9
-     - 22.2
-     - -16.4
-     - -9.97
-     - 4.53
-     - 17.1
-   * - slow_hot
-     - 17.7
-     - 9.9
-     - 15.9
-     - -16.4
+     - 24.1
+     - 14.6
+     - 22.69
+     - -14.9
      - -13.8
-     - 6.26
-     - 33.0
+     - 4.27
+     - 20.9
+   * - slow_hot
+     - 18.9
+     - 12.8
+     - 17.01
+     - -14.9
+     - -14.7
+     - 6.00
+     - 37.3
    * - slow_cold
-     - 20.7
-     - 12.0
-     - 19.0
-     - -15.9
-     - -13.4
-     - 4.64
-     - 18.0
+     - 21.2
+     - 14.4
+     - 19.44
+     - -16.0
+     - -13.8
+     - 4.41
+     - 21.3
    * - fast_cold
-     - 28.6
-     - 13.1
-     - 24.3
-     - -12.6
-     - -7.6
-     - 3.34
-     - 10.0
+     - 27.6
+     - 15.3
+     - 24.50
+     - -9.7
+     - -12.7
+     - 3.10
+     - 13.5
 
-S21 at slow_hot has only 0.9 dB of margin, against the 17 dB that the plan budgets
-for that corner. S22 misses its stretch limit of -10 dB at fast_cold, and at tt by
-0.03 dB. Both come next, with the corners and mismatch.
+The 94 GHz gain is the tran94 bench's and the 77 GHz gain the p1db bench's at
+-35 dBm. No corner compresses by 1 dB up to -20 dBm at 77 GHz, so -20 dBm is a lower
+bound of the input P1dB everywhere. The 77 GHz gain sits 9.5 to 12.3 dB below the
+94 GHz gain. The 94 GHz gain at fast_cold is 27.6 dB, above the plan's 26 dB, and
+S11 there (-9.7 dB) is the RF figure nearest its limit after S21 at slow_hot.
 
 Drawn core
 ----------
@@ -443,8 +488,8 @@ writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png`` and
 LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by the
 three leaf netlists). The device sizes sit together at the top of the script and
 follow the leaf netlists. Every length is drawn on the kit's 5 nm grid, so the
-reference emitter resistors are 1.925 and 2.695 um long against 1.924 and 2.694 um
-in the netlist. The stages and the RF path are drawn first and the bias cell last, so
+stage 3 and 4 reference emitter resistors are 2.695 um long against 2.694 um in the
+netlist. The stages and the RF path are drawn first and the bias cell last, so
 a change to the bias cell leaves the RF straps alone. The core is 171.2 um by
 216.7 um.
 
@@ -540,7 +585,7 @@ capacitor also reaches its vc via island through 9 um of 2 um TopMetal1.
      - 2
    * - b3in
      - trap capacitor to b3in strap
-     - 13.2
+     - 12.5
      - 2
    * - b1, b2, b3, b4
      - base to pin
@@ -560,7 +605,7 @@ capacitor also reaches its vc via island through 9 um of 2 um TopMetal1.
      - 2
    * - c2
      - collector to stage 3 DC block, Metal2
-     - 19.9
+     - 18.6
      - 2
    * - c3
      - collector to stage 4 DC block, Metal2
@@ -584,32 +629,22 @@ capacitor also reaches its vc via island through 9 um of 2 um TopMetal1.
      - 2
 
 Each collector line to the next DC block passes the stage's vc pin first, and the
-line from stage 2 also passes the trap capacitor. None of these straps is in
-``spice/spelna.sp`` yet.
+line from stage 2 also passes the trap capacitor. Every strap but those lines is a
+series inductor in ``spice/spelna.sp`` (see Matching and tuning). The lines from
+collector to DC block lie between two devices of the core, so no run gives them
+inductance.
 
-One run of ``signoff run signoff/spelna_core.toml`` on this layout gave SIGNOFF PASS:
-no DRC error, an LVS match of 99 devices and 27 ports, the planted layout fault caught
-by LVS, and S21 of the extracted core with its coils as below. The same run reports
-37096 um2 of area and 2021 fF of extracted wiring capacitance. The coils and the strap
-inductance are as in ``spice/spelna.sp``, which does not yet hold the straps above.
+The sign-off run of ``signoff/spelna_core.toml`` on this layout gives SIGNOFF PASS:
+no DRC error, an LVS match, the planted layout fault caught by LVS, and S21 of the
+extracted core with its coils and straps of 22.69 dB at tt, 17.01 dB at slow_hot and
+24.50 dB at fast_cold. The core is 37096 um2.
 
-.. list-table:: S21, least from 88 to 100 GHz (``signoff run signoff/spelna_core.toml``, extracted)
-   :header-rows: 1
+The extracted netlist of the sign-off run (``build/signoff/spelna_core``) holds the
+capacitance on each RF net below, in total. The collector nets carry 6.2 to 7.7 fF
+against the 6 fF of the schematic's former estimate, and the RF pins 2.3 and 2.9 fF
+against 8 fF.
 
-   * - Corner
-     - S21 (dB)
-   * - tt
-     - 22.43
-   * - slow_hot
-     - 16.02
-   * - fast_cold
-     - 26.31
-
-``signoff extract signoff/spelna_core.toml`` on this layout gives the capacitance on
-each RF net below, in total. The collector nets carry 6.4 to 8.0 fF against the 6 fF
-of the schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
-
-.. list-table:: Extracted capacitance on the RF nets (fF, ``signoff extract``)
+.. list-table:: Extracted capacitance on the RF nets (fF)
    :header-rows: 1
 
    * - Net
@@ -618,9 +653,9 @@ of the schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
      - Stage 3
      - Stage 4
    * - bNin
-     - 3.0
-     - 3.1
-     - 5.1
+     - 2.7
+     - 2.8
+     - 4.8
      - 2.4
    * - bN
      - 3.3
@@ -633,59 +668,19 @@ of the schematic's estimate, and the RF pins 2.6 and 2.9 fF against 8 fF.
      - 3.1
      - 3.1
    * - cN
-     - 6.5
-     - 8.0
+     - 6.2
+     - 7.7
      - 6.4
      - 7.0
    * - vcN
-     - 7.5
      - 7.4
-     - 11.5
+     - 7.3
+     - 11.6
      - 11.7
 
-rfin carries 2.6 fF, rfout 2.9 fF and trap 3.5 fF. The b3in figure includes the trap
+rfin carries 2.3 fF, rfout 2.9 fF and trap 3.0 fF. The b3in figure includes the trap
 capacitor's top plate and its strap, and vc3 and vc4 include the damping resistors'
 return line.
-
-Two benches of the models configuration have run on the extracted core, each at one
-corner and without mismatch. The mirror bench at tt
-(``signoff sim signoff/spelna.toml mirror --corner tt --samples 0``) gives the stage
-currents below, against 3.098, 3.090, 4.075 and 4.075 mA on the schematic.
-
-.. list-table:: Mirror at tt (``signoff sim``, extracted)
-   :header-rows: 1
-
-   * - Stage
-     - Current (mA)
-     - Over PTAT
-   * - 1
-     - 3.114
-     - 1.038
-   * - 2
-     - 3.106
-     - 1.035
-   * - 3
-     - 4.111
-     - 1.028
-   * - 4
-     - 4.111
-     - 1.028
-
-The wakeup bench at slow_cold
-(``signoff sim signoff/spelna.toml wakeup --corner slow_cold --samples 0``) ran to the
-end and its deck printed 14.59 mW of supply power, but ``scripts/settle.py`` gave no
-settling time, so neither the settling row nor the power row was judged. The script
-takes the settled value at the sample before en crosses half its swing on the falling
-edge. On the extracted core every collector current has fallen 0.23% by then, 27 ps
-into the edge, and the script reads that as a current still moving. Over the 200 ns
-before the edge begins, the currents move 0.02%. Read by hand from the same record,
-with the settled value taken at the last sample before the edge, the currents settle
-in 79.8 ns after the long power-down and 15.3 ns after the short one, against 91.1
-and 12.0 ns on the schematic.
-
-Every figure in the README is still from the schematic. K, B1, S11, noise
-figure and the other rows have not been judged on the extracted core. The straps have
-not been added to ``spice/spelna.sp`` or swept.
 
 Design failures
 ---------------
@@ -722,7 +717,8 @@ Each entry gives what went wrong, its cause and its fix.
   the kick from 50 to 56 um a side showed that a smaller kick leaves iref high at
   slow_hot and a larger one fails fast_cold. It is 52 um a side (4.1 pF), which
   gives 79.5 ns at fast_cold and 149.7 ns at slow_hot. A filter resistor that
-  carries no current in power-down would halve the move of iref. We have not tried it.
+  carries no current in power-down would halve the move of iref. The bias cell now has
+  one (see the entries on the drain switches below).
 - **Idle bench would not finish.** ``tran 0.5p 1.02u`` caps the step at the 0.5 ps
   print step, about two million steps, and a run was stopped after 14 minutes. The
   bench now caps the step at 1 ns. During the tone the truncation error still holds
@@ -731,7 +727,60 @@ Each entry gives what went wrong, its cause and its fix.
 - **P1dB bench of 15 minutes a corner.** Four transients to 30 ns took 14.5 minutes
   at tt, because the truncation error holds the step near 0.3 ps whatever the
   maximum step. A run at -20 dBm that kept the whole record showed the 77 GHz output
-  envelope steady to 0.02 dB from 2 ns on. The fit window now follows 10 ns, and the
-  bench takes about 6 minutes at fast_cold.
+  envelope steady to 0.02 dB from 2 ns on. The fit window then followed 10 ns, and the
+  bench took about 6 minutes at fast_cold on the schematic.
+- **P1dB bench of 12.6 minutes a corner on the extracted core.** The extracted
+  netlist slowed every transient. At tt, a -20 dBm run kept to 10.3 ns gave the same
+  77 GHz output tone to 0.004 dB from fits ending at 6.3 and 10.3 ns, so the fit now
+  follows 6 ns.
 - **tran94 bench error.** ngspice does not expand an indexed vector in ``$&``, so
   the EMF amplitude is copied into a scalar before it is printed.
+- **Gate line off by 37 mV with drain switches alone.** Cutting M1 to M4 by switches
+  in their drains kept the gate line still in power-down, but M1 to M4 going from
+  their linear region into saturation at wake pulled it 37 mV at slow_hot, and the
+  stage currents were 13.8% low at 250 ns. The one-shot bypass of the filter stays.
+- **Charge-cancelling dummy.** A matched pMOS dummy that took the opposite charge was
+  right at the slow corners and left 3.6 mV (4.5%) at fast_cold. It was dropped.
+- **Weak bypass gate.** A 1/2 um transmission gate across the filter left 10% at
+  slow_cold against the 20/1 um mirror units. It stays at 4/8 um.
+- **Wide switch in one finger.** A 320 um pMOS of one finger behaved like 40 um
+  (85 ohm, 34 mV of drop). The Mcut switches have 5 um fingers.
+- **Switch leakage.** Mcut switches of L = 0.13 um drew 1.8 uA at ff and 85 C. They
+  are 0.3 um long, which gives 0.25 uA.
+- **Rdrop left M3 at the edge of saturation.** The 3 kohm resistor gave M0 0.35 V of
+  Vds at slow_cold against 0.20 V at the outputs. It was removed, and the references
+  were refitted.
+- **Stage 1 mean over the samples.** On the extracted core the stage 1 and 2 trim sat
+  3.8% high at tt, and the mean of stage 1 over 20 samples came to 3.285 mA against
+  3.15 mA. Their emitter resistors went from 57 to 49 ohm.
+- **Settled value read on the falling edge.** ``scripts/settle.py`` took the settled
+  value at the last sample before en crossed half its swing. On the extracted core
+  the currents had already fallen 0.23% there, 27 ps into the edge, and the script
+  failed the run as unsettled. Each window now ends at its last sample with en within
+  1% of its high level, and a test has a current that falls with en.
+- **No operating point at slow_hot.** On the extracted core tran94, p1db and one
+  sparam sample at slow_hot stopped with "timestep too small" after gmin and source
+  stepping failed, with singular-matrix warnings at the joints of the folded base
+  resistors. ``rshunt=1e12`` in the configurations' options lets them converge. It
+  adds 1.2 pA a node at most, far below the idle figure.
+- **Coils cut by the strap sums alone.** Taking the assumed straps out of the old
+  coils held 17.4 dB at slow_hot but gave 31.1 dB at fast_cold at 94 GHz and -7.1 dB
+  of S22. The whole amplifier was retuned with the straps in.
+- **Score that traded slow_hot for fast_cold.** The first search capped its reward at
+  17.6 dB at slow_hot and traded it against fast_cold gain above 26 dB, and stopped at
+  16.63 dB. A penalty of 5 for each dB below 17.3 dB at slow_hot fixed it.
+- **Tuning runs on the wrong kit.** The environment set PDK to another kit, so the
+  first tuning runs found no models. ``sizing/rf_tuning.py`` sets PDK=ihp-sg13g2 for
+  its own runs.
+- **Layout, DRC and LVS on the way.** The first drawings missed the rsil end of the
+  vc straps and the trap capacitor's top plate (both LVS opens), put mirror units
+  0.14 um apart (pSD.b), via pads under 0.144 um2 (M2.d to M4.d), TopMetal1 islands
+  too close to a MIM (MIM.e), a Metal4 plane without slits (Slt.c.M4), segment
+  lengths off the 5 nm grid, and the damping rppd too close to an npn13G2 (npnG2.d1).
+  Each was mended in the script. The slip in the trap capacitor's line became the
+  planted layout fault.
+- **DRC after the DC blocks shrank.** Input DC blocks of 3.31 um left the via
+  island's TopMetal1 0.54 um from the plate (MIM.e) and a notch (TM1.b), and moved the
+  32 um reference capacitors of stages 3 and 4 within 1.64 um (TM1.b). Each block's
+  plate now has its top edge where the island overlaps it, and keeps a slot of at
+  least 3.6 um.

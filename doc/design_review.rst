@@ -4,9 +4,10 @@ SPELNA design review
 The plan was reviewed before design work by working concrete cases through it at
 the worst corners and by recomputing its budgets. A second reading of the plan and
 the specification added three cases. This table keeps each finding in our words,
-with its severity, the fix, the run that covers it and its state on the first whole
-circuit. States name the run that was read. "Schematic" means the leaf cells with
-estimated wire loads, because nothing is drawn yet.
+with its severity, the fix, the run that covers it and its state now. States come
+from the sign-off run of ``make test`` unless they name another run. "Extracted"
+means the drawn core with its coils and strap inductors, and "schematic" the leaf
+cells with the wire-load estimates that the core had before it was drawn.
 
 First review
 ------------
@@ -28,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met. S21 is 15.9 dB and the 94 GHz gain 17.7 dB at slow_hot in the sign-off run, a thin margin.
+     - Met. S21 is 17.01 dB and the 94 GHz gain 18.9 dB at slow_hot, extracted.
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -44,7 +45,7 @@ First review
      - The interstage network and the stagger of the collector tunings hold the
        77 GHz gain well below the 94 GHz gain. Stages 3 and 4 run at 4 mA.
      - p1db_77 at every corner
-     - Met. No 1 dB compression up to -20 dBm at tt, slow_hot and fast_cold, -20.4 dBm at slow_cold. The 77 GHz gain is 13 dB at fast_cold against 28.6 dB at 94 GHz.
+     - Met. No 1 dB compression up to -20 dBm at any corner, extracted. The 77 GHz gain is 15.3 dB at fast_cold against 27.6 dB at 94 GHz.
    * - 4
      - At slow_hot NFmin, input loss and lost stage gain add up to about 8.5 dB of
        noise figure.
@@ -52,7 +53,7 @@ First review
      - PTAT bias holds the stage gain. The budget counts feed resistors and input
        loss at 85 C.
      - nf at slow_hot
-     - Met. 6.26 dB at slow_hot and 4.53 dB at tt.
+     - Met. 6.00 dB at slow_hot and 4.27 dB at tt, extracted.
    * - 5
      - Stage currents miss 3, 3, 4 and 4 mA by 8 to 18% through the unmirrored
        emitter coil resistance, unequal self-heating and base current.
@@ -61,7 +62,7 @@ First review
        coil resistance, and M1 to M4 are trimmed against the mirror bench at tt
        with self-heating on.
      - mirror bench, ic spread rows and the project's ic mean rows (3, 3, 4 and 4 mA within 5% over 20 samples at tt)
-     - Fixed at tt (3.007, 3.006, 4.000 and 3.998 mA). Stages 3 and 4 stray 8 to 12% from PTAT at the other corners, which no row binds yet.
+     - Fixed. Rows ic1_ptat to ic4_ptat hold every stage within 5% of PTAT at every corner (0.956 to 1.029, extracted).
    * - 6
      - Subtracting a fixed 100 uA leaves the 1 Mohm current of the bench in the
        idle figure, 2.26 uA against 2 uA.
@@ -78,14 +79,14 @@ First review
        stays diode-connected and carries the bench current in power-down, so no
        switch sits at iref (see case 3 of the second reading).
      - idle_current at every corner at 85 C
-     - Fixed. At most 0.114 uA at 85 C at every corner.
+     - Fixed. At most 0.249 uA at 85 C at every corner, extracted. The gate line no longer has a hold pMOS, because pMOS switches in the mirror drains now cut M1 to M4.
    * - 8
      - After a power-down shorter than the one-shot, the delay node is still
        charged, no pulse comes and the gate line takes 3 us to return.
      - serious
      - An nMOS resets the delay node while en is low.
      - wakeup bench, second rising edge after 50 ns of power-down
-     - Fixed. The wake after 50 ns of power-down settles in 40 to 147 ns over the corners.
+     - Fixed. The wake after 50 ns of power-down settles in 13 to 62 ns over the corners, extracted.
    * - 9
      - A series-resistor coil of Q = 15 at 94 GHz over-damps far below the band, so
        K and B1 can pass on damping that a real coil lacks.
@@ -93,7 +94,7 @@ First review
      - K and B1 are judged with the series form and with a parallel-resistor coil
        of the same Q at 94 GHz, and the lower of each is printed.
      - rollett_k, stability_b1 at every corner
-     - Fixed. K is at least 10.0 and B1 at least 0.00024 over both coil models and both supply inductances. B1 is smallest at 1 GHz, where both ports reflect almost fully through their DC blocks.
+     - Fixed. K is at least 13.5 and B1 at least 0.00026 over both coil models and both supply inductances, extracted. B1 is smallest at 1 GHz, where both ports reflect almost fully through their DC blocks.
    * - 10
      - HBT self-heating can stall ngspice at zero current or when cold, and the idle
        and wakeup benches run there.
@@ -108,20 +109,20 @@ First review
      - Wire loads sit in ``spice/spelna_core.sp`` while the leaves are the listed
        cells, and go in the change that draws the core.
      - extracted runs
-     - Open until the core is drawn, listed in signoff/pending.
+     - Fixed. ``spice/spelna_core.sp`` has no wire loads, and every bench simulates the extracted core.
    * - 12
      - The CPU estimate missed the model's own compression and wake-up runs.
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - The sign-off run takes 6 minutes on 8 cores without the model. The p1db bench is the longest, about 6 minutes a corner, after its fit window moved from 30 ns to 10 ns.
+     - @@CI12@@
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.
      - added
      - The reference nodes are clamped to gnd in power-down.
      - idle bench, idle_tone_ua
-     - Met. With the tone, the idle current stays at most 0.119 uA at 85 C.
+     - Met. With the tone, the idle current stays at most 0.253 uA at 85 C, extracted.
 
 Second reading
 --------------
@@ -155,7 +156,7 @@ Second reading
      - The emitters of stages 3 and 4 are core pins, grounded through a 5 pH coil
        each (``lreturn``) in schematic and extracted runs alike.
      - sparam, tran94 and noise at every corner
-     - Fixed. At tt the returns cost 1.4 dB of S21 (23.6 dB with them shorted, 22.2 dB with 5 pH, in a copy of the sparam deck), and the tuning includes them.
+     - Fixed. At tt the returns cost 1.4 dB of S21 (23.6 dB with them shorted, 22.2 dB with 5 pH, in a copy of the sparam deck, schematic). The returns are now the drawn emitter straps, 10 um or 5.5 pH each, and the tuning includes them.
    * - 3
      - External capacitance on iref must slew with the reference current after
        wake-up, which can take longer than the one-shot. The gate line then
@@ -165,4 +166,108 @@ Second reading
        power-down, so iref does not move when en rises. The port table states a
        maximum of 50 pF on iref, and every bench puts 50 pF there.
      - wakeup at every corner with 50 pF on iref
-     - Fixed. Settling is 80 to 150 ns over the corners with 50 pF on iref.
+     - Fixed. Settling is at most 80.5 ns over the corners with 50 pF on iref, extracted.
+
+Review of the first whole circuit
+---------------------------------
+
+The landed circuit was read as netlists and benches, rerun at every corner, and held
+against runs longer than the benches and against a second coil model. One more
+reading covered the plan for the drawn core. Each finding below names the run that
+now covers it. "Extracted" means the drawn core with its coils and strap inductors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The wakeup bench took each current's final value at the end of its 1 us
+       window, still 1.1 to 1.8% short of the settled current. Against the current
+       after 8 us, ic1 at slow_hot entered the 2% band at about 845 ns.
+     - serious
+     - The gate line stays at its operating voltage in power-down, because pMOS
+       switches in the mirror drains cut the outputs, so the filter carries no
+       current and little charge moves at wake. ``scripts/settle.py`` takes the
+       settled value at the end of each 800 ns window and fails the run when a
+       current still moves by more than 0.1% over its last 200 ns.
+     - settle and settle_budget at every corner, ``tests/test_settle.py``
+     - Met. At most 80.5 ns at slow_cold, extracted, against 250 ns and 500 ns. Over the last 200 ns of each window the currents move less than 0.1%.
+   * - 2
+     - The one-shot width and the kick capacitor were sized on the locked corners
+       only, and both weaken at the passive crossings.
+     - serious
+     - The kick capacitor is gone. The wake-up needs only a pulse longer than about
+       100 ns (203 to 306 ns over the corners and crossings, schematic).
+     - crossing_settle in ``signoff/spelna_crossings.toml`` at ss_bcs, ff_wcs and
+       ff_hot
+     - Met. At most 77.0 ns at ff_wcs, extracted.
+   * - 3
+     - S21 at slow_hot was 15.9 dB on the schematic against the plan's 17 dB, and
+       stages 3 and 4 ran 11.6% below their PTAT current there.
+     - serious
+     - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
+       currents follow PTAT within 5%.
+     - s21 at every corner, ``make tuning-report``
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, and 17.01 dB on the extracted core with the drawn straps.
+   * - 4
+     - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
+     - serious
+     - The project row s21_mismatch_slow_hot holds every sample at slow_hot.
+     - s21_mismatch_slow_hot
+     - Met. 16.29 to 17.31 dB over the 20 samples, extracted.
+   * - 5
+     - A coil with split loss and a 250 GHz self-resonance gave 15.1 dB at
+       slow_hot.
+     - serious
+     - The coil model now keeps its DC resistance apart from its 94 GHz loss, and
+       the tuning has 2 dB more gain at slow_hot.
+     - a copy of the sparam deck with that coil, slow_hot, extracted
+     - 15.58 dB with that coil against 17.08 dB with the project's. It holds 15 dB
+       with 0.6 dB to spare, which is the design's thinnest margin on the coil model.
+   * - 6
+     - Stage currents strayed 8 to 12% from PTAT at the locked corners, with no row
+       on them.
+     - serious
+     - Base and emitter resistors of the references refitted at the four corners.
+       The mirror bench prints each current over its PTAT value.
+     - ic1_ptat to ic4_ptat (0.95 to 1.05) at every corner
+     - Met. 0.956 to 1.029 over the four corners, extracted. Stages 1 and 2 come within 0.6% of the limit at slow_cold.
+   * - 7
+     - The mirror ratio rests on the absolute value of rppd, which nothing cancels
+       because iref comes from outside. The locked corners hide part of it.
+     - serious
+     - Budgeted. The crossing rows allow 5% for the trim and 7% for rppd.
+     - crossing_ic1_ptat to crossing_ic4_ptat (0.88 to 1.12)
+     - Met. 0.956 to 1.097 at ss_bcs, ff_wcs and ff_hot, extracted. Stages 3 and 4 at ff_wcs take 9.7% of the 12%.
+   * - 8
+     - The coil model put its whole 94 GHz loss in the DC path, and the reference
+       emitter resistors were trimmed to ten times it, so stage 2 would run about 7%
+       high on silicon.
+     - minor
+     - Each coil has the DC resistance of a drawn line (2.2 mohm for each pH), and
+       the references were retrimmed to it. The port table gives it.
+     - mirror at every corner
+     - Fixed. With the new coil and the old trim, ic2 ran 9% high at tt. It is now
+       within 1% of 3 mA at tt, extracted.
+   * - 9
+     - The extraction gives no inductance, so straps from each device to its pin and
+       the emitter paths of stages 1 and 2 were missing from every run.
+     - serious
+     - Each strap and emitter path is a series inductor of 0.55 pH an um of its drawn
+       length, and the coils are tuned net of them.
+     - every RF bench, strap sweep at slow_hot
+     - Met. With the straps scaled from 0.5 to 1.5 times, S21 at slow_hot stays between 15.72 and 17.25 dB and S11 below -12.7 dB. The collector lines to the next DC block are inside the core and have no inductance in any run.
+   * - 10
+     - The sign-off took about 68 CPU-minutes before the extraction slowed every run,
+       with the p1db bench the longest.
+     - minor
+     - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
+       instead of 3 us, and ``make test`` runs the three configurations side by side.
+     - CI wall time in the README
+     - @@CI@@

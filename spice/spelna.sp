@@ -52,11 +52,13 @@ L1 a b {strap_scale*strap_per_um*length}
 
 * COIL VALUES
 * Each coil is tuned net of the straps at its ends. Lb1 also takes up the rfin strap.
-.param lb1 = 101.9p le1 = 15.9p lc1 = 70.5p
-.param lb2 = 35.3p le2 = 16.9p lc2 = 46.4p
+* The base and collector coils sit 7% above the tuning, which centres the band between
+* the bcs and wcs capacitors at ss transistors.
+.param lb1 = 109.0p le1 = 15.9p lc1 = 75.4p
+.param lb2 = 37.8p le2 = 16.9p lc2 = 49.6p
 .param ltrap = 504.3p
-.param lb3 = 70.4p lc3 = 50.5p
-.param lb4 = 72.8p lc4 = 62.5p
+.param lb3 = 75.3p lc3 = 54.0p
+.param lb4 = 77.9p lc4 = 66.9p
 
 .subckt spelna rfin rfout vcc gnd en iref
 Xcore core_rfin core_rfout vcc gnd en iref

@@ -12,46 +12,56 @@ Q = 15 outside the drawn core.
         R2,C2           R2,C2           R2,C2           R2,C2     coil return, in each stage
           Lc1             Lc2             Lc3             Lc4
  rfin ─C1─Lb1─Q1──C1─Lb2─Q2──C1─┬─Lb3─Q3──C1─Lb4─Q4──Cout──────── rfout
-              │           │     Ctrap                              
-             Le1         Le2    Ltrap    Q3, Q4 emitters to gnd through 5 pH returns
+              │           │     Ctrap
+             Le1         Le2    Ltrap    Q3, Q4 emitters to gnd through their drawn straps
  iref ─┐
  en ───┴── lna_bias ── vb1..vb4, each into its stage base through 2 kohm rppd
 ```
 
+The core (every device but the coils) is drawn by `layout/spelna_core.py` and is
+37096 um2 (171.2 um by 216.7 um). Every row below is judged on the extracted core
+with its coils and with a series inductor for each drawn strap.
+
+![The drawn core](doc/spelna_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic (the leaf cells with estimated wire loads)
-in one run of `signoff run signoff/spelna.toml`, the run that CI makes. The mean stage
-currents come from `signoff sim signoff/spelna.toml mirror --corner tt` after the
-project's own rows for them were added. These runs predate
-the drawn core. The core is now drawn and passes its own configuration
-(`signoff/spelna_core.toml`, extracted, see the design notes), but the rows below have
-not been rerun on it. The worst column gives the corner where the figure is worst.
+Every figure below comes from one run of `make test` (`signoff run` on the three
+configurations in signoff/, the runs that CI makes), on the extracted core. The worst
+column gives the corner where the figure is worst. `make test` took 14 minutes of
+wall time on 8 cores in a working tree@@CI@@.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 24.0 | 17.7 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15 | 22.2 | 15.9 | slow_hot |
-| S21 over 20 mismatch samples (dB) | at least 15 | | 20.5 | tt sample 5 |
-| S11, 88 to 100 GHz (dB) | at most -7 | -16.4 | -12.6 | fast_cold |
-| S22, 88 to 100 GHz (dB), stretch | at most -10 | -9.97 | -7.6 | fast_cold |
-| Rollett K, 1 to 200 GHz | at least 1 | 17.1 | 10.0 | fast_cold |
-| B1, 1 to 200 GHz | at least 0 | 0.00038 | 0.00024 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.53 | 6.26 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | -20 or more | -20.4 | slow_cold |
-| Settling after en rises (ns) | at most 500 | 102 | 150 | slow_hot |
-| Powered-down current at 85 C (uA) | at most 2 | 0.033 | 0.114 | fast_cold |
-| Supply power (mW) | at most 37 at tt | 18.6 | | |
-| Stage current spread, sigma over mean | none | 0.106 to 0.115 | | tt, 20 samples |
-| Mean stage currents over 20 samples (mA) | 3, 3, 4, 4 within 5% (own rows) | 2.97, 2.97, 3.95, 4.05 | | tt, 20 samples |
+| Transient gain at 94 GHz (dB) | at least 15 | 24.1 | 18.9 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15 | 22.69 | 17.01 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 21.25 | tt sample 19 |
+| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 16.29 | slow_hot sample 5 |
+| S11, 88 to 100 GHz (dB) | at most -7 | -14.9 | -9.7 | fast_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -13.8 | -12.7 | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 20.9 | 13.5 | fast_cold |
+| B1, 1 to 200 GHz | at least 0 | 0.00040 | 0.00026 | fast_cold |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.27 | 6.00 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | -20 or more | -20 or more | every corner |
+| Settling after en rises (ns) | at most 500, own budget 250 | 60.5 | 80.5 | slow_cold |
+| Settling at the crossings (ns, own row) | at most 250 | | 77.0 | ff_wcs |
+| Powered-down current at 85 C (uA) | at most 2 | 0.065 | 0.249 | fast_cold |
+| Supply power (mW) | at most 37 at tt | 18.75 | | |
+| Stage currents over PTAT (own rows) | 0.95 to 1.05 | 0.991 to 1.028 | 0.956 | slow_cold |
+| Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.097 | ff_wcs |
+| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.140, 2.934, 4.141, 4.061 | | tt |
+| Stage current spread, sigma over mean | none | 0.077 to 0.131 | | tt, 20 samples |
+| Drawn core: DRC, LVS, S21 | zero errors, match, at least 15 dB | pass, pass, 22.69 | 17.01 | slow_hot |
 | Verilog-A model against transistors (dB) | at most 1 | not built | | |
 
-The P1dB bench finds no 1 dB compression up to -20 dBm at tt, slow_hot and fast_cold,
-so -20 dBm is a lower bound there. The same run reports a 77 GHz gain of 10 to 13 dB
-against 17.7 to 28.6 dB at 94 GHz, and an idle current of at most 0.12 uA with a
--20 dBm 77 GHz tone at the input. The open items that CI prints are in
-`signoff/pending`. The design notes in `doc/design_notes.rst` give the sizing, the
-bias cell and each design failure, and `doc/design_review.rst` the review table.
+No corner compresses by 1 dB up to -20 dBm at 77 GHz, so -20 dBm is a lower bound of
+the input P1dB. The 77 GHz gain is 12.8 to 15.3 dB against 18.9 to 27.6 dB at
+94 GHz, and the idle current stays at most 0.253 uA with a -20 dBm 77 GHz tone at the
+input. Both planted faults are caught (the circuit fault by ic3_ptat, the layout
+fault by LVS). The open items that CI prints are in `signoff/pending`. The design
+notes in `doc/design_notes.rst` give the sizing, the tuning, the bias cell, the
+crossings, the drawn core and each design failure, and `doc/design_review.rst` the
+review table.
 
 ## Ports
 
@@ -70,9 +80,20 @@ too, so the iref line does not slew when en rises. Every bench puts 50 pF on ire
 show that the wake-up time holds with the largest capacitance allowed.
 
 The core has a pin for each coil terminal (b1in, b1, e1, c1 and vc1 for stage 1, and so
-on, and trap), and `spice/spelna.sp` joins them through the coils. Stages 3 and 4 reach
-gnd through a 5 pH emitter return coil each (`lreturn`), which stands for the via stack
-and strap until the core is drawn.
+on, and trap), all on its top edge in the order of the signal path, and
+`spice/spelna.sp` joins them through the coils and the strap inductors. The bias
+assumes the coils' DC resistance given below, which is that of a drawn TopMetal2 line
+(2.2 mohm for each pH). Stages 3 and 4 reach gnd through their emitter straps alone.
+
+| Coil | Inductance (pH) | DC resistance (ohm) |
+|---|---|---|
+| Lb1, Lb2, Lb3, Lb4 | 101.9, 35.3, 70.4, 72.8 | 0.224, 0.078, 0.155, 0.160 |
+| Le1, Le2 | 15.9, 16.9 | 0.035, 0.037 |
+| Lc1, Lc2, Lc3, Lc4 | 70.5, 46.4, 50.5, 62.5 | 0.155, 0.102, 0.111, 0.138 |
+| Ltrap | 504.3 | 1.109 |
+
+Each 0.1 ohm more in Le1 or Le2 lowers its stage's current by about 1.2% (the 0.3 mV
+that it drops at 3 mA over the thermal voltage, not simulated).
 
 ## Running it
 
@@ -85,8 +106,16 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 `.ci/run` installs what it uses (make, python3 and pip from apt where missing, then
 `requirements.txt`) and takes the kit from `$PDK_ROOT` (default /opt/pdk). With the
-set-up done, `make sim` (add `CORNER=slow_hot` for another corner), `make test` and
-`make sizing` run the same steps directly.
+set-up done, `make sim` (add `CORNER=slow_hot` for another corner) and `make test`
+run the same steps directly. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | the netlists, the GDS of the core in build/ and its picture |
+| `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
+| `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
+| `make tuning-report` | the score and strap sweep of the committed values |
+| `make sizing` | the one-device sweep behind the stage sizes |
 
 The project needs these tools from the machine image, and CI stops if one is missing:
 
@@ -94,7 +123,9 @@ The project needs these tools from the machine image, and CI stops if one is mis
   row of the specification and prints a verdict as its last line. Only SIGNOFF PASS
   is signed off. SIGNOFF OPEN means that everything that failed is on the list of
   open items in `signoff/pending`.
-- ngspice, xschem and the IHP SG13G2 kit.
+- ngspice, xschem, KLayout, Magic, Netgen and the IHP SG13G2 kit. The layout script
+  runs under `$PYTHON_EXE` where it is set, else under `python3` with the klayout
+  package from `requirements.txt`.
 
 ## Layout of the repository
 
@@ -105,7 +136,7 @@ The project needs these tools from the machine image, and CI stops if one is mis
 | `layout/` | the KLayout script that draws the core (`make layout`) |
 | `benches/` | one ngspice deck for each bench, and the supply and reference they share |
 | `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches |
-| `tests/` | pytest tests of those measurements, which build their own input records, and the planted layout fault |
-| `sizing/` | the one-device sweep behind the stage sizes |
-| `signoff/` | the sign-off configurations of the whole amplifier and of the drawn core, the specification's locked rows and the open items |
+| `tests/` | pytest tests of the measurements and the tuning score, which build their own input records, and the planted faults in `tests/faults/` |
+| `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
+| `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core and of the crossings, the specification's locked rows and the open items |
 | `doc/` | design notes and the review table |
