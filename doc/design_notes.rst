@@ -121,20 +121,20 @@ the straps at its ends, and Lb1 also takes up the 5.5 um rfin strap.
      - Stage 3
      - Stage 4
    * - Base
-     - 101.9
-     - 35.3
-     - 70.4
-     - 72.8
+     - 109.0
+     - 37.8
+     - 75.3
+     - 77.9
    * - Emitter
      - 15.9
      - 16.9
      - 5.5 (strap)
      - 5.5 (strap)
    * - Collector
-     - 70.5
-     - 46.4
-     - 50.5
-     - 62.5
+     - 75.4
+     - 49.6
+     - 54.0
+     - 66.9
 
 - The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
   AC run at tt). Each is the series capacitor of its stage's input match, so its size
@@ -155,15 +155,59 @@ and 15.9 dB before (``signoff sim signoff/spelna.toml sparam --corner slow_hot
 --samples 0``, schematic). Its score emulated PTAT stage currents in a copy of the
 netlist, which gave 17.61 dB, so the bias as built costs 0.3 dB there. The drawn
 straps are shorter (9 to 24 um). Their difference went into the coils, which keeps
-each tank's inductance, and the extracted core then gives 17.01 dB at slow_hot in
-the sign-off run.
+each tank's inductance, and the extracted core then gave 17.01 dB at slow_hot.
+
+``make crossings`` then showed 13.65 dB at ss_bcs, where ss transistors meet the
+bcs resistors and capacitors. The smaller MIM capacitors move the band about 4 GHz up
+(its peak from 91 GHz at slow_hot to 97 GHz), and the bcs resistors take about 3 dB
+off the peak. We raised every base and collector coil by the same factor to centre
+the band between the two capacitor corners, and ran the sparam bench at slow_hot,
+ss_bcs, tt and fast_cold on the extracted core for each factor (copies of the sparam
+deck, one run each).
+
+.. list-table:: Base and collector coils raised together (S21 least, dB, extracted)
+   :header-rows: 1
+
+   * - Factor
+     - slow_hot
+     - ss_bcs
+     - tt
+     - fast_cold
+   * - 1
+     - 17.01
+     - 13.65
+     - 22.69
+     - 24.50
+   * - 1.02
+     - 16.93
+     - 14.20
+     - 22.71
+     - 25.11
+   * - 1.04
+     - 16.84
+     - 14.71
+     - 22.65
+     - 25.68
+   * - 1.07
+     - 16.70
+     - 15.41
+     - 22.53
+     - 26.46
+   * - 1.10
+     - 16.54
+     - 15.48
+     - 22.40
+     - 27.14
+
+The coils are 1.07 times the tuning. That keeps the plan's 16 dB for the extracted
+core at its worst corner and 15 dB at every crossing, and S11 at fast_cold improves
+from -9.7 to -13.1 dB. Beyond 1.07 the ss_bcs figure stops
+rising and fast_cold gains faster.
 
 The straps are estimates, so we swept all of them together at slow_hot by a factor
 on the rule, on the extracted core (copies of the sparam and noise decks with
-``alterparam strap_scale``, run before the last trim of the stage 1 and 2 references,
-which moved S21 at slow_hot by 0.07 dB). The gain falls off on both sides of the tuning, and most
-steeply when the straps are shorter than assumed, because the collector tanks then
-move above the band.
+``alterparam strap_scale``). The gain moves by less than 0.7 dB either way, and it
+falls as the straps lengthen, because the band then moves down.
 
 .. list-table:: Strap sweep at slow_hot (extracted)
    :header-rows: 1
@@ -173,29 +217,31 @@ move above the band.
      - S11 greatest (dB)
      - NF (dB)
    * - x0.5
-     - 15.72
-     - -12.78
-     - 6.37
+     - 17.14
+     - -14.48
+     - 6.22
    * - x0.75
-     - 17.25
-     - -15.53
-     - 6.14
+     - 16.97
+     - -13.83
+     - 6.06
    * - x1
-     - 17.08
-     - -14.85
-     - 5.98
+     - 16.70
+     - -13.14
+     - 5.95
    * - x1.25
-     - 16.81
-     - -14.11
+     - 16.38
+     - -12.45
      - 5.87
    * - x1.5
-     - 16.49
-     - -13.36
-     - 5.79
+     - 16.04
+     - -11.78
+     - 5.81
 
 A coil with the same inductance and Q at 94 GHz but half its loss in series and half
-in shunt, with its self-resonance at 250 GHz, gives 15.58 dB at slow_hot on the
-extracted core (a copy of the sparam deck with that coil, series form only). The
+in shunt, with its self-resonance at 250 GHz, gives 15.05 dB at slow_hot on the
+extracted core (a copy of the sparam deck with that coil, series form only), against
+16.70 dB with the project's coil. That is the thinnest margin that we found on the
+coil model. The
 lines from each collector to the next DC block (10 to 19 um of Metal2) lie inside the
 core between two of its devices, so no run gives them inductance.
 

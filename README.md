@@ -87,9 +87,9 @@ assumes the coils' DC resistance given below, which is that of a drawn TopMetal2
 
 | Coil | Inductance (pH) | DC resistance (ohm) |
 |---|---|---|
-| Lb1, Lb2, Lb3, Lb4 | 101.9, 35.3, 70.4, 72.8 | 0.224, 0.078, 0.155, 0.160 |
+| Lb1, Lb2, Lb3, Lb4 | 109.0, 37.8, 75.3, 77.9 | 0.240, 0.083, 0.166, 0.171 |
 | Le1, Le2 | 15.9, 16.9 | 0.035, 0.037 |
-| Lc1, Lc2, Lc3, Lc4 | 70.5, 46.4, 50.5, 62.5 | 0.155, 0.102, 0.111, 0.138 |
+| Lc1, Lc2, Lc3, Lc4 | 75.4, 49.6, 54.0, 66.9 | 0.166, 0.109, 0.119, 0.147 |
 | Ltrap | 504.3 | 1.109 |
 
 Each 0.1 ohm more in Le1 or Le2 lowers its stage's current by about 1.2% (the 0.3 mV
