@@ -396,7 +396,7 @@ gate drive of the transmission gate in a copy of the previous wakeup deck that a
 saves that node, at the half-swing crossings).
 
 The idle bench at 85 C gives 0.065 uA at tt, 0.018 uA at slow_hot and slow_cold and
-0.249 uA at fast_cold with a quiet input, and 0.062, 0.019 and 0.253 uA with the
+0.249 uA at fast_cold with a quiet input, and 0.070, 0.019 and 0.250 uA with the
 -20 dBm 77 GHz tone, so the tone does not turn the stages on. The switches' leakage
 sets the fast_cold figure.
 
@@ -436,20 +436,20 @@ The mean of 20 samples has a standard error near 2.5% at this spread, so each me
 row sits about two standard errors wide of a centred trim. Stage 1's mean lies 5.7%
 above its nominal 2.972 mA in these samples, and stage 2's 1.3% below its own, which
 leaves ic1_mean 0.3% inside its limit. A run of 40 samples before the last trim gave
-stage 1's mean 4.1% above its nominal, and its second 20 samples 2.7% above. Over the 20 samples at slow_hot S21 runs from 16.29 to 17.31 dB, and at tt
-from 21.25 to 22.99 dB.
+stage 1's mean 4.1% above its nominal, and its second 20 samples 2.7% above. Over the 20 samples at slow_hot S21 runs from 15.99 to 17.02 dB, and at tt
+from 21.60 to 22.87 dB.
 
-@@CROSSINGS@@Cold corners
+Cold corners
 ------------
 
 The idle and wakeup benches run HBTs at zero current, where self-heating can stall
 ngspice. Both ran to the end at slow_cold and fast_cold, in the sign-off run at their
 corner settings (idle at 85 C) and by hand at -20 C for idle, with
-``method=gear reltol=1e-4``. Some runs (wakeup and idle at fast_cold) log "temperature
+``method=gear reltol=1e-4`` (``rshunt=1e12`` has joined them since, see the failures below). Some runs (wakeup and idle at fast_cold) log "temperature
 limiting function received NaN" once at the operating point. ngspice then completes
 dynamic gmin stepping, and the figures repeat from run to run.
 
-.. list-table:: Idle current by hand at each corner's own temperature (schematic)
+.. list-table:: Idle current by hand at each corner's own temperature (first circuit, schematic)
    :header-rows: 1
 
    * - Corner
@@ -481,49 +481,111 @@ core with its coils and straps. The README gives every row with its limit.
    * - Corner
      - Gain at 94 GHz (dB)
      - Gain at 77 GHz (dB)
+     - Input P1dB at 77 GHz (dBm)
      - S21 least (dB)
      - S11 greatest (dB)
      - S22 greatest (dB)
      - NF (dB)
      - K least
    * - tt
-     - 24.1
-     - 14.6
-     - 22.69
-     - -14.9
+     - 24.3
+     - 17.4
+     - -20.0
+     - 22.53
+     - -15.7
      - -13.8
-     - 4.27
-     - 20.9
+     - 4.21
+     - 21.1
    * - slow_hot
-     - 18.9
-     - 12.8
-     - 17.01
-     - -14.9
-     - -14.7
-     - 6.00
-     - 37.3
+     - 18.8
+     - 15.3
+     - above -20
+     - 16.70
+     - -13.1
+     - -15.3
+     - 5.95
+     - 37.2
    * - slow_cold
      - 21.2
-     - 14.4
-     - 19.44
-     - -16.0
-     - -13.8
-     - 4.41
-     - 21.3
+     - 16.9
+     - -21.2
+     - 19.12
+     - -14.0
+     - -14.3
+     - 4.35
+     - 21.4
    * - fast_cold
-     - 27.6
-     - 15.3
-     - 24.50
-     - -9.7
-     - -12.7
-     - 3.10
-     - 13.5
+     - 28.4
+     - 18.3
+     - -20.8
+     - 26.44
+     - -13.1
+     - -12.5
+     - 3.02
+     - 9.0
 
 The 94 GHz gain is the tran94 bench's and the 77 GHz gain the p1db bench's at
--35 dBm. No corner compresses by 1 dB up to -20 dBm at 77 GHz, so -20 dBm is a lower
-bound of the input P1dB everywhere. The 77 GHz gain sits 9.5 to 12.3 dB below the
-94 GHz gain. The 94 GHz gain at fast_cold is 27.6 dB, above the plan's 26 dB, and
-S11 there (-9.7 dB) is the RF figure nearest its limit after S21 at slow_hot.
+-35 dBm. slow_hot does not compress by 1 dB up to -20 dBm, so its figure is a lower
+bound. The 77 GHz gain sits 3.5 to 10.1 dB below the 94 GHz gain, and it rose by
+about 3 dB when the coils went up 7%, which brought the input P1dB from above
+-20 dBm to -21.2 dBm at worst against the specification's -25 dBm. The 94 GHz gain at
+fast_cold is 28.4 dB, above the plan's 26 dB, and S21 at slow_hot (16.70 dB) is the
+RF figure nearest its limit.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at the three crossings
+in ``signoff/spelna_crossings.toml``: ss transistors with bcs resistors and
+capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C and
+1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
+locked corner. The same configuration holds the stage currents, the wake-up and S21
+at the crossings as rows of our own, which CI runs. The figures below come from the
+sign-off run of that configuration, and the idle figures from ``make crossings``, on
+the extracted core.
+
+.. list-table:: Crossings (extracted)
+   :header-rows: 1
+
+   * - Crossing
+     - S21 least (dB)
+     - S11 greatest (dB)
+     - K least
+     - ic1_ptat
+     - ic3_ptat
+     - Settling (ns)
+     - Idle (uA)
+   * - ss_bcs
+     - 15.39
+     - -17.1
+     - 28.9
+     - 0.956
+     - 0.973
+     - 34.4
+     - 0.018 at 85 C
+   * - ff_wcs
+     - 29.18
+     - -14.7
+     - 6.8
+     - 1.046
+     - 1.097
+     - 77.0
+     - 0.004 at -20 C
+   * - ff_hot
+     - 24.54
+     - -13.8
+     - 21.3
+     - 0.960
+     - 0.984
+     - 42.1
+     - 0.243 at 85 C
+
+Every block works at every crossing. The first run missed one row, S21 at ss_bcs
+(13.65 dB with the coils at their tuned values), which the 7% rise of the base and
+collector coils mended (see Matching and tuning). The stage currents at ff_wcs use
+9.7% of the crossing rows' 12% budget (see Bias and wake-up). The idle bench runs at
+each crossing's own temperature there, so ff_wcs's figure is a cold one. The tone
+does not turn the stages on at any crossing (at most 0.245 uA with it).
 
 Drawn core
 ----------
@@ -682,8 +744,8 @@ inductance.
 
 The sign-off run of ``signoff/spelna_core.toml`` on this layout gives SIGNOFF PASS:
 no DRC error, an LVS match, the planted layout fault caught by LVS, and S21 of the
-extracted core with its coils and straps of 22.69 dB at tt, 17.01 dB at slow_hot and
-24.50 dB at fast_cold. The core is 37096 um2.
+extracted core with its coils and straps of 22.53 dB at tt, 16.70 dB at slow_hot and
+26.44 dB at fast_cold. The core is 37096 um2.
 
 The extracted netlist of the sign-off run (``build/signoff/spelna_core``) holds the
 capacitance on each RF net below, in total. The collector nets carry 6.2 to 7.7 fF

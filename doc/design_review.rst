@@ -29,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met. S21 is 17.01 dB and the 94 GHz gain 18.9 dB at slow_hot, extracted.
+     - Met. S21 is 16.70 dB and the 94 GHz gain 18.8 dB at slow_hot, extracted.
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -45,7 +45,7 @@ First review
      - The interstage network and the stagger of the collector tunings hold the
        77 GHz gain well below the 94 GHz gain. Stages 3 and 4 run at 4 mA.
      - p1db_77 at every corner
-     - Met. No 1 dB compression up to -20 dBm at any corner, extracted. The 77 GHz gain is 15.3 dB at fast_cold against 27.6 dB at 94 GHz.
+     - Met. The input P1dB is -21.2 dBm at worst (slow_cold), extracted. The 77 GHz gain is 18.3 dB at fast_cold against 28.4 dB at 94 GHz.
    * - 4
      - At slow_hot NFmin, input loss and lost stage gain add up to about 8.5 dB of
        noise figure.
@@ -53,7 +53,7 @@ First review
      - PTAT bias holds the stage gain. The budget counts feed resistors and input
        loss at 85 C.
      - nf at slow_hot
-     - Met. 6.00 dB at slow_hot and 4.27 dB at tt, extracted.
+     - Met. 5.95 dB at slow_hot and 4.21 dB at tt, extracted.
    * - 5
      - Stage currents miss 3, 3, 4 and 4 mA by 8 to 18% through the unmirrored
        emitter coil resistance, unequal self-heating and base current.
@@ -94,7 +94,7 @@ First review
      - K and B1 are judged with the series form and with a parallel-resistor coil
        of the same Q at 94 GHz, and the lower of each is printed.
      - rollett_k, stability_b1 at every corner
-     - Fixed. K is at least 13.5 and B1 at least 0.00026 over both coil models and both supply inductances, extracted. B1 is smallest at 1 GHz, where both ports reflect almost fully through their DC blocks.
+     - Fixed. K is at least 9.0 and B1 at least 0.00026 over both coil models and both supply inductances, extracted. B1 is smallest at 1 GHz, where both ports reflect almost fully through their DC blocks.
    * - 10
      - HBT self-heating can stall ngspice at zero current or when cold, and the idle
        and wakeup benches run there.
@@ -115,14 +115,14 @@ First review
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - @@CI12@@
+     - ``make test`` takes 15.6 minutes of wall time on 8 cores (87 CPU-minutes) without the model, on the extracted core. The p1db bench is the longest, about 10 minutes a corner, with its fit window after 6 ns.
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.
      - added
      - The reference nodes are clamped to gnd in power-down.
      - idle bench, idle_tone_ua
-     - Met. With the tone, the idle current stays at most 0.253 uA at 85 C, extracted.
+     - Met. With the tone, the idle current stays at most 0.250 uA at 85 C, extracted.
 
 Second reading
 --------------
@@ -214,13 +214,13 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
        currents follow PTAT within 5%.
      - s21 at every corner, ``make tuning-report``
-     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, and 17.01 dB on the extracted core with the drawn straps.
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it is 16.70 dB since the coils went up 7% to hold 15 dB at the ss_bcs crossing, against the plan's 16 dB for the extracted core.
    * - 4
      - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
      - serious
      - The project row s21_mismatch_slow_hot holds every sample at slow_hot.
      - s21_mismatch_slow_hot
-     - Met. 16.29 to 17.31 dB over the 20 samples, extracted.
+     - Met. 15.99 to 17.02 dB over the 20 samples, extracted.
    * - 5
      - A coil with split loss and a 250 GHz self-resonance gave 15.1 dB at
        slow_hot.
@@ -228,8 +228,8 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The coil model now keeps its DC resistance apart from its 94 GHz loss, and
        the tuning has 2 dB more gain at slow_hot.
      - a copy of the sparam deck with that coil, slow_hot, extracted
-     - 15.58 dB with that coil against 17.08 dB with the project's. It holds 15 dB
-       with 0.6 dB to spare, which is the design's thinnest margin on the coil model.
+     - 15.05 dB with that coil against 16.70 dB with the project's. It holds 15 dB
+       with 0.05 dB to spare, which is the design's thinnest margin on the coil model.
    * - 6
      - Stage currents strayed 8 to 12% from PTAT at the locked corners, with no row
        on them.
@@ -262,7 +262,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Each strap and emitter path is a series inductor of 0.55 pH an um of its drawn
        length, and the coils are tuned net of them.
      - every RF bench, strap sweep at slow_hot
-     - Met. With the straps scaled from 0.5 to 1.5 times, S21 at slow_hot stays between 15.72 and 17.25 dB and S11 below -12.7 dB. The collector lines to the next DC block are inside the core and have no inductance in any run.
+     - Met. With the straps scaled from 0.5 to 1.5 times, S21 at slow_hot stays between 16.04 and 17.14 dB and S11 below -11.7 dB, extracted. The collector lines to the next DC block are inside the core and have no inductance in any run.
    * - 10
      - The sign-off took about 68 CPU-minutes before the extraction slowed every run,
        with the p1db bench the longest.
@@ -270,4 +270,4 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
-     - @@CI@@
+     - Met. ``make test`` takes 15.6 minutes of wall time on 8 cores (87 CPU-minutes), within the 30 minutes that the specification aims at, with no check dropped.

@@ -28,40 +28,42 @@ with its coils and with a series inductor for each drawn strap.
 
 Every figure below comes from one run of `make test` (`signoff run` on the three
 configurations in signoff/, the runs that CI makes), on the extracted core. The worst
-column gives the corner where the figure is worst. `make test` took 14 minutes of
-wall time on 8 cores in a working tree@@CI@@.
+column gives the corner where the figure is worst. That run of `make test` took 15.6
+minutes of wall time on 8 cores (87 CPU-minutes), with the three configurations side
+by side. The sign-off of the whole amplifier is the longest of them, and within it the
+p1db bench, at about 10 minutes a corner on the extracted core.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 24.1 | 18.9 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15 | 22.69 | 17.01 | slow_hot |
-| S21 over 20 mismatch samples (dB) | at least 15 | | 21.25 | tt sample 19 |
-| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 16.29 | slow_hot sample 5 |
-| S11, 88 to 100 GHz (dB) | at most -7 | -14.9 | -9.7 | fast_cold |
-| S22, 88 to 100 GHz (dB), stretch | at most -10 | -13.8 | -12.7 | fast_cold |
-| Rollett K, 1 to 200 GHz | at least 1 | 20.9 | 13.5 | fast_cold |
+| Transient gain at 94 GHz (dB) | at least 15 | 24.3 | 18.8 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15 | 22.53 | 16.70 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 21.60 | tt sample 10 |
+| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.99 | slow_hot sample 5 |
+| S21 at the crossings (dB, own row) | at least 15 | | 15.39 | ss_bcs |
+| S11, 88 to 100 GHz (dB) | at most -7 | -15.7 | -13.1 | fast_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -13.8 | -12.5 | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 21.1 | 9.0 | fast_cold |
 | B1, 1 to 200 GHz | at least 0 | 0.00040 | 0.00026 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.27 | 6.00 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | -20 or more | -20 or more | every corner |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.21 | 5.95 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | -20.0 | -21.2 | slow_cold |
 | Settling after en rises (ns) | at most 500, own budget 250 | 60.5 | 80.5 | slow_cold |
 | Settling at the crossings (ns, own row) | at most 250 | | 77.0 | ff_wcs |
 | Powered-down current at 85 C (uA) | at most 2 | 0.065 | 0.249 | fast_cold |
 | Supply power (mW) | at most 37 at tt | 18.75 | | |
 | Stage currents over PTAT (own rows) | 0.95 to 1.05 | 0.991 to 1.028 | 0.956 | slow_cold |
 | Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.097 | ff_wcs |
-| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.140, 2.934, 4.141, 4.061 | | tt |
+| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.140, 2.934, 4.141, 4.060 | | tt |
 | Stage current spread, sigma over mean | none | 0.077 to 0.131 | | tt, 20 samples |
-| Drawn core: DRC, LVS, S21 | zero errors, match, at least 15 dB | pass, pass, 22.69 | 17.01 | slow_hot |
+| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 22.53 | 16.70 | slow_hot |
 | Verilog-A model against transistors (dB) | at most 1 | not built | | |
 
-No corner compresses by 1 dB up to -20 dBm at 77 GHz, so -20 dBm is a lower bound of
-the input P1dB. The 77 GHz gain is 12.8 to 15.3 dB against 18.9 to 27.6 dB at
-94 GHz, and the idle current stays at most 0.253 uA with a -20 dBm 77 GHz tone at the
-input. Both planted faults are caught (the circuit fault by ic3_ptat, the layout
-fault by LVS). The open items that CI prints are in `signoff/pending`. The design
-notes in `doc/design_notes.rst` give the sizing, the tuning, the bias cell, the
-crossings, the drawn core and each design failure, and `doc/design_review.rst` the
-review table.
+slow_hot does not compress by 1 dB up to -20 dBm at 77 GHz, so its P1dB is a lower
+bound. The 77 GHz gain is 15.3 to 18.3 dB against 18.8 to 28.4 dB at 94 GHz, and
+the idle current stays at most 0.250 uA with a -20 dBm 77 GHz tone at the input.
+Both planted faults are caught (the circuit fault by ic3_ptat, the layout fault by
+LVS). The open items that CI prints are in `signoff/pending`. The design notes in
+`doc/design_notes.rst` give the sizing, the tuning, the bias cell, the crossings, the
+drawn core and each design failure, and `doc/design_review.rst` the review table.
 
 ## Ports
 
