@@ -30,7 +30,8 @@ Every figure below comes from one run of `make test` (`signoff run` on the three
 configurations in signoff/, the runs that CI makes), on the extracted core. The worst
 column gives the corner where the figure is worst. That run of `make test` took 15.6
 minutes of wall time on 8 cores (87 CPU-minutes), with the three configurations side
-by side. The sign-off of the whole amplifier is the longest of them, and within it the
+by side, and `bash .ci/run` in a fresh clone with an empty HOME took 14.2 minutes. The
+sign-off of the whole amplifier is the longest of them, and within it the
 p1db bench, at about 10 minutes a corner on the extracted core.
 
 | Row | Limit | tt | Worst | Corner |
