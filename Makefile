@@ -34,11 +34,11 @@ layout: build/spelna_core.spice build/spelna_core.gds
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.
 sim: $(BENCHES:%=sim-%)
-	@echo; echo "SPELNA at $(CORNER), schematic (build/signoff/spelna.sim.BENCH/spec/table.md)"
+	@echo; echo "SPELNA at $(CORNER), extracted core (build/signoff/spelna.sim.BENCH/spec/table.md)"
 	@head -n 2 build/signoff/spelna.sim.tran94/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/spelna.sim.$$bench/spec/table.md; done
 
-sim-%: netlist
+sim-%: layout
 	@echo "simulating $* at $(CORNER)"
 	@signoff sim signoff/spelna.toml $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 	@test -s build/signoff/spelna.sim.$*/spec/table.md || { cat build/sim-$*.log; echo "$* printed no table"; exit 1; }
@@ -70,7 +70,7 @@ crossings: $(CROSSING_BENCHES:%=crossing-%)
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  grep -h "^$$bench $$corner:" build/crossings/$$bench.$$corner.log; done; done
 
-crossing-%: netlist
+crossing-%: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "simulating $* at $$corner"; \
