@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views clean
 
 MAKEFLAGS += --jobs=4
 
@@ -78,6 +78,35 @@ crossing-%: layout
 	    || { cat build/crossings/$*.$$corner.log; exit 1; }; \
 	  grep -q "^$* $$corner:" build/crossings/$*.$$corner.log || { cat build/crossings/$*.$$corner.log; echo "$* printed no figure at $$corner"; exit 1; }; \
 	done
+
+# VIEWS
+# What an integrator takes away. signoff sim empties the touchstone run folder at each
+# start, so the corners run in turn and each file is copied out before the next corner.
+# The model is compiled only once its source exists.
+VIEW_CORNERS := tt slow_hot slow_cold fast_cold
+TOUCHSTONE_RUNS := build/signoff/spelna.sim.touchstone/spec/touchstone
+
+views: layout $(if $(wildcard va/spelna.va),build/views/spelna.osdi)
+	@mkdir -p build/views build/touchstone
+	@for corner in $(VIEW_CORNERS); do \
+	  echo "simulating touchstone at $$corner"; \
+	  rm -f build/views/spelna_$$corner.s2p; \
+	  signoff sim signoff/spelna.toml touchstone --corner $$corner --samples 0 > build/touchstone/$$corner.log 2>&1 \
+	    || { cat build/touchstone/$$corner.log; exit 1; }; \
+	  file=$(TOUCHSTONE_RUNS)/$$corner/spelna.s2p; \
+	  test -s $$file || { cat build/touchstone/$$corner.log; echo "touchstone wrote no file at $$corner"; exit 1; }; \
+	  grep -qx '# Hz S RI R 50' $$file || { echo "$$file has no option line # Hz S RI R 50"; exit 1; }; \
+	  rows=$$(awk 'NF == 9 && $$1 ~ /^[0-9.]+e[+-][0-9]+$$/' $$file | wc -l); \
+	  [ "$$rows" = 399 ] || { echo "$$file has $$rows frequency rows, not 399"; exit 1; }; \
+	  cp $$file build/views/spelna_$$corner.s2p; \
+	done
+	@echo; echo "SPELNA views in build/views, extracted core (build/touchstone/CORNER.log)"
+	@for corner in $(VIEW_CORNERS); do grep -h "^touchstone $$corner:" build/touchstone/$$corner.log; done
+	@ls build/views
+
+build/views/spelna.osdi: va/spelna.va
+	@mkdir -p build/views
+	openvaf va/spelna.va -o $@
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing

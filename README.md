@@ -116,6 +116,7 @@ run the same steps directly. Other targets:
 |---|---|
 | `make layout` | the netlists, the GDS of the core in build/ and its picture |
 | `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
+| `make views` | the Touchstone files and the compiled model in build/views (see Views) |
 | `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
 | `make tuning-report` | the score and strap sweep of the committed values |
 | `make sizing` | the one-device sweep behind the stage sizes |
@@ -130,6 +131,46 @@ The project needs these tools from the machine image, and CI stops if one is mis
   runs under `$PYTHON_EXE` where it is set, else under `python3` with the klayout
   package from `requirements.txt`.
 
+## Views
+
+`make views` writes what an integrator takes away into build/views, in about 20
+seconds on one core.
+
+| File | Contents |
+|---|---|
+| `spelna_tt.s2p`, `spelna_slow_hot.s2p`, `spelna_slow_cold.s2p`, `spelna_fast_cold.s2p` | S-parameters of the whole amplifier at each corner of signoff/spelna.toml |
+| `spelna.osdi` | the Verilog-A model compiled by OpenVAF, written once `va/spelna.va` exists |
+
+Each Touchstone file is a 2-port in 50 ohm with port 1 at rfin and port 2 at rfout, as
+real and imaginary parts from 1 to 200 GHz in steps of 0.5 GHz (399 rows). It comes
+from the touchstone bench (`benches/touchstone.sp`), which `signoff sim` runs on the
+extracted core with its coils and straps from `spice/spelna.sp`, with the kit models,
+supply and temperature of the corner. The coils take the series model (coil_parallel =
+0), vcc is fed through 0.5 ohm and 100 pH, en is held high through 50 ohm, and iref
+draws the PTAT reference with 50 pF on its line. The files are small-signal at that
+bias, so they hold no noise, compression or wake-up, which the model covers. No row reads the
+bench, so `signoff run` leaves it out and `make test` is unchanged. The target checks
+that each file has the option line `# Hz S RI R 50` and 399 frequency rows before it
+copies it.
+
+S21 read back from the files of one `make views` run, extracted core:
+
+| Corner | S21 at 94 GHz (dB) | Least S21, 88 to 100 GHz (dB) |
+|---|---|---|
+| tt | 24.58 | 23.16 |
+| slow_hot | 19.13 | 17.27 |
+| slow_cold | 21.51 | 19.69 |
+| fast_cold | 28.49 | 26.50 |
+
+These sit above the S21 row of the results, which takes the worst of both coil models
+and of 50 and 200 pH of supply wiring.
+
+To load the model in ngspice, put `pre_osdi build/views/spelna.osdi` in the deck's
+.control section, or the line `osdi build/views/spelna.osdi` in .spiceinit, and
+instantiate it with an N line and a model card. The model bench writes the card of
+each corner. Each card sets the model's parameters from the block simulations at its
+corner.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -138,8 +179,8 @@ The project needs these tools from the machine image, and CI stops if one is mis
 | `spice/` | spelna_core (the core) and spelna (the core with its coils) |
 | `layout/` | the KLayout script that draws the core (`make layout`) |
 | `benches/` | one ngspice deck for each bench, and the supply and reference they share |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches |
-| `tests/` | pytest tests of the measurements and the tuning score, which build their own input records, and the planted faults in `tests/faults/` |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, and the radiometer's NETD from the model's noise figure and wake-up time |
+| `tests/` | pytest tests of the measurements, the NETD script and the tuning score, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
 | `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
 | `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core and of the crossings, the specification's locked rows and the open items |
 | `doc/` | design notes and the review table |
