@@ -48,8 +48,8 @@ def settling_time(time, current, edge, final):
     return max(moment - edge, 0.0)
 
 
-def measure(path):
-    data = read_columns(path, ("time", "en") + STAGES)
+def measure(path, stages=STAGES):
+    data = read_columns(path, ("time", "en") + tuple(stages))
     time, enable = data["time"], data["en"]
     swing = enable.max() - enable.min()
     if swing < LEAST_SWING:
@@ -76,7 +76,7 @@ def measure(path):
             raise MeasureError(
                 f"{path}: the window after the edge at {edge * 1e9:.4g} ns lasts {(stop - edge) * 1e9:.4g} ns, "
                 f"shorter than the {TAIL * 1e9:g} ns tail that shows a current settled")
-        for stage in STAGES:
+        for stage in stages:
             current = data[stage][span]
             final = current[-1]
             if abs(final) < LEAST_CURRENT:

@@ -1,0 +1,287 @@
+import math
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
+PORT = 50.0
+
+
+class FitError(Exception):
+    pass
+
+
+# PORT NETWORKS
+# Each port is a ladder seen from its pin: Cp to ground, a series L1, C2 to ground, and a
+# series R, L2 and C3. At the input the last branch goes to ground. At the output it
+# comes from the model's source. Values are (cp, l1, c2, r, l2, c3).
+
+PORT_ELEMENTS = ("cp", "l1", "c2", "r", "l2", "c3")
+
+
+def port_impedance(frequency, cp, l1, c2, r, l2, c3):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    branch = r + 1j * omega * l2 + 1 / (1j * omega * c3)
+    inner = 1 / (1j * omega * c2 + 1 / branch)
+    return 1 / (1j * omega * cp + 1 / (inner + 1j * omega * l1))
+
+
+def output_transfer(frequency, cp, l1, c2, r, l2, c3, load=50.0):
+    """Pin voltage over source voltage with the load on the pin."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    branch = r + 1j * omega * l2 + 1 / (1j * omega * c3)
+    pin = 1 / (1j * omega * cp + 1 / load)
+    inner = 1 / (1j * omega * c2 + 1 / (1j * omega * l1 + pin))
+    return inner / (branch + inner) * pin / (1j * omega * l1 + pin)
+
+
+def reflection(impedance):
+    return (impedance - PORT) / (impedance + PORT)
+
+
+def fit_port(frequency, impedance, starts=60, seed=1):
+    """Fit the ladder to a port impedance by its reflection coefficient.
+
+    Values are fitted as logarithms, so all stay positive, from a fixed set of random
+    starts. Returns the values and the largest error of the reflection coefficient.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if len(frequency) < 8 or not np.all(np.isfinite(impedance)):
+        raise FitError("port impedance: too few points or a non-finite value")
+    target = reflection(impedance)
+
+    def residual(logarithms):
+        error = reflection(port_impedance(frequency, *np.exp(logarithms))) - target
+        return np.concatenate((error.real, error.imag))
+
+    generator = np.random.default_rng(seed)
+    best = None
+    with np.errstate(all="ignore"):
+        for _ in range(starts):
+            start = np.log([10 ** generator.uniform(-16, -13.5), 10 ** generator.uniform(-11.5, -9.5),
+                            10 ** generator.uniform(-16, -13.5), generator.uniform(10, 80),
+                            10 ** generator.uniform(-11.5, -9.5), 10 ** generator.uniform(-15, -12.5)])
+            result = least_squares(residual, start, max_nfev=3000)
+            if np.isfinite(result.cost) and (best is None or result.cost < best.cost):
+                best = result
+    if best is None:
+        raise FitError("port impedance: no start converged")
+    values = tuple(float(value) for value in np.exp(best.x))
+    error = float(np.max(np.abs(reflection(port_impedance(frequency, *values)) - target)))
+    return values, error
+
+
+# SECTIONS
+# Each section is a fourth-order rational function of p = s/w0, with a monic
+# denominator made of two resonances (f, q) and a numerator n0 to n4.
+
+def resonance_polynomial(frequency_ratio, quality):
+    return np.array([1.0, frequency_ratio / quality, frequency_ratio ** 2])
+
+
+def section_response(frequency, f0, poles, numerator):
+    p = 1j * np.asarray(frequency, dtype=float) / f0
+    denominator = np.array([1.0])
+    for pole_frequency, quality in poles:
+        denominator = np.polymul(denominator, resonance_polynomial(pole_frequency / f0, quality))
+    return np.polyval(numerator[::-1], p) / np.polyval(denominator, p)
+
+
+def fit_section(frequency, response, f0, order=4, iterations=20):
+    """Fit a fourth-order rational function to a complex response.
+
+    Sanathanan-Koerner iteration on the linearised relative error, then the numerator
+    solved again with the poles paired into resonances. Returns the resonances
+    [(f, q), ...], the numerator [n0, n1, ...] and the largest error in dB and degrees.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(frequency) < 12 or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise FitError("section response: too few points, a zero or a non-finite value")
+    p = 1j * frequency / f0
+    powers = np.vstack([p ** k for k in range(order + 1)]).T
+    # The error is taken relative to the response, so the skirts count as much as the peak.
+    weight = 1 / np.abs(response)
+    for _ in range(iterations):
+        # unknowns n0..nN, d0..dN-1: N - h (d0 + d1 p + ...) = h p^N
+        matrix = np.hstack((powers, -response[:, None] * powers[:, :order])) * weight[:, None]
+        target = response * p ** order * weight
+        stacked = np.vstack((matrix.real, matrix.imag))
+        solution = np.linalg.lstsq(stacked, np.concatenate((target.real, target.imag)), rcond=None)[0]
+        denominator = np.concatenate((solution[order + 1:], [1.0]))
+        weight = 1 / np.abs(np.polyval(denominator[::-1], p) * response)
+
+    # STABLE POLES
+    # A response of the amplifier has no unstable pole, so a fit that finds one has failed.
+    denominator_roots = np.sort_complex(np.roots(denominator[::-1]))
+    if np.any(denominator_roots.real >= 0):
+        raise FitError(f"section fit found poles in the right half plane, {denominator_roots}")
+    poles = pair_poles(denominator_roots, f0)
+    stable = section_response(frequency, f0, poles, np.eye(order + 1)[0])
+    matrix = powers * (stable / np.abs(response))[:, None]
+    target = response / np.abs(response)
+    stacked = np.vstack((matrix.real, matrix.imag))
+    numerator = np.linalg.lstsq(stacked, np.concatenate((target.real, target.imag)), rcond=None)[0]
+
+    fitted = section_response(frequency, f0, poles, numerator)
+    magnitude_error = float(np.max(np.abs(20 * np.log10(np.abs(fitted / response)))))
+    phase_error = float(np.max(np.abs(np.degrees(np.angle(fitted / response)))))
+    return poles, [float(value) for value in numerator], magnitude_error, phase_error
+
+
+def pair_poles(roots, f0):
+    """Group four stable roots of p into two real quadratics, as (f, q) each."""
+    complex_roots = [root for root in roots if root.imag > 1e-9]
+    real_roots = sorted(root.real for root in roots if abs(root.imag) <= 1e-9)
+    quadratics = []
+    for root in complex_roots:
+        quadratics.append((-2 * root.real, abs(root) ** 2))
+    for first, second in zip(real_roots[0::2], real_roots[1::2]):
+        quadratics.append((-(first + second), first * second))
+    if 2 * len(quadratics) != len(roots):
+        raise FitError(f"section poles {roots} do not form pairs")
+    poles = []
+    for linear, constant in quadratics:
+        if linear <= 0 or constant <= 0:
+            raise FitError(f"section pole pair with p^2 + {linear:g} p + {constant:g} is not stable")
+        ratio = math.sqrt(constant)
+        poles.append((ratio * f0, ratio / linear))
+    return sorted(poles)
+
+
+# NOISE
+# A noise voltage in series with the input sees the same divider as the source, so
+# the model's noise figure is flat. It takes the band's noise temperature weighted by
+# the power gain, which is what a radiometer integrates.
+
+def band_noise_temperature(noise_figure_db, power_gain):
+    noise_figure_db = np.asarray(noise_figure_db, dtype=float)
+    power_gain = np.asarray(power_gain, dtype=float)
+    if len(noise_figure_db) == 0 or len(noise_figure_db) != len(power_gain):
+        raise FitError("noise: no points, or noise and gain of unequal length")
+    if np.any(~np.isfinite(noise_figure_db)) or np.any(noise_figure_db < 0) or np.any(power_gain <= 0):
+        raise FitError("noise: a negative or non-finite noise figure, or a gain that is not positive")
+    temperature = REFERENCE_TEMPERATURE * (10 ** (noise_figure_db / 10) - 1)
+    return float(np.sum(temperature * power_gain) / np.sum(power_gain))
+
+
+# COMPRESSION
+# A tanh limiter of saturation a takes a tone of amplitude x to a fundamental of
+# a * describing(x/a). The front limiter sits at the stage 2 collector and the back
+# one at the output source; the back section filters the front limiter's harmonics.
+
+_ANGLES = (np.arange(2048) + 0.5) * np.pi / 2048
+
+
+def limiter_fundamental(amplitude, saturation):
+    if amplitude <= 0:
+        return 0.0
+    return float(2 * saturation / np.pi * np.mean(np.tanh(amplitude / saturation * np.sin(_ANGLES))
+                                                   * np.sin(_ANGLES)) * np.pi)
+
+
+def cascade_compression_db(input_amplitude, front_gain, back_gain, front_saturation, back_saturation):
+    """Gain change in dB of the two limiters for a tone of input_amplitude at the pin."""
+    front = limiter_fundamental(front_gain * input_amplitude, front_saturation)
+    back = limiter_fundamental(back_gain * front, back_saturation)
+    return 20 * math.log10(back / (front_gain * back_gain * input_amplitude))
+
+
+def fit_saturations(points):
+    """Find the two saturations from two compressions.
+
+    points: two tuples (input_amplitude, front_gain, back_gain, compression_db), one per
+    frequency, with compression_db at most zero. A compression under 0.02 dB leaves its
+    limiter unbound, and it is then placed where it compresses the point by 0.01 dB.
+    """
+    if len(points) != 2:
+        raise FitError("compression: need two points")
+    for amplitude, front_gain, back_gain, compression in points:
+        if not all(math.isfinite(value) for value in (amplitude, front_gain, back_gain, compression)):
+            raise FitError("compression: a non-finite value")
+        if amplitude <= 0 or front_gain <= 0 or back_gain <= 0:
+            raise FitError("compression: amplitude and gains must be positive")
+
+    def residual(logarithms):
+        front, back = np.exp(logarithms)
+        errors = []
+        for amplitude, front_gain, back_gain, compression in points:
+            target = min(compression, -0.01)
+            errors.append(cascade_compression_db(amplitude, front_gain, back_gain, front, back) - target)
+        return errors
+
+    best = None
+    for front_start in (0.1, 0.3, 1.0, 3.0):
+        for back_start in (0.1, 0.3, 1.0, 3.0):
+            result = least_squares(residual, np.log([front_start, back_start]),
+                                   bounds=(np.log([1e-3, 1e-3]), np.log([100.0, 100.0])))
+            if best is None or result.cost < best.cost:
+                best = result
+    front, back = np.exp(best.x)
+    return float(front), float(back), float(np.max(np.abs(residual(best.x))))
+
+
+# WAKE-UP
+# Two lags of rise_time, then the overshoot that decays in overshoot_time, as in the
+# model. The response to a step of en at time zero.
+
+def wake_response(time, rise_time, overshoot, overshoot_time):
+    """Closed form: bias = 1 - (1 + t/tr) exp(-t/tr), and slow is bias through a lag of ts."""
+    t = np.clip(np.asarray(time, dtype=float), 0, None)
+    tr = rise_time
+    ts = overshoot_time if abs(overshoot_time - rise_time) > 1e-6 * rise_time else rise_time * (1 + 1e-6)
+    bias = 1 - (1 + t / tr) * np.exp(-t / tr)
+    # step response of 1/((1 + s tr)^2 (1 + s ts)) = 1 + a exp(-t/ts) + (b + c t) exp(-t/tr)
+    a = -ts ** 2 / (ts - tr) ** 2
+    b = -1 - a
+    c = a / ts + b / tr
+    slow = 1 + a * np.exp(-t / ts) + (b + c * t) * np.exp(-t / tr)
+    return bias * (1 + overshoot * (bias - slow))
+
+
+def fit_wake(time, normalised):
+    """Fit (rise_time, overshoot, overshoot_time) to a normalised current after en rises."""
+    time = np.asarray(time, dtype=float)
+    normalised = np.asarray(normalised, dtype=float)
+    if len(time) < 20 or not np.all(np.isfinite(normalised)) or np.any(np.diff(time) <= 0):
+        raise FitError("wake-up: too few points, a non-finite value or time that does not increase")
+
+    def residual(logarithms):
+        rise_time, overshoot, overshoot_time = np.exp(logarithms)
+        return wake_response(time, rise_time, overshoot, overshoot_time) - normalised
+
+    best = None
+    for rise_start in (0.5e-9, 2e-9):
+        for overshoot_start in (0.05, 0.3):
+            for decay_start in (5e-9, 20e-9, 60e-9):
+                result = least_squares(residual, np.log([rise_start, overshoot_start, decay_start]),
+                                       bounds=(np.log([1e-12, 1e-4, 1e-10]), np.log([1e-6, 10, 1e-5])),
+                                       max_nfev=400)
+                if best is None or result.cost < best.cost:
+                    best = result
+    rise_time, overshoot, overshoot_time = np.exp(best.x)
+    return float(rise_time), float(overshoot), float(overshoot_time), float(np.max(np.abs(best.fun)))
+
+
+def fall_time_constant(time, normalised):
+    """Time constant of two equal lags from the 90% to 10% fall after en falls."""
+    time = np.asarray(time, dtype=float)
+    normalised = np.asarray(normalised, dtype=float)
+    crossings = []
+    for level in (0.9, 0.1):
+        below = np.nonzero(normalised < level)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise FitError(f"wake-up: the current never falls through {level:g} after en falls")
+        index = below[0]
+        fraction = (normalised[index - 1] - level) / (normalised[index - 1] - normalised[index])
+        crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    # Two equal lags fall from 90% to 10% in 3.358 time constants.
+    unit_fall = brentq(lambda t: (1 + t) * math.exp(-t) - 0.1, 1, 10) - \
+        brentq(lambda t: (1 + t) * math.exp(-t) - 0.9, 0.01, 2)
+    return float((crossings[1] - crossings[0]) / unit_fall)
+
+
+def noise_temperature_to_db(temperature):
+    return 10 * math.log10(1 + temperature / REFERENCE_TEMPERATURE)
