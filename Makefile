@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings plots clean
 
 MAKEFLAGS += --jobs=4
 
@@ -77,6 +77,44 @@ crossing-%: layout
 	  signoff sim signoff/spelna_crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 \
 	    || { cat build/crossings/$*.$$corner.log; exit 1; }; \
 	  grep -q "^$* $$corner:" build/crossings/$*.$$corner.log || { cat build/crossings/$*.$$corner.log; echo "$* printed no figure at $$corner"; exit 1; }; \
+	done
+
+# DATASHEET PLOTS
+# signoff sim empties a bench's run folder at each start, so each run's data file is
+# copied to build/plots/FILE.CORNER.txt before the next corner. The benches run in two
+# chains, sparam then noise then model beside wakeup, so at most two simulate at once.
+# The model bench is drawn only once signoff/spelna.toml has it.
+PLOT_CORNERS_sparam := tt slow_hot fast_cold
+PLOT_CORNERS_noise := tt slow_hot fast_cold
+PLOT_CORNERS_wakeup := tt
+PLOT_CORNERS_model := tt
+PLOT_FILES_sparam := sparam
+PLOT_FILES_noise := noise
+PLOT_FILES_wakeup := wakeup
+PLOT_FILES_model := model_compression_77 model_compression_94
+MODEL_BENCH := $(shell grep -A 1 '^\[\[bench\]\]' signoff/spelna.toml | grep -qx 'name = "model"' && echo model)
+PLOT_BENCHES := sparam noise wakeup $(MODEL_BENCH)
+PLOTS := sparameters noise wakeup $(if $(MODEL_BENCH),compression)
+
+plots: $(PLOT_BENCHES:%=plot-%)
+	@$(if $(MODEL_BENCH),true,echo "signoff/spelna.toml has no model bench yet, so doc/datasheet_compression.png is not drawn")
+	python3 scripts/datasheet_plots.py build/plots doc $(PLOTS)
+
+plot-noise: | plot-sparam
+plot-model: | plot-noise
+
+plot-%: layout
+	@mkdir -p build/plots
+	@for corner in $(PLOT_CORNERS_$*); do \
+	  for file in $(PLOT_FILES_$*); do rm -f build/plots/$$file.$$corner.txt; done; \
+	  echo "simulating $* at $$corner"; \
+	  signoff sim signoff/spelna.toml $* --corner $$corner --samples 0 > build/plots/$*.$$corner.log 2>&1 \
+	    || { cat build/plots/$*.$$corner.log; exit 1; }; \
+	  for file in $(PLOT_FILES_$*); do \
+	    test -s build/signoff/spelna.sim.$*/spec/$*/$$corner/$$file.txt \
+	      || { echo "$* at $$corner wrote no $$file.txt"; exit 1; }; \
+	    cp build/signoff/spelna.sim.$*/spec/$*/$$corner/$$file.txt build/plots/$$file.$$corner.txt; \
+	  done; \
 	done
 
 sizing:

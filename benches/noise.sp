@@ -1,4 +1,4 @@
-SPELNA noise figure at 94 GHz against a 290 K source
+SPELNA noise figure from 80 to 110 GHz against a 290 K source
 .include supply.inc
 .include ../spice/spelna.sp
 .param supply_l = 100p
@@ -18,9 +18,19 @@ Rload rfout 0 50 noisy=0
 Xdut rfin rfout vcc 0 en iref spelna
 
 .control
-noise v(rfout) Vsource lin 1 94G 94G
+* 94 GHz is point 28 of the 0.5 GHz grid, and is printed only if the grid puts it there.
+noise v(rfout) Vsource lin 61 80G 110G
+* A sweep leaves its integrated noise plot current, so go back to the spectra.
+setplot noise1
 let input_density = inoise_spectrum
-let nf_94 = 10*log10(1 + input_density^2/(4*1.380649e-23*290*50))
-echo "nf_94_db = $&nf_94"
+let nf_db = 10*log10(1 + input_density^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf_db
+let f94 = frequency[28]
+let nf_94 = nf_db[28]
+if abs(f94 - 94e9) < 1
+  echo "nf_94_db = $&nf_94"
+end
 .endc
 .end

@@ -21,6 +21,8 @@ let s22_max = -1e3
 let k_min = 1e6
 let b1_min = 1e6
 let run = 0
+set wr_singlescale
+set wr_vecnames
 foreach coil 0 1
   foreach wiring 50p 200p
     alterparam coil_parallel = $coil
@@ -42,6 +44,13 @@ foreach coil 0 1
     let s21_run = vecmin(s21_band)
     let k_run = vecmin(k)
     let b1_run = vecmin(b1)
+    * Datasheet curves, first run only
+    if run = 0
+      let s11_db = db(S_1_1)
+      let s21_db = db(S_2_1)
+      let s22_db = db(S_2_2)
+      wrdata sparam.txt s11_db s21_db s22_db k
+    end
     echo "coil_parallel $coil supply_l $wiring: s21 $&s21_run dB, K $&k_run, B1 $&b1_run"
     let run = run + 1
   end

@@ -116,9 +116,21 @@ run the same steps directly. Other targets:
 |---|---|
 | `make layout` | the netlists, the GDS of the core in build/ and its picture |
 | `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
+| `make plots` | the datasheet plots in doc/ from the extracted core (about 2 minutes) |
 | `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
 | `make tuning-report` | the score and strap sweep of the committed values |
 | `make sizing` | the one-device sweep behind the stage sizes |
+
+`make plots` runs the sparam and noise benches at tt, slow_hot and fast_cold and the
+wakeup bench at tt, each with `signoff sim --samples 0` on the extracted core, keeps
+each run's data in build/plots, and draws them with `scripts/datasheet_plots.py`:
+
+| Plot | Run |
+|---|---|
+| `doc/datasheet_sparameters.png` | sparam, first run (coil_parallel 0, supply_l 50p), 60 to 130 GHz |
+| `doc/datasheet_noise.png` | noise, 80 to 110 GHz |
+| `doc/datasheet_wakeup.png` | wakeup at tt, stage currents for 300 ns after the first rising edge of en |
+| `doc/datasheet_compression.png` | model at tt, gain against input power at 77 and 94 GHz, drawn once signoff/spelna.toml has the model bench |
 
 The project needs these tools from the machine image, and CI stops if one is missing:
 
@@ -138,8 +150,8 @@ The project needs these tools from the machine image, and CI stops if one is mis
 | `spice/` | spelna_core (the core) and spelna (the core with its coils) |
 | `layout/` | the KLayout script that draws the core (`make layout`) |
 | `benches/` | one ngspice deck for each bench, and the supply and reference they share |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches |
-| `tests/` | pytest tests of the measurements and the tuning score, which build their own input records, and the planted faults in `tests/faults/` |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, and the datasheet plots |
+| `tests/` | pytest tests of the measurements, the datasheet plots and the tuning score, which build their own input records, and the planted faults in `tests/faults/` |
 | `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
 | `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core and of the crossings, the specification's locked rows and the open items |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the review table and the datasheet plots |
