@@ -4,38 +4,60 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=bin}
-C {iopin.sym} -300 -160 0 0 {name=p3 lab=b}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=e}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=c}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=vc}
-C {ipin.sym} -300 -80 0 0 {name=p7 lab=vbias}
-C {iopin.sym} -300 -60 0 0 {name=p8 lab=vcc}
-C {iopin.sym} -300 -40 0 0 {name=p9 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 20 -30 0 1 {name=l100 lab=c}
-C {lab_pin.sym} -20 0 0 0 {name=l101 lab=b}
-C {lab_pin.sym} 20 30 0 1 {name=l102 lab=e}
-C {lab_pin.sym} 20 0 0 1 {name=l103 lab=gnd}
-T {Nx = 4 at 4 mA, 1 mA an emitter for fT} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C1 model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l104 lab=in}
-C {lab_pin.sym} 260 30 0 0 {name=l105 lab=bin}
-T {input DC block, series C of the match} 240 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l106 lab=vbias}
-C {lab_pin.sym} 520 30 0 0 {name=l107 lab=b}
-T {base feed, 2 kohm keeps its noise 0.1 dB below the source} 500 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 780 0 0 0 {name=R2 model=rsil w=2e-6 l=3.45e-6 b=0 m=1 body=gnd spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l108 lab=vcc}
-C {lab_pin.sym} 780 30 0 0 {name=l109 lab=vc}
-T {supply damping for the collector coil} 760 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=C2 model=cap_cmim w=17.38e-6 l=17.38e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l110 lab=vc}
-C {lab_pin.sym} 1040 30 0 0 {name=l111 lab=gnd}
-T {coil return, 0.46 pF, with R2 about 12 ohm} 1020 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R3 model=rppd w=2e-6 l=26.44e-6 b=0 m=1 body=gnd spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l112 lab=vc}
-C {lab_pin.sym} 1300 30 0 0 {name=l113 lab=c}
-T {damps the collector coil below the band} 1280 45 0 0 0.15 0.15 {}
+T {input DC block,
+series C of the match} -420 -140 0 0 0.2 0.2 {}
+T {Lb off the core} -165 30 0 0 0.2 0.2 {}
+T {base feed, 2 kohm keeps its
+noise 0.1 dB below the source} -170 -230 0 0 0.2 0.2 {}
+T {Nx = 4 at 4 mA, 1 mA an
+emitter for fT} 60 100 0 0 0.2 0.2 {}
+T {e to gnd through
+its strap off the core} 260 60 0 0 0.2 0.2 {}
+T {Lc off the core} 250 -130 0 0 0.2 0.2 {}
+T {supply damping for
+the collector coil} 740 -180 0 0 0.2 0.2 {}
+T {0.46 pF, with R2
+about 12 ohm} 740 -30 0 0 0.2 0.2 {}
+T {COIL RETURN} 500 -300 0 0 0.35 0.35 {}
+T {damps the collector coil
+below the band} 140 -290 0 0 0.2 0.2 {}
+N -440 0 -330 0 {lab=in}
+N -270 0 -200 0 {lab=bin}
+N -100 -140 0 -140 {lab=vbias}
+N 0 -140 0 -100 {lab=vbias}
+N 0 -40 0 0 {lab=b}
+N -40 0 0 0 {lab=b}
+N 0 0 80 0 {lab=b}
+N 120 0 200 0 {lab=gnd}
+N 120 30 120 80 {lab=e}
+N 120 80 220 80 {lab=e}
+N 120 -100 120 -30 {lab=c}
+N 120 -100 220 -100 {lab=c}
+N 380 -100 460 -100 {lab=vc}
+N 460 -100 560 -100 {lab=vc}
+N 560 -130 560 -100 {lab=vc}
+N 560 -100 560 -70 {lab=vc}
+N 560 -220 560 -190 {lab=vcc}
+N 560 -220 660 -220 {lab=vcc}
+N 560 -10 560 40 {lab=gnd}
+N 560 40 660 40 {lab=gnd}
+N 120 -320 120 -100 {lab=c}
+N 120 -320 270 -320 {lab=c}
+N 330 -320 460 -320 {lab=vc}
+N 460 -320 460 -100 {lab=vc}
+C {ipin.sym} -440 0 0 0 {name=p1 lab=in}
+C {iopin.sym} -200 0 0 0 {name=p2 lab=bin}
+C {iopin.sym} -40 0 0 1 {name=p3 lab=b}
+C {iopin.sym} 220 80 0 0 {name=p4 lab=e}
+C {iopin.sym} 220 -100 0 0 {name=p5 lab=c}
+C {iopin.sym} 380 -100 0 1 {name=p6 lab=vc}
+C {ipin.sym} -100 -140 0 0 {name=p7 lab=vbias}
+C {iopin.sym} 660 -220 0 0 {name=p8 lab=vcc}
+C {iopin.sym} 660 40 0 0 {name=p9 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -300 0 3 1 {name=C1 model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -70 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 200 0 0 1 {name=l1 lab=gnd}
+C {sg13g2_pr/rsil.sym} 560 -160 0 0 {name=R2 model=rsil w=2e-6 l=3.45e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -40 0 0 {name=C2 model=cap_cmim w=17.38e-6 l=17.38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 -320 1 1 {name=R3 model=rppd w=2e-6 l=26.44e-6 b=0 m=1 body=gnd spiceprefix=X}
