@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views plots clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views view-touchstone view-model plots clean
 
 MAKEFLAGS += --jobs=4
 
@@ -80,38 +80,54 @@ crossing-%: layout
 	done
 
 # VIEWS
-# What an integrator takes away. signoff sim empties the touchstone run folder at each
-# start, so the corners run in turn and each file is copied out before the next corner.
-# The model is compiled only once its source exists.
+# What an integrator takes away: Touchstone files of the extracted amplifier, the
+# compiled model and its card at each corner. signoff sim empties a bench's run folder
+# at each start, so the corners run in turn and each file is copied out before the next.
+# The model bench takes about 4 minutes a corner.
 VIEW_CORNERS := tt slow_hot slow_cold fast_cold
 TOUCHSTONE_RUNS := build/signoff/spelna.sim.touchstone/spec/touchstone
+MODEL_RUNS := build/signoff/spelna.sim.model/spec/model
 
-views: layout $(if $(wildcard va/spelna.va),build/views/spelna.osdi)
-	@mkdir -p build/views build/touchstone
+views: view-touchstone view-model build/views/spelna.osdi
+	@echo; echo "SPELNA views in build/views, extracted core (build/views/logs/BENCH.CORNER.log)"
+	@for corner in $(VIEW_CORNERS); do grep -h "^touchstone $$corner:" build/views/logs/touchstone.$$corner.log; done
+	@ls build/views
+
+view-touchstone: layout
+	@mkdir -p build/views/logs
 	@for corner in $(VIEW_CORNERS); do \
 	  echo "simulating touchstone at $$corner"; \
 	  rm -f build/views/spelna_$$corner.s2p; \
-	  signoff sim signoff/spelna.toml touchstone --corner $$corner --samples 0 > build/touchstone/$$corner.log 2>&1 \
-	    || { cat build/touchstone/$$corner.log; exit 1; }; \
+	  signoff sim signoff/spelna.toml touchstone --corner $$corner --samples 0 > build/views/logs/touchstone.$$corner.log 2>&1 \
+	    || { cat build/views/logs/touchstone.$$corner.log; exit 1; }; \
 	  file=$(TOUCHSTONE_RUNS)/$$corner/spelna.s2p; \
-	  test -s $$file || { cat build/touchstone/$$corner.log; echo "touchstone wrote no file at $$corner"; exit 1; }; \
+	  test -s $$file || { cat build/views/logs/touchstone.$$corner.log; echo "touchstone wrote no file at $$corner"; exit 1; }; \
 	  grep -qx '# Hz S RI R 50' $$file || { echo "$$file has no option line # Hz S RI R 50"; exit 1; }; \
 	  rows=$$(awk 'NF == 9 && $$1 ~ /^[0-9.]+e[+-][0-9]+$$/' $$file | wc -l); \
 	  [ "$$rows" = 399 ] || { echo "$$file has $$rows frequency rows, not 399"; exit 1; }; \
 	  cp $$file build/views/spelna_$$corner.s2p; \
 	done
-	@echo; echo "SPELNA views in build/views, extracted core (build/touchstone/CORNER.log)"
-	@for corner in $(VIEW_CORNERS); do grep -h "^touchstone $$corner:" build/touchstone/$$corner.log; done
-	@ls build/views
+
+view-model: layout
+	@mkdir -p build/views/logs
+	@for corner in $(VIEW_CORNERS); do \
+	  echo "simulating model at $$corner"; \
+	  rm -f build/views/spelna_$$corner.mod; \
+	  signoff sim signoff/spelna.toml model --corner $$corner --samples 0 > build/views/logs/model.$$corner.log 2>&1 \
+	    || { cat build/views/logs/model.$$corner.log; exit 1; }; \
+	  card=$(MODEL_RUNS)/$$corner/spelna_model.mod; \
+	  test -s $$card || { cat build/views/logs/model.$$corner.log; echo "model wrote no card at $$corner"; exit 1; }; \
+	  sed "s/^\.model spelna_model /.model spelna_$$corner /" $$card > build/views/spelna_$$corner.mod; \
+	done
 
 build/views/spelna.osdi: va/spelna.va
 	@mkdir -p build/views
 	openvaf va/spelna.va -o $@
+
 # DATASHEET PLOTS
 # signoff sim empties a bench's run folder at each start, so each run's data file is
 # copied to build/plots/FILE.CORNER.txt before the next corner. The benches run in two
 # chains, sparam then noise then model beside wakeup, so at most two simulate at once.
-# The model bench is drawn only once signoff/spelna.toml has it.
 PLOT_CORNERS_sparam := tt slow_hot fast_cold
 PLOT_CORNERS_noise := tt slow_hot fast_cold
 PLOT_CORNERS_wakeup := tt
@@ -120,12 +136,10 @@ PLOT_FILES_sparam := sparam
 PLOT_FILES_noise := noise
 PLOT_FILES_wakeup := wakeup
 PLOT_FILES_model := model_compression_77 model_compression_94
-MODEL_BENCH := $(shell grep -A 1 '^\[\[bench\]\]' signoff/spelna.toml | grep -qx 'name = "model"' && echo model)
-PLOT_BENCHES := sparam noise wakeup $(MODEL_BENCH)
-PLOTS := sparameters noise wakeup $(if $(MODEL_BENCH),compression)
+PLOT_BENCHES := sparam noise wakeup model
+PLOTS := sparameters noise wakeup compression
 
 plots: $(PLOT_BENCHES:%=plot-%)
-	@$(if $(MODEL_BENCH),true,echo "signoff/spelna.toml has no model bench yet, so doc/datasheet_compression.png is not drawn")
 	python3 scripts/datasheet_plots.py build/plots doc $(PLOTS)
 
 plot-noise: | plot-sparam

@@ -234,16 +234,15 @@ def fit_model(folder):
         raise BenchError("wakeup.txt: a stage did not turn on")
     normalised = np.mean(stages / finals[:, None], axis=0)
     after = (time >= rise) & (time <= rise + 300e-9)
-    rise_time, overshoot, overshoot_time, wake_error = fit.fit_wake(time[after] - rise, normalised[after])
-    card["rise_time"] = rise_time
-    card["overshoot"] = overshoot
-    card["overshoot_time"] = overshoot_time
-    card["fall_time"] = fit.fall_time_constant(time[time >= fall] - fall, normalised[time >= fall])
+    wake_values, wake_error = fit.fit_wake(time[after] - rise, normalised[after])
+    card.update(wake_values)
+    card["fall_time"] = fit.fit_fall(time[time >= fall] - fall, normalised[time >= fall])
     card["supply_on"] = float(wake["supply"][on])
     card["supply_off"] = float(np.mean(wake["supply"][time < rise - 2e-9]))
-    report.append(f"wake-up: rise {rise_time * 1e9:.3f} ns, overshoot {overshoot:.3f} decaying in "
-                  f"{overshoot_time * 1e9:.2f} ns, fall {card['fall_time'] * 1e9:.3f} ns, "
-                  f"within {wake_error:.3f} of the mean stage current")
+    report.append("wake-up: " + ", ".join(f"{name} {value * 1e9:.3g} ns" if name.endswith("time")
+                                          else f"{name} {value:.3g}" for name, value in wake_values.items())
+                  + f", fall_time {card['fall_time'] * 1e9:.3g} ns, RMS error {wake_error:.4f} of the mean "
+                  f"stage current")
     return card, report, circuit
 
 
@@ -297,7 +296,7 @@ def model_figures(folder, circuit):
     figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["circuit_gain_db"])
 
     noise = read_columns(folder / "model_noise.txt", ("frequency", "input_density"))
-    density = float(noise["input_density"][0])
+    density = float(np.interp(94e9, noise["frequency"], noise["input_density"]))
     figures["model_nf_db"] = 10 * math.log10(1 + density ** 2 / (4 * fit.BOLTZMANN * fit.REFERENCE_TEMPERATURE * 50))
 
     sparam = read_columns(folder / "model_sparam.txt", ("frequency", "s11_db", "s21_db", "s22_db"))

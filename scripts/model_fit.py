@@ -1,7 +1,8 @@
 import math
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, nnls
+from scipy.signal import lfilter
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -224,64 +225,97 @@ def fit_saturations(points):
 
 
 # WAKE-UP
-# Two lags of rise_time, then the overshoot that decays in overshoot_time, as in the
-# model. The response to a step of en at time zero.
+# As in the model: the mirror switches release when their gate line, a lag of gate_time
+# on en, crosses half way. The bias follows with a lag of rise_time, and three terms
+# that decay in their own times give the spike, the overshoot and the tail that the
+# filter bypass leaves. The response to a step of en at time zero, on a fine grid.
 
-def wake_response(time, rise_time, overshoot, overshoot_time):
-    """Closed form: bias = 1 - (1 + t/tr) exp(-t/tr), and slow is bias through a lag of ts."""
-    t = np.clip(np.asarray(time, dtype=float), 0, None)
-    tr = rise_time
-    ts = overshoot_time if abs(overshoot_time - rise_time) > 1e-6 * rise_time else rise_time * (1 + 1e-6)
-    bias = 1 - (1 + t / tr) * np.exp(-t / tr)
-    # step response of 1/((1 + s tr)^2 (1 + s ts)) = 1 + a exp(-t/ts) + (b + c t) exp(-t/tr)
-    a = -ts ** 2 / (ts - tr) ** 2
-    b = -1 - a
-    c = a / ts + b / tr
-    slow = 1 + a * np.exp(-t / ts) + (b + c * t) * np.exp(-t / tr)
-    return bias * (1 + overshoot * (bias - slow))
+WAKE_STEP = 0.05e-9
+LEAST_TIME = 0.1e-9
+RELEASE_WIDTH = 0.05
+WAKE_TERMS = ("spike", "overshoot", "tail")
+
+
+def lag(signal, step, time_constant):
+    """First-order lag of a signal held between samples, exact on a uniform grid."""
+    alpha = math.exp(-step / time_constant)
+    return lfilter([1 - alpha], [1, -alpha], signal)
+
+
+def release_response(grid, gate_time, bias_time):
+    gate = 1 - np.exp(-grid / gate_time)
+    release = 0.5 * (1 + np.tanh((gate - 0.5) / RELEASE_WIDTH))
+    return lag(release, WAKE_STEP, bias_time)
+
+
+def wake_terms(grid, gate_time, rise_time, decay_times):
+    bias = release_response(grid, gate_time, rise_time)
+    return bias, [bias * (bias - lag(bias, WAKE_STEP, decay)) for decay in decay_times]
+
+
+def wake_response(time, gate_time, rise_time, amplitudes, decay_times):
+    time = np.asarray(time, dtype=float)
+    grid = np.arange(0, time[-1] + WAKE_STEP, WAKE_STEP)
+    bias, terms = wake_terms(grid, gate_time, rise_time, decay_times)
+    response = bias + sum(amplitude * term for amplitude, term in zip(amplitudes, terms))
+    return np.interp(time, grid, response)
 
 
 def fit_wake(time, normalised):
-    """Fit (rise_time, overshoot, overshoot_time) to a normalised current after en rises."""
+    """Fit the wake-up to a normalised current after en rises.
+
+    The decay amplitudes enter linearly, so each trial of the four times solves them by
+    non-negative least squares. Returns {name: value} and the RMS error.
+    """
     time = np.asarray(time, dtype=float)
     normalised = np.asarray(normalised, dtype=float)
     if len(time) < 20 or not np.all(np.isfinite(normalised)) or np.any(np.diff(time) <= 0):
         raise FitError("wake-up: too few points, a non-finite value or time that does not increase")
+    grid = np.arange(0, time[-1] + WAKE_STEP, WAKE_STEP)
+    target = np.interp(grid, time, normalised)
 
-    def residual(logarithms):
-        rise_time, overshoot, overshoot_time = np.exp(logarithms)
-        return wake_response(time, rise_time, overshoot, overshoot_time) - normalised
+    def solve(logarithms):
+        gate_time, rise_time, *decay_times = np.exp(logarithms)
+        bias, terms = wake_terms(grid, gate_time, rise_time, decay_times)
+        amplitudes, _ = nnls(np.array(terms).T, target - bias)
+        return amplitudes, bias + np.array(terms).T @ amplitudes - target
 
+    # Every time is kept above two grid steps, so the spike stays a pulse that the grid resolves.
     best = None
-    for rise_start in (0.5e-9, 2e-9):
-        for overshoot_start in (0.05, 0.3):
-            for decay_start in (5e-9, 20e-9, 60e-9):
-                result = least_squares(residual, np.log([rise_start, overshoot_start, decay_start]),
-                                       bounds=(np.log([1e-12, 1e-4, 1e-10]), np.log([1e-6, 10, 1e-5])),
-                                       max_nfev=400)
-                if best is None or result.cost < best.cost:
-                    best = result
-    rise_time, overshoot, overshoot_time = np.exp(best.x)
-    return float(rise_time), float(overshoot), float(overshoot_time), float(np.max(np.abs(best.fun)))
+    for gate_start in (2e-9, 8e-9):
+        start = np.log([gate_start, 0.5e-9, 1e-9, 10e-9, 60e-9])
+        result = least_squares(lambda logarithms: solve(logarithms)[1], start,
+                               bounds=(np.log(LEAST_TIME), np.log(1e-5)), max_nfev=200)
+        if best is None or result.cost < best.cost:
+            best = result
+    gate_time, rise_time, *decay_times = np.exp(best.x)
+    amplitudes, residual = solve(best.x)
+    values = {"gate_time": float(gate_time), "rise_time": float(rise_time)}
+    for name, amplitude, decay in zip(WAKE_TERMS, amplitudes, decay_times):
+        values[name] = float(amplitude)
+        values[f"{name}_time"] = float(decay)
+    return values, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fall_time_constant(time, normalised):
-    """Time constant of two equal lags from the 90% to 10% fall after en falls."""
+def fit_fall(time, normalised):
+    """Fall time constant that gives the measured half-way time after en falls.
+
+    On the way down the gate line and the bias both follow fall_time.
+    """
     time = np.asarray(time, dtype=float)
     normalised = np.asarray(normalised, dtype=float)
-    crossings = []
-    for level in (0.9, 0.1):
-        below = np.nonzero(normalised < level)[0]
-        if len(below) == 0 or below[0] == 0:
-            raise FitError(f"wake-up: the current never falls through {level:g} after en falls")
-        index = below[0]
-        fraction = (normalised[index - 1] - level) / (normalised[index - 1] - normalised[index])
-        crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    # Two equal lags fall from 90% to 10% in 3.358 time constants.
-    unit_fall = brentq(lambda t: (1 + t) * math.exp(-t) - 0.1, 1, 10) - \
-        brentq(lambda t: (1 + t) * math.exp(-t) - 0.9, 0.01, 2)
-    return float((crossings[1] - crossings[0]) / unit_fall)
+    below = np.nonzero(normalised < 0.5)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError("wake-up: the current never falls through half after en falls")
+    index = below[0]
+    fraction = (normalised[index - 1] - 0.5) / (normalised[index - 1] - normalised[index])
+    half = time[index - 1] + fraction * (time[index] - time[index - 1])
 
+    def half_time(fall_time):
+        grid = np.arange(0, 20 * fall_time, WAKE_STEP)
+        falling = 1 - release_response(grid, fall_time, fall_time)
+        return np.interp(-0.5, -falling, grid) - half
 
-def noise_temperature_to_db(temperature):
-    return 10 * math.log10(1 + temperature / REFERENCE_TEMPERATURE)
+    if half <= 0:
+        raise FitError("wake-up: the current is half way down before en falls")
+    return float(brentq(half_time, half / 50, half * 2))

@@ -109,30 +109,37 @@ def test_saturations_refuse_a_missing_point():
 
 def test_wake_fit_recovers_known_constants():
     time = np.linspace(0, 300e-9, 3001)
-    response = fit.wake_response(time, 1.5e-9, 0.4, 12e-9)
-    rise_time, overshoot, overshoot_time, error = fit.fit_wake(time, response)
-    assert error < 1e-3
-    assert abs(rise_time / 1.5e-9 - 1) < 0.01
-    assert abs(overshoot / 0.4 - 1) < 0.01
-    assert abs(overshoot_time / 12e-9 - 1) < 0.01
+    response = fit.wake_response(time, 6e-9, 0.5e-9, (3.0, 0.25, 0.01), (0.4e-9, 12e-9, 100e-9))
+    values, error = fit.fit_wake(time, response)
+    assert error < 2e-3
+    assert abs(values["gate_time"] / 6e-9 - 1) < 0.02
+    assert abs(values["overshoot"] / 0.25 - 1) < 0.05
+    assert abs(values["overshoot_time"] / 12e-9 - 1) < 0.05
 
 
 def test_wake_response_starts_at_zero_and_settles_at_one():
-    response = fit.wake_response(np.array([0.0, 1e-6]), 1e-9, 0.5, 10e-9)
-    assert abs(response[0]) < 1e-12 and abs(response[1] - 1) < 1e-9
+    response = fit.wake_response(np.array([0.0, 2e-6]), 5e-9, 1e-9, (1.0, 0.5, 0.1), (1e-9, 10e-9, 100e-9))
+    assert abs(response[0]) < 1e-6 and abs(response[1] - 1) < 1e-6
 
 
-def test_fall_time_of_two_equal_lags():
-    time = np.linspace(0, 50e-9, 5001)
-    tau = 2e-9
-    falling = (1 + time / tau) * np.exp(-time / tau)
-    assert abs(fit.fall_time_constant(time, falling) / tau - 1) < 1e-3
+def test_wake_response_is_delayed_by_the_gate_line():
+    # The switches release when the gate line is half way, after gate_time ln 2.
+    time = np.linspace(0, 20e-9, 2001)
+    response = fit.wake_response(time, 5e-9, 0.1e-9, (0, 0, 0), (1e-9, 1e-9, 1e-9))
+    half = time[np.argmax(response > 0.5)]
+    assert abs(half - 5e-9 * math.log(2)) < 0.3e-9
+
+
+def test_fall_time_is_recovered():
+    grid = np.arange(0, 40e-9, fit.WAKE_STEP)
+    falling = 1 - fit.release_response(grid, 1.5e-9, 1.5e-9)
+    assert abs(fit.fit_fall(grid, falling) / 1.5e-9 - 1) < 0.01
 
 
 def test_fall_time_refuses_a_current_that_never_falls():
     time = np.linspace(0, 50e-9, 501)
     with pytest.raises(fit.FitError):
-        fit.fall_time_constant(time, np.ones(len(time)))
+        fit.fit_fall(time, np.ones(len(time)))
 
 
 # BENCH PARTS

@@ -17,7 +17,7 @@ module spelna(rfin, rfout, vcc, gnd, en);
     electrical output_inner, output_branch, output_block;
     electrical [0:7] front_state;
     electrical [0:7] back_state;
-    electrical wake_first, wake_bias, wake_slow;
+    electrical wake_gate, wake_bias, wake_spike, wake_overshoot, wake_tail;
 
     // NORMALISATION
     parameter real f0 = 94e9 from (0:inf);
@@ -66,16 +66,25 @@ module spelna(rfin, rfout, vcc, gnd, en);
     parameter real noise_temperature = 300 from [0:inf);
 
     // SUPPLY AND WAKE-UP
+    // The mirror switches release when their gate line, a lag of gate_time on en, crosses
+    // half way, and the bias follows in rise_time. Each of the spike, the overshoot and
+    // the tail is the bias less a lag of it, so it decays in its own time.
     parameter real supply_on = 15e-3 from [0:inf);
     parameter real supply_off = 0 from [0:inf);
+    parameter real gate_time = 5e-9 from (0:inf);
     parameter real rise_time = 1e-9 from (0:inf);
     parameter real fall_time = 1e-9 from (0:inf);
+    parameter real spike = 0 from [0:inf);
+    parameter real spike_time = 1e-9 from (0:inf);
     parameter real overshoot = 0 from [0:inf);
     parameter real overshoot_time = 10e-9 from (0:inf);
+    parameter real tail = 0 from [0:inf);
+    parameter real tail_time = 100e-9 from (0:inf);
     parameter real enable_threshold = 0.5 from (0:1);
     parameter real enable_width = 20e-3 from (0:inf);
+    parameter real release_width = 0.05 from (0:inf);
 
-    real w0, enable, bias, scale, first_tau, bias_tau;
+    real w0, enable, released, bias, scale, gate_tau, bias_tau;
     real front_input, front, front_limited, back_input, back, output_current;
     real front_numerator[0:8], front_denominator[0:8];
     real back_numerator[0:8], back_denominator[0:8];
@@ -86,15 +95,19 @@ module spelna(rfin, rfout, vcc, gnd, en);
         w0 = `M_TWO_PI*f0;
 
         // ENABLE AND BIAS
-        // Two lags give the bias its delay and rise, and a slow follower gives the
-        // overshoot that decays in overshoot_time once the filter bypass opens.
         enable = 0.5*(1 + tanh((V(en, gnd) - enable_threshold*V(vcc, gnd))/enable_width));
-        first_tau = (enable > V(wake_first, gnd)) ? rise_time : fall_time;
-        bias_tau = (V(wake_first, gnd) > V(wake_bias, gnd)) ? rise_time : fall_time;
-        I(wake_first, gnd) <+ first_tau*ddt(V(wake_first, gnd)) + V(wake_first, gnd) - enable;
-        I(wake_bias, gnd) <+ bias_tau*ddt(V(wake_bias, gnd)) + V(wake_bias, gnd) - V(wake_first, gnd);
-        I(wake_slow, gnd) <+ overshoot_time*ddt(V(wake_slow, gnd)) + V(wake_slow, gnd) - V(wake_bias, gnd);
-        bias = V(wake_bias, gnd)*(1 + overshoot*(V(wake_bias, gnd) - V(wake_slow, gnd)));
+        gate_tau = (enable > V(wake_gate, gnd)) ? gate_time : fall_time;
+        I(wake_gate, gnd) <+ gate_tau*ddt(V(wake_gate, gnd)) + V(wake_gate, gnd) - enable;
+        released = 0.5*(1 + tanh((V(wake_gate, gnd) - 0.5)/release_width));
+        bias_tau = (released > V(wake_bias, gnd)) ? rise_time : fall_time;
+        I(wake_bias, gnd) <+ bias_tau*ddt(V(wake_bias, gnd)) + V(wake_bias, gnd) - released;
+        I(wake_spike, gnd) <+ spike_time*ddt(V(wake_spike, gnd)) + V(wake_spike, gnd) - V(wake_bias, gnd);
+        I(wake_overshoot, gnd) <+ overshoot_time*ddt(V(wake_overshoot, gnd)) + V(wake_overshoot, gnd)
+            - V(wake_bias, gnd);
+        I(wake_tail, gnd) <+ tail_time*ddt(V(wake_tail, gnd)) + V(wake_tail, gnd) - V(wake_bias, gnd);
+        bias = V(wake_bias, gnd)*(1 + spike*(V(wake_bias, gnd) - V(wake_spike, gnd))
+            + overshoot*(V(wake_bias, gnd) - V(wake_overshoot, gnd))
+            + tail*(V(wake_bias, gnd) - V(wake_tail, gnd)));
 
         // SUPPLY CURRENT
         I(vcc, gnd) <+ supply_off + (supply_on - supply_off)*bias;

@@ -1,4 +1,4 @@
-SPELNA model bench: noise figure of the Verilog-A model at 94 GHz against a 290 K source
+SPELNA model bench: noise of the Verilog-A model, 88 to 100 GHz
 .include header.spice
 .include spelna_model.mod
 .param supply_l = 100p
@@ -15,10 +15,9 @@ Ren en_source en 50
 
 .control
 pre_osdi spelna.osdi
-noise v(rfout) Vsource lin 1 94G 94G
+noise v(rfout) Vsource lin 25 88G 100G
+setplot noise1
 let input_density = inoise_spectrum
-let nf_94 = 10*log10(1 + input_density^2/(4*1.380649e-23*290*50))
-echo "model noise figure $&nf_94 dB"
 set wr_singlescale
 set wr_vecnames
 wrdata model_noise.txt input_density
