@@ -1,13 +1,13 @@
 CELLS := lna_stage_nm lna_stage_gain lna_bias
 NETLISTS := $(CELLS:%=build/%.spice)
-BENCHES := tran94 sparam noise p1db wakeup idle mirror
+BENCHES := tran94 sparam noise p1db wakeup idle mirror model
 CORNER ?= tt
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views view-touchstone view-model plots clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views view-touchstone view-model plots datasheet-tables clean
 
 MAKEFLAGS += --jobs=4
 
@@ -158,6 +158,11 @@ plot-%: layout
 	    cp build/signoff/spelna.sim.$*/spec/$*/$$corner/$$file.txt build/plots/$$file.$$corner.txt; \
 	  done; \
 	done
+
+# DATASHEET TABLES
+# From the last sign-off run of make test, which must have run first.
+datasheet-tables:
+	python3 scripts/datasheet_tables.py . doc/datasheet_tables.rst
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing

@@ -587,6 +587,22 @@ collector coils mended (see Matching and tuning). The stage currents at ff_wcs u
 each crossing's own temperature there, so ff_wcs's figure is a cold one. The tone
 does not turn the stages on at any crossing (at most 0.245 uA with it).
 
+Schematics
+----------
+
+The three leaves, ``xschem/lna_stage_nm.sch``, ``xschem/lna_stage_gain.sch`` and
+``xschem/lna_bias.sch``, are drawn with wires. The stages read left to right from the
+input DC block through the base, the device and the emitter to the collector and its
+coil return. The bias cell is drawn in titled groups (REFERENCE DIODE, REFERENCE
+FILTER, MIRROR, DRAIN SWITCHES, REFERENCES, BASE FEEDS, DECOUPLING AND CLAMPS, ENABLE,
+ONE-SHOT), with the four stages as four columns from mirror to base feed. The matched
+mirror units are instance arrays (``M1[5:0]`` and so on), which netlist as separate
+devices, each with its own mismatch draw. When the pages were drawn with wires, each
+new netlist was compared with the one before, device by device with its nets, and
+they were equal apart from the array names. LVS of the drawn core matched, and the
+mirror bench on the schematic (``signoff sim ... mirror --corner tt --samples 0
+--schematic``) gave the same four currents.
+
 Drawn core
 ----------
 
@@ -790,6 +806,184 @@ rfin carries 2.3 fF, rfout 2.9 fF and trap 3.0 fF. The b3in figure includes the 
 capacitor's top plate and its strap, and vc3 and vc4 include the damping resistors'
 return line.
 
+Behavioural model
+-----------------
+
+``va/spelna.va`` models the whole macro between rfin, rfout, vcc, gnd and en, and
+OpenVAF compiles it for ngspice. The model has no iref pin. It stands for the macro fed
+with its PTAT reference at the corner of its card, because each card is fitted at one
+corner. It is built only from ``ddt``, ``tanh`` and ``white_noise``, since OpenVAF's
+cross, timer, transition, idtmod and absdelay compile and then behave wrongly.
+
+The model reads block by block like the amplifier.
+
+- **Input port.** A ladder seen from the pin: Cp to ground, a series L1, C2 to ground,
+  then a series R, L2 and C3 to ground. It is fitted to the input impedance of the
+  extracted amplifier from 75 to 115 GHz by its reflection coefficient.
+- **Noise.** One noise voltage in series with the input. It sees the same divider as
+  the source, so the model's noise figure is flat across the band. Its temperature is
+  the transistors' noise temperature from 88 to 100 GHz weighted by the power gain,
+  which is what the radiometer integrates.
+- **Front section.** Stages 1 and 2, from the input pin voltage to the stage 2
+  collector voltage. It is an eighth-order rational function of s/(2 pi 94 GHz) whose
+  denominator is four resonances (f, q), realised with eight state nodes in
+  controllable canonical form, and a tanh limiter on its output.
+- **Back section.** Stages 3 and 4, from the stage 2 collector voltage to the current
+  into the output pin, with a tanh limiter on that current.
+- **Output port.** The input's ladder, from the output pin to ground, fitted to the
+  output impedance. The back section drives the pin as a Norton current.
+- **Bias.** The enable input switches at half of vcc. The mirror switches release when
+  their gate line, a lag of gate_time on en, crosses half way, and the bias follows in
+  rise_time. Each of three terms is the bias less a lag of itself, which gives the
+  spike, the overshoot and the tail after wake-up, each decaying in its own time. Each
+  section's gain goes as the square of the bias, one factor for each stage's
+  transconductance, and the supply current goes from its powered-down to its operating
+  value with the bias.
+
+Both sections and both ports are linear and noiseless apart from the limiters and
+the one noise source, so the model runs a transient of 3 ns in well under a second.
+
+Fit
+~~~
+
+The model bench is one command bench, ``model`` in ``signoff/spelna.toml``, run by
+``scripts/model_bench.py``. It lists spelna_core as its cell, so signoff gives it the
+extracted core, and it runs its own decks from ``benches/model`` through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner of the run, four at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Run on the extracted amplifier with its coils
+     - Sets
+   * - circuit_forward, circuit_reverse
+     - AC from 60 to 130 GHz, driven from each port, with v(rfin), v(rfout) and the
+       stage 2 collector
+     - both ports, both sections
+   * - circuit_noise
+     - .noise from 88 to 100 GHz against a noiseless 50 ohm source
+     - noise_temperature
+   * - circuit_tone
+     - four transients of 3 ns, at 77 and 94 GHz at -40 dBm, at 77 GHz at -20 dBm and
+       at 94 GHz at -22 dBm
+     - both limiters, and the transistor gain that model_gain compares
+   * - circuit_wakeup
+     - the stage and supply currents around one enable pulse of 400 ns from the
+       operating point
+     - the bias times and amplitudes, supply_on and supply_off
+
+``scripts/model_fit.py`` does the fits and has its own tests in
+``tests/test_model_fit.py``.
+
+- The ports are fitted from sixty fixed random starts by least squares on the
+  reflection coefficient. At tt the input's reflection is within 0.110 of the
+  transistors' and the output's within 0.057. The input ladder cannot follow the
+  double-tuned dip of the match, so the model's S11 at 90 GHz is -17 dB where the
+  amplifier has -22 dB.
+- Each section is fitted by Sanathanan-Koerner iteration on the relative error, from
+  60 to 130 GHz. The back section is what is left of S21 once the model's ports and
+  the front are divided out. At tt the fits hold within 0.021 dB and 0.22 degrees
+  (front) and 0.044 dB and 0.27 degrees (back). A fit that finds a pole in the right
+  half plane fails the bench.
+- The limiters are found from the compression of the two large tones against the
+  small ones at the same frequency, through the describing function of tanh. At tt
+  the transistors compress by 1.03 dB at 77 GHz and -20 dBm and by 1.01 dB at 94 GHz
+  and -22 dBm. The fit puts the output current limit at 21.1 mA and the front limit
+  at 0.95 V, far above the 0.19 V that the stage 2 collector swings at 77 GHz and
+  -20 dBm, so nearly all the compression is at the output. That agrees with the node
+  amplitudes of a transistor run at tt, where stage 4 compresses first at both
+  frequencies.
+- The wake-up is fitted to the mean of the four stage currents, each over its value
+  at the end of the pulse, for 300 ns after en rises. The three amplitudes are solved
+  by non-negative least squares inside the search over the four times. At tt the
+  gate line lags 8.9 ns, the overshoot is 0.22 decaying in 12.5 ns, the tail 0.006
+  decaying in 121 ns, and the RMS error is 0.0064. The spike is held at the least
+  time that the fit allows (0.1 ns), where it stands for the 1 ns peak of stages 3
+  and 4 at 2.2 times their current. The fall time comes from the half-way time after
+  en falls (0.95 ns at tt).
+
+The model is then simulated itself, with the same source, load, record and step as
+the transistor tones, over -40 to 0 dBm at 77 and 94 GHz, and its S-parameters,
+noise and wake-up are run as the transistor benches run them. The bench prints
+``gain_error_db``, the magnitude of the model's transient gain at 94 GHz and -40 dBm
+less the transistors', for the locked row model_gain, and the model's own figures,
+each named ``model_...``. ``make plots`` draws the model's compression curves.
+
+The table compares the model with the transistors at each corner, from the sign-off
+run of ``make test``. The transistor gain is the model bench's own tone at -40 dBm,
+which matches the tran94 bench to 0.001 dB. The transistor settling is the wakeup
+bench's after the long power-down, the edge that the model is fitted to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 94 GHz, extracted / model (dB)
+     - P1dB at 77 GHz, extracted / model (dBm)
+     - Compression of the -22 dBm tone at 94 GHz, extracted (dB) / model P1dB at 94 GHz (dBm)
+     - Noise figure at 94 GHz, extracted / model (dB)
+     - Settling, long power-down, extracted / model (ns)
+   * - tt
+     - 24.31 / 24.35
+     - -20.0 / -20.5
+     - 1.01 / -21.7
+     - 4.21 / 4.23
+     - 36.9 / 39.1
+   * - slow_hot
+     - 18.78 / 18.81
+     - above -20 / -17.6
+     - 0.32 / -16.2
+     - 5.95 / 5.96
+     - 33.6 / 33.2
+   * - slow_cold
+     - 21.16 / 21.20
+     - -21.2 / -21.1
+     - 0.80 / -20.2
+     - 4.35 / 4.36
+     - 80.5 / 79.7
+   * - fast_cold
+     - 28.37 / 28.37
+     - -20.8 / -21.2
+     - 2.09 / -25.4
+     - 3.02 / 3.04
+     - 29.2 / 31.0
+
+The gain agrees within 0.05 dB at every corner against the locked 1 dB. The P1dB at
+77 GHz agrees within 0.5 dB where the transistors compress. The model's noise figure
+sits 0.01 to 0.02 dB above the figure at 94 GHz, because it is the band's. The model
+does not know the short power-down of the wakeup bench, after which the transistors
+take 60.5 ns at tt and 62.2 ns at fast_cold, because its fit sees one edge. At
+slow_hot and slow_cold the front limiter comes out unbound (100 V, the top of its
+range), so the output current limit alone sets the compression. At fast_cold the
+search found the three decaying terms in another order, so the bench names them by
+their times.
+
+NETD
+~~~~
+
+``scripts/netd.py`` estimates the Dicke radiometer's NETD from the model as
+2 (T_scene + T_rec) / sqrt(B tau), with T_rec = 290 (F - 1) from the model's noise
+figure, a 300 K scene, B = 12 GHz, and tau the 30 ms line less the model's settling
+time, since the amplifier is powered down once per line. The model bench prints it
+as ``netd_k`` at every corner. It is the LNA's alone. The Dicke switch comes later
+and will add its loss in front of the amplifier. The settling time is about 40 ns
+of a 30 ms line, so it moves NETD by about one part in a million, and the noise
+figure sets NETD.
+
+Second circuit fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/swapped_base_coils.patch`` swaps the base coils of stages 1 and 2 in
+the coil table of ``spice/spelna.sp``, as if the two values had been typed into each
+other's places. The [[fault]] entry expects the S11 row to fail, on the short sparam
+bench. On a patched copy at tt, ``signoff sim`` of sparam gave S11 of -3.7 dB against
+-15.7 dB, and of the model bench a model gain of 21.78 dB against 24.35 dB, a model
+noise figure of 5.25 dB against 4.23 dB, a model S11 of -3.9 dB against -16.0 dB and
+NETD of 0.103 K against 0.082 K. The model follows the slip, as it is fitted to the
+amplifier, and model_gain still holds (0.04 dB), so the fault is caught by the
+amplifier's own row.
+
 Design failures
 ---------------
 
@@ -892,3 +1086,32 @@ Each entry gives what went wrong, its cause and its fix.
   32 um reference capacitors of stages 3 and 4 within 1.64 um (TM1.b). Each block's
   plate now has its top edge where the island overlaps it, and keeps a slot of at
   least 3.6 um.
+- **Model wake-up fitted to the spike.** With two lags and one decaying overshoot, the
+  least-squares fit chased the 1 ns spike of stages 3 and 4 and gave an overshoot of
+  5.9 decaying in 2 ns, which settled in 31 ns against the transistors' 36 ns. The
+  bias now has the gate-line delay and three decaying terms whose amplitudes are
+  solved by non-negative least squares, and it settles in 39 ns at tt.
+- **Sections of fourth order.** A fourth-order back section left 0.9 dB of error in
+  the band, and a sixth-order one 0.37 dB once the port ladders were in, because the
+  ladder's own resonances enter what the back section must make up. The output now
+  drives the pin as a Norton current and each section is of eighth order, which
+  leaves 0.044 dB.
+- **Input port of four elements.** Cp beside a series R, L and C followed the input
+  impedance only to 0.32 in reflection. The six-element ladder follows it to 0.11.
+- **Mirrored poles.** The first section fit mirrored an unstable pole into the left
+  half plane and solved the numerator again. Its test showed a fit 25 dB off, since a
+  mirrored pole keeps the magnitude only with an all-pass that the numerator cannot
+  make. An unstable pole now fails the bench.
+- **Model noise of one point.** The model's noise deck wrote one frequency, and the
+  data reader refuses a record of fewer than two rows. The deck sweeps 88 to 100 GHz
+  and the bench reads 94 GHz from it.
+- **Keyword in the model.** OpenVAF refused ``release`` as a variable name, which is a
+  keyword of Verilog-AMS. The variable is ``released``.
+- **Swept noise deck read no spectrum.** After a swept ``noise`` analysis ngspice
+  leaves the integrated plot current, so ``inoise_spectrum`` was not found. The decks
+  run ``setplot noise1`` first.
+- **Global supply symbols.** The first drawing with wires used xschem's gnd and vdd
+  symbols, which are global labels and added a ``.GLOBAL gnd`` line to the leaf
+  netlist. The pages use plain labels named vcc and gnd.
+- **Touchstone file not written.** ngspice's ``wrs2p`` stops with "No Rbase vector
+  given" unless the deck sets ``.csparam Rbase = 50``.

@@ -291,7 +291,9 @@ def fit_wake(time, normalised):
     gate_time, rise_time, *decay_times = np.exp(best.x)
     amplitudes, residual = solve(best.x)
     values = {"gate_time": float(gate_time), "rise_time": float(rise_time)}
-    for name, amplitude, decay in zip(WAKE_TERMS, amplitudes, decay_times):
+    # The search may find the three terms in any order, so they are named by their times.
+    terms = sorted(zip(decay_times, amplitudes))
+    for name, (decay, amplitude) in zip(WAKE_TERMS, terms):
         values[name] = float(amplitude)
         values[f"{name}_time"] = float(decay)
     return values, float(np.sqrt(np.mean(residual ** 2)))

@@ -115,6 +115,7 @@ def test_wake_fit_recovers_known_constants():
     assert abs(values["gate_time"] / 6e-9 - 1) < 0.02
     assert abs(values["overshoot"] / 0.25 - 1) < 0.05
     assert abs(values["overshoot_time"] / 12e-9 - 1) < 0.05
+    assert values["spike_time"] < values["overshoot_time"] < values["tail_time"]
 
 
 def test_wake_response_starts_at_zero_and_settles_at_one():

@@ -1,0 +1,212 @@
+SPELNA datasheet
+================
+
+SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
+passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB of
+gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTAT
+reference current into each stage, so the stage currents track absolute temperature.
+The enable pin powers the amplifier down between image lines and wakes it within a
+known time. The core, every device but the coils, is drawn by one KLayout script and
+takes |core_area| (171.2 um by 216.7 um). The coils are lumped inductors of Q = 15
+outside the core.
+
+::
+
+    vcc ──────┬───────────────┬───────────────┬───────────────┐
+           R2,C2           R2,C2           R2,C2           R2,C2     coil return, in each stage
+             Lc1             Lc2             Lc3             Lc4
+    rfin ─C1─Lb1─Q1──C1─Lb2─Q2──C1─┬─Lb3─Q3──C1─Lb4─Q4──Cout──────── rfout
+                 │           │     Ctrap
+                Le1         Le2    Ltrap
+    iref ─┐
+    en ───┴── lna_bias ── vb1..vb4, each into its stage base through 2 kohm rppd
+
+Unless a figure says otherwise, it comes from the sign-off run of ``make test``
+(``signoff run`` on the configurations in ``signoff/``), on the extracted core with
+its coils and a series inductor for each drawn strap. Figures marked model come from
+the Verilog-A model, fitted in that same run to block simulations of the extracted
+amplifier at the same corner. Nothing in this datasheet comes from silicon.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rfin
+     - input
+     - RF input from a 50 ohm source, DC blocked inside
+   * - rfout
+     - output
+     - RF output into 50 ohm, DC blocked inside
+   * - vcc
+     - supply
+     - 1.14 to 1.26 V, through at most 0.5 ohm and 200 pH of supply wiring
+   * - gnd
+     - ground
+     - also every npn13G2 substrate terminal
+   * - en
+     - input
+     - enable, 1.2 V CMOS level, high is on
+   * - iref
+     - input
+     - PTAT reference drawn out of the pin, 100 uA at 27 C, at most 50 pF on the line
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vcc (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBTs
+   * - tt
+     - typical
+     - 1.20
+     - 27
+     - typical
+   * - slow_hot
+     - slow
+     - 1.14
+     - 85
+     - worst case
+   * - slow_cold
+     - slow
+     - 1.14
+     - -20
+     - worst case
+   * - fast_cold
+     - fast
+     - 1.26
+     - -20
+     - best case
+
+Every bench feeds vcc through 0.5 ohm and 50 to 200 pH, draws the PTAT reference out
+of iref with 50 pF on its line, drives en through 50 ohm with 50 ps edges, and puts
+50 ohm at both RF ports. The crossings of slow and fast devices with the other
+passives (ss_bcs, ff_wcs, ff_hot) are judged in ``signoff/spelna_crossings.toml``.
+
+Performance
+-----------
+
+The tables below are generated from the sign-off run by
+``scripts/datasheet_tables.py`` (``make datasheet-tables``). Each cell is the worst
+value at its corner. A row over mismatch samples gives the worst sample, a mean row
+the mean of its samples, and a spread row sigma over mean. The last column says
+which netlist made the figure.
+
+.. include:: datasheet_tables.rst
+
+At slow_hot the amplifier does not compress by 1 dB up to -20 dBm at 77 GHz, the
+highest power of the p1db bench, so its P1dB is a lower bound. The input P1dB at
+94 GHz comes from the model alone. The model bench's one transistor tone at 94 GHz
+and -22 dBm compressed by 1.01 dB at tt, 0.32 dB at slow_hot, 0.80 dB at slow_cold
+and 2.09 dB at fast_cold, which the model's P1dB at 94 GHz follows. The model's
+settling comes from its supply current and its fit sees one rising edge from the
+operating point, so it does not show the longer settling after a short power-down
+that the transistors' settling row takes at tt and fast_cold.
+
+
+Summary at tt, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - Supply power
+     - 18.75 mW
+     - extracted, wakeup bench
+   * - Stage currents, settled
+     - 2.97, 2.97, 4.11 and 4.11 mA
+     - extracted, mirror bench without mismatch
+   * - Core area
+     - |core_area|
+     - drawn core, ``signoff run signoff/spelna_core.toml``
+   * - NETD, LNA alone
+     - 0.082 K (0.121 K at slow_hot, the worst corner)
+     - model, ``scripts/netd.py``
+
+Curves
+------
+
+.. figure:: datasheet_sparameters.png
+
+   S21, S11 and S22 at tt, slow_hot and fast_cold, extracted core with its coils, from
+   the first run of the sparam bench (series coil model, 50 pH of supply wiring),
+   drawn by ``make plots``.
+
+.. figure:: datasheet_noise.png
+
+   Noise figure against a 290 K source from 80 to 110 GHz at the same corners, from
+   the noise bench on the extracted core, drawn by ``make plots``.
+
+.. figure:: datasheet_compression.png
+
+   Gain against input power at 77 and 94 GHz, from the Verilog-A model at tt, fitted
+   to the extracted amplifier by the model bench and swept from -40 to 0 dBm, drawn by
+   ``make plots``. The dotted lines are 1 dB below the gain at -40 dBm.
+
+.. figure:: datasheet_wakeup.png
+
+   The four stage currents after en rises, from the wakeup bench at tt on the
+   extracted core, first rising edge, drawn by ``make plots``.
+
+.. figure:: spelna_core_layout.png
+
+   The drawn core, from ``make layout``.
+
+Wake-up
+-------
+
+After en rises the currents stay off for about 6 ns while the gate line of the mirror
+switches swings, then rise within 1 ns. Stages 3 and 4 peak at about 2.2 times their
+settled current and stages 1 and 2 at about 1.4 times, for about 1 ns, and every
+current is within 2% of its settled value within the settling figure of the results
+table. The supply must carry that peak. In the model bench's transistor run at tt
+(one enable pulse from the operating point), the supply current peaks at 25.6 mA
+against 15.7 mA settled, and stays above 1.2 times the settled value for 1.7 ns. The
+model gives a peak of 28.0 mA. After en falls every stage current is below 1% of its
+value within 4 ns. The settling row takes the worst stage over a rising edge after a
+long power-down and one after 50 ns of power-down.
+
+Noise and NETD
+--------------
+
+The noise figure row is taken at 94 GHz. The model takes the noise temperature over
+88 to 100 GHz weighted by the power gain, which is what the radiometer integrates, so
+its noise figure is flat across the band and a little above the figure at 94 GHz.
+
+NETD is estimated by ``scripts/netd.py`` from the model at each corner as
+2 (T_scene + T_rec) / sqrt(B tau), with T_rec from the model's noise figure referred
+to 290 K, a 300 K scene, B = 12 GHz, and tau the 30 ms line less the model's settling
+time, since the amplifier is powered down once per line. It is the LNA's alone. The
+Dicke switch comes later and will add its loss in front of the amplifier, which
+raises T_rec by its loss and the noise of what follows.
+
+Stage currents and mismatch
+---------------------------
+
+Each stage current follows PTAT, 3, 3, 4 and 4 mA at 27 C, within the trim of the
+stage currents over PTAT table. Over 20 mismatch samples at tt the stage currents
+spread by the sigma over mean of the spread rows. The kit draws the area of every
+npn13G2 with a 10% sigma whatever its size, so a stage current follows the area of its
+own reference transistor, and larger devices do not reduce the spread.
+
+Behavioural model
+-----------------
+
+``va/spelna.va`` is a Verilog-A model of the whole macro for system simulation, with
+the ports rfin, rfout, vcc, gnd and en. It covers gain and match around the band,
+noise figure, compression at 77 and 94 GHz, supply current, and the wake-up after en
+rises as a continuous response. It has no iref pin and stands for the macro fed with
+its PTAT reference at the corner of its card. It does not model temperature or supply
+within a corner. ``make views`` compiles it and writes a card for each corner, and the
+README says how to load them. The design notes describe its equations and fit.

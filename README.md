@@ -117,13 +117,14 @@ run the same steps directly. Other targets:
 | `make layout` | the netlists, the GDS of the core in build/ and its picture |
 | `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
 | `make views` | the Touchstone files and the compiled model in build/views (see Views) |
-| `make plots` | the datasheet plots in doc/ from the extracted core (about 2 minutes) |
+| `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
+| `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
 | `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
 | `make tuning-report` | the score and strap sweep of the committed values |
 | `make sizing` | the one-device sweep behind the stage sizes |
 
 `make plots` runs the sparam and noise benches at tt, slow_hot and fast_cold and the
-wakeup bench at tt, each with `signoff sim --samples 0` on the extracted core, keeps
+wakeup and model benches at tt, each with `signoff sim --samples 0` on the extracted core, keeps
 each run's data in build/plots, and draws them with `scripts/datasheet_plots.py`:
 
 | Plot | Run |
@@ -131,7 +132,7 @@ each run's data in build/plots, and draws them with `scripts/datasheet_plots.py`
 | `doc/datasheet_sparameters.png` | sparam, first run (coil_parallel 0, supply_l 50p), 60 to 130 GHz |
 | `doc/datasheet_noise.png` | noise, 80 to 110 GHz |
 | `doc/datasheet_wakeup.png` | wakeup at tt, stage currents for 300 ns after the first rising edge of en |
-| `doc/datasheet_compression.png` | model at tt, gain against input power at 77 and 94 GHz, drawn once signoff/spelna.toml has the model bench |
+| `doc/datasheet_compression.png` | model at tt, gain against input power at 77 and 94 GHz from -40 to 0 dBm |
 
 The project needs these tools from the machine image, and CI stops if one is missing:
 
@@ -139,19 +140,20 @@ The project needs these tools from the machine image, and CI stops if one is mis
   row of the specification and prints a verdict as its last line. Only SIGNOFF PASS
   is signed off. SIGNOFF OPEN means that everything that failed is on the list of
   open items in `signoff/pending`.
-- ngspice, xschem, KLayout, Magic, Netgen and the IHP SG13G2 kit. The layout script
+- ngspice, OpenVAF, xschem, KLayout, Magic, Netgen and the IHP SG13G2 kit. The layout script
   runs under `$PYTHON_EXE` where it is set, else under `python3` with the klayout
   package from `requirements.txt`.
 
 ## Views
 
-`make views` writes what an integrator takes away into build/views, in about 20
-seconds on one core.
+`make views` writes what an integrator takes away into build/views. It takes about
+10 minutes, most of it the model bench at four corners in turn.
 
 | File | Contents |
 |---|---|
 | `spelna_tt.s2p`, `spelna_slow_hot.s2p`, `spelna_slow_cold.s2p`, `spelna_fast_cold.s2p` | S-parameters of the whole amplifier at each corner of signoff/spelna.toml |
-| `spelna.osdi` | the Verilog-A model compiled by OpenVAF, written once `va/spelna.va` exists |
+| `spelna.osdi` | the Verilog-A model `va/spelna.va` compiled by OpenVAF |
+| `spelna_tt.mod`, `spelna_slow_hot.mod`, `spelna_slow_cold.mod`, `spelna_fast_cold.mod` | the model's card at each corner, fitted by the model bench |
 
 Each Touchstone file is a 2-port in 50 ohm with port 1 at rfin and port 2 at rfout, as
 real and imaginary parts from 1 to 200 GHz in steps of 0.5 GHz (399 rows). It comes
@@ -177,11 +179,23 @@ S21 read back from the files of one `make views` run, extracted core:
 These sit above the S21 row of the results, which takes the worst of both coil models
 and of 50 and 200 pH of supply wiring.
 
-To load the model in ngspice, put `pre_osdi build/views/spelna.osdi` in the deck's
-.control section, or the line `osdi build/views/spelna.osdi` in .spiceinit, and
-instantiate it with an N line and a model card. The model bench writes the card of
-each corner. Each card sets the model's parameters from the block simulations at its
-corner.
+The model has the pins rfin, rfout, vcc, gnd and en, in that order, and no iref pin:
+it stands for the macro fed with its PTAT reference at the corner of its card. Each
+card names its model after its corner. In ngspice:
+
+```
+.include build/views/spelna_tt.mod
+Nlna rfin rfout vcc 0 en spelna_tt
+.control
+pre_osdi build/views/spelna.osdi
+...
+.endc
+```
+
+or put `osdi build/views/spelna.osdi` in .spiceinit in place of `pre_osdi`. The
+design notes (Behavioural model) give the model's equations and how the model bench
+fits each card to block simulations of the extracted amplifier at its corner, and
+the datasheet gives what the model covers.
 
 ## Layout of the repository
 
@@ -190,9 +204,10 @@ corner.
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
 | `spice/` | spelna_core (the core) and spelna (the core with its coils) |
 | `layout/` | the KLayout script that draws the core (`make layout`) |
-| `benches/` | one ngspice deck for each bench, and the supply and reference they share |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, and the datasheet plots |
-| `tests/` | pytest tests of the measurements, the model fit, the NETD script, the datasheet plots and the tuning score, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
+| `va/` | the Verilog-A model of the whole macro |
+| `benches/` | one ngspice deck for each bench, the supply and reference they share, and in `benches/model` the decks of the model bench |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, and the datasheet's plots and tables |
+| `tests/` | pytest tests of the measurements, the model fit, the NETD script, the datasheet's plots and tables and the tuning score, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
 | `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
 | `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core and of the crossings, the specification's locked rows and the open items |
-| `doc/` | design notes, the review table and the datasheet plots |
+| `doc/` | the datasheet with its generated tables and plots, the design notes and the review table |
