@@ -115,7 +115,7 @@ First review
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - ``make test`` takes 15.6 minutes of wall time on 8 cores (87 CPU-minutes) without the model, on the extracted core. The p1db bench is the longest, about 10 minutes a corner, with its fit window after 6 ns.
+     - ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, on the extracted core. The model bench takes about 2.2 minutes and 6 CPU-minutes a corner, with its four transistor tones and its enable pulse run four at a time. The p1db bench is the longest, about 10 minutes a corner, with its fit window after 6 ns.
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.
@@ -270,4 +270,4 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
-     - Met. ``make test`` takes 15.6 minutes of wall time on 8 cores (87 CPU-minutes), and ``bash .ci/run`` in a fresh clone 14.2 minutes, within the 30 minutes that the specification aims at, with no check dropped.
+     - Met. ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, within the 30 minutes that the specification aims at, with no check dropped.

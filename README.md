@@ -27,12 +27,13 @@ with its coils and with a series inductor for each drawn strap.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run` on the three
-configurations in signoff/, the runs that CI makes), on the extracted core. The worst
-column gives the corner where the figure is worst. That run of `make test` took 15.6
-minutes of wall time on 8 cores (87 CPU-minutes), with the three configurations side
-by side, and `bash .ci/run` in a fresh clone with an empty HOME took 14.2 minutes. The
-sign-off of the whole amplifier is the longest of them, and within it the
-p1db bench, at about 10 minutes a corner on the extracted core.
+configurations in signoff/, the runs that CI makes), on the extracted core, and the
+model's figures from the model bench in that run. The worst column gives the corner
+where the figure is worst. That run of `make test` took 17.6 minutes of wall time on
+8 cores (120 CPU-minutes), with the three configurations side by side. The sign-off
+of the whole amplifier is the longest of them, and within it the p1db bench, at about
+10 minutes a corner on the extracted core. The datasheet (`doc/datasheet.rst`) gives
+every row at every corner, generated from the same run.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
@@ -56,15 +57,35 @@ p1db bench, at about 10 minutes a corner on the extracted core.
 | Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.140, 2.934, 4.141, 4.060 | | tt |
 | Stage current spread, sigma over mean | none | 0.077 to 0.131 | | tt, 20 samples |
 | Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 22.53 | 16.70 | slow_hot |
-| Verilog-A model against transistors (dB) | at most 1 | not built | | |
+| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.041 | 0.041 | tt |
 
 slow_hot does not compress by 1 dB up to -20 dBm at 77 GHz, so its P1dB is a lower
 bound. The 77 GHz gain is 15.3 to 18.3 dB against 18.8 to 28.4 dB at 94 GHz, and
 the idle current stays at most 0.250 uA with a -20 dBm 77 GHz tone at the input.
-Both planted faults are caught (the circuit fault by ic3_ptat, the layout fault by
-LVS). The open items that CI prints are in `signoff/pending`. The design notes in
-`doc/design_notes.rst` give the sizing, the tuning, the bias cell, the crossings, the
-drawn core and each design failure, and `doc/design_review.rst` the review table.
+The verdicts are SIGNOFF PASS for all three configurations, and `signoff/pending`
+holds no row.
+
+The model's own figures and the NETD estimate, from the model bench in the same run:
+
+| Figure (model) | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Gain at 94 GHz (dB) | 24.35 | 18.81 | 21.20 | 28.37 |
+| Noise figure, 88 to 100 GHz (dB) | 4.23 | 5.96 | 4.36 | 3.04 |
+| Input P1dB at 77 GHz (dBm) | -20.5 | -17.6 | -21.1 | -21.2 |
+| Input P1dB at 94 GHz (dBm) | -21.7 | -16.2 | -20.2 | -25.4 |
+| Settling after en rises (ns) | 39.1 | 33.2 | 79.7 | 31.0 |
+| NETD of the LNA alone (K) | 0.082 | 0.121 | 0.085 | 0.063 |
+
+NETD is 2 (T_scene + T_rec) / sqrt(B tau) from `scripts/netd.py`, with a 300 K scene,
+B = 12 GHz and a 30 ms line less the model's settling time. It is the LNA's alone:
+the Dicke switch in front of it comes later and will add its loss.
+
+Three planted faults are caught: a copied reference trim by ic3_ptat, swapped base
+coils of stages 1 and 2 by S11 (the model fitted to that circuit loses 2.6 dB of gain
+and its NETD rises from 0.082 to 0.103 K at tt), and a shorted trap line by LVS. The
+design notes in `doc/design_notes.rst` give the sizing, the tuning, the bias cell, the
+crossings, the drawn core, the model and each design failure, and
+`doc/design_review.rst` the review table.
 
 ## Ports
 
