@@ -270,4 +270,4 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
-     - Met. ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, within the 30 minutes that the specification aims at, with no check dropped.
+     - Met. ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, and ``bash .ci/run`` in a fresh clone 20.3 minutes, within the 30 minutes that the specification aims at, with no check dropped.

@@ -30,9 +30,10 @@ Every figure below comes from one run of `make test` (`signoff run` on the three
 configurations in signoff/, the runs that CI makes), on the extracted core, and the
 model's figures from the model bench in that run. The worst column gives the corner
 where the figure is worst. That run of `make test` took 17.6 minutes of wall time on
-8 cores (120 CPU-minutes), with the three configurations side by side. The sign-off
-of the whole amplifier is the longest of them, and within it the p1db bench, at about
-10 minutes a corner on the extracted core. The datasheet (`doc/datasheet.rst`) gives
+8 cores (120 CPU-minutes), with the three configurations side by side, and
+`bash .ci/run` in a fresh clone with an empty HOME took 20.3 minutes and gave the same
+figures. The sign-off of the whole amplifier is the longest of them, and within it
+the p1db bench, at about 10 minutes a corner on the extracted core. The datasheet (`doc/datasheet.rst`) gives
 every row at every corner, generated from the same run.
 
 | Row | Limit | tt | Worst | Corner |
