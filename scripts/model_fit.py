@@ -14,9 +14,8 @@ class FitError(Exception):
 
 
 # PORT NETWORKS
-# Each port is a ladder seen from its pin: Cp to ground, a series L1, C2 to ground, and a
-# series R, L2 and C3. At the input the last branch goes to ground. At the output it
-# comes from the model's source. Values are (cp, l1, c2, r, l2, c3).
+# Each port is a ladder seen from its pin to ground: Cp, a series L1, C2, and a series
+# R, L2 and C3. Values are (cp, l1, c2, r, l2, c3).
 
 PORT_ELEMENTS = ("cp", "l1", "c2", "r", "l2", "c3")
 
@@ -26,15 +25,6 @@ def port_impedance(frequency, cp, l1, c2, r, l2, c3):
     branch = r + 1j * omega * l2 + 1 / (1j * omega * c3)
     inner = 1 / (1j * omega * c2 + 1 / branch)
     return 1 / (1j * omega * cp + 1 / (inner + 1j * omega * l1))
-
-
-def output_transfer(frequency, cp, l1, c2, r, l2, c3, load=50.0):
-    """Pin voltage over source voltage with the load on the pin."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    branch = r + 1j * omega * l2 + 1 / (1j * omega * c3)
-    pin = 1 / (1j * omega * cp + 1 / load)
-    inner = 1 / (1j * omega * c2 + 1 / (1j * omega * l1 + pin))
-    return inner / (branch + inner) * pin / (1j * omega * l1 + pin)
 
 
 def reflection(impedance):

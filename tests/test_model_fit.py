@@ -22,12 +22,6 @@ def test_port_fit_recovers_a_known_ladder():
     assert np.max(np.abs(fit.reflection(fit.port_impedance(FREQUENCY, *fitted)) - fit.reflection(impedance))) < 1e-3
 
 
-def test_output_transfer_of_a_plain_resistor_is_a_divider():
-    # Vanishing shunt capacitors and series reactances leave R in series with the 50 ohm load.
-    transfer = fit.output_transfer(94e9, 1e-30, 1e-30, 1e-30, 150.0, 1e-30, 1.0)
-    assert abs(transfer - 0.25) < 1e-6
-
-
 def test_port_fit_refuses_a_non_finite_impedance():
     impedance = fit.port_impedance(FREQUENCY, 12e-15, 150e-12, 20e-15, 45.0, 300e-12, 40e-15)
     impedance[10] = np.nan
