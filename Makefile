@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings views view-touchstone view-model plots datasheet-tables clean
+.PHONY: all netlist layout sim sizing tuning tuning-report test crossings reference-temperature views view-touchstone view-model plots datasheet-tables clean
 
 MAKEFLAGS += --jobs=4
 
@@ -78,6 +78,49 @@ crossing-%: layout
 	    || { cat build/crossings/$*.$$corner.log; exit 1; }; \
 	  grep -q "^$* $$corner:" build/crossings/$*.$$corner.log || { cat build/crossings/$*.$$corner.log; echo "$* printed no figure at $$corner"; exit 1; }; \
 	done
+
+# REFERENCE TEMPERATURE
+# Stage currents with each bias reference 5 K warmer and 5 K cooler than modelled. Run
+# once outside CI, about a minute a corner. signoff sim empties a bench's run folder at
+# each start and shortens its summary line, so each corner's ngspice log is copied to
+# build/reference_temperature and the figures are read there. A figure missing or printed
+# twice fails the target, and so does a warm reference whose Vbe or stage current does
+# not fall.
+REFERENCE_CORNERS := tt slow_hot slow_cold fast_cold
+REFERENCE_RUNS := build/signoff/spelna.sim.reference_temperature/spec/reference_temperature
+REFERENCE_FIGURES = ic$(1)_ptat ic$(1)_ptat_warm ic$(1)_ptat_cool \
+  ref$(1)_vbe_mv ref$(1)_vbe_warm_mv ref$(1)_vbe_cool_mv \
+  ref$(1)_temperature_c ref$(1)_temperature_warm_c ref$(1)_temperature_cool_c stage$(1)_temperature_c
+
+reference-temperature: layout
+	@mkdir -p build/reference_temperature
+	@for corner in $(REFERENCE_CORNERS); do \
+	  log=build/reference_temperature/$$corner.log; run=build/reference_temperature/$$corner.run.log; \
+	  rm -f $$log $$run build/reference_temperature/$$corner.figures*; \
+	  echo "simulating reference_temperature at $$corner"; \
+	  signoff sim signoff/spelna.toml reference_temperature --corner $$corner --samples 0 > $$log 2>&1 \
+	    || { cat $$log; exit 1; }; \
+	  cp $(REFERENCE_RUNS)/$$corner/run.log $$run || exit 1; \
+	  for stage in 1 2 3 4; do \
+	    line="reference_temperature $$corner:"; \
+	    for figure in $(call REFERENCE_FIGURES,$${stage}); do \
+	      found=$$(grep -E "^$$figure = [-+0-9.e]+$$" $$run); \
+	      [ $$(printf '%s\n' "$$found" | grep -c .) = 1 ] || { echo "$$run has no single line $$figure = NUMBER"; exit 1; }; \
+	      echo "$$found" >> build/reference_temperature/$$corner.figures; \
+	      line="$$line $$figure=$$(echo $$found | awk '{printf "%.5g", $$3}'),"; \
+	    done; \
+	    echo "$${line%,}" >> build/reference_temperature/$$corner.figures.summary; \
+	  done; \
+	  awk -v corner=$$corner '{ value[$$1] = $$3 } END { \
+	    for (stage = 1; stage <= 4; stage++) { \
+	      ic = "ic" stage "_ptat"; vbe = "ref" stage "_vbe"; \
+	      if (!(value[ic "_warm"] < value[ic] && value[ic] < value[ic "_cool"] \
+	          && value[vbe "_warm_mv"] < value[vbe "_mv"] && value[vbe "_mv"] < value[vbe "_cool_mv"])) { \
+	        print "reference " stage " at " corner ": Vbe or stage current does not fall as the reference warms"; failed = 1 } } \
+	    exit failed }' build/reference_temperature/$$corner.figures || exit 1; \
+	done
+	@echo; echo "SPELNA with each bias reference offset alone by +5 K (warm) and -5 K (cool), extracted core (build/reference_temperature/CORNER.log)"
+	@for corner in $(REFERENCE_CORNERS); do cat build/reference_temperature/$$corner.figures.summary; done
 
 # VIEWS
 # What an integrator takes away: Touchstone files of the extracted amplifier, the
@@ -167,12 +210,18 @@ datasheet-tables:
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
 
-# The search takes about 35 minutes with two ngspice runs at once.
-tuning: netlist
-	python3 sizing/rf_tuning.py --out build/tuning
+# The coils are tuned on the core extracted with its wiring resistance. The search takes
+# about 20 minutes with seven ngspice runs at once.
+build/extracted/spelna_core.spice: build/spelna_core.gds build/spelna_core.spice signoff/spelna_wiring.toml
+	signoff extract signoff/spelna_wiring.toml spelna_core
 
-tuning-report: netlist
-	python3 sizing/rf_tuning.py --report-only --out build/tuning-report
+tuning: build/extracted/spelna_core.spice
+	python3 sizing/rf_tuning.py --out build/tuning --extracted build/extracted/spelna_core.spice --vary coils \
+	  --quick --robust --generations 6 --population 12 --jobs 7 --spread 0.08
+
+tuning-report: build/extracted/spelna_core.spice
+	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted build/extracted/spelna_core.spice \
+	  --vary coils --jobs 7
 
 clean:
 	rm -rf build

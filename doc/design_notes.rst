@@ -249,14 +249,14 @@ Bias and wake-up
 ----------------
 
 The chip draws its PTAT reference out of iref through M0, a diode-connected pMOS of
-two units of W/L = 20/1 um. The gate line reaches M1 to M4 (6, 6, 8 and 8 units)
+two units of W/L = 40/1 um. The gate line reaches M1 to M4 (6, 6, 8 and 8 units)
 through a 140 kohm rppd filter with 4 pF of cap_cmim to vcc. With the gate
 capacitance of the mirror, the corner from the iref current to a stage current is
 120 kHz at tt (98 kHz at slow_hot and 144 kHz at fast_cold, from an AC run of a copy
 of the mirror deck with a small current beside the reference, schematic). It keeps noise on the
 chip's reference line out of the stage currents. Each output reaches its reference
-node through a pMOS switch (Mcut1 to Mcut4, 20 um of W/L = 20/0.3 um for each mirror
-unit). Each reference is an Nx = 1 npn13G2 with an rppd base resistor and an rppd
+node through a pMOS switch (Mcut1 to Mcut4, 40 um of W/L = 5/0.3 um fingers for each
+mirror unit). Each reference is an Nx = 1 npn13G2 with an rppd base resistor and an rppd
 emitter resistor, decoupled by 1.5 pF, and feeds its stage base through the stage's
 2 kohm rppd.
 
@@ -266,8 +266,8 @@ filter resistor carries no current and the gate line stays at its operating volt
 There is no switch at iref, and an external capacitance on the line does not have to
 slew. The port table allows up to 50 pF on iref, and every bench puts 50 pF there.
 The switches have L = 0.3 um because their leakage at 85 C sets the powered-down
-current. The idle bench gives 0.25 uA with fast_cold's transistors, where switches of
-L = 0.13 um drew 1.8 uA in a short copy of the mirror deck with en low.
+current. Switches of L = 0.13 um drew 1.8 uA with fast_cold's transistors in a short
+copy of the mirror deck with en low, when the switches were half their present width.
 
 When en rises, the switches close and M1 to M4 go from their linear region into
 saturation. That moves charge onto the gate line, which sits 36 mV from its settled
@@ -286,15 +286,25 @@ Each stage runs at about ten times its reference current. The emitter resistor a
 base resistor larger than ten times the stage feed set the ratio together. The base
 resistor gains on the stage feed as beta falls (hot, and wcs transistors), which
 makes up for the stage's larger internal emitter drop and its self-heating, so the
-currents follow PTAT. Both resistors were fitted at the four corners in copies of the
-mirror deck on the schematic, to 57 ohm and 33 kohm for stages 1 and 2 and 77 ohm and
-51 kohm for stages 3 and 4. On the extracted core stages 1 and 2 then ran 3.8% high at
-tt, and the mean over the 20 mismatch samples of stage 1 came to 3.285 mA against
-3.15 mA. We cut their emitter resistors to 49 ohm, which centres them at tt. The
-coils' DC resistance (0.035 ohm in Le1, 0.037 ohm in Le2) no longer takes part. At
-slow_cold M3 and M4 keep 0.19 V from source to drain and Mcut3 and Mcut4 drop 14 mV
-more (schematic). M0 runs at Vds = Vsg (0.63 V there), so the pMOS ratio is 8% low at
-slow_cold, and the fit takes that in.
+currents follow PTAT. The base resistor sets the balance between the slow and fast
+corners and the emitter resistor the level. With the redrawn core both were fitted at
+the four corners in the mirror bench on the core extracted with and without its wiring
+resistance, to 54 ohm and 31 kohm for stages 1 and 2 and 86 ohm and 41 kohm for
+stages 3 and 4 (``signoff sim`` of the mirror bench on ``signoff/spelna.toml`` and
+``signoff/spelna_wiring.toml``, three rounds). The base resistor is folded in ten
+segments of equal length.
+
+The mirror units were 20/1 um. With the supply on its own line, the headroom bench put
+M3 and M4 at slow_cold 0.177 V from source to drain against a vdss of 0.198 V, so
+they ran 21 mV inside their triode region, and the cut switches dropped 19 mV. In
+one-device runs of sg13_lv_pmos at each unit's current, vdss at slow_cold is 0.197 V
+for 20/1 um, 0.156 V for 40/1 um, 0.139 V for 60/1 um and 0.132 V for 40/0.5 um.
+Units of 40/0.5 um, which keep the gate area, widened the spread of the stage
+currents over the corners to 13% (stages 3 and 4 at 1.10 of PTAT at slow_hot),
+because their output conductance moves the ratio with the reference's Vbe. The
+units are 40/1 um and the switches twice their former width. The headroom bench then
+gives 29.7 mV above vdss at slow_cold and 11.3 mV across the cut switches, before the
+last trim (the sign-off figures are in Results at every corner).
 
 .. list-table:: Stage currents (mirror bench, extracted, sign-off run)
    :header-rows: 1

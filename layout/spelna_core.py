@@ -7,8 +7,12 @@ sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wiring import Path, format_table  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "spelna_core.gds")
+TABLE = os.path.join(ROOT, "build", "spelna_core_wiring.txt")
 PNG = os.path.join(ROOT, "doc", "spelna_core_layout.png")
 
 # DEVICE SIZES
@@ -20,16 +24,16 @@ STAGES = [
     dict(nx=4, c_in=3.31, damping=26.44),
 ]
 FEED = (0.5, 3.6)          # rppd, vbias to base
-SUPPLY_R = (2.0, 3.45)     # rsil, vcc to vc
+SUPPLY_R = (9.0, 15.525)   # rsil, vcc to vc, 12 ohm and wide enough for 22 Via1 cuts at each end
 DAMPING_W = 2.0            # rppd, vc to c
 DECOUPLE = 17.38           # cap_cmim, vc to gnd
 TRAP_C = 3.56
 OUT_C = 5.02
 
-MIRROR = dict(w=20, l=1, ng=2)
+MIRROR = dict(w=40, l=1, ng=2)     # 20 um fingers for 30 mV of Vds above vdsat at slow_cold
 MIRROR_UNITS = {"iref": 2, "drain1": 6, "drain2": 6, "drain3": 8, "drain4": 8}
-REF_BASE = [(0.5, 63.95), (0.5, 63.95), (0.5, 98.98), (0.5, 98.98)]
-REF_EMITTER = [(10, 1.6), (10, 1.6), (10, 2.694), (10, 2.694)]
+REF_BASE = [(0.5, 56.6, 10), (0.5, 56.6, 10), (0.5, 76.6, 10), (0.5, 76.6, 10)]   # folded in ten
+REF_EMITTER = [(10, 1.78), (10, 1.78), (10, 3.06), (10, 3.06)]
 REF_DECOUPLE = 32
 FILTER = (0.5, 269)
 DELAY = (0.5, 376)
@@ -37,10 +41,10 @@ FILTER_C, DELAY_C = 52, 34
 
 # name, w, l, ng, source, drain, with the gate on release_b
 CUT_PMOS = [
-    ("cut1", 120, 0.3, 24, "drain1", "vb1"),
-    ("cut2", 120, 0.3, 24, "drain2", "vb2"),
-    ("cut3", 160, 0.3, 32, "drain3", "vb3"),
-    ("cut4", 160, 0.3, 32, "drain4", "vb4"),
+    ("cut1", 240, 0.3, 48, "drain1", "vb1"),
+    ("cut2", 240, 0.3, 48, "drain2", "vb2"),
+    ("cut3", 320, 0.3, 64, "drain3", "vb3"),
+    ("cut4", 320, 0.3, 64, "drain4", "vb4"),
 ]
 
 # name, w, l, drain, gate, source
@@ -70,12 +74,39 @@ LOGIC_NMOS = [
     ("switch_n", 4, 0.13, "iref", "charge", "gate"),
 ]
 
+# DC CURRENTS
+# mA at 85 C and 1.26 V: each stage at its PTAT current at 85 C with the 5% that the
+# stage-current rows allow, each reference at a tenth of its stage, and the bench's
+# reference at 119 uA with the same 5%.
+PTAT_85 = (85 + 273.15) / (27 + 273.15)
+STAGE_MA = [1.05 * PTAT_85 * current for current in (3, 3, 4, 4)]
+REFERENCE_MA = [current / 10 for current in STAGE_MA]
+IREF_MA = 1.05 * 0.119
+MIRROR_MA = sum(REFERENCE_MA) + IREF_MA
+
+# WIRING BUDGETS (ohm)
+EMITTER_BUDGET = 0.5
+PLATE_BUDGET = 0.5
+BASE_BUDGET = 1.5
+COLLECTOR_BUDGET = 1.5
+
 # LAYERS
 LAYER = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), M1=(8, 0), M2=(10, 0), V1=(19, 0), V2=(29, 0),
              M3=(30, 0), NWell=(31, 0), V3=(49, 0), M4=(50, 0), V4=(66, 0), M5=(67, 0), TV1=(125, 0),
-             TM1=(126, 0))
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-VIAS = ["V1", "V2", "V3", "V4", "TV1"]
+             TM1=(126, 0), TV2=(133, 0), TM2=(134, 0))
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+VIAS = ["V1", "V2", "V3", "V4", "TV1", "TV2"]
+
+# Cut size, space, space inside an array of more than three rows and columns, and the
+# enclosure by the metal below and above.
+CUT_RULES = {
+    "V1": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "V2": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "V3": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "V4": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "TV1": (0.42, 0.42, 0.42, 0.1, 0.42),
+    "TV2": (0.9, 1.06, 1.06, 0.5, 0.5),
+}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -83,6 +114,7 @@ top = layout.create_cell("spelna_core")
 drawn = {}      # (net, layer): Region
 straps = {}     # net: [(what, length, width)]
 pins = []       # (net, layer, x, y)
+paths = []      # wiring.Path, in the order of the table
 
 
 def grid(value):
@@ -106,18 +138,85 @@ def line(net, layer, x1, y1, x2, y2, width):
         box(net, layer, x1, y1 - width / 2, x2, y2 + width / 2)
 
 
-def stack(net, x, y, low, high, count=1):
-    """Vias from metal low up to metal high, with a landing pad on each level."""
+def path(name, what, budget=None, current=0.0):
+    wire = Path(name, what, budget, current)
+    paths.append(wire)
+    return wire
+
+
+def cuts(net, via, x1, y1, x2, y2, wires=(), width=None, enclosure=None):
+    """Fill a region with cuts of one via level and land them on both metals; the count goes to each wire."""
+    size, space, array_space, below, above = CUT_RULES[via]
+    if enclosure is not None:
+        below, above = enclosure
+    inset = max(below, above)
+    span_x, span_y = x2 - x1 - 2 * inset, y2 - y1 - 2 * inset
+
+    def fit(span, gap):
+        return int((span + gap) / (size + gap) + 1e-6)
+
+    columns, rows = fit(span_x, space), fit(span_y, space)
+    pitch_x = pitch_y = size + space
+    if rows > 3 and columns > 3:
+        # The wider space of a large array is needed in one direction only.
+        if fit(span_x, array_space) * rows >= columns * fit(span_y, array_space):
+            columns, pitch_x = fit(span_x, array_space), size + array_space
+        else:
+            rows, pitch_y = fit(span_y, array_space), size + array_space
+    if rows < 1 or columns < 1:
+        raise ValueError(f"no room for {via} on {net} in {x2 - x1:.2f} x {y2 - y1:.2f} um")
+    used_x = columns * size + (columns - 1) * (pitch_x - size)
+    used_y = rows * size + (rows - 1) * (pitch_y - size)
+    start_x, start_y = grid((x1 + x2 - used_x) / 2) / 1000, grid((y1 + y2 - used_y) / 2) / 1000
+    for row in range(rows):
+        for column in range(columns):
+            vx, vy = start_x + column * pitch_x, start_y + row * pitch_y
+            box(net, via, vx, vy, vx + size, vy + size)
+    # A tight enclosure applies across a row of cuts, and the endcap of 0.05 um along it.
+    level = VIAS.index(via)
+    for metal, margin in ((METALS[level], below), (METALS[level + 1], above)):
+        along = max(margin, 0.05)
+        margin_x, margin_y = (along, margin) if used_x >= used_y else (margin, along)
+        box(net, metal, start_x - margin_x, start_y - margin_y, start_x + used_x + margin_x, start_y + used_y + margin_y)
+    count = rows * columns
+    for wire in wires:
+        wire.cuts(via, count, width if width is not None else min(x2 - x1, y2 - y1))
+    return count
+
+
+def tower(net, x1, y1, x2, y2, low, high, wires=()):
+    """Metal on every level from low to high over one footprint, with a full via array between each pair."""
+    for level in range(METALS.index(low), METALS.index(high)):
+        box(net, METALS[level], x1, y1, x2, y2)
+        cuts(net, VIAS[level], x1, y1, x2, y2, wires)
+    box(net, high, x1, y1, x2, y2)
+
+
+def run(net, layer, x1, y1, x2, y2, wires=(), length=None):
+    """A straight run of metal; its length is the longer side unless given."""
+    box(net, layer, x1, y1, x2, y2)
+    width = min(abs(x2 - x1), abs(y2 - y1))
+    along = max(abs(x2 - x1), abs(y2 - y1)) if length is None else length
+    for wire in wires:
+        wire.metal(layer, along, width)
+
+
+def stack(net, x, y, low, high, count=1, rows=None):
+    """Vias from metal low up to metal high, count by count on each level (or count in a row
+    along a track with rows = 1), with a landing pad on each level."""
+    rows = count if rows is None else rows
     for level in range(METALS.index(low), METALS.index(high)):
         via = VIAS[level]
         size, gap, margin = (0.42, 0.42, 0.1) if via == "TV1" else (0.19, 0.22, 0.05)
-        span = count * size + (count - 1) * gap
-        for row in range(count):
+        span_x = count * size + (count - 1) * gap
+        span_y = rows * size + (rows - 1) * gap
+        for row in range(rows):
             for column in range(count):
-                vx, vy = x - span / 2 + column * (size + gap), y - span / 2 + row * (size + gap)
+                vx, vy = x - span_x / 2 + column * (size + gap), y - span_y / 2 + row * (size + gap)
                 box(net, via, vx, vy, vx + size, vy + size)
-        pad(net, METALS[level], x, y, max(span + 2 * margin, 0.39))
-        pad(net, METALS[level + 1], x, y, max(span + 0.84, 2.0) if via == "TV1" else max(span + 2 * margin, 0.39))
+        pad(net, METALS[level], x, y, max(span_x + 2 * margin, 0.39), max(span_y + 2 * margin, 0.39))
+        upper = max(span_x + 0.84, 2.0) if via == "TV1" else max(span_x + 2 * margin, 0.39)
+        pad(net, METALS[level + 1], x, y, upper, max(span_y + 0.84, 2.0) if via == "TV1" else max(span_y + 2 * margin, 0.39))
 
 
 def place(name, x, y, rotation=0, mirror=False, **params):
@@ -128,11 +227,11 @@ def place(name, x, y, rotation=0, mirror=False, **params):
 
 
 def terminals(cell, trans):
-    """The two Metal1 pins of a resistor, lower one first."""
+    """The two Metal1 pins of a resistor, lower (or left) one first, as boxes."""
     found = []
     for item in cell.begin_shapes_rec(layout.layer(8, 2)):
-        found.append(item.shape().polygon.transformed(item.trans()).transformed(trans).bbox().to_dtype(layout.dbu).center())
-    return sorted(found, key=lambda point: (point.y, point.x))
+        found.append(item.shape().polygon.transformed(item.trans()).transformed(trans).bbox().to_dtype(layout.dbu))
+    return sorted(found, key=lambda shape: (shape.center().y, shape.center().x))
 
 
 def on_grid(length):
@@ -143,10 +242,11 @@ def on_grid(length):
 def resistor(model, width, length, x, y, segments=1, rotation=0):
     """A straight resistor, or an even number in series side by side, so both ends are at the top."""
     if segments == 1:
-        return terminals(*place(model, x, y, rotation, w=f"{width}u", l=on_grid(length), b="0"))
+        return [end.center() for end in terminals(*place(model, x, y, rotation, w=f"{width}u", l=on_grid(length), b="0"))]
     ends = []
     for index in range(segments):
-        ends.append(terminals(*place(model, x + index * 1.5, y, w=f"{width}u", l=on_grid(length / segments), b="0")))
+        ends.append([end.center() for end in
+                     terminals(*place(model, x + index * 1.5, y, w=f"{width}u", l=on_grid(length / segments), b="0"))])
     for index in range(segments - 1):
         joined = 0 if index % 2 == 0 else 1
         a, b = ends[index][joined], ends[index + 1][joined]
@@ -170,20 +270,20 @@ def top_plate(net, mim, x, y, low="M3"):
     stack(net, x, y, low, "TM1")
 
 
-def bottom_plate(net, mim, x, y, low="M3"):
+def bottom_plate(net, mim, x, y, low="M3", count=2):
     """Take a bottom plate out on Metal5 to (x, y), then down to metal low."""
     edge = mim.enlarged(0.1, 0.1)
     tx = min(max(x, edge.left), edge.right)
     ty = min(max(y, edge.bottom), edge.top)
     box(net, "M5", min(tx, x) - 0.5, min(ty, y) - 0.5, max(tx, x) + 0.5, max(ty, y) + 0.5)
-    stack(net, x, y, low, "M5", count=2)
+    stack(net, x, y, low, "M5", count=count)
 
 
-def strap(net, what, x, y_from, y_to, width=2.0):
-    line(net, "M3", x, min(y_from, y_to), x, max(y_from, y_to), width)
-    straps.setdefault(net, []).append((what, abs(y_to - y_from), width))
-    if y_to == TOP:
-        pins.append((net, "M3", x, TOP - 0.5))
+def strap(net, what, x1, x2, y_from, wires=()):
+    """A TopMetal1 strap from y_from up to its pin on the top edge."""
+    run(net, "TM1", x1, y_from, x2, TOP, wires)
+    straps.setdefault(net, []).append((what, TOP - y_from, x2 - x1))
+    pins.append((net, "TM1", (x1 + x2) / 2, TOP - 0.5))
 
 
 def npn(nx, x, y):
@@ -196,15 +296,6 @@ def npn(nx, x, y):
                 left=x - 3.35, right=last + 3.35, bottom=y - 3.33, top=y + 3.78)
 
 
-def npn_taps(base_net, collector_net, q):
-    bx, by = q["base"]
-    cx, cy = q["collector"]
-    box(base_net, "M1", bx - 0.4, by - 0.12, q["first"] - 0.8, by + 0.12)
-    box(collector_net, "M1", q["last"] + 0.8, cy - 0.12, cx + 0.4, cy + 0.12)
-    stack(base_net, bx, by, "M1", "M3")
-    stack(collector_net, cx, cy, "M1", "M3")
-
-
 def substrate_tap(x, y):
     place("ptap1", x - 0.5, y - 0.5, w="1u", l="1u")
     stack("gnd", x, y, "M1", "M4")
@@ -214,99 +305,169 @@ def substrate_tap(x, y):
 TOP = 100.0                  # top edge, where the coil pins sit
 FOLD = 11.0                  # longest segment of a folded reference base resistor
 Y_Q = TOP - 10.0             # stage emitters
-PLANE_TOP = Y_Q - 5.5        # the gnd plane stays clear of the RF straps above
+PLANE_TOP = Y_Q - 5.5        # the gnd plane stays clear of the stage row above
+TM1_SPACE = 1.64
+MIM_CLEAR = 1.75             # from a MIM edge to the next TopMetal1 of another net, whose plate TopMetal1 may reach the edge
+PIN_W = 3.0                  # TopMetal1 straps of the plates and pins
+GROUND_W = 4.0               # TopMetal1 straps of the ground return
+
+# The three taps of a stage transistor, relative to its first and last emitter. The base
+# and collector bars each take a row of Via1 cuts along their whole length into a Metal2
+# plate, the emitter's own Metal2 takes a Via2 array, and each terminal rises to
+# TopMetal1 beside the others: base to the left, emitter over the device, collector to
+# the right.
+BASE_TOWER = (-5.525, -4.5, -1.525, -1.025)      # x from first, y from the emitters
+BASE_STRAP = (-5.525, -2.1)
+EMITTER_PLATE = (-0.925, -3.0, 0.925, 4.0)       # x from first and last
+EMITTER_STRAP = (-0.46, -0.415)
+COLLECTOR_PLATE_Y = (1.01, 4.88)
+COLLECTOR_TOWER = (1.225, 5.225)                 # x from last
 
 # STAGES
-x = 4.0
+x = 3.0
 previous = None
 for number, stage in enumerate(STAGES, start=1):
     s = str(number)
-    if number == 3:
-        # Trap capacitor ahead of stage 3, top plate on b3in
-        trap_x = x + 1.5
-        trap_mim = capacitor(TRAP_C, x + 3.2, Y_Q - 1.5 - TRAP_C / 2)
-        bottom_plate("trap", trap_mim, trap_x, Y_Q - 1.5)
-        strap("trap", "trap capacitor to pin", trap_x, Y_Q - 1.5, TOP)
-        trap_island = (trap_mim.center().x, Y_Q + 4.5)
-        top_plate("b3in", trap_mim, *trap_island)
-        x = trap_mim.right + 1.9
+    current = STAGE_MA[number - 1]
 
-    # Input DC block
-    in_x = x + 1.5
+    # Input DC block: top plate up to in (rfin), bottom plate up to bNin
     c_in = stage["c_in"]
-    # Top edge 0.77 um above the emitters, so the via island's TopMetal1 overlaps the plate.
-    mim = capacitor(c_in, x + 3.2, Y_Q + 0.77 - c_in)
-    in_net = "rfin" if number == 1 else f"c{number - 1}"
-    top_plate(in_net, mim, in_x, Y_Q + 1.24, low="M2")
-    # The block keeps a slot of at least 3.6 um, so the reference capacitors of stages 3 and 4
-    # stay far enough apart for TopMetal1 whatever the block's size.
-    bin_x = mim.left + max(c_in, 3.6) + 2.0
-    bottom_plate(f"b{s}in", mim, bin_x, Y_Q - 1.5)
-    strap(f"b{s}in", "DC block to pin", bin_x, Y_Q - 1.5, TOP)
+    block = capacitor(c_in, x + 2.0, Y_Q + 4.5 - c_in)
+    in_net = "rfin" if number == 1 else ("in" + s)
+    plate = path(in_net, "pin to DC block top plate", PLATE_BUDGET)
     if number == 1:
-        line("rfin", "M2", 0, Y_Q + 1.24, in_x, Y_Q + 1.24, 2.0)
-        straps["rfin"] = [("pin to DC block", in_x, 2.0)]
-        pins.append(("rfin", "M2", 0.5, Y_Q + 1.24))
+        run("rfin", "TM1", 0, block.bottom + 0.38, block.right - 0.38, block.top - 0.38, [plate],
+            length=block.center().x)
+        straps["rfin"] = [("pin to DC block", block.center().x, c_in - 0.76)]
+        pins.append(("rfin", "TM1", 0.5, block.center().y))
     else:
-        line(in_net, "M2", previous["collector"][0], Y_Q + 1.24, in_x, Y_Q + 1.24, 2.0)
-        straps[in_net].append(("collector to next DC block", in_x - previous["collector"][0], 2.0))
+        strap(in_net, "DC block to pin", block.left + 0.38, block.right - 0.38, block.center().y, [plate])
+    bin_left = block.right + MIM_CLEAR
+    bottom = path(f"b{s}in", "DC block bottom plate to pin", PLATE_BUDGET)
+    box(f"b{s}in", "M5", block.right, block.bottom - 0.6, bin_left + PIN_W, block.top + 0.6)
+    bottom.metal("M5", bin_left + PIN_W / 2 - block.right, c_in + 1.2)
+    cuts(f"b{s}in", "TV1", bin_left, block.bottom - 0.6, bin_left + PIN_W, block.top + 0.6, [bottom])
+    strap(f"b{s}in", "DC block to pin", bin_left, bin_left + PIN_W, block.center().y, [bottom])
+    right = bin_left + PIN_W
+
     if number == 3:
-        line("b3in", "M3", trap_island[0], trap_island[1], bin_x, trap_island[1], 2.0)
-        straps["b3in"].append(("trap capacitor to strap", bin_x - trap_island[0], 2.0))
+        # Trap capacitor: top plate bridged to the b3in strap, bottom plate up to the trap pin
+        trap = capacitor(TRAP_C, right + 1.0, Y_Q)
+        bridge = path("b3in_trap", "b3in strap to trap top plate", PLATE_BUDGET)
+        run("b3in", "TM1", right - 0.5, trap.bottom + 0.38, trap.left + 1.0, trap.top - 0.38, [bridge])
+        trap_left = trap.right + MIM_CLEAR
+        trap_wire = path("trap", "trap bottom plate to pin", PLATE_BUDGET)
+        box("trap", "M5", trap.right, trap.bottom - 0.6, trap_left + PIN_W, trap.top + 0.6)
+        trap_wire.metal("M5", trap_left + PIN_W / 2 - trap.right, TRAP_C + 1.2)
+        cuts("trap", "TV1", trap_left, trap.bottom - 0.6, trap_left + PIN_W, trap.top + 0.6, [trap_wire])
+        strap("trap", "trap capacitor to pin", trap_left, trap_left + PIN_W, trap.center().y, [trap_wire])
+        right = trap_left + PIN_W
 
-    # Stage transistor and its straps
-    q = npn(stage["nx"], bin_x + 6.725, Y_Q)
-    npn_taps(f"b{s}", f"c{s}", q)
-    strap(f"b{s}", "base to pin", q["base"][0], q["base"][1], TOP)
-    stack(f"e{s}", *q["emitter"], "M2", "M3", count=2)
-    strap(f"e{s}", "emitter to pin", q["emitter"][0], Y_Q, TOP)
-    strap(f"c{s}", "collector to pin", q["collector"][0], q["collector"][1], TOP)
-    substrate_tap(q["left"] - 1.2, Y_Q - 6.5)
+    # Stage transistor
+    x0 = right + TM1_SPACE - BASE_STRAP[0]
+    q = npn(stage["nx"], x0, Y_Q)
+    last = q["last"]
 
-    # Base feed
-    vb_x = q["base"][0]
-    low_end, high_end = resistor("rppd", *FEED, vb_x - 0.25, q["bottom"] - 1.43 - FEED[1])
-    line(f"b{s}", "M1", vb_x, high_end.y, vb_x, q["base"][1], 0.3)
-    stack(f"vb{s}", vb_x, low_end.y, "M1", "M3")
+    # Emitter: Via2 array on the device's own Metal2, then a plate to TopMetal1
+    emitter = path(f"e{s}", "emitter to pin", EMITTER_BUDGET, current)
+    cuts(f"e{s}", "V2", x0 - 0.925, Y_Q - 0.785, last + 0.925, Y_Q + 0.77, [emitter])
+    plate_box = (x0 + EMITTER_PLATE[0], Y_Q + EMITTER_PLATE[1], last + EMITTER_PLATE[2], Y_Q + EMITTER_PLATE[3])
+    tower(f"e{s}", *plate_box, "M3", "M5", [emitter])
+    strap_x = (x0 + EMITTER_STRAP[0], last + EMITTER_STRAP[1])
+    cuts(f"e{s}", "TV1", strap_x[0], plate_box[1], strap_x[1], plate_box[3], [emitter])
+    strap(f"e{s}", "emitter to pin", *strap_x, Y_Q + 0.5, [emitter])
+    own = path(f"q{s}", "emitter vias inside the npn13G2", None, current)
+    own.cuts("V1", 8 * stage["nx"], 0.7)
+
+    # Collector: Via1 along the bar, Metal2 plate to a tower at the right
+    collector = path(f"c{s}", "collector to pin", COLLECTOR_BUDGET, current)
+    for end_x in (x0 - 1.525, last + 0.925):
+        box(f"c{s}", "M1", end_x, Y_Q + 1.02, end_x + 0.6, Y_Q + 1.46)
+    cuts(f"c{s}", "V1", x0 - 1.525, Y_Q + 1.095, last + 1.525, Y_Q + 1.385, [collector], width=0.44)
+    tower_x = (last + COLLECTOR_TOWER[0], last + COLLECTOR_TOWER[1])
+    run(f"c{s}", "M2", x0 - 1.525, Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector],
+        length=sum(tower_x) / 2 - (x0 + last) / 2)
+    tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], "M2", "M5",
+          [collector])
+    cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector])
+    strap(f"c{s}", "collector to pin", *tower_x, Y_Q + sum(COLLECTOR_PLATE_Y) / 2, [collector])
+
+    # Base: Via1 along the bar, Metal2 plate to a tower at the left
+    base = path(f"b{s}", "base to pin", BASE_BUDGET)
+    # The base row sits 0.24 um under the emitter's own Metal2, so its Metal2 encloses it by 5 nm there.
+    cuts(f"b{s}", "V1", x0 - 0.925, Y_Q - 1.23, last + 0.925, Y_Q - 1.02, [base], width=0.24,
+         enclosure=(0.01, 0.005))
+    tower_box = (x0 + BASE_TOWER[0], Y_Q + BASE_TOWER[1], x0 + BASE_TOWER[2], Y_Q + BASE_TOWER[3])
+    run(f"b{s}", "M2", tower_box[0], tower_box[1], last + 0.975, tower_box[3], [base],
+        length=(x0 + last) / 2 - (tower_box[0] + tower_box[2]) / 2)
+    tower(f"b{s}", *tower_box, "M2", "M5", [base])
+    cuts(f"b{s}", "TV1", x0 + BASE_STRAP[0], tower_box[1], x0 + BASE_STRAP[1], tower_box[3], [base])
+    strap(f"b{s}", "base to pin", x0 + BASE_STRAP[0], x0 + BASE_STRAP[1], (tower_box[1] + tower_box[3]) / 2, [base])
+    substrate_tap(q["left"] - 2.5, Y_Q - 6.5)
+
+    # Base feed under the base tower
+    vb_x = x0 - 3.5
+    low_end, high_end = resistor("rppd", *FEED, vb_x - 0.25, Y_Q - 5.3 - FEED[1])
+    stack(f"b{s}", vb_x, high_end.y, "M1", "M2")
+    line(f"b{s}", "M2", vb_x, high_end.y, vb_x, tower_box[1] + 0.5, 0.39)
+    stack(f"vb{s}", vb_x, low_end.y, "M1", "M3", count=2)
     vb_top = low_end.y
 
-    # Collector decoupling under the vc pin, reaching under the next stage
-    # The capacitor lies below the top row, so the next stage's input sits just past the vc pin.
-    cx = q["collector"][0]
-    vc_x = cx + (8.1 if stage["damping"] else 6.0)
-    dec = capacitor(DECOUPLE, vc_x - 1.5, Y_Q - 7.0 - DECOUPLE)
-    island_y = Y_Q + 0.5
-    top_plate(f"vc{s}", dec, vc_x, island_y)
-    strap(f"vc{s}", "decoupling to pin", vc_x, island_y, TOP)
-    bottom_plate("gnd", dec, dec.right + 2.0, dec.center().y, low="M4")
-    low_end, high_end = resistor("rsil", *SUPPLY_R, vc_x - SUPPLY_R[0] / 2, Y_Q - 6.15)
-    stack(f"vc{s}", high_end.x, high_end.y, "M1", "M3")
-    line(f"vc{s}", "M3", vc_x, Y_Q - 4.0, vc_x, island_y, 0.6)
-    stack("vcc", low_end.x, low_end.y, "M1", "M3")
-    stage["vcc"] = (low_end.x, low_end.y)
-
     # Damping resistor of stages 3 and 4, collector end at the top
+    vc_left = tower_x[1] + TM1_SPACE
     if stage["damping"]:
-        damping_x = cx + 5.1
+        damping_x = tower_x[1] + 1.4
         low_end, high_end = resistor("rppd", DAMPING_W, stage["damping"], damping_x - DAMPING_W / 2,
-                                     Y_Q + 3.5 - 0.28 - stage["damping"])
-        stack(f"c{s}", damping_x, high_end.y, "M1", "M3")
-        line(f"c{s}", "M3", cx, high_end.y, damping_x, high_end.y, 0.6)
-        stack(f"vc{s}", damping_x, low_end.y, "M1", "M3")
-        line(f"vc{s}", "M3", damping_x, low_end.y, damping_x, Y_Q - 4.0, 0.6)
-        line(f"vc{s}", "M3", damping_x - 0.3, Y_Q - 4.0, vc_x, Y_Q - 4.0, 0.6)
+                                     Y_Q + 4.0 - 0.43 - stage["damping"])
+        box(f"c{s}", "M2", tower_x[1] - 0.1, high_end.y - 0.3, damping_x + 0.8, Y_Q + COLLECTOR_PLATE_Y[1])
+        cuts(f"c{s}", "V1", damping_x - 0.9, high_end.y - 0.13, damping_x + 0.9, high_end.y + 0.13, enclosure=(0.035, 0.035))
+        damping_low = low_end
+        vc_left = damping_x + DAMPING_W / 2 + 1.5
+
+    # Collector decoupling under the vc pin, reaching under the next stage
+    dec = capacitor(DECOUPLE, vc_left - 0.5, Y_Q - 6.0 - DECOUPLE)
+    decoupling = path(f"vc{s}", "decoupling top plate to pin", PLATE_BUDGET)
+    strap(f"vc{s}", "decoupling to pin", vc_left, vc_left + PIN_W, dec.top - 2.0, [decoupling])
+    ground = path(f"vc{s}_ground", "decoupling bottom plate to the Metal4 plane", PLATE_BUDGET)
+    box("gnd", "M5", dec.left - 0.6, dec.bottom - 2.6, dec.right + 0.6, dec.bottom)
+    cuts("gnd", "V4", dec.left - 0.6, dec.bottom - 2.6, dec.right + 0.6, dec.bottom - 0.6, [ground])
+    if stage["damping"]:
+        # The damping resistor's vc end joins the top plate through a TopMetal1 tab.
+        tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M1", "M2")
+        tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M2", "TM1")
+        box(f"vc{s}", "TM1", damping_x - 1.0, damping_low.y - 1.0, dec.left + 1.5, damping_low.y + 0.9)
+
+    # Ground return: a strap from the top edge to a tab of the bottom plate
+    ground_left = vc_left + PIN_W + TM1_SPACE
+    ground_return = path(f"ground{s}", "pin to the decoupling bottom plate", PLATE_BUDGET, MIRROR_MA)
+    # Its TopMetal1 keeps 1.64 um from the top plate's own TopMetal1 below it.
+    box("gnd", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + 3.5)
+    cuts("gnd", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + 3.5, [ground_return])
+    strap("gnd", "ground return to pin", ground_left, ground_left + GROUND_W, dec.top + 2.4, [ground_return])
+    right = ground_left + GROUND_W
+
+    # vc down to the supply resistor on TopMetal2
+    tab_x = dec.left + 1.5
+    box(f"vc{s}", "TM1", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom + 1.5)
+    supply = path(f"vc{s}_rsil", "decoupling top plate to the supply resistor", None, current)
+    cuts(f"vc{s}", "TV2", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom - 0.6, [supply])
+    stage["vc_line"] = (tab_x, tab_x + 4.0, dec.bottom - 2.1)
+    stage["supply"] = supply
 
     # Reference transistor beside its stage, in the same orientation
     xr, yr = q["first"] + 2.5, Y_Q - 13.0
     ref = npn(1, xr, yr)
-    box(f"vb{s}", "M1", vb_x - 0.15, ref["collector"][1] - 0.12, xr - 0.8, ref["collector"][1] + 0.12)
-    stack(f"vb{s}", vb_x, ref["collector"][1], "M1", "M3")
+    reference = path(f"vb{s}", "reference collector to the vb line", None, REFERENCE_MA[number - 1])
+    cuts(f"vb{s}", "V1", xr - 0.875, ref["collector"][1] - 0.145, xr + 0.875, ref["collector"][1] + 0.145,
+         [reference], width=0.44, enclosure=(0.05, 0.02))
+    run(f"vb{s}", "M2", vb_x - 0.3, yr + 1.01, xr + 0.925, yr + 1.61, [reference])
+    stack(f"vb{s}", vb_x, ref["collector"][1], "M2", "M3", count=2)
+    reference.cuts("V2", 4)
     substrate_tap(xr + 4.3, yr + 2.6)
 
     # Base resistor, folded below the collector decoupling with both ends at the top
     rb_x, rb_top = xr + 6.0, dec.bottom - 1.5
-    width, length = REF_BASE[number - 1]
-    segments = 2 * math.ceil(length / (2 * FOLD))
+    width, length, segments = REF_BASE[number - 1]
     vb_end, base_end = resistor("rppd", width, length, rb_x, rb_top - length / segments, segments=segments)
     box(f"vb{s}", "M1", xr + 0.8, ref["collector"][1] - 0.12, vb_end.x + 0.15, ref["collector"][1] + 0.12)
     line(f"vb{s}", "M1", vb_end.x, vb_end.y, vb_end.x, ref["collector"][1], 0.3)
@@ -319,11 +480,18 @@ for number, stage in enumerate(STAGES, start=1):
     # Emitter resistor under the reference
     width, length = REF_EMITTER[number - 1]
     y_e = ref["bottom"] - 1.0 - 0.43 - length
+    # Each ohm here lifts the stage current by about 1% at 0.3 mA, so both ends take a
+    # Via1 row across the whole resistor and the ground end a tower into the plane.
     low_end, high_end = resistor("rppd", width, length, xr - width / 2, y_e)
-    line(f"emitter{s}", "M2", xr, high_end.y, xr, yr, 0.6)
-    stack(f"emitter{s}", xr, high_end.y, "M1", "M2")
-    for offset in (-3.0, 0.0, 3.0):
-        stack("gnd", xr + offset, low_end.y, "M1", "M4")
+    reference_emitter = path(f"emitter{s}", "reference emitter to its resistor", None, REFERENCE_MA[number - 1])
+    cuts(f"emitter{s}", "V1", xr - width / 2, high_end.y - 0.15, xr + width / 2, high_end.y + 0.15,
+         [reference_emitter], width=0.3, enclosure=(0.035, 0.035))
+    run(f"emitter{s}", "M2", xr - 0.9, high_end.y, xr + 0.9, yr, [reference_emitter])
+    reference_ground = path(f"emitter{s}_ground", "reference emitter resistor to the Metal4 plane", None,
+                            REFERENCE_MA[number - 1])
+    cuts("gnd", "V1", xr - width / 2, low_end.y - 0.15, xr + width / 2, low_end.y + 0.15, [reference_ground],
+         width=0.3, enclosure=(0.035, 0.035))
+    tower("gnd", xr - width / 2, low_end.y - 1.8, xr + width / 2, low_end.y + 0.15, "M2", "M4", [reference_ground])
 
     # Reference decoupling
     d_top = rb_top - FOLD - 2.6
@@ -335,21 +503,23 @@ for number, stage in enumerate(STAGES, start=1):
     stage["bottom"] = ref_mim.bottom
 
     previous = q
-    x = vc_x + 2.4
+    x = right + MIM_CLEAR - 2.0
 
 # OUTPUT DC BLOCK
-out_x = x + 1.5
-mim = capacitor(OUT_C, x + 3.2, Y_Q - 1.5 - OUT_C / 2)
-top_plate("c4", mim, out_x, Y_Q + 1.24, low="M2")
-line("c4", "M2", previous["collector"][0], Y_Q + 1.24, out_x, Y_Q + 1.24, 2.0)
-straps["c4"].append(("collector to output DC block", out_x - previous["collector"][0], 2.0))
-WIDTH = max(mim.right + 8.0, dec.right + 4.0)
-out_y = Y_Q - 1.5
-bottom_plate("rfout", mim, mim.right + 2.0, out_y)
-line("rfout", "M3", mim.right + 2.0, out_y, WIDTH, out_y, 2.0)
-straps["rfout"] = [("output DC block to pin", WIDTH - mim.right - 2.0, 2.0)]
-pins.append(("rfout", "M3", WIDTH - 0.5, out_y))
-
+out_block = capacitor(OUT_C, x + 2.0, Y_Q + 4.5 - OUT_C)
+out_top = path("cout", "pin to output DC block top plate", PLATE_BUDGET)
+strap("cout", "output DC block to pin", out_block.left + 0.38, out_block.right - 0.38, out_block.center().y,
+      [out_top])
+WIDTH = max(out_block.right + 8.0, dec.right + 4.0)
+out_wire = path("rfout", "output DC block bottom plate to pin", PLATE_BUDGET)
+out_left = out_block.right + MIM_CLEAR
+box("rfout", "M5", out_block.right, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6)
+out_wire.metal("M5", out_left + PIN_W / 2 - out_block.right, OUT_C + 1.2)
+cuts("rfout", "TV1", out_left, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6, [out_wire])
+run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
+    length=WIDTH - out_left - PIN_W / 2)
+straps["rfout"] = [("output DC block to pin", WIDTH - out_left - PIN_W / 2, OUT_C + 1.2)]
+pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
 
 # BIAS CELL
 class Channel:
@@ -359,6 +529,7 @@ class Channel:
         self.y = {net: top_y - 0.5 - 0.7 * index for index, net in enumerate(nets)}
         self.bottom = top_y - 0.7 * len(nets) - 0.3
         self.span = {}
+        self.risers = []
 
     def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
@@ -369,11 +540,12 @@ class Channel:
         line(net, "M1", x, min(y, self.y[net]), x, max(y, self.y[net]), 0.16)
         stack(net, x, self.y[net], "M1", "M2")
         self.reach(net, x)
+        self.risers.append((net, x, abs(y - self.y[net])))
 
-    def drop(self, net, x, y):
+    def drop(self, net, x, y, count=1):
         """Metal3 from a stack at (x, y) to the track."""
         line(net, "M3", x, min(y, self.y[net]), x, max(y, self.y[net]), 0.4)
-        stack(net, x, self.y[net], "M2", "M3")
+        stack(net, x, self.y[net], "M2", "M3", count=count, rows=1)
         self.reach(net, x)
 
     def draw(self):
@@ -414,12 +586,48 @@ def interleave(counts):
     return order + ["iref"] * half["iref"]
 
 
-bias_top = min(stage["bottom"] for stage in STAGES) - 3.0
-vcc_bus_y = bias_top - 1.0
-pins.append(("vcc", "M2", 0.5, vcc_bus_y))
-for stage in STAGES:
-    line("vcc", "M3", stage["vcc"][0], vcc_bus_y, stage["vcc"][0], stage["vcc"][1], 0.6)
-    stack("vcc", stage["vcc"][0], vcc_bus_y, "M2", "M3")
+# SUPPLY
+# Each rsil lies on its side in a row under the reference capacitors, its vc end under the
+# TopMetal2 line from its decoupling plate and its vcc end on a TopMetal1 bus from the pin.
+band_top = min(stage["bottom"] for stage in STAGES) - 3.0
+rsil_y = band_top - SUPPLY_R[0]
+BUS_W = 8.0
+bus_top = rsil_y - 2.0
+bus_y = bus_top - BUS_W / 2
+TOWER_W = 4.0
+vb_columns = [stage["vb"][0] for stage in STAGES]
+for number, stage in enumerate(STAGES, start=1):
+    s = str(number)
+    current = STAGE_MA[number - 1]
+    line_left, line_right, line_top = stage["vc_line"]
+    # The rsil's vcc tower must clear the vb line that runs down past it.
+    end_x = line_left
+    while any(end_x - SUPPLY_R[1] - 0.35 - TOWER_W - 0.5 < x_vb + 0.2 < end_x + TOWER_W + 0.5 for x_vb in vb_columns):
+        end_x += 0.5
+    place("rsil", end_x, rsil_y, rotation=1, w=f"{SUPPLY_R[0]}u", l=on_grid(SUPPLY_R[1]), b="0")
+
+    # vc end: Via1 along the terminal, then a tower to TopMetal2
+    supply = stage["supply"]
+    cuts(f"vc{s}", "V1", end_x + 0.07, rsil_y + 0.02, end_x + 0.33, rsil_y + SUPPLY_R[0] - 0.02, [supply],
+         enclosure=(0.035, 0.035))
+    tower(f"vc{s}", end_x + 0.05, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + SUPPLY_R[0], "M2", "TM2", [supply])
+    run(f"vc{s}", "TM2", line_left, rsil_y, line_right, line_top, [supply])
+    if end_x != line_left:
+        run(f"vc{s}", "TM2", line_left, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + 2.0)
+
+    # vcc end: Via1 along the terminal, a tower to TopMetal1 and a tab down to the bus
+    feed = path(f"vcc{s}", "supply pin to the rsil", None, current)
+    terminal_x = end_x - SUPPLY_R[1] - 0.2
+    run("vcc", "TM1", 0, bus_top - BUS_W, terminal_x, bus_top, [feed], length=terminal_x)
+    feed.segments[-1] = ("metal", "TM1", terminal_x, BUS_W, sum(STAGE_MA))
+    run("vcc", "TM1", terminal_x - TOWER_W, bus_top - 0.5, terminal_x, rsil_y + 0.5, [feed])
+    tower("vcc", terminal_x - TOWER_W, rsil_y, terminal_x + 0.15, rsil_y + SUPPLY_R[0], "M2", "TM1", [feed])
+    cuts("vcc", "V1", terminal_x - 0.13, rsil_y + 0.02, terminal_x + 0.13, rsil_y + SUPPLY_R[0] - 0.02, [feed],
+         enclosure=(0.035, 0.035))
+pins.append(("vcc", "TM1", 0.5, bus_y))
+
+bias_top = bus_top - BUS_W - 3.0
+vcc_bus_y = bias_top
 
 # pMOS row: mirror units between dummies, then the logic pMOS
 half = interleave(MIRROR_UNITS)
@@ -442,7 +650,8 @@ for index, unit in enumerate(units):
         cursor += 2.5
     drain = "vcc" if unit == "dummy" else unit
     gate = {"dummy": "vcc", "iref": "iref"}.get(unit, "gate")
-    cursor = mos("pmos", cursor, p_y, MIRROR["w"], MIRROR["l"], MIRROR["ng"], ["vcc", drain, "vcc"],
+    strips = ["vcc" if index % 2 == 0 else drain for index in range(MIRROR["ng"] + 1)]
+    cursor = mos("pmos", cursor, p_y, MIRROR["w"], MIRROR["l"], MIRROR["ng"], strips,
                  gate, False, pmos_gates, pmos_sd) + 0.7
 taps.append(cursor)
 mirror_right = cursor + 2.5
@@ -463,16 +672,20 @@ cut_finger = max(w / ng for _, w, _, ng, *_ in CUT_PMOS)
 n_sd_nets = ["release_b", "gnd", "vb1", "vb2", "vb3", "vb4", "en_b", "en_on", "delay", "late_b", "charge_b",
              "pulse_mid", "charge", "iref", "gate"]
 nmos_sd = Channel(cut_y - cut_finger - 1.5, n_sd_nets)
-cut_width = sum(2.5 + ng * (l + 0.38) + 1.1 for _, _, l, ng, *_ in CUT_PMOS) + 2.5
+# Each switch is drawn as two halves with an NWell tie between them, so that no part of it
+# lies more than 20 um from a tie (LU.a). LVS merges the halves.
+cut_width = sum(2 * (2.5 + ng / 2 * (l + 0.38) + 1.1) for _, _, l, ng, *_ in CUT_PMOS) + 2.5
 cursor = (bias_x + mirror_right - cut_width) / 2
 cut_taps, links = [], []
 for name, w, l, ng, source, drain in CUT_PMOS:
-    cut_taps.append(cursor)
-    cursor += 2.5
-    start = cursor
-    strips = [source if index % 2 == 0 else drain for index in range(ng + 1)]
-    cursor = mos("pmos", cursor, cut_y, w, l, ng, strips, "release_b", True, nmos_sd, cut_sd) + 0.8
-    links.append((source, start + 0.15 + 2 * (ng // 4) * (l + 0.38), 2 * (l + 0.38)))
+    for half in range(2):
+        cut_taps.append(cursor)
+        cursor += 2.5
+        start = cursor
+        strips = [source if index % 2 == 0 else drain for index in range(ng // 2 + 1)]
+        cursor = mos("pmos", cursor, cut_y, w / 2, l, ng // 2, strips, "release_b", True, nmos_sd, cut_sd) + 0.8
+        if half == 0:
+            links.append((source, start + 0.15 + 2 * (ng // 8) * (l + 0.38), 2 * (l + 0.38)))
 cut_taps.append(cursor)
 for tap in cut_taps:
     place("ntap1", tap + 0.25, cut_y - 2.0, w="1u", l="1u")
@@ -484,9 +697,15 @@ vb_drops = [stage["vb"][0] for stage in STAGES]
 for net, x_link, step in links:
     while any(abs(x_link - x_drop) < 2.0 for x_drop in vb_drops):
         x_link += step
-    stack(net, x_link, cut_sd.y[net], "M2", "M3")
+    stack(net, x_link, cut_sd.y[net], "M2", "M3", count=2, rows=1)
     cut_sd.reach(net, x_link)
-    pmos_sd.drop(net, x_link, cut_sd.y[net])
+    pmos_sd.drop(net, x_link, cut_sd.y[net], count=2)
+    number = int(net[-1])
+    drain = path(net, "mirror track to its cut switch", None, REFERENCE_MA[number - 1])
+    drain.metal("M2", 0, 0.39)
+    drain.cuts("V2", 2)
+    drain.metal("M3", abs(pmos_sd.y[net] - cut_sd.y[net]), 0.4)
+    drain.cuts("V2", 2)
 
 # nMOS row
 n_y = nmos_sd.bottom - 1.0
@@ -528,7 +747,20 @@ BOTTOM = passive_top - 2.5 - max(FILTER_C, DELAY_C) - 4.0
 # vb lines down from the references
 for number, stage in enumerate(STAGES, start=1):
     x_vb, y_vb = stage["vb"]
-    cut_sd.drop(f"vb{number}", x_vb, y_vb)
+    cut_sd.drop(f"vb{number}", x_vb, y_vb, count=2)
+    vb_line = path(f"vb{number}_line", "cut switch track to the reference", None, REFERENCE_MA[number - 1])
+    vb_line.metal("M2", 0, 0.39)
+    vb_line.cuts("V2", 2)
+    vb_line.metal("M3", y_vb - cut_sd.y[f"vb{number}"], 0.4)
+    vb_line.cuts("V1", 4)
+    vb_line.cuts("V2", 4)
+
+# The reference current enters on M0's drain track from the left edge and leaves it at M0,
+# so the track from M0 to the spine carries none and the filter and M0's gates, which
+# meet M0's drains at the spine, see M0's drain voltage. A pin on another iref track put
+# the drop of the reference current along the tracks between M0 and the filter, which
+# raised every stage by 8%.
+pmos_sd.reach("iref", 0.0)
 
 # Spines join each net's tracks at the right of the bias cell
 channels = [pmos_gates, pmos_sd, cut_sd, nmos_sd, nmos_gates]
@@ -537,29 +769,47 @@ for net in dict.fromkeys(net for channel in channels for net in channel.span):
     used = [channel for channel in channels if net in channel.span]
     if net.startswith("drain"):  # joined by their links
         continue
-    ys = [channel.y[net] for channel in used] + ([vcc_bus_y] if net == "vcc" else [])
+    ys = [channel.y[net] for channel in used]
     if len(ys) < 2:
         continue
     line(net, "M3", spine_x, min(ys), spine_x, max(ys), 0.4)
     for channel in used:
         stack(net, spine_x, channel.y[net], "M2", "M3")
         channel.reach(net, spine_x)
-    if net == "vcc":
-        stack(net, spine_x, vcc_bus_y, "M2", "M3")
     spine_x += 0.9
 for channel in channels:
     channel.draw()
 
 # Pins of the bias cell on the left edge
-for net in ("en", "iref"):
-    line(net, "M2", 0, nmos_gates.y[net], nmos_gates.span[net][0], nmos_gates.y[net], 0.3)
-    pins.append((net, "M2", 0.3, nmos_gates.y[net]))
+line("en", "M2", 0, nmos_gates.y["en"], nmos_gates.span["en"][0], nmos_gates.y["en"], 0.3)
+pins.append(("en", "M2", 0.3, nmos_gates.y["en"]))
+pins.append(("iref", "M2", 0.3, pmos_sd.y["iref"]))
 for x_gnd in range(int(bias_x), int(spine_x) - 10, 12):
     stack("gnd", x_gnd + 0.5, nmos_sd.y["gnd"], "M2", "M4")
     nmos_sd.reach("gnd", x_gnd + 0.5)
 nmos_sd.draw()
 WIDTH = max(WIDTH, spine_x + 2.0)
-line("vcc", "M2", 0, vcc_bus_y, WIDTH, vcc_bus_y, 2.0)
+
+# MIRROR SUPPLY
+# The mirror has a TopMetal1 line of its own from the pin, over its source track, with a
+# stack from each source riser, so no stage current flows in the mirror's supply.
+feed_y = pmos_sd.y["vcc"]
+feed_x = 2.0
+mirror_feed = path("mirror", "supply pin to the mirror sources", None, MIRROR_MA)
+run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, feed_x + 1.5, bus_top - BUS_W + 0.5, [mirror_feed])
+run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, p_right, feed_y + 1.0, [mirror_feed])
+drops = vb_columns + [spine_x]
+unit_ma = max(REFERENCE_MA) / min(MIRROR_UNITS[f"drain{number}"] for number in range(1, 5))
+tapped = 0
+for net, x_riser, length in pmos_sd.risers:
+    if net != "vcc" or any(abs(x_riser - x_drop) < 1.2 for x_drop in drops):
+        continue
+    stack("vcc", x_riser, feed_y, "M2", "TM1")
+    tapped += 1
+# One source riser of the most loaded unit, which carries half of that unit's current.
+for kind, layer, size, width in [("metal", "M1", 1.0, 0.16), ("cuts", "V1", 1, None), ("cuts", "V2", 1, None),
+                                 ("cuts", "V3", 1, None), ("cuts", "V4", 1, None), ("cuts", "TV1", 1, None)]:
+    mirror_feed.segments.append((kind, layer, size, width, unit_ma / 2))
 
 # GROUND PLANE
 # Metal4 over the whole core below the RF straps, cleared 0.6 um around every other net's Metal4.
@@ -577,7 +827,6 @@ for x_hole in range(8, int(WIDTH), 15):
 plane -= holes.not_interacting(ground.sized(grid(1.5)))
 plane = plane.sized(-grid(0.15)).sized(grid(0.15))
 ground.insert(plane)
-pins.append(("gnd", "M4", 0.5, BOTTOM + 2.0))
 
 # SHAPES, LABELS AND CHECKS
 for (net, layer), region in drawn.items():
@@ -605,9 +854,45 @@ view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 view.save_image(PNG, 800, 760)
+# WIRING TABLE
+os.makedirs(os.path.dirname(TABLE), exist_ok=True)
+with open(TABLE, "w") as stream:
+    stream.write(format_table(paths))
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+# DOCUMENT TABLES
+# The design notes include these, so that they always show the drawn core.
+rf_rows = [[wire.name, wire.what, f"{wire.resistance():.3f}", f"{wire.budget:g}"] for wire in paths
+           if wire.budget is not None]
+dc_rows = [[wire.name, wire.what, f"{wire.current:.3f}", f"{wire.worst_load()[0]:.2f}", wire.worst_load()[1]]
+           for wire in paths if wire.current > 0]
+strap_rows = [[net, what, f"{length:.2f}", f"{width:.2f}"] for net in sorted(straps) for what, length, width in straps[net]]
+with open(os.path.join(ROOT, "doc", "spelna_core_wiring.rst"), "w") as stream:
+    stream.write(".. Generated by layout/spelna_core.py (make layout) from the drawn core.\n\n")
+    stream.write(list_table("RF paths, resistance from cuts and squares (ohm, make layout)",
+                            ["Path", "From, to", "Resistance", "Budget"], rf_rows) + "\n")
+    stream.write(list_table("DC paths at 85 C and 1.26 V, load against two thirds of the LEF density (make layout)",
+                            ["Path", "From, to", "Current (mA)", "Load", "Most loaded segment"], dc_rows))
+with open(os.path.join(ROOT, "doc", "spelna_core_straps.rst"), "w") as stream:
+    stream.write(".. Generated by layout/spelna_core.py (make layout) from the drawn core.\n\n")
+    stream.write(list_table("Drawn straps on TopMetal1 (make layout)", ["Net", "Path", "Length (um)", "Width (um)"],
+                            strap_rows))
+
 print(f"spelna_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
 for net, layer, x_pin, y_pin in pins:
     print(f"pin {net:6} {layer:3} {x_pin:7.2f} {y_pin - BOTTOM:7.2f}")
 for net in sorted(straps):
     for what, length, width in straps[net]:
         print(f"strap {net:6} {what:32} {length:6.2f} um x {width:.1f} um")
+print(f"mirror source stacks {tapped}")
+print()
+print("Wiring (ohm from cuts and squares, mA at 85 C and 1.26 V, load against two thirds of the LEF density)")
+print(format_table(paths), end="")

@@ -25,6 +25,11 @@ CORNERS = {
     "fast_cold": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff",
                   "temp": -20, "vdd": 1.26},
 }
+# The crossing of ss transistors with bcs passives, which the band must also cover.
+CROSSINGS = {
+    "ss_bcs": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_wcs", "dio": "dio_ss",
+               "temp": 85, "vdd": 1.14},
+}
 
 # TUNED VALUES
 # Coils in pH, net of their straps, and the side of each cmim in um.
@@ -46,7 +51,7 @@ HEADER = """SPELNA tuning run
 .lib {kit}/models/cornerCAP.lib {cap}
 .lib {kit}/models/cornerHBT.lib {hbt}
 .lib {kit}/models/cornerDIO.lib {dio}
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear reltol=1e-4 rshunt=1e12 noopiter
 .temp {temp}
 .param vdd = {vdd}
 .include lna_stage_nm.spice
@@ -66,8 +71,8 @@ Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout vcc 0 en iref spelna
 .control
 set num_threads=1
-foreach coil 0 1
-  foreach wiring 50p 200p
+foreach coil {coils}
+  foreach wiring {wirings}
     alterparam coil_parallel = $coil
     alterparam supply_l = $wiring
     reset
@@ -143,9 +148,12 @@ def ngspice(folder, name, text):
 class Design:
     """The committed netlists with tuned values, strap scale and reference resistors put in."""
 
-    def __init__(self):
+    def __init__(self, extracted=None):
         self.coil_text = (ROOT / "spice/spelna.sp").read_text()
         self.core_text = (ROOT / "spice/spelna_core.sp").read_text()
+        self.extracted = pathlib.Path(extracted).read_text() if extracted else None
+        if self.extracted is not None and ".subckt spelna_core " not in self.extracted:
+            raise RuntimeError(f"{extracted} holds no subcircuit spelna_core")
         self.cells = {cell: (ROOT / "build" / f"{cell}.spice").read_text()
                       for cell in ("lna_stage_nm", "lna_stage_gain", "lna_bias")}
 
@@ -181,7 +189,7 @@ class Design:
             core_text = re.sub(rf"^({instance} .* )w=\S+ l=\S+", rf"\g<1>w={side} l={side}", core_text,
                                flags=re.M)
         (folder / "spelna.sp").write_text(coil_text)
-        (folder / "spelna_core.sp").write_text(core_text)
+        (folder / "spelna_core.sp").write_text(core_text if self.extracted is None else self.extracted)
         for cell, text in self.cells.items():
             for name, (leaf, instance, kind) in LEAVES.items():
                 if leaf != cell:
@@ -202,7 +210,7 @@ class Design:
 
 
 def header(corner):
-    return HEADER.format(kit=KIT, benches=ROOT / "benches", **CORNERS[corner])
+    return HEADER.format(kit=KIT, benches=ROOT / "benches", **{**CORNERS, **CROSSINGS}[corner])
 
 
 def stage_currents(folder, corner):
@@ -260,9 +268,9 @@ def sweep_figures(output):
             if not all(math.isfinite(value) for value in sweep):
                 raise RuntimeError(f"sweep line not finite: {line.strip()}")
             sweeps.append(sweep)
-    if len(sweeps) != 4:
-        raise RuntimeError(f"{len(sweeps)} of 4 S-parameter sweeps")
-    series = sweeps[:2]
+    if len(sweeps) != SWEEPS:
+        raise RuntimeError(f"{len(sweeps)} of {SWEEPS} S-parameter sweeps")
+    series = sweeps[:max(1, SWEEPS // 2)]
     table = numpy.array(sweeps)
     return {
         "s21_min_db": table[:, 0].min(),
@@ -276,8 +284,14 @@ def sweep_figures(output):
     }
 
 
+# Every sweep of the sparam bench, or with --quick the series coil at 50 pH alone.
+SWEEPS = 4
+
+
 def sparam(folder, corner):
-    output = ngspice(folder, "sparam", header(corner) + SPARAM)
+    quick = SWEEPS == 1
+    deck = SPARAM.replace("{coils}", "0" if quick else "0 1").replace("{wirings}", "50p" if quick else "50p 200p")
+    output = ngspice(folder, "sparam", header(corner) + deck)
     try:
         return sweep_figures(output)
     except RuntimeError as error:
@@ -304,9 +318,22 @@ def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=Non
 # SCORE
 # S21 at slow_hot is raised while every other row keeps its budget. Each budget missed
 # costs in proportion to the miss, so the search can cross a region where one is missed.
+# The extracted core is held to the plan's budgets with its wiring resistance, 16 dB at
+# slow_hot and 20 dB at tt, which --extracted aims at with 0.3 dB to spare.
+TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None}
+
+
 def score(figures):
     slow, typical, fast = figures["slow_hot"], figures["tt"], figures["fast_cold"]
-    cost = -min(slow["s21_min_db"], 17.6) + 5 * max(0, 17.3 - slow["s21_min_db"])
+    cost = -min(slow["s21_min_db"], 17.6) + 5 * max(0, TARGETS["slow_hot"] - slow["s21_min_db"])
+    if TARGETS["tt"] is not None:
+        cost += 5 * max(0, TARGETS["tt"] - typical["s21_min_db"])
+    if TARGETS["robust"] is not None:
+        # ss_bcs and the straps at half their estimate at slow_hot are held to the
+        # specification's 15 dB with the same spare.
+        for case in ("ss_bcs", "straps_half"):
+            cost += 5 * max(0, TARGETS["robust"] - figures[case]["s21_min_db"])
+    figures = {name: value for name, value in figures.items() if name in CORNERS}
     for corner in figures.values():
         cost += 2 * max(0, corner["s11_max_db"] + 10)
         cost += 0.5 * max(0, corner["s22_max_db"] + 10)
@@ -328,6 +355,10 @@ def evaluate(design, folder, start, vector, names):
         for corner in ("slow_hot", "tt", "fast_cold"):
             figures[corner] = measure(design, folder / corner, corner, values,
                                       with_noise=corner != "fast_cold")
+        if TARGETS["robust"] is not None:
+            figures["ss_bcs"] = measure(design, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
+            figures["straps_half"] = measure(design, folder / "straps_half", "slow_hot", values, strap_scale=0.5,
+                                             with_noise=False)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         return 1e3, values, {"error": str(error)}
     return score(figures), values, figures
@@ -383,8 +414,10 @@ def search(design, folder, start, names, generations, population, seed, jobs, sp
 def report(design, folder, values, jobs):
     """Every corner with the bias as built and with PTAT currents, and the strap sweep at slow_hot."""
     cases = [("as built", corner, 1.0, False) for corner in CORNERS]
-    cases += [("PTAT", corner, 1.0, True) for corner in CORNERS]
+    if design.extracted is None:
+        cases += [("PTAT", corner, 1.0, True) for corner in CORNERS]
     cases += [("straps x0.5", "slow_hot", 0.5, False), ("straps x1.5", "slow_hot", 1.5, False)]
+    cases += [("as built", corner, 1.0, False) for corner in CROSSINGS]
 
     def run_case(index_case):
         index, (bias, corner, strap_scale, ptat) = index_case
@@ -424,12 +457,25 @@ def main():
                         help="groups of values to tune: coils, core (trap and output capacitors), leaves")
     parser.add_argument("--start", help="values to start from, as a best.json of an earlier search")
     parser.add_argument("--report-only", action="store_true", help="report the start values")
+    parser.add_argument("--extracted", help="an extracted spelna_core (signoff extract) in place of the leaves; "
+                                            "only the coils can then be tuned")
+    parser.add_argument("--quick", action="store_true", help="one S-parameter sweep, series coils at 50 pH")
+    parser.add_argument("--robust", action="store_true",
+                        help="also hold S21 at ss_bcs and with the straps at half their estimate at slow_hot")
     args = parser.parse_args()
+    global SWEEPS
+    SWEEPS = 1 if args.quick else 4
+    if args.extracted:
+        TARGETS.update(slow_hot=16.3, tt=20.3)
+    if args.robust:
+        TARGETS.update(robust=15.3)
 
     folder = pathlib.Path(args.out)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    design = Design()
+    design = Design(args.extracted)
+    if args.extracted and args.vary != "coils":
+        sys.exit("with --extracted only the coils can be tuned (--vary coils)")
 
     values = design.start()
     if args.start:

@@ -20,97 +20,110 @@ Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
 .ends coil
 
 * STRAPS
-* The kit's extraction gives capacitance only, so every strap between a device and its
-* core pin is a series inductor here, of its drawn length times 0.55 pH an um. That is a
-* line of 165 ohm, the microstrip formula for W/d below 1 (Pozar, Microwave Engineering,
-* section 3.8) for 5 um of TopMetal2 9.7 um above Metal1 in the kit's typical stack, with
-* L = Z0/c. The drawn straps are 2 um of Metal3 whose return runs at the edge of the
-* Metal4 plane, and the self-inductance of a straight bar of that section (Grover,
-* Inductance Calculations, the formula for a bar of rectangular cross section) gives
-* 0.53 pH an um over 10 um, close enough that one rule serves both. Strap losses are left
-* out, because the skin resistance of a strap gives it a Q near 50 at 94 GHz against the
-* coils' 15.
-.param strap_width = 5
+* The kit's extraction gives capacitance and resistance only, so every strap between a
+* device or plate and its core pin is a series inductor here, of its drawn length and
+* width. The inductance an um is that of a microstrip line, the formula for W/d below 1
+* (Pozar, Microwave Engineering, section 3.8) with L = Z0/c, at the 9.7 um height that
+* the straps were first sized for. A 5 um strap then has 0.55 pH an um, and the self-
+* inductance of a straight bar (Grover, Inductance Calculations, the formula for a bar
+* of rectangular cross section) gives 0.53 pH an um over 10 um, close enough that one
+* rule serves. Strap losses are left to the extraction, which now holds each strap's
+* resistance as drawn.
 .param strap_height = 9.7
-.param strap_per_um = {60*ln(8*strap_height/strap_width + strap_width/(4*strap_height))/2.99792458e8*1e-6}
 .param strap_scale = 1
-.subckt strap a b length = 20
-L1 a b {strap_scale*strap_per_um*length}
+.subckt strap a b length = 20 width = 5
+.param per_um = {60*ln(8*strap_height/width + width/(4*strap_height))/2.99792458e8*1e-6}
+L1 a b {strap_scale*per_um*length}
 .ends strap
 
-* STRAP LENGTHS (um)
-* As drawn by layout/spelna_core.py, which prints them. The trap strap adds the 12.5 um
-* line from the trap capacitor to the b3in strap, and each vc strap the 9 um of TopMetal1
-* from its decoupling capacitor. The emitter lengths of stages 3 and 4 are their return
-* coils. The lines from each collector to the next DC block (10 to 19 um of Metal2) lie
-* inside the core between two of its devices, so no run gives them inductance.
-.param strap_rfin = 5.5 strap_rfout = 7.26 strap_trap = 23.98
-.param strap_b1in = 11.5 strap_b1 = 11.14 strap_e1 = 10 strap_c1 = 8.76 strap_vc1 = 18.5
-.param strap_b2in = 11.5 strap_b2 = 11.14 strap_e2 = 10 strap_c2 = 8.76 strap_vc2 = 18.5
-.param strap_b3in = 11.5 strap_b3 = 11.14 strap_e3 = 10 strap_c3 = 8.76 strap_vc3 = 18.5
-.param strap_b4in = 11.5 strap_b4 = 11.14 strap_e4 = 10 strap_c4 = 8.76 strap_vc4 = 18.5
+* STRAP LENGTHS AND WIDTHS (um)
+* As drawn on TopMetal1 by layout/spelna_core.py, which prints them. Each collector and
+* the next DC block meet outside the core where the collector coil lands, so the line
+* between them is two straps (cN, then inN+1 or cout). The four ground straps run from
+* the top edge to the decoupling bottom plates, which join the Metal4 plane. The emitter
+* straps of stages 3 and 4 are their whole return to ground.
+.param strap_rfin = 7.27 strap_rfin_w = 3.78 strap_rfout = 4.75 strap_rfout_w = 6.22
+.param strap_trap = 8.22 strap_ground = 13.6 strap_ground_w = 4
+.param strap_b1in = 7.77 strap_b1 = 12.76 strap_e1 = 9.5 strap_e1_w = 9.3 strap_c1 = 7.06 strap_vc1 = 18
+.param strap_in2 = 7.77 strap_in2_w = 3.78
+.param strap_b2in = 7.77 strap_b2 = 12.76 strap_e2 = 9.5 strap_e2_w = 9.3 strap_c2 = 7.06 strap_vc2 = 18
+.param strap_in3 = 7.16 strap_in3_w = 2.55
+.param strap_b3in = 7.16 strap_b3 = 12.76 strap_e3 = 9.5 strap_e3_w = 5.6 strap_c3 = 7.06 strap_vc3 = 18
+.param strap_in4 = 7.16 strap_in4_w = 2.55
+.param strap_b4in = 7.16 strap_b4 = 12.76 strap_e4 = 9.5 strap_e4_w = 5.6 strap_c4 = 7.06 strap_vc4 = 18
+.param strap_cout = 8.01 strap_cout_w = 4.26
+.param strap_bin_w = 3 strap_b_w = 3.4 strap_c_w = 4 strap_vc_w = 3 strap_trap_w = 3
 
 * COIL VALUES
-* Each coil is tuned net of the straps at its ends. Lb1 also takes up the rfin strap.
-* The base and collector coils sit 7% above the tuning, which centres the band between
-* the bcs and wcs capacitors at ss transistors.
-.param lb1 = 109.0p le1 = 15.9p lc1 = 75.4p
-.param lb2 = 37.8p le2 = 16.9p lc2 = 49.6p
-.param ltrap = 504.3p
-.param lb3 = 75.3p lc3 = 54.0p
-.param lb4 = 77.9p lc4 = 66.9p
+* Each coil is tuned net of the straps at its ends, on the core extracted with its wiring
+* resistance (make tuning), scored on S21 at slow_hot and tt, at ss_bcs and with the
+* straps at half their estimate at slow_hot.
+.param lb1 = 79.8p le1 = 11.0p lc1 = 66.0p
+.param lb2 = 43.9p le2 = 13.8p lc2 = 48.3p
+.param ltrap = 525.5p
+.param lb3 = 91.7p lc3 = 45.9p
+.param lb4 = 88.4p lc4 = 62.3p
 
 .subckt spelna rfin rfout vcc gnd en iref
-Xcore core_rfin core_rfout vcc gnd en iref
+Xcore core_rfin core_rfout vcc core_gnd en iref
 + b1in b1 e1 c1 vc1
-+ b2in b2 e2 c2 vc2
-+ b3in b3 e3 c3 vc3
-+ b4in b4 e4 c4 vc4
-+ trap spelna_core
++ in2 b2in b2 e2 c2 vc2
++ in3 b3in b3 e3 c3 vc3
++ in4 b4in b4 e4 c4 vc4
++ cout trap spelna_core
 
-* PORTS
-Xstrap_rfin rfin core_rfin strap length = {strap_rfin}
-Xstrap_rfout core_rfout rfout strap length = {strap_rfout}
+* PORTS AND GROUND RETURN
+Xstrap_rfin rfin core_rfin strap length = {strap_rfin} width = {strap_rfin_w}
+Xstrap_rfout core_rfout rfout strap length = {strap_rfout} width = {strap_rfout_w}
+* The four ground straps are one inductor of a quarter of one strap's, because inductors
+* in parallel make a loop that leaves the operating point singular.
+Xstrap_ground core_gnd gnd strap length = {strap_ground/4} width = {strap_ground_w}
 
 * STAGE 1
-Xstrap_b1in b1in coil_b1in strap length = {strap_b1in}
+Xstrap_b1in b1in coil_b1in strap length = {strap_b1in} width = {strap_bin_w}
 Xlb1 coil_b1in coil_b1 coil inductance = {lb1}
-Xstrap_b1 coil_b1 b1 strap length = {strap_b1}
-Xstrap_e1 e1 coil_e1 strap length = {strap_e1}
+Xstrap_b1 coil_b1 b1 strap length = {strap_b1} width = {strap_b_w}
+Xstrap_e1 e1 coil_e1 strap length = {strap_e1} width = {strap_e1_w}
 Xle1 coil_e1 gnd coil inductance = {le1}
-Xstrap_vc1 vc1 coil_vc1 strap length = {strap_vc1}
+Xstrap_vc1 vc1 coil_vc1 strap length = {strap_vc1} width = {strap_vc_w}
 Xlc1 coil_vc1 coil_c1 coil inductance = {lc1}
-Xstrap_c1 coil_c1 c1 strap length = {strap_c1}
+Xstrap_c1 coil_c1 c1 strap length = {strap_c1} width = {strap_c_w}
 
 * STAGE 2
-Xstrap_b2in b2in coil_b2in strap length = {strap_b2in}
+Xstrap_in2 coil_c1 in2 strap length = {strap_in2} width = {strap_in2_w}
+Xstrap_b2in b2in coil_b2in strap length = {strap_b2in} width = {strap_bin_w}
 Xlb2 coil_b2in coil_b2 coil inductance = {lb2}
-Xstrap_b2 coil_b2 b2 strap length = {strap_b2}
-Xstrap_e2 e2 coil_e2 strap length = {strap_e2}
+Xstrap_b2 coil_b2 b2 strap length = {strap_b2} width = {strap_b_w}
+Xstrap_e2 e2 coil_e2 strap length = {strap_e2} width = {strap_e2_w}
 Xle2 coil_e2 gnd coil inductance = {le2}
-Xstrap_vc2 vc2 coil_vc2 strap length = {strap_vc2}
+Xstrap_vc2 vc2 coil_vc2 strap length = {strap_vc2} width = {strap_vc_w}
 Xlc2 coil_vc2 coil_c2 coil inductance = {lc2}
-Xstrap_c2 coil_c2 c2 strap length = {strap_c2}
+Xstrap_c2 coil_c2 c2 strap length = {strap_c2} width = {strap_c_w}
 
 * TRAP
-Xstrap_trap trap coil_trap strap length = {strap_trap}
+Xstrap_trap trap coil_trap strap length = {strap_trap} width = {strap_trap_w}
 Xltrap coil_trap gnd coil inductance = {ltrap}
 
 * STAGE 3
-Xstrap_b3in b3in coil_b3in strap length = {strap_b3in}
+Xstrap_in3 coil_c2 in3 strap length = {strap_in3} width = {strap_in3_w}
+Xstrap_b3in b3in coil_b3in strap length = {strap_b3in} width = {strap_bin_w}
 Xlb3 coil_b3in coil_b3 coil inductance = {lb3}
-Xstrap_b3 coil_b3 b3 strap length = {strap_b3}
-Xle3 e3 gnd coil inductance = {strap_scale*strap_per_um*strap_e3}
-Xstrap_vc3 vc3 coil_vc3 strap length = {strap_vc3}
+Xstrap_b3 coil_b3 b3 strap length = {strap_b3} width = {strap_b_w}
+Xstrap_e3 e3 gnd strap length = {strap_e3} width = {strap_e3_w}
+Xstrap_vc3 vc3 coil_vc3 strap length = {strap_vc3} width = {strap_vc_w}
 Xlc3 coil_vc3 coil_c3 coil inductance = {lc3}
-Xstrap_c3 coil_c3 c3 strap length = {strap_c3}
+Xstrap_c3 coil_c3 c3 strap length = {strap_c3} width = {strap_c_w}
 
 * STAGE 4
-Xstrap_b4in b4in coil_b4in strap length = {strap_b4in}
+Xstrap_in4 coil_c3 in4 strap length = {strap_in4} width = {strap_in4_w}
+Xstrap_b4in b4in coil_b4in strap length = {strap_b4in} width = {strap_bin_w}
 Xlb4 coil_b4in coil_b4 coil inductance = {lb4}
-Xstrap_b4 coil_b4 b4 strap length = {strap_b4}
-Xle4 e4 gnd coil inductance = {strap_scale*strap_per_um*strap_e4}
-Xstrap_vc4 vc4 coil_vc4 strap length = {strap_vc4}
+Xstrap_b4 coil_b4 b4 strap length = {strap_b4} width = {strap_b_w}
+Xstrap_e4 e4 gnd strap length = {strap_e4} width = {strap_e4_w}
+Xstrap_vc4 vc4 coil_vc4 strap length = {strap_vc4} width = {strap_vc_w}
 Xlc4 coil_vc4 coil_c4 coil inductance = {lc4}
-Xstrap_c4 coil_c4 c4 strap length = {strap_c4}
+Xstrap_c4 coil_c4 c4 strap length = {strap_c4} width = {strap_c_w}
+
+* OUTPUT
+Xstrap_cout coil_c4 cout strap length = {strap_cout} width = {strap_cout_w}
 .ends spelna

@@ -1,25 +1,26 @@
 * SPELNA drawn core: four stages, bias cell, trap and output DC block
-* Coil terminals are core pins named after their nodes. Ports run input to output,
-* stage by stage, then the trap.
+* Coil terminals are core pins named after their nodes. Each collector and the DC block
+* that follows it have pins of their own, joined outside the core where the collector
+* coil lands. Ports run input to output, stage by stage, then the trap.
 
 .subckt spelna_core rfin rfout vcc gnd en iref
 + b1in b1 e1 c1 vc1
-+ b2in b2 e2 c2 vc2
-+ b3in b3 e3 c3 vc3
-+ b4in b4 e4 c4 vc4
-+ trap
++ in2 b2in b2 e2 c2 vc2
++ in3 b3in b3 e3 c3 vc3
++ in4 b4in b4 e4 c4 vc4
++ cout trap
 
 * STAGES
 Xstage1 rfin b1in b1 e1 c1 vc1 vb1 vcc gnd lna_stage_nm
-Xstage2 c1 b2in b2 e2 c2 vc2 vb2 vcc gnd lna_stage_nm
-Xstage3 c2 b3in b3 e3 c3 vc3 vb3 vcc gnd lna_stage_gain
-Xstage4 c3 b4in b4 e4 c4 vc4 vb4 vcc gnd lna_stage_gain
+Xstage2 in2 b2in b2 e2 c2 vc2 vb2 vcc gnd lna_stage_nm
+Xstage3 in3 b3in b3 e3 c3 vc3 vb3 vcc gnd lna_stage_gain
+Xstage4 in4 b4in b4 e4 c4 vc4 vb4 vcc gnd lna_stage_gain
 
 * BIAS
 Xbias iref en vb1 vb2 vb3 vb4 vcc gnd lna_bias
 
 * TRAP AND OUTPUT
 Xctrap b3in trap cap_cmim w=3.56e-6 l=3.56e-6 m=1
-Xcout c4 rfout cap_cmim w=5.02e-6 l=5.02e-6 m=1
+Xcout cout rfout cap_cmim w=5.02e-6 l=5.02e-6 m=1
 
 .ends spelna_core

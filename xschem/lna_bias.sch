@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {REFERENCE DIODE} 60 -420 0 0 0.35 0.35 {}
-T {2 units of W/L = 20/1 um,
+T {2 units of W/L = 40/1 um,
 ng = 2, diode-connected
 at iref} 40 -60 0 0 0.2 0.2 {}
 T {REFERENCE FILTER} 520 -470 0 0 0.35 0.35 {}
@@ -20,33 +20,35 @@ T {M3, 8 units, 0.4 mA} 3090 -215 0 0 0.2 0.2 {}
 T {M4, 8 units, 0.4 mA} 3790 -215 0 0 0.2 0.2 {}
 T {MIRROR} 1500 -470 0 0 0.35 0.35 {}
 T {Each unit of an array is its own device
-and draws its own mismatch.} 1500 -420 0 0 0.2 0.2 {}
+and draws its own mismatch. 40/1 um units
+keep 30 mV above vdsat at slow_cold.} 1500 -420 0 0 0.2 0.2 {}
 T {cuts M1 when off,
-10 to 25 mV when on} 1700 -60 0 0 0.2 0.2 {}
+at most 15 mV when on} 1700 -60 0 0 0.2 0.2 {}
 T {cuts M2 when off,
-10 to 25 mV when on} 2400 -60 0 0 0.2 0.2 {}
+at most 15 mV when on} 2400 -60 0 0 0.2 0.2 {}
 T {cuts M3 when off,
-10 to 25 mV when on} 3100 -60 0 0 0.2 0.2 {}
+at most 15 mV when on} 3100 -60 0 0 0.2 0.2 {}
 T {cuts M4 when off,
-10 to 25 mV when on} 3800 -60 0 0 0.2 0.2 {}
+at most 15 mV when on} 3800 -60 0 0 0.2 0.2 {}
 T {DRAIN SWITCHES} 900 -60 0 0 0.35 0.35 {}
 T {L = 0.3 um for low leakage
 at 85 C. In power-down the gate
 line stays at its operating
 voltage and Mcut1 to Mcut4
 cut the outputs.} 900 -20 0 0 0.2 0.2 {}
-T {33 kohm} 1430 170 0 0 0.2 0.2 {}
-T {49 ohm, trimmed with Rbase1
+T {31 kohm} 1430 170 0 0 0.2 0.2 {}
+T {54 ohm, trimmed with Rbase1
 for PTAT stage current at the
-four corners, centred at tt} 1540 350 0 0 0.2 0.2 {}
-T {33 kohm} 2130 170 0 0 0.2 0.2 {}
-T {49 ohm, as Remitter1} 2240 350 0 0 0.2 0.2 {}
-T {51 kohm} 2830 170 0 0 0.2 0.2 {}
-T {77 ohm, trimmed with Rbase3
+four corners, extracted with and
+without wiring resistance} 1540 350 0 0 0.2 0.2 {}
+T {31 kohm} 2130 170 0 0 0.2 0.2 {}
+T {54 ohm, as Remitter1} 2240 350 0 0 0.2 0.2 {}
+T {41 kohm} 2830 170 0 0 0.2 0.2 {}
+T {86 ohm, trimmed with Rbase3
 for PTAT stage current at the
 four corners} 2940 350 0 0 0.2 0.2 {}
-T {51 kohm} 3530 170 0 0 0.2 0.2 {}
-T {77 ohm, as Remitter3} 3640 350 0 0 0.2 0.2 {}
+T {41 kohm} 3530 170 0 0 0.2 0.2 {}
+T {86 ohm, as Remitter3} 3640 350 0 0 0.2 0.2 {}
 T {REFERENCES} 900 60 0 0 0.35 0.35 {}
 T {Nx = 1, a tenth of
 stage current} 900 100 0 0 0.2 0.2 {}
@@ -337,7 +339,7 @@ C {opin.sym} 3480 60 0 0 {name=p5 lab=vb3}
 C {opin.sym} 4180 60 0 0 {name=p6 lab=vb4}
 C {iopin.sym} 0 -560 0 0 {name=p7 lab=vcc}
 C {iopin.sym} 0 -520 0 0 {name=p8 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -190 0 0 {name=M0[1:0] model=sg13_lv_pmos spiceprefix=X w=2e-05 l=1e-06 ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -190 0 0 {name=M0[1:0] model=sg13_lv_pmos spiceprefix=X w=4e-05 l=1e-06 ng=2 m=1 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -240 0 1 {name=l1 lab=vcc}
 C {sg13g2_pr/rppd.sym} 560 -200 2 0 {name=Rfilter model=rppd w=5e-07 l=0.000269 b=0 m=1 body=gnd spiceprefix=X}
@@ -352,43 +354,43 @@ C {lab_pin.sym} 1050 -260 0 1 {name=l5 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 1180 -340 0 0 {name=Cfilter model=cap_cmim w=5.2e-05 l=5.2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -390 0 0 {name=l6 lab=vcc}
 C {lab_wire.sym} 1360 -310 0 0 {name=l7 lab=gate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -190 0 0 {name=M1[5:0] model=sg13_lv_pmos spiceprefix=X w=2e-05 l=1e-06 ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -190 0 0 {name=M1[5:0] model=sg13_lv_pmos spiceprefix=X w=4e-05 l=1e-06 ng=2 m=1 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 -240 0 1 {name=l8 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -190 0 0 {name=M2[5:0] model=sg13_lv_pmos spiceprefix=X w=2e-05 l=1e-06 ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -190 0 0 {name=M2[5:0] model=sg13_lv_pmos spiceprefix=X w=4e-05 l=1e-06 ng=2 m=1 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2320 -240 0 1 {name=l9 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -190 0 0 {name=M3[7:0] model=sg13_lv_pmos spiceprefix=X w=2e-05 l=1e-06 ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -190 0 0 {name=M3[7:0] model=sg13_lv_pmos spiceprefix=X w=4e-05 l=1e-06 ng=2 m=1 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3020 -240 0 1 {name=l10 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -190 0 0 {name=M4[7:0] model=sg13_lv_pmos spiceprefix=X w=2e-05 l=1e-06 ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -190 0 0 {name=M4[7:0] model=sg13_lv_pmos spiceprefix=X w=4e-05 l=1e-06 ng=2 m=1 as=1.36e-11 ad=7.6e-12 ps=8.136e-05 pd=4.076e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3720 -240 0 1 {name=l11 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -40 0 0 {name=Mcut1 model=sg13_lv_pmos spiceprefix=X w=0.00012 l=3e-07 ng=24 m=1 as=2.21e-11 ad=2.04e-11 ps=0.0001388 pd=0.0001282
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -40 0 0 {name=Mcut1 model=sg13_lv_pmos spiceprefix=X w=0.00024 l=3e-07 ng=48 m=1 as=4.71e-11 ad=4.56e-11 ps=0.00026884 pd=0.00025824
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_wire.sym} 1600 -110 0 0 {name=l12 lab=drain1}
 C {lab_pin.sym} 1560 -40 0 0 {name=l13 lab=release_b}
 C {lab_pin.sym} 1620 -80 0 1 {name=l14 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -40 0 0 {name=Mcut2 model=sg13_lv_pmos spiceprefix=X w=0.00012 l=3e-07 ng=24 m=1 as=2.21e-11 ad=2.04e-11 ps=0.0001388 pd=0.0001282
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -40 0 0 {name=Mcut2 model=sg13_lv_pmos spiceprefix=X w=0.00024 l=3e-07 ng=48 m=1 as=4.71e-11 ad=4.56e-11 ps=0.00026884 pd=0.00025824
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_wire.sym} 2300 -110 0 0 {name=l15 lab=drain2}
 C {lab_pin.sym} 2260 -40 0 0 {name=l16 lab=release_b}
 C {lab_pin.sym} 2320 -80 0 1 {name=l17 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -40 0 0 {name=Mcut3 model=sg13_lv_pmos spiceprefix=X w=0.00016 l=3e-07 ng=32 m=1 as=2.89e-11 ad=2.72e-11 ps=0.0001816 pd=0.0001709
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -40 0 0 {name=Mcut3 model=sg13_lv_pmos spiceprefix=X w=0.00032 l=3e-07 ng=64 m=1 as=6.23e-11 ad=6.08e-11 ps=0.00035492 pd=0.00034432
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_wire.sym} 3000 -110 0 0 {name=l18 lab=drain3}
 C {lab_pin.sym} 2960 -40 0 0 {name=l19 lab=release_b}
 C {lab_pin.sym} 3020 -80 0 1 {name=l20 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -40 0 0 {name=Mcut4 model=sg13_lv_pmos spiceprefix=X w=0.00016 l=3e-07 ng=32 m=1 as=2.89e-11 ad=2.72e-11 ps=0.0001816 pd=0.0001709
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 -40 0 0 {name=Mcut4 model=sg13_lv_pmos spiceprefix=X w=0.00032 l=3e-07 ng=64 m=1 as=6.23e-11 ad=6.08e-11 ps=0.00035492 pd=0.00034432
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_wire.sym} 3700 -110 0 0 {name=l21 lab=drain4}
 C {lab_pin.sym} 3660 -40 0 0 {name=l22 lab=release_b}
 C {lab_pin.sym} 3720 -80 0 1 {name=l23 lab=vcc}
-C {sg13g2_pr/rppd.sym} 1500 120 0 1 {name=Rbase1 model=rppd w=5e-07 l=6.395e-05 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1500 120 0 1 {name=Rbase1 model=rppd w=5e-07 l=5.6600e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 1555 150 0 0 {name=l24 lab=base1}
 C {sg13g2_pr/npn13G2.sym} 1580 150 0 0 {name=Qref1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1660 150 0 1 {name=l25 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=Remitter1 model=rppd w=1e-05 l=1.6e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=Remitter1 model=rppd w=1e-05 l=1.7800e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 1600 210 0 0 {name=l26 lab=emitter1}
 C {lab_pin.sym} 1600 320 0 0 {name=l27 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1800 120 0 0 {name=Cdecouple1 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -397,11 +399,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1980 240 0 0 {name=Mclamp1 model=sg13_lv_nmos spi
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1960 240 0 0 {name=l29 lab=en_b}
 C {lab_pin.sym} 2020 290 0 1 {name=l30 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2200 120 0 1 {name=Rbase2 model=rppd w=5e-07 l=6.395e-05 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2200 120 0 1 {name=Rbase2 model=rppd w=5e-07 l=5.6600e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 2255 150 0 0 {name=l31 lab=base2}
 C {sg13g2_pr/npn13G2.sym} 2280 150 0 0 {name=Qref2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2360 150 0 1 {name=l32 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2300 260 0 0 {name=Remitter2 model=rppd w=1e-05 l=1.6e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2300 260 0 0 {name=Remitter2 model=rppd w=1e-05 l=1.7800e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 2300 210 0 0 {name=l33 lab=emitter2}
 C {lab_pin.sym} 2300 320 0 0 {name=l34 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2500 120 0 0 {name=Cdecouple2 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -410,11 +412,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2680 240 0 0 {name=Mclamp2 model=sg13_lv_nmos spi
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2660 240 0 0 {name=l36 lab=en_b}
 C {lab_pin.sym} 2720 290 0 1 {name=l37 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2900 120 0 1 {name=Rbase3 model=rppd w=5e-07 l=9.898e-05 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2900 120 0 1 {name=Rbase3 model=rppd w=5e-07 l=7.6600e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 2955 150 0 0 {name=l38 lab=base3}
 C {sg13g2_pr/npn13G2.sym} 2980 150 0 0 {name=Qref3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3060 150 0 1 {name=l39 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3000 260 0 0 {name=Remitter3 model=rppd w=1e-05 l=2.694e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3000 260 0 0 {name=Remitter3 model=rppd w=1e-05 l=3.0600e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 3000 210 0 0 {name=l40 lab=emitter3}
 C {lab_pin.sym} 3000 320 0 0 {name=l41 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 3200 120 0 0 {name=Cdecouple3 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}
@@ -423,11 +425,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3380 240 0 0 {name=Mclamp3 model=sg13_lv_nmos spi
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3360 240 0 0 {name=l43 lab=en_b}
 C {lab_pin.sym} 3420 290 0 1 {name=l44 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3600 120 0 1 {name=Rbase4 model=rppd w=5e-07 l=9.898e-05 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3600 120 0 1 {name=Rbase4 model=rppd w=5e-07 l=7.6600e-05 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 3655 150 0 0 {name=l45 lab=base4}
 C {sg13g2_pr/npn13G2.sym} 3680 150 0 0 {name=Qref4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3760 150 0 1 {name=l46 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3700 260 0 0 {name=Remitter4 model=rppd w=1e-05 l=2.694e-06 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3700 260 0 0 {name=Remitter4 model=rppd w=1e-05 l=3.0600e-06 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_wire.sym} 3700 210 0 0 {name=l47 lab=emitter4}
 C {lab_pin.sym} 3700 320 0 0 {name=l48 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 3900 120 0 0 {name=Cdecouple4 model=cap_cmim w=3.2e-05 l=3.2e-05 m=1 spiceprefix=X}

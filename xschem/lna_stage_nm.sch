@@ -51,5 +51,5 @@ C {sg13g2_pr/cap_cmim.sym} -300 0 3 1 {name=C1 model=cap_cmim w=4.54e-6 l=4.54e-
 C {sg13g2_pr/rppd.sym} 0 -70 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 200 0 0 1 {name=l1 lab=gnd}
-C {sg13g2_pr/rsil.sym} 560 -160 0 0 {name=R2 model=rsil w=2e-6 l=3.45e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 560 -160 0 0 {name=R2 model=rsil w=9e-6 l=15.525e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 -40 0 0 {name=C2 model=cap_cmim w=17.38e-6 l=17.38e-6 m=1 spiceprefix=X}

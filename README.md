@@ -139,6 +139,7 @@ run the same steps directly. Other targets:
 | `make layout` | the netlists, the GDS of the core in build/ and its picture |
 | `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
 | `make views` | the Touchstone files and the compiled model in build/views (see Views) |
+| `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
 | `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
