@@ -10,7 +10,9 @@ sizes were chosen and what went wrong on the way. Every figure names the run tha
 made it and says whether it comes from the schematic or the extracted core. Unless a
 figure says otherwise, it comes from the sign-off run of ``make test`` on the
 extracted core (``signoff run`` on ``signoff/spelna.toml``,
-``signoff/spelna_core.toml`` and ``signoff/spelna_crossings.toml``).
+``signoff/spelna_core.toml``, ``signoff/spelna_crossings.toml`` and
+``signoff/spelna_wiring.toml``). The first three extract the core with its
+capacitance, and the last with its wiring resistance as well.
 
 Device sizing
 -------------
@@ -101,18 +103,27 @@ The bias cell sees only the DC resistance (0.035 ohm in Le1 and 0.037 ohm in Le2
 so the reference emitter resistors no longer stand for any coil loss. The stability
 rows also run the parallel form of the same coil, which keeps the DC resistance.
 
-The kit's extraction gives capacitance only, so every strap from a device to its core
-pin is a series inductor in ``spice/spelna.sp``, at 0.55 pH for each um of its drawn
-length. That figure is the microstrip formula for W/d below 1 (Pozar, Microwave
-Engineering, section 3.8) for 5 um of TopMetal2 9.7 um above Metal1, with L = Z0/c.
-The drawn straps are 2 um of Metal3 whose return runs at the edge of the Metal4
-plane, and the self-inductance of a straight bar of that section (Grover, Inductance
-Calculations, the formula for a bar of rectangular cross section) gives 0.53 pH an um
-over 10 um, so one rule serves both. Stages 3 and 4 reach gnd through their emitter
-straps alone, which are their return coils. Each coil is the tuned inductance less
-the straps at its ends, and Lb1 also takes up the 5.5 um rfin strap.
+The kit's extraction gives no inductance, so every strap from a device or plate to its
+core pin is a series inductor in ``spice/spelna.sp``, of its drawn length and width.
+The inductance an um is the microstrip formula for W/d below 1 (Pozar, Microwave
+Engineering, section 3.8) at a height of 9.7 um, with L = Z0/c. It gives 0.55 pH an
+um for 5 um, 0.65 pH for the 3 um straps and 0.43 pH for the 9.3 um emitter straps of
+stages 1 and 2. For the 2 um Metal3 straps of the first drawing, the self-inductance
+of a straight bar of that section (Grover, Inductance Calculations, the formula for a
+bar of rectangular cross section) gave 0.53 pH an um over 10 um, so one rule serves.
+Besides the straps from each device to its pin, three kinds of line are straps:
 
-.. list-table:: Coils in ``spice/spelna.sp``, with the drawn straps (pH)
+- the line from each collector to the next DC block, which is the collector strap to
+  the c pin and then the in strap (or cout) from the same coil terminal to the block,
+- the ground return between the core's Metal4 plane and the coils' ground, which is
+  the four gnd straps in parallel (one inductor of a quarter of one strap's, because
+  inductors in parallel leave the operating point singular),
+- the emitter returns of stages 3 and 4, which take the strap model with no loss.
+
+Each coil is the tuned inductance less the straps at its ends, and Lb1 also takes up
+the rfin strap.
+
+.. list-table:: Coils in ``spice/spelna.sp``, net of the drawn straps (pH)
    :header-rows: 1
 
    * - Coil
@@ -121,20 +132,20 @@ the straps at its ends, and Lb1 also takes up the 5.5 um rfin strap.
      - Stage 3
      - Stage 4
    * - Base
-     - 109.0
-     - 37.8
-     - 75.3
-     - 77.9
+     - 79.8
+     - 43.9
+     - 91.7
+     - 88.4
    * - Emitter
-     - 15.9
-     - 16.9
-     - 5.5 (strap)
-     - 5.5 (strap)
+     - 11.0
+     - 13.8
+     - 5.1 (strap)
+     - 5.1 (strap)
    * - Collector
-     - 75.4
-     - 49.6
-     - 54.0
-     - 66.9
+     - 66.0
+     - 48.3
+     - 45.9
+     - 62.3
 
 - The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
   AC run at tt). Each is the series capacitor of its stage's input match, so its size
@@ -143,107 +154,75 @@ the straps at its ends, and Lb1 also takes up the 5.5 um rfin strap.
   The resistor damps the supply loop that the four coils share.
 - Stages 3 and 4 carry a 3.4 kohm rppd across their collector coil. Without it, the
   parallel coil form left K below 1 (see the failures below).
-- The branch at the input of stage 3 (504.3 pH and its 24 um strap to gnd through
+- The branch at the input of stage 3 (525.5 pH and its 8 um strap to gnd through
   19.6 fF) resonates near 50 GHz. At 77 and 94 GHz it is a shunt inductance, which
   with the 17 fF coupling capacitor forms a high-pass section. With the stagger of
   the four collector tunings it holds the 77 GHz gain 11 to 14 dB below the 94 GHz
   gain. The branch keeps the name trap, but it is no longer a notch.
 
-The first retune on the schematic, with strap lengths assumed for a compact core
-(20 to 30 um), gave S21 of 17.34 dB at slow_hot, against the plan's budget of 17 dB
-and 15.9 dB before (``signoff sim signoff/spelna.toml sparam --corner slow_hot
---samples 0``, schematic). Its score emulated PTAT stage currents in a copy of the
-netlist, which gave 17.61 dB, so the bias as built costs 0.3 dB there. The drawn
-straps are shorter (9 to 24 um). Their difference went into the coils, which keeps
-each tank's inductance, and the extracted core then gave 17.01 dB at slow_hot.
+Before the core was redrawn for its wiring resistance, the coils were tuned on the
+schematic with wire loads, then raised 7% together on the capacitance-extracted core
+to centre the band between the capacitor corners. That core gave 16.70 dB of S21 at
+slow_hot and 15.39 dB at ss_bcs. Those figures rested on a line from each collector to
+the next DC block with no inductance and on a core whose wiring resistance no run saw.
 
-``make crossings`` then showed 13.65 dB at ss_bcs, where ss transistors meet the
-bcs resistors and capacitors. The smaller MIM capacitors move the band about 4 GHz up
-(its peak from 91 GHz at slow_hot to 97 GHz), and the bcs resistors take about 3 dB
-off the peak. We raised every base and collector coil by the same factor to centre
-the band between the two capacitor corners, and ran the sparam bench at slow_hot,
-ss_bcs, tt and fast_cold on the extracted core for each factor (copies of the sparam
-deck, one run each).
+The redrawn core moved the band down. With the old coils, the core extracted with its
+resistance peaked at 88 GHz at slow_hot and gave 14.19 dB of S21 there and 19.62 dB at
+tt (``signoff sim signoff/spelna_wiring.toml sparam``). ``make tuning`` now tunes the
+coils on that extraction (``signoff extract signoff/spelna_wiring.toml``, then
+``sizing/rf_tuning.py --extracted``), where the leaf capacitors are fixed. A quick
+sweep (the series coil at 50 pH of supply wiring, on a 1 GHz grid) scores each
+candidate. We made three attempts at the plan's budgets for this extraction (16 dB at
+slow_hot and 20 dB at tt), recorded in the table below (the search's own report of its
+best values, quick sweep).
 
-.. list-table:: Base and collector coils raised together (S21 least, dB, extracted)
+.. list-table:: Tuning attempts on the core extracted with its resistance (S21 least, dB, quick sweep)
    :header-rows: 1
 
-   * - Factor
+   * - Attempt
      - slow_hot
-     - ss_bcs
      - tt
-     - fast_cold
-   * - 1
-     - 17.01
-     - 13.65
-     - 22.69
-     - 24.50
-   * - 1.02
-     - 16.93
-     - 14.20
-     - 22.71
-     - 25.11
-   * - 1.04
-     - 16.84
-     - 14.71
-     - 22.65
-     - 25.68
-   * - 1.07
-     - 16.70
-     - 15.41
-     - 22.53
-     - 26.46
-   * - 1.10
-     - 16.54
-     - 15.48
-     - 22.40
-     - 27.14
+     - ss_bcs
+     - slow_hot, straps x0.5
+     - slow_hot, straps x1.5
+   * - Base and collector coils scaled together (0.88, 0.91, 0.94)
+     - 14.82 at best
+     -
+     -
+     -
+     -
+   * - Search, 8 generations of 12 from the old coils
+     - 16.08
+     - 20.88
+     -
+     - 14.12
+     - 15.82
+   * - Search with the tt budget in the score, 6 generations
+     - 16.25
+     - 20.44
+     -
+     - 13.34
+     - 15.99
+   * - Search with ss_bcs and the straps at x0.5 in the score, 6 generations
+     - 15.88
+     - 21.67
+     - 13.85
+     - 16.14
+     - 15.51
 
-The coils are 1.07 times the tuning. That keeps the plan's 16 dB for the extracted
-core at its worst corner and 15 dB at every crossing, and S11 at fast_cold improves
-from -9.7 to -13.1 dB. Beyond 1.07 the ss_bcs figure stops
-rising and fast_cold gains faster.
-
-The straps are estimates, so we swept all of them together at slow_hot by a factor
-on the rule, on the extracted core (copies of the sparam and noise decks with
-``alterparam strap_scale``). The gain moves by less than 0.7 dB either way, and it
-falls as the straps lengthen, because the band then moves down.
-
-.. list-table:: Strap sweep at slow_hot (extracted)
-   :header-rows: 1
-
-   * - Straps
-     - S21 least (dB)
-     - S11 greatest (dB)
-     - NF (dB)
-   * - x0.5
-     - 17.14
-     - -14.48
-     - 6.22
-   * - x0.75
-     - 16.97
-     - -13.83
-     - 6.06
-   * - x1
-     - 16.70
-     - -13.14
-     - 5.95
-   * - x1.25
-     - 16.38
-     - -12.45
-     - 5.87
-   * - x1.5
-     - 16.04
-     - -11.78
-     - 5.81
+The first two searches met both budgets but lost 2 to 3 dB when every strap was half
+its estimate, because the band then moved up past 100 GHz. The committed coils come
+from the third, which holds the straps in either direction. ss_bcs peaks at 15.15 dB
+at 94 GHz there, so no tuning puts its whole band above 15 dB. The redrawn core has
+about 0.8 dB less gain at slow_hot than the figure of the old core, from the
+collector lines' inductance and the drawn wiring. The sign-off figures of the
+committed coils are in Results at every corner, and the rows that they miss are in
+``signoff/pending`` with their best figures.
 
 A coil with the same inductance and Q at 94 GHz but half its loss in series and half
-in shunt, with its self-resonance at 250 GHz, gives 15.05 dB at slow_hot on the
-extracted core (a copy of the sparam deck with that coil, series form only), against
-16.70 dB with the project's coil. That is the thinnest margin that we found on the
-coil model. The
-lines from each collector to the next DC block (10 to 19 um of Metal2) lie inside the
-core between two of its devices, so no run gives them inductance.
+in shunt, with its self-resonance at 250 GHz, gave 15.05 dB at slow_hot on the old
+core (a copy of the sparam deck with that coil, series form only). We have not rerun
+it on the redrawn core.
 
 Bias and wake-up
 ----------------

@@ -516,10 +516,6 @@ out_left = out_block.right + MIM_CLEAR
 box("rfout", "M5", out_block.right, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6)
 out_wire.metal("M5", out_left + PIN_W / 2 - out_block.right, OUT_C + 1.2)
 cuts("rfout", "TV1", out_left, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6, [out_wire])
-run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
-    length=WIDTH - out_left - PIN_W / 2)
-straps["rfout"] = [("output DC block to pin", WIDTH - out_left - PIN_W / 2, OUT_C + 1.2)]
-pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
 
 # BIAS CELL
 class Channel:
@@ -675,7 +671,7 @@ nmos_sd = Channel(cut_y - cut_finger - 1.5, n_sd_nets)
 # Each switch is drawn as two halves with an NWell tie between them, so that no part of it
 # lies more than 20 um from a tie (LU.a). LVS merges the halves.
 cut_width = sum(2 * (2.5 + ng / 2 * (l + 0.38) + 1.1) for _, _, l, ng, *_ in CUT_PMOS) + 2.5
-cursor = (bias_x + mirror_right - cut_width) / 2
+cursor = max(bias_x, (bias_x + mirror_right - cut_width) / 2)
 cut_taps, links = [], []
 for name, w, l, ng, source, drain in CUT_PMOS:
     for half in range(2):
@@ -687,6 +683,7 @@ for name, w, l, ng, source, drain in CUT_PMOS:
         if half == 0:
             links.append((source, start + 0.15 + 2 * (ng // 8) * (l + 0.38), 2 * (l + 0.38)))
 cut_taps.append(cursor)
+cut_right = cursor + 1.5
 for tap in cut_taps:
     place("ntap1", tap + 0.25, cut_y - 2.0, w="1u", l="1u")
     cut_sd.riser("vcc", tap + 0.75, cut_y - 1.5)
@@ -760,11 +757,11 @@ for number, stage in enumerate(STAGES, start=1):
 # meet M0's drains at the spine, see M0's drain voltage. A pin on another iref track put
 # the drop of the reference current along the tracks between M0 and the filter, which
 # raised every stage by 8%.
-pmos_sd.reach("iref", 0.0)
+pmos_sd.reach("iref", 0.195)
 
 # Spines join each net's tracks at the right of the bias cell
 channels = [pmos_gates, pmos_sd, cut_sd, nmos_sd, nmos_gates]
-spine_x = max(p_right, cursor) + 2.0
+spine_x = max(p_right, cursor, cut_right) + 2.0
 for net in dict.fromkeys(net for channel in channels for net in channel.span):
     used = [channel for channel in channels if net in channel.span]
     if net.startswith("drain"):  # joined by their links
@@ -789,6 +786,13 @@ for x_gnd in range(int(bias_x), int(spine_x) - 10, 12):
     nmos_sd.reach("gnd", x_gnd + 0.5)
 nmos_sd.draw()
 WIDTH = max(WIDTH, spine_x + 2.0)
+
+# OUTPUT PIN
+# The line to rfout is drawn once the bias cell has set the width of the core.
+run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
+    length=WIDTH - out_left - PIN_W / 2)
+straps["rfout"] = [("output DC block to pin", WIDTH - out_left - PIN_W / 2, OUT_C + 1.2)]
+pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
 
 # MIRROR SUPPLY
 # The mirror has a TopMetal1 line of its own from the pin, over its source track, with a

@@ -42,7 +42,7 @@ L1 a b {strap_scale*per_um*length}
 * between them is two straps (cN, then inN+1 or cout). The four ground straps run from
 * the top edge to the decoupling bottom plates, which join the Metal4 plane. The emitter
 * straps of stages 3 and 4 are their whole return to ground.
-.param strap_rfin = 7.27 strap_rfin_w = 3.78 strap_rfout = 4.75 strap_rfout_w = 6.22
+.param strap_rfin = 7.27 strap_rfin_w = 3.78 strap_rfout = 17.04 strap_rfout_w = 6.22
 .param strap_trap = 8.22 strap_ground = 13.6 strap_ground_w = 4
 .param strap_b1in = 7.77 strap_b1 = 12.76 strap_e1 = 9.5 strap_e1_w = 9.3 strap_c1 = 7.06 strap_vc1 = 18
 .param strap_in2 = 7.77 strap_in2_w = 3.78
