@@ -597,24 +597,48 @@ Drawn core
 
 The core is drawn by ``layout/spelna_core.py``, a KLayout script that places the
 kit's SG13_dev PCells one at a time and draws the metal between them. ``make layout``
-writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png`` and the
+writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png``, the
 LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by the
-three leaf netlists). The device sizes sit together at the top of the script and
-follow the leaf netlists. Every length is drawn on the kit's 5 nm grid, so the
-stage 3 and 4 reference emitter resistors are 2.695 um long against 2.694 um in the
-netlist. The stages and the RF path are drawn first and the bias cell last, so
-a change to the bias cell leaves the RF straps alone. The core is 171.2 um by
-216.7 um.
+three leaf netlists) and the wiring table ``build/spelna_core_wiring.txt``. The device
+sizes sit together at the top of the script and follow the leaf netlists. Every
+length is drawn on the kit's 5 nm grid. The stages and the RF path are drawn first
+and the bias cell last. The core is 206.1 um by 246.7 um (50846 um2).
 
 .. image:: spelna_core_layout.png
 
-The four stages sit side by side along the top edge, and every coil terminal is a
-Metal3 pin on that edge in the order of the signal path. Each stage transistor sits
-directly under its base, emitter and collector pins, with its input DC block to the
-left. Its supply rsil sits under the vc pin, and its collector decoupling cap_cmim
-lies just below the top row, reaching under the next stage, so the next stage's input
-follows the vc pin closely. The damping rppd of stages 3 and 4 runs down between the
-collector and vc pins. The other pins are on the left and right edges.
+At 94 GHz the wiring is part of the circuit. A cut of Via1 to Via4 is 9 ohm, TopVia1
+2.2 ohm and TopVia2 1.1 ohm, and Metal1 to Metal5 are 0.088 to 0.11 ohm a square (the
+kit's parasitic tables), while 1/gm of a 3 mA stage is 8.6 ohm. The core is drawn to
+these rules:
+
+- Every RF strap runs on TopMetal1 (0.018 ohm a square) from its device or plate to
+  its pin on the top edge. The DC blocks and the collector decoupling capacitors have
+  their top plates on TopMetal1, so their straps join the plates with no via at all.
+- Each terminal of a stage transistor takes a via array over the whole of its own
+  metal. The base and collector bars each take a row of Via1 cuts along their length
+  into a Metal2 plate, and the emitter's own Metal2 takes a Via2 array. Each terminal
+  then rises to TopMetal1 in a tower of full arrays, the base at the left of the
+  device, the emitter over it and the collector at its right. The emitter plate is
+  wider than the device's Metal2 on Metal3 to Metal5, because an emitter array is
+  limited by the device's own emitter metal.
+- Each bottom plate (DC blocks, trap, output block) reaches its TopMetal1 strap
+  through a TopVia1 array beside its capacitor, and each decoupling capacitor's bottom
+  plate reaches the Metal4 plane through a Via4 array along its lower edge.
+- vcc is a TopMetal1 bus 8 um wide from the pin on the left edge, under the four
+  collector rsil. The mirror has a TopMetal1 line of its own from the same pin, over
+  its source track, with a stack from each source riser.
+- Every DC path is sized for two thirds of the kit's current density at its current
+  at 85 C and 1.26 V, and wires wider than 1.4 um take at least two cuts.
+
+The four stages sit side by side along the top edge. Each stage's pins run, left to
+right, in (the input DC block's top plate), bNin (its bottom plate), b, e, c, vc and a
+gnd strap. Each collector and the next DC block meet outside the core, where the
+collector coil lands, so the line between them is two straps that ``spice/spelna.sp``
+models. The trap capacitor of stage 3 sits between b3in and b3, its top plate bridged
+to the b3in strap on TopMetal1. Each collector decoupling capacitor lies under its vc
+pin, reaching under the next stage. The gnd strap of each stage lands on a tab of that
+capacitor's bottom plate, and the bottom plates join the Metal4 plane, so the four gnd
+straps are the ground return between the plane and the coils' ground.
 
 .. list-table:: Core pins
    :header-rows: 1
@@ -622,178 +646,188 @@ collector and vc pins. The other pins are on the left and right edges.
    * - Pins
      - Edge
      - Metal
-   * - b1in b1 e1 c1 vc1, b2in b2 e2 c2 vc2, trap, b3in b3 e3 c3 vc3, b4in b4 e4 c4 vc4
+   * - b1in b1 e1 c1 vc1 gnd, in2 b2in b2 e2 c2 vc2 gnd, in3 b3in trap b3 e3 c3 vc3 gnd, in4 b4in b4 e4 c4 vc4 gnd, cout
      - top, left to right
-     - Metal3
-   * - rfin
+     - TopMetal1
+   * - rfin, vcc
      - left
-     - Metal2
+     - TopMetal1
    * - rfout
      - right
-     - Metal3
-   * - vcc, en, iref
+     - TopMetal1
+   * - en, iref
      - left
      - Metal2
-   * - gnd
-     - left (ground plane)
-     - Metal4
 
-The mirror pMOS are one row of 30 units of 20 um by 1 um in two fingers, with a dummy
-at each end whose gate, source and drain are on vcc. The units are interleaved
-symmetrically about the two M0 units in the middle (D 3 4 1 2 3 4 1 2 3 4 1 2 3 4 0 0
-4 3 2 1 4 3 2 1 4 3 2 1 4 3 D, by mirror output). M0's drains go straight to iref,
-and each output's drains to its own track, drain1 to drain4.
+Each collector rsil lies on its side in a row under the reference capacitors. It is
+9 um wide and 15.5 um long (12 ohm, as before), so that each end takes 22 Via1 cuts
+for its 5 mA. Its vc end rises to TopMetal2, which runs up to a tab of the decoupling
+capacitor's top plate, and its vcc end rises to the TopMetal1 bus.
 
-The switches Mcut1 to Mcut4 sit in a row of their own just under the mirror, in that
-order, with ntap1 cells between them. They are drawn upside down in fingers of 5 um
-by 0.3 um (24 for stages 1 and 2, 32 for stages 3 and 4), so their strips meet a
-channel of their own between the two rows and their gates face the nMOS row, where
-release_b runs. Each drainN track in that channel reaches the mirror's drainN track
-through one 9.2 um Metal3 link over its switch, so drainN is the mirror's track and
-that link.
+The bias cell is as before in its arrangement. The mirror pMOS are one row of 30
+units, now of W/L = 40/1 um in two fingers of 20 um, with a dummy at each end, and the
+switches Mcut1 to Mcut4 (240, 240, 320 and 320 um of W/L = 5/0.3 um fingers) lie in a
+row of their own just under it, each drawn as two halves with an NWell tie between
+them so that no part of it lies more than 20 um from a tie. Each reference npn13G2
+sits 13 um below its stage transistor, in the same orientation, with its emitter
+resistor under it and its base resistor folded in ten beside it. Both ends of the
+emitter resistor take a Via1 row across its 10 um width, and its ground end a tower
+into the plane.
 
-Each npn13G2 reference sits 13 um below the emitters of its stage transistor (6 um
-between the two outlines), in the same orientation and 2.5 um to the right of the
-stage's first emitter. Each reference then shares its stage's temperature and the
-gradients across it, so that the mirror ratio holds while the stages heat. Its
-emitter resistor lies under it. Its base resistor is folded to its right into
-segments of about 10 um (6 for stages 1 and 2, 10 for stages 3 and 4), below the
-collector decoupling capacitor and clear of the damping resistor, and its 32 um
-decoupling capacitor lies below that.
+The reference current enters on M0's drain track from the left edge and leaves it at
+M0. The filter resistor and M0's gates meet M0's drains at the far end of that track,
+where it carries no current, so the gate line sees M0's drain voltage (see the
+failures below).
 
-The rest of the bias cell lies under the switch row: the logic nMOS and clamps in one
-row, then the filter resistor, the delay resistor, the 52 um filter capacitor and the
-34 um delay capacitor side by side. Each end of these passives rises straight to the
-gate channel of the nMOS row, which carries the gate line, so the filter capacitor's
-plate is 6 um from the gate line's track.
+The straps below become series inductors in ``spice/spelna.sp``, each of its drawn
+length and width (see Matching and tuning).
 
-The decoupling capacitors, the reference emitter resistors and the substrate ties
-return to one ground plane on Metal4 that covers the core below the RF straps. The
-stage emitters leave the core at their own pins (e1 to e4), because their
-degeneration and return coils are outside it. The plane has 2 um holes on
-a 15 um pitch, because the kit's rules ask for a slit in any metal wider than 30 um.
-The substrate is tied to gnd only, through ptap1 cells beside every npn13G2 and in
-the nMOS row, and the pMOS NWell is tied to vcc by ntap1 cells within 20 um of every
-pMOS.
+.. include:: spelna_core_straps.rst
 
-The straps below become series inductors in ``spice/spelna.sp``. Each is measured from
-the device terminal (or capacitor via island) to the pin, on Metal3 unless stated.
-The emitter straps are the emitter paths of stages 1 and 2. Each collector decoupling
-capacitor also reaches its vc via island through 9 um of 2 um TopMetal1.
+The two tables of straps and wiring below are written by ``make layout`` into
+``doc/spelna_core_straps.rst`` and ``doc/spelna_core_wiring.rst``, so they always show
+the committed drawing.
 
-.. list-table:: Drawn straps (``make layout``)
+
+Wiring resistance
+-----------------
+
+The sign-off configurations extract the core with its capacitance alone, as the kit
+notes advise. ``signoff/spelna_wiring.toml`` extracts the same GDS with its wiring
+resistance as well (``parasitics = "rc"``, each via cut at the kit's value) and holds
+the specification's rows at the four locked corners as rows of its own: S21, S11, K,
+B1, the noise figure, the 94 GHz transient gain, settling, the powered-down current,
+power and the four stage currents over PTAT at every corner, and the input P1dB at
+77 GHz at slow_cold. Its headroom bench (``scripts/mirror_headroom.py``) reads the
+bias cell's operating point from the same netlist: the drop from the vcc pin to every
+mirror source and to the vcc end of every collector rsil at slow_cold and slow_hot,
+and at slow_cold the least Vds above vdsat (the PSP model's vdss) over the mirror
+units M1 to M4 and the largest Vds of a cut switch finger.
+
+Before the redraw, this configuration on the core as it then stood (``signoff run
+signoff/spelna_wiring.toml`` on the committed core, before any change) gave these
+figures against the capacitance extraction's:
+
+.. list-table:: The earlier core extracted with its wiring resistance
    :header-rows: 1
 
-   * - Net
-     - Path
-     - Length (um)
-     - Width (um)
-   * - rfin
-     - pin to DC block, Metal2
-     - 5.5
-     - 2
-   * - b1in, b2in, b3in, b4in
-     - DC block to pin
-     - 11.5
-     - 2
-   * - b3in
-     - trap capacitor to b3in strap
-     - 12.5
-     - 2
-   * - b1, b2, b3, b4
-     - base to pin
-     - 11.1
-     - 2
-   * - e1, e2, e3, e4
-     - emitter to pin
-     - 10.0
-     - 2
-   * - c1, c2, c3, c4
-     - collector to pin
-     - 8.8
-     - 2
-   * - c1
-     - collector to stage 2 DC block, Metal2
-     - 9.9
-     - 2
-   * - c2
-     - collector to stage 3 DC block, Metal2
-     - 18.6
-     - 2
-   * - c3
-     - collector to stage 4 DC block, Metal2
-     - 12.0
-     - 2
-   * - c4
-     - collector to output DC block, Metal2
-     - 12.0
-     - 2
-   * - vc1, vc2, vc3, vc4
-     - decoupling via island to pin
-     - 9.5
-     - 2
-   * - trap
-     - trap capacitor to pin
-     - 11.5
-     - 2
-   * - rfout
-     - output DC block to pin
-     - 7.3
-     - 2
+   * - Row
+     - Capacitance only (sign-off run of that core)
+     - With resistance, worst corner
+   * - S21, 88 to 100 GHz (dB)
+     - 22.53 tt, 16.70 slow_hot
+     - -13.31 (slow_hot), -1.85 at best
+   * - 94 GHz transient gain (dB)
+     - 18.8 slow_hot
+     - -12.74 (slow_hot)
+   * - Noise figure at 94 GHz (dB)
+     - 5.95 slow_hot
+     - 19.56 (slow_hot), 10.75 at best
+   * - Stage currents over PTAT
+     - 0.956 to 1.029
+     - 0.790 (stage 4, slow_hot) to 1.139 (stage 1, fast_cold)
+   * - Settling after en rises
+     - 80.5 ns
+     - no value: ic1 still moved 0.9% over the last 200 ns of its 800 ns window
+   * - S11, K, B1, idle current, P1dB at 77 GHz
+     - met
+     - met (S11 -12.3 dB, idle 0.243 uA, P1dB -20 dBm at slow_cold)
 
-Each collector line to the next DC block passes the stage's vc pin first, and the
-line from stage 2 also passes the trap capacitor. Every strap but those lines is a
-series inductor in ``spice/spelna.sp`` (see Matching and tuning). The lines from
-collector to DC block lie between two devices of the core, so no run gives them
-inductance.
+The single-corner runs that first showed it gave -6.96 dB of S21 at tt, -13.31 dB and
+7.97 dB of S22 at slow_hot, 19.56 dB of noise figure at slow_hot, and 0.854 and 0.851
+for stages 3 and 4 at slow_cold. The headroom bench, run on that core, put the mirror
+sources 85 mV below the pin at slow_cold (110 mV at slow_hot), the vcc ends of the
+rsil 166 mV below it, the M4 units 89 mV inside their triode region and the cut
+switches at 17 mV.
 
-The sign-off run of ``signoff/spelna_core.toml`` on this layout gives SIGNOFF PASS:
-no DRC error, an LVS match, the planted layout fault caught by LVS, and S21 of the
-extracted core with its coils and straps of 22.53 dB at tt, 16.70 dB at slow_hot and
-26.44 dB at fast_cold. The core is 37096 um2.
+The causes were one via cut a level in every RF stack (29.5 ohm from rfin to the
+input DC block, 39 ohm from c1 to the stage 2 DC block, 21 ohm from vc1 to its
+decoupling plate), a 2 um Metal2 supply bus 171 um long with its pin at the far left,
+and DC paths up to 12 times over the kit's current density. The drawing rules of the
+section above mend each of them.
 
-The extracted netlist of the sign-off run (``build/signoff/spelna_core``) holds the
-capacitance on each RF net below, in total. The collector nets carry 6.2 to 7.7 fF
-against the 6 fF of the schematic's former estimate, and the RF pins 2.3 and 2.9 fF
-against 8 fF.
+The layout script keeps a table of every path's resistance from its cuts and squares,
+and of each DC path's current against its capacity, and ``make layout`` prints it and
+writes it to ``build/spelna_core_wiring.txt``. ``tests/test_wiring.py`` holds every
+path to its budget (0.5 ohm for each emitter path and plate, 1.5 ohm for each base and
+collector path), holds every DC path to two thirds of the LEF density and two cuts
+under any wire wider than 1.4 um, and fails when a path is missing from the table. Its
+budgets are typed into the test, apart from the script's.
 
-.. list-table:: Extracted capacitance on the RF nets (fF)
+.. include:: spelna_core_wiring.rst
+
+Reference temperature
+---------------------
+
+From the kit's thermal resistances (rth = 3.26 kK/W x (4/Nx)^0.9 with self-heating
+on) and each device's power at tt, stages 1 and 2 run 7.7 K above the die, stages 3
+and 4 15.1 K, and their references 2.7 and 3.7 K. Each device's own thermal node in
+ngspice gives the same figures. No run couples a reference to the heat of its stage
+transistor 13 um away, and each kelvin that reaches a reference lowers its Vbe by
+about 0.85 mV and its stage current with it. ``make reference-temperature`` runs the
+mirror bench (``benches/reference_temperature.sp``) with each reference alone set
+5 K warmer and 5 K cooler than modelled (``alter`` of the npn13G2's dtemp), on the
+core extracted with its capacitance.
+
+.. list-table:: Stage currents over PTAT with each reference offset (make reference-temperature, extracted)
    :header-rows: 1
 
-   * - Net
-     - Stage 1
-     - Stage 2
-     - Stage 3
-     - Stage 4
-   * - bNin
-     - 2.7
-     - 2.8
-     - 4.8
-     - 2.4
-   * - bN
-     - 3.3
-     - 3.3
-     - 2.8
-     - 2.8
-   * - eN
-     - 4.0
-     - 4.0
-     - 3.1
-     - 3.1
-   * - cN
-     - 6.2
-     - 7.7
-     - 6.4
-     - 7.0
-   * - vcN
-     - 7.4
-     - 7.3
-     - 11.6
-     - 11.7
+   * - Corner
+     - Stage
+     - As modelled
+     - Reference +5 K
+     - Reference -5 K
+   * - tt
+     - 1, 2
+     - 1.004
+     - 0.926
+     - 1.084
+   * - tt
+     - 3, 4
+     - 1.014
+     - 0.965
+     - 1.062
+   * - slow_hot
+     - 1, 2
+     - 1.014
+     - 0.976
+     - 1.052
+   * - slow_hot
+     - 3, 4
+     - 1.019
+     - 1.002
+     - 1.036
+   * - slow_cold
+     - 1, 2
+     - 0.968
+     - 0.898
+     - 1.040
+   * - slow_cold
+     - 3, 4
+     - 0.960
+     - 0.920
+     - 0.999
+   * - fast_cold
+     - 1, 2
+     - 1.005
+     - 0.880
+     - 1.139
+   * - fast_cold
+     - 3, 4
+     - 1.011
+     - 0.919
+     - 1.105
 
-rfin carries 2.3 fF, rfout 2.9 fF and trap 3.0 fF. The b3in figure includes the trap
-capacitor's top plate and its strap, and vc3 and vc4 include the damping resistors'
-return line.
+A reference 5 K off moves its stage by 0.3 to 2.5% a kelvin, least at slow_hot and
+most at fast_cold, and more in stages 1 and 2, whose references drop 15 mV across
+their emitter resistors against 26 mV in stages 3 and 4. Only slow_hot keeps every
+stage within the 5% rows. Neither placement nor trim can hold a 5 K offset in both
+directions within 5%, since 5 K moves a stage by up to 12%. The case is open: the
+trim assumes that each reference sits at its own modelled temperature, and a
+reference that takes 3 K of its stage's heat would leave the 5% rows at fast_cold. A
+drawing that couples each reference to its stage's heat, or emitter degeneration of
+a few tens of millivolts in both stage and reference, would reduce it. Both change
+the RF stages, and neither was tried.
 
 Behavioural model
 -----------------
@@ -1104,3 +1138,53 @@ Each entry gives what went wrong, its cause and its fix.
   netlist. The pages use plain labels named vcc and gnd.
 - **Touchstone file not written.** ngspice's ``wrs2p`` stops with "No Rbase vector
   given" unless the deck sets ``.csparam Rbase = 50``.
+- **One via cut a level in the RF path.** The first drawing took every RF junction
+  through one cut of each via level, 9 ohm a cut of Via1 to Via4. Extracted with its
+  resistance, that core gave -13.3 dB of S21 and 19.6 dB of noise figure at slow_hot.
+  Every RF strap now runs on TopMetal1, the DC blocks and decoupling plates join their
+  straps on TopMetal1 with no via, and every other RF junction is a full via array.
+- **Supply on one Metal2 bus.** A 2 um Metal2 bus 171 um long fed the whole core from
+  its left end, and put the mirror sources 85 mV and the rsil ends 166 mV below the
+  pin at slow_cold. vcc is now an 8 um TopMetal1 bus, and the mirror has its own
+  TopMetal1 line from the pin.
+- **DC paths over the kit's current density.** The collector taps and rsil ends of
+  stages 3 and 4 carried 4.9 mA through one Via1 cut. Each terminal now takes a Via1
+  row along its whole bar, and the rsil is 9 um wide so that each end takes 22 cuts.
+- **Reference current through the gate reference.** On the core extracted with its
+  resistance every stage ran 8 to 15% above PTAT. The iref pin fed a track of the
+  nMOS row from which the filter resistor also took the gate line's reference, and the
+  84 to 119 uA of the bench's reference crossed 60 ohm of tracks between there and
+  M0, which lowered the gate line by 5 mV against M0's gate. The pin now joins M0's
+  drain track, and the filter and M0's gates meet it where no current flows. Shorting
+  the iref net's wiring in a copy of the mirror deck found it.
+- **Mirror units of 40/0.5 um.** They kept the gate area of the 20/1 um units and gave
+  30 mV above vdss, but their output conductance widened the stage currents' spread
+  over the corners to 13%. The units are 40/1 um.
+- **Cut switches far from a tie.** Twice as wide, the switches reached more than 20 um
+  from an NWell tie (LU.a). Each is drawn in two halves with a tie between them.
+- **A cut switch row wider than the mirror row.** Centred under the mirror, the wider
+  switch row reached 20 um past the core's left edge, and the rfout line ended short of
+  the grown right edge. The row starts at the bias cell's left edge, and the rfout line
+  is drawn once the core's width is known.
+- **Four ground straps in parallel.** Modelled as four inductors between the same two
+  nodes, they made an inductor loop, and the operating point was singular until
+  ngspice fell back to a transient one. They are one strap of a quarter of the
+  inductance.
+- **No operating point at slow_hot with resistance.** The mirror bench on the core
+  extracted with its resistance failed its operating point in three of six runs at
+  slow_hot ("timestep too small" after gmin and source stepping), since the element
+  order changes at every extraction. ``noopiter`` in that configuration's options,
+  which goes to gmin stepping at once, found it in every failed case with the same
+  currents to five digits.
+- **A fault that the extraction cannot see.** The first wiring fault cut the stage 1
+  emitter to one cut a level, 29 ohm, and the noise figure at slow_hot did not move.
+  The extraction with resistance ties each npn13G2 to its net's port node, so no run
+  puts the wiring from a stage transistor to its pins in series. The wiring table
+  holds those paths, and that fault is planted against its test. The fault of the
+  wiring configuration cuts the input line to one cut a level instead, where the
+  capacitor's connection is extracted.
+- **Layout on the way.** Via arrays off the 5 nm grid (V2.a, TV1.a), the wide Metal2
+  plates 0.21 um from the emitter's own Metal2 (the rule is 0.24 um beside metal
+  wider than 0.39 um), a TopMetal1 gnd strap 1.1 um above a decoupling plate's
+  TopMetal1, and straps 1.6 um from the output block, whose plate TopMetal1 reaches
+  the MIM's edge (TM1.b). Each was mended in the script.

@@ -271,3 +271,95 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
      - Met. ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, and ``bash .ci/run`` in a fresh clone 20.3 minutes, within the 30 minutes that the specification aims at, with no check dropped.
+
+Review of the drawn core
+------------------------
+
+The landed core was read as layout script, netlists, benches and model, and the same
+GDS was extracted with its wiring resistance for single-corner runs. Each finding
+below was mended in the redrawn core. "With resistance" means the core extracted with
+its wiring resistance in ``signoff/spelna_wiring.toml``; its figures come from the
+sign-off run of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Every via stack in the RF path had one cut a level (9 ohm a cut). With
+       resistance, S21 was -6.96 dB at tt and -13.3 dB at slow_hot, and the noise
+       figure 19.6 dB at slow_hot.
+     - fatal
+     - RF straps on TopMetal1, plates joined on TopMetal1 with no via, full via
+       arrays at every other RF junction, and a wiring table of every path against
+       its budget.
+     - every row of ``signoff/spelna_wiring.toml``, ``tests/test_wiring.py``, the
+       faults single_cut_input and single_cut_emitter
+     - @WIRING_RF@
+   * - 2
+     - One 2 um Metal2 supply bus fed the whole core from its left end. With
+       resistance the mirror sources sat 85 mV below the pin at slow_cold and stages
+       3 and 4 ran at 0.85 of PTAT.
+     - serious
+     - vcc on an 8 um TopMetal1 bus, and the mirror on its own TopMetal1 line from the
+       pin.
+     - wiring_supply_drop_mirror and wiring_supply_drop_rsil, wiring_ic1_ptat to
+       wiring_ic4_ptat
+     - @WIRING_SUPPLY@
+   * - 3
+     - DC paths carried up to 12 times the kit's current density at 85 C.
+     - serious
+     - Every DC path sized for two thirds of the LEF density at its current at 85 C
+       and 1.26 V, and two cuts under every wire wider than 1.4 um.
+     - the DC rows of the wiring table, ``tests/test_wiring.py``
+     - Met. The most loaded DC path takes 0.97 of its two thirds (the stage 3 and 4
+       collector plates), from ``make layout``.
+   * - 4
+     - The coils' ground was an ideal node apart from the core's Metal4 plane.
+     - serious
+     - Four gnd straps from the top edge to the decoupling plates, which join the
+       plane, modelled as one strap of a quarter of one strap's inductance and swept
+       with the others.
+     - sparam and noise, the strap sweep of ``make tuning-report``
+     - Modelled. The strap sweep is in the design notes (Matching and tuning).
+   * - 5
+     - Each reference shares its stage's temperature only in the design notes. Stage
+       3 rises about 15 K and its reference about 4 K, and no run couples them.
+     - serious
+     - ``make reference-temperature`` runs the mirror bench with each reference 5 K
+       warmer and 5 K cooler.
+     - ``make reference-temperature``, outside CI
+     - Open. 5 K moves a stage by up to 12% at fast_cold, and only slow_hot holds
+       the 5% rows (design notes, Reference temperature).
+   * - 6
+     - The lines from each collector to the next DC block had no inductance in any
+       run.
+     - minor
+     - The collector and the next DC block have pins of their own, and the line is
+       two straps from the coil terminal.
+     - every RF bench
+     - Modelled.
+   * - 7
+     - The emitter returns of stages 3 and 4 used the coil subcircuit with its loss.
+     - minor
+     - They take the strap model.
+     - every RF bench
+     - Fixed.
+   * - 8
+     - The model's limiters and supply current follow neither the bias nor vcc.
+     - minor
+     - To be done with the front end's models.
+     - model bench
+     - Open, not part of this work.
+
+The extraction with resistance ties each npn13G2 to its net's port node, so no run
+puts the wiring from a stage transistor to its pins in series. The wiring table holds
+those paths (at most 0.30 ohm in an emitter path, 1.36 ohm in a base path and 1.07 ohm
+in a collector path), and the fault single_cut_emitter shows its test catching a stage
+1 emitter drawn with one cut a level.

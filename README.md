@@ -95,7 +95,7 @@ crossings, the drawn core, the model and each design failure, and
 | rfin | input | RF input from a 50 ohm source, DC blocked inside |
 | rfout | output | RF output into 50 ohm, DC blocked inside |
 | vcc | supply | 1.14 to 1.26 V, through at most 0.5 ohm and 200 pH of supply wiring |
-| gnd | ground | also every npn13G2 substrate terminal |
+| gnd | ground | also every npn13G2 substrate terminal, four TopMetal1 pins on the top edge beside the coils' ground |
 | en | input | enable, 1.2 V CMOS level, high is on |
 | iref | input | PTAT bias reference drawn out of the pin, 100 uA at 27 C (84 uA at -20 C, 119 uA at 85 C), at most 50 pF on the line |
 
@@ -104,18 +104,20 @@ both ends of that range. The reference pMOS M0 conducts the iref current in powe
 too, so the iref line does not slew when en rises. Every bench puts 50 pF on iref to
 show that the wake-up time holds with the largest capacitance allowed.
 
-The core has a pin for each coil terminal (b1in, b1, e1, c1 and vc1 for stage 1, and so
-on, and trap), all on its top edge in the order of the signal path, and
-`spice/spelna.sp` joins them through the coils and the strap inductors. The bias
-assumes the coils' DC resistance given below, which is that of a drawn TopMetal2 line
-(2.2 mohm for each pH). Stages 3 and 4 reach gnd through their emitter straps alone.
+The core has a TopMetal1 pin for each coil terminal (b1in, b1, e1, c1 and vc1 for
+stage 1, and so on, and trap), all on its top edge in the order of the signal path, and
+`spice/spelna.sp` joins them through the coils and the strap inductors. Each collector
+pin and the pin of the next DC block (in2, in3, in4 and cout) are joined where the
+collector coil lands. The bias assumes the coils' DC resistance given below, which is
+that of a drawn TopMetal2 line (2.2 mohm for each pH). Stages 3 and 4 reach gnd through
+their emitter straps alone.
 
 | Coil | Inductance (pH) | DC resistance (ohm) |
 |---|---|---|
-| Lb1, Lb2, Lb3, Lb4 | 109.0, 37.8, 75.3, 77.9 | 0.240, 0.083, 0.166, 0.171 |
-| Le1, Le2 | 15.9, 16.9 | 0.035, 0.037 |
-| Lc1, Lc2, Lc3, Lc4 | 75.4, 49.6, 54.0, 66.9 | 0.166, 0.109, 0.119, 0.147 |
-| Ltrap | 504.3 | 1.109 |
+| Lb1, Lb2, Lb3, Lb4 | 79.8, 43.9, 91.7, 88.4 | 0.176, 0.097, 0.202, 0.194 |
+| Le1, Le2 | 11.0, 13.8 | 0.024, 0.030 |
+| Lc1, Lc2, Lc3, Lc4 | 66.0, 48.3, 45.9, 62.3 | 0.145, 0.106, 0.101, 0.137 |
+| Ltrap | 525.5 | 1.156 |
 
 Each 0.1 ohm more in Le1 or Le2 lowers its stage's current by about 1.2% (the 0.3 mV
 that it drops at 3 mA over the thermal voltage, not simulated).
@@ -142,8 +144,8 @@ run the same steps directly. Other targets:
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
-| `make tuning` | the tuning search of the coils and capacitors (about 35 minutes) |
-| `make tuning-report` | the score and strap sweep of the committed values |
+| `make tuning` | the tuning search of the coils on the core extracted with its wiring resistance (about 20 minutes) |
+| `make tuning-report` | the score, the strap sweep at slow_hot and ss_bcs of the committed coils on that extraction |
 | `make sizing` | the one-device sweep behind the stage sizes |
 
 `make plots` runs the sparam and noise benches at tt, slow_hot and fast_cold and the
@@ -190,17 +192,8 @@ bench, so `signoff run` leaves it out and `make test` is unchanged. The target c
 that each file has the option line `# Hz S RI R 50` and 399 frequency rows before it
 copies it.
 
-S21 read back from the files of one `make views` run, extracted core:
-
-| Corner | S21 at 94 GHz (dB) | Least S21, 88 to 100 GHz (dB) |
-|---|---|---|
-| tt | 24.58 | 23.16 |
-| slow_hot | 19.13 | 17.27 |
-| slow_cold | 21.51 | 19.69 |
-| fast_cold | 28.49 | 26.50 |
-
-These sit above the S21 row of the results, which takes the worst of both coil models
-and of 50 and 200 pH of supply wiring.
+`make views` has not been run on the redrawn core, so no figure read back from its
+files is given here.
 
 The model has the pins rfin, rfout, vcc, gnd and en, in that order, and no iref pin:
 it stands for the macro fed with its PTAT reference at the corner of its card. Each
@@ -226,11 +219,11 @@ the datasheet gives what the model covers.
 |---|---|
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
 | `spice/` | spelna_core (the core) and spelna (the core with its coils) |
-| `layout/` | the KLayout script that draws the core (`make layout`) |
+| `layout/` | the KLayout script that draws the core (`make layout`), and the arithmetic of its wiring table |
 | `va/` | the Verilog-A model of the whole macro |
 | `benches/` | one ngspice deck for each bench, the supply and reference they share, and in `benches/model` the decks of the model bench |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, and the datasheet's plots and tables |
-| `tests/` | pytest tests of the measurements, the model fit, the NETD script, the datasheet's plots and tables and the tuning score, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, and the datasheet's plots and tables |
+| `tests/` | pytest tests of the measurements, the headroom bench, the model fit, the NETD script, the datasheet's plots and tables, the tuning score and the drawn core's wiring table, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
 | `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
-| `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core and of the crossings, the specification's locked rows and the open items |
+| `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core, of the crossings and of the core extracted with its wiring resistance, the specification's locked rows and the open items |
 | `doc/` | the datasheet with its generated tables and plots, the design notes and the review table |
