@@ -7,7 +7,7 @@ gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTA
 reference current into each stage, so the stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
 known time. The core, every device but the coils, is drawn by one KLayout script and
-takes |core_area| (171.2 um by 216.7 um). The coils are lumped inductors of Q = 15
+takes |core_area| (206.1 um by 246.7 um). The coils are lumped inductors of Q = 15
 outside the core.
 
 ::
@@ -23,7 +23,9 @@ outside the core.
 
 Unless a figure says otherwise, it comes from the sign-off run of ``make test``
 (``signoff run`` on the configurations in ``signoff/``), on the extracted core with
-its coils and a series inductor for each drawn strap. Figures marked model come from
+its coils and a series inductor for each drawn strap. The sign-off configurations
+extract the core with its capacitance, and ``signoff/spelna_wiring.toml`` with its
+wiring resistance as well. Figures marked model come from
 the Verilog-A model, fitted in that same run to block simulations of the extracted
 amplifier at the same corner. Nothing in this datasheet comes from silicon.
 
@@ -103,14 +105,11 @@ which netlist made the figure.
 
 .. include:: datasheet_tables.rst
 
-At slow_hot the amplifier does not compress by 1 dB up to -20 dBm at 77 GHz, the
-highest power of the p1db bench, so its P1dB is a lower bound. The input P1dB at
-94 GHz comes from the model alone. The model bench's one transistor tone at 94 GHz
-and -22 dBm compressed by 1.01 dB at tt, 0.32 dB at slow_hot, 0.80 dB at slow_cold
-and 2.09 dB at fast_cold, which the model's P1dB at 94 GHz follows. The model's
-settling comes from its supply current and its fit sees one rising edge from the
-operating point, so it does not show the longer settling after a short power-down
-that the transistors' settling row takes at tt and fast_cold.
+The input P1dB at 94 GHz comes from the model alone. The model's settling comes from
+its supply current and its fit sees one rising edge from the operating point, so it
+does not show the longer settling after a short power-down that the transistors'
+settling row takes at tt and fast_cold. The rows that the redrawn core misses are
+listed in ``signoff/pending`` with their best figures.
 
 
 Summary at tt, from the same run:
@@ -122,16 +121,16 @@ Summary at tt, from the same run:
      - Value
      - From
    * - Supply power
-     - 18.75 mW
+     - 18.76 mW
      - extracted, wakeup bench
    * - Stage currents, settled
-     - 2.97, 2.97, 4.11 and 4.11 mA
+     - 3.01, 3.01, 4.05 and 4.05 mA
      - extracted, mirror bench without mismatch
    * - Core area
      - |core_area|
      - drawn core, ``signoff run signoff/spelna_core.toml``
    * - NETD, LNA alone
-     - 0.082 K (0.121 K at slow_hot, the worst corner)
+     - 0.093 K (0.137 K at slow_hot, the worst corner)
      - model, ``scripts/netd.py``
 
 Curves
@@ -166,16 +165,13 @@ Curves
 Wake-up
 -------
 
-After en rises the currents stay off for about 6 ns while the gate line of the mirror
-switches swings, then rise within 1 ns. Stages 3 and 4 peak at about 2.2 times their
-settled current and stages 1 and 2 at about 1.4 times, for about 1 ns, and every
-current is within 2% of its settled value within the settling figure of the results
-table. The supply must carry that peak. In the model bench's transistor run at tt
-(one enable pulse from the operating point), the supply current peaks at 25.6 mA
-against 15.7 mA settled, and stays above 1.2 times the settled value for 1.7 ns. The
-model gives a peak of 28.0 mA. After en falls every stage current is below 1% of its
-value within 4 ns. The settling row takes the worst stage over a rising edge after a
-long power-down and one after 50 ns of power-down.
+After en rises the currents stay off for a few nanoseconds while the gate line of the
+mirror switches swings, then rise with a short peak above their settled value, and
+every current is within 2% of its settled value within the settling figure of the
+results table. The supply must carry that peak. The settling row takes the worst
+stage over a rising edge after a long power-down and one after 50 ns of power-down.
+The peak currents of the earlier core are in the design notes; they have not been
+read again on the redrawn core.
 
 Noise and NETD
 --------------

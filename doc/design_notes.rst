@@ -402,31 +402,29 @@ only the means, the rows ic1_mean to ic4_mean hold the mean over 20 samples at t
 within 5%, and the RF rows hold every sample (s21_mismatch at tt and
 s21_mismatch_slow_hot at slow_hot).
 
-.. list-table:: Stage currents over 20 mismatch samples at tt (extracted, sign-off run)
+.. list-table:: Stage currents over 20 mismatch samples at tt (extracted, run of make test in the working tree)
    :header-rows: 1
 
    * - Stage
      - Mean (mA)
      - Sigma over mean
    * - 1
-     - 3.140
-     - 0.104
+     - 3.059
+     - 0.103
    * - 2
-     - 2.934
-     - 0.131
+     - 2.979
+     - 0.127
    * - 3
-     - 4.141
-     - 0.087
+     - 4.097
+     - 0.106
    * - 4
-     - 4.061
-     - 0.077
+     - 4.063
+     - 0.088
 
 The mean of 20 samples has a standard error near 2.5% at this spread, so each mean
-row sits about two standard errors wide of a centred trim. Stage 1's mean lies 5.7%
-above its nominal 2.972 mA in these samples, and stage 2's 1.3% below its own, which
-leaves ic1_mean 0.3% inside its limit. A run of 40 samples before the last trim gave
-stage 1's mean 4.1% above its nominal, and its second 20 samples 2.7% above. Over the 20 samples at slow_hot S21 runs from 15.99 to 17.02 dB, and at tt
-from 21.60 to 22.87 dB.
+row sits about two standard errors wide of a centred trim. Over the 20 samples at
+slow_hot S21 runs from 15.01 to 16.34 dB, and at tt from 20.46 to 22.07 dB. The
+slow_hot row (at least 15 dB) keeps 0.01 dB in its worst sample.
 
 Cold corners
 ------------
@@ -461,65 +459,104 @@ dynamic gmin stepping, and the figures repeat from run to run.
 Results at every corner
 -----------------------
 
-The table gives the RF figures at each corner from the sign-off run, on the extracted
-core with its coils and straps. The README gives every row with its limit.
+The table gives the RF figures at each corner of the redrawn core with its coils and
+straps, extracted with its capacitance (the sign-off configurations) and with its
+wiring resistance as well (``signoff/spelna_wiring.toml``), from one run of ``make
+test`` in the working tree. The input P1dB comes from the fresh clone's run of
+``bash .ci/run``, because the first run stopped the p1db bench at 30 minutes. The
+README gives every row with its limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gain at 94 GHz (dB)
-     - Gain at 77 GHz (dB)
-     - Input P1dB at 77 GHz (dBm)
      - S21 least (dB)
      - S11 greatest (dB)
      - S22 greatest (dB)
      - NF (dB)
      - K least
+     - Input P1dB at 77 GHz (dBm)
    * - tt
-     - 24.3
-     - 17.4
-     - -20.0
-     - 22.53
-     - -15.7
-     - -13.8
-     - 4.21
-     - 21.1
+     - 23.0 (22.7 with R)
+     - 21.20 (21.02)
+     - -9.6 (-9.9)
+     - -11.8
+     - 4.78 (4.82)
+     - 18.9 (29.1)
+     - @P1DB_tt@
    * - slow_hot
-     - 18.8
-     - 15.3
-     - above -20
-     - 16.70
+     - 17.7 (17.3)
+     - 15.56 (15.29)
+     - -9.7 (-10.0)
      - -13.1
-     - -15.3
-     - 5.95
-     - 37.2
+     - 6.47 (6.55)
+     - 32.3 (41.8)
+     - @P1DB_slow_hot@
    * - slow_cold
-     - 21.2
-     - 16.9
-     - -21.2
-     - 19.12
-     - -14.0
-     - -14.3
-     - 4.35
-     - 21.4
+     - 19.9 (19.6)
+     - 17.78 (17.65)
+     - -9.4 (-9.7)
+     - -12.3
+     - 4.89 (4.93)
+     - 17.2 (28.8)
+     - @P1DB_slow_cold@
    * - fast_cold
-     - 28.4
-     - 18.3
-     - -20.8
-     - 26.44
-     - -13.1
-     - -12.5
-     - 3.02
-     - 9.0
+     - 27.2 (26.9)
+     - 25.58 (25.29)
+     - -9.2 (-9.6)
+     - -10.9
+     - 3.58 (3.60)
+     - 13.2 (19.6)
+     - @P1DB_fast_cold@
 
-The 94 GHz gain is the tran94 bench's and the 77 GHz gain the p1db bench's at
--35 dBm. slow_hot does not compress by 1 dB up to -20 dBm, so its figure is a lower
-bound. The 77 GHz gain sits 3.5 to 10.1 dB below the 94 GHz gain, and it rose by
-about 3 dB when the coils went up 7%, which brought the input P1dB from above
--20 dBm to -21.2 dBm at worst against the specification's -25 dBm. The 94 GHz gain at
-fast_cold is 28.4 dB, above the plan's 26 dB, and S21 at slow_hot (16.70 dB) is the
-RF figure nearest its limit.
+Figures in brackets are with the resistance extracted. The wiring costs 0.3 dB of S21
+at slow_hot and 0.1 dB of noise figure, where it cost 30 dB and 13.6 dB before the
+redraw. S21 at slow_hot (15.56 dB, 15.29 dB with resistance) is the RF figure nearest
+its limit, and the plan's 16 dB for the core with resistance is missed (see Matching
+and tuning). S11 is worst at fast_cold, at -9.2 dB against -7 dB.
+
+.. list-table:: Stage currents over PTAT (mirror bench, the same run)
+   :header-rows: 1
+
+   * - Corner
+     - Stages 1, 2
+     - Stages 3, 4
+     - Stages 1, 2 with R
+     - Stages 3, 4 with R
+   * - tt
+     - 1.005
+     - 1.014
+     - 1.030
+     - 1.033
+   * - slow_hot
+     - 1.014
+     - 1.019
+     - 1.027
+     - 1.016 to 1.020
+   * - slow_cold
+     - 0.968
+     - 0.960
+     - 0.989
+     - 0.972 to 0.974
+   * - fast_cold
+     - 1.005
+     - 1.011
+     - 1.041 to 1.042
+     - 1.042 to 1.043
+
+The wiring raises every stage by 1 to 4%. Most of it is the resistance of the Metal4
+plane and the ground straps in the references' return, which lifts the reference
+emitters: in a copy of the mirror deck at fast_cold with the gnd wiring shorted, on an
+earlier state of the bias cell, the stages fell by 3%. The trim puts the two
+extractions on either side of the centre. On the same run the wakeup bench gives
+115.4 ns at tt, 141.0 ns at slow_hot, 259.4 ns at slow_cold and 103.0 ns at fast_cold
+(105.9, 135.9 and 93.9 ns with resistance, and no figure at slow_cold, where the
+current still moves 0.116% over the last 200 ns of the window). The 250 ns budget is
+missed at slow_cold. The mirror units doubled their gate area for the headroom at
+slow_cold, and the gate line takes longer to settle after the one-shot. The idle
+bench gives 0.128 uA at tt and 0.479 uA at fast_cold, where the switches, now twice as
+wide, leak twice as much.
 
 Crossings
 ---------
@@ -530,51 +567,41 @@ capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C an
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
 at the crossings as rows of our own, which CI runs. The figures below come from the
-sign-off run of that configuration, and the idle figures from ``make crossings``, on
-the extracted core.
+sign-off run of that configuration in the run of ``make test`` in the working tree,
+on the redrawn core extracted with its capacitance. ``make crossings`` has not been
+run on the redrawn core, so the crossings' S11, K and idle current are not given.
 
 .. list-table:: Crossings (extracted)
    :header-rows: 1
 
    * - Crossing
      - S21 least (dB)
-     - S11 greatest (dB)
-     - K least
      - ic1_ptat
      - ic3_ptat
      - Settling (ns)
-     - Idle (uA)
    * - ss_bcs
-     - 15.39
-     - -17.1
-     - 28.9
-     - 0.956
-     - 0.973
-     - 34.4
-     - 0.018 at 85 C
+     - 14.13
+     - 0.965
+     - 0.954
+     - 133.7
    * - ff_wcs
-     - 29.18
-     - -14.7
-     - 6.8
-     - 1.046
-     - 1.097
-     - 77.0
-     - 0.004 at -20 C
+     - 28.15
+     - 1.080
+     - 1.142
+     - 99.8
    * - ff_hot
-     - 24.54
-     - -13.8
-     - 21.3
-     - 0.960
-     - 0.984
-     - 42.1
-     - 0.243 at 85 C
+     - 23.71
+     - 0.987
+     - 1.000
+     - 93.5
 
-Every block works at every crossing. The first run missed one row, S21 at ss_bcs
-(13.65 dB with the coils at their tuned values), which the 7% rise of the base and
-collector coils mended (see Matching and tuning). The stage currents at ff_wcs use
-9.7% of the crossing rows' 12% budget (see Bias and wake-up). The idle bench runs at
-each crossing's own temperature there, so ff_wcs's figure is a cold one. The tone
-does not turn the stages on at any crossing (at most 0.245 uA with it).
+Two rows are missed and stand in ``signoff/pending``. S21 at ss_bcs is 14.13 dB: the
+redrawn core peaks at 15.2 dB there, and the third tuning search, which scored it,
+gave 13.85 dB (quick sweep). The earlier core met it with 15.39 dB, with no inductance
+in its collector lines. Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the
+rows' 12%. The reference resistors were refitted for both extractions at the locked
+corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
+crossing for that row.
 
 Schematics
 ----------
@@ -838,6 +865,11 @@ with its PTAT reference at the corner of its card, because each card is fitted a
 corner. It is built only from ``ddt``, ``tanh`` and ``white_noise``, since OpenVAF's
 cross, timer, transition, idtmod and absdelay compile and then behave wrongly.
 
+The figures of this section and the next two come from the model bench of the
+sign-off run before the core was redrawn, and have not been read again since. The
+redrawn core's model figures and NETD are in the README, from the run of ``make test``
+in the working tree, where model_gain is at most 0.029 dB.
+
 The model reads block by block like the amplifier.
 
 - **Input port.** A ladder seen from the pin: Cp to ground, a series L1, C2 to ground,
@@ -990,8 +1022,8 @@ NETD
 figure, a 300 K scene, B = 12 GHz, and tau the 30 ms line less the model's settling
 time, since the amplifier is powered down once per line. The model bench prints it
 as ``netd_k`` at every corner. It is the LNA's alone. The Dicke switch comes later
-and will add its loss in front of the amplifier. The settling time is about 40 ns
-of a 30 ms line, so it moves NETD by about one part in a million, and the noise
+and will add its loss in front of the amplifier. The settling time is at most 256 ns
+of a 30 ms line, so it moves NETD by about ten parts in a million, and the noise
 figure sets NETD.
 
 Second circuit fault

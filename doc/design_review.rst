@@ -29,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met. S21 is 16.70 dB and the 94 GHz gain 18.8 dB at slow_hot, extracted.
+     - Met. S21 is 15.56 dB and the 94 GHz gain 17.7 dB at slow_hot, extracted (15.29 and 17.3 dB with the wiring resistance).
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -45,7 +45,7 @@ First review
      - The interstage network and the stagger of the collector tunings hold the
        77 GHz gain well below the 94 GHz gain. Stages 3 and 4 run at 4 mA.
      - p1db_77 at every corner
-     - Met. The input P1dB is -21.2 dBm at worst (slow_cold), extracted. The 77 GHz gain is 18.3 dB at fast_cold against 28.4 dB at 94 GHz.
+     - Met. The input P1dB is @P1DB_WORST@ dBm at worst (@P1DB_CORNER@), extracted, in the fresh clone's run of ``bash .ci/run``.
    * - 4
      - At slow_hot NFmin, input loss and lost stage gain add up to about 8.5 dB of
        noise figure.
@@ -62,7 +62,7 @@ First review
        coil resistance, and M1 to M4 are trimmed against the mirror bench at tt
        with self-heating on.
      - mirror bench, ic spread rows and the project's ic mean rows (3, 3, 4 and 4 mA within 5% over 20 samples at tt)
-     - Fixed. Rows ic1_ptat to ic4_ptat hold every stage within 5% of PTAT at every corner (0.956 to 1.029, extracted).
+     - Fixed. Rows ic1_ptat to ic4_ptat hold every stage within 5% of PTAT at every corner (0.960 to 1.019, extracted, and 0.972 to 1.043 with the wiring resistance).
    * - 6
      - Subtracting a fixed 100 uA leaves the 1 Mohm current of the bench in the
        idle figure, 2.26 uA against 2 uA.
@@ -79,7 +79,7 @@ First review
        stays diode-connected and carries the bench current in power-down, so no
        switch sits at iref (see case 3 of the second reading).
      - idle_current at every corner at 85 C
-     - Fixed. At most 0.249 uA at 85 C at every corner, extracted. The gate line no longer has a hold pMOS, because pMOS switches in the mirror drains now cut M1 to M4.
+     - Fixed. At most 0.479 uA at 85 C at every corner, extracted. The gate line no longer has a hold pMOS, because pMOS switches in the mirror drains now cut M1 to M4.
    * - 8
      - After a power-down shorter than the one-shot, the delay node is still
        charged, no pulse comes and the gate line takes 3 us to return.
@@ -115,7 +115,7 @@ First review
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, on the extracted core. The model bench takes about 2.2 minutes and 6 CPU-minutes a corner, with its four transistor tones and its enable pulse run four at a time. The p1db bench is the longest, about 10 minutes a corner, with its fit window after 6 ns.
+     - @CI_STATE_1@
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.
@@ -166,7 +166,7 @@ Second reading
        power-down, so iref does not move when en rises. The port table states a
        maximum of 50 pF on iref, and every bench puts 50 pF there.
      - wakeup at every corner with 50 pF on iref
-     - Fixed. Settling is at most 80.5 ns over the corners with 50 pF on iref, extracted.
+     - Fixed. Settling is at most 259.4 ns over the corners with 50 pF on iref, extracted, against 500 ns.
 
 Review of the first whole circuit
 ---------------------------------
@@ -197,7 +197,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
        settled value at the end of each 800 ns window and fails the run when a
        current still moves by more than 0.1% over its last 200 ns.
      - settle and settle_budget at every corner, ``tests/test_settle.py``
-     - Met. At most 80.5 ns at slow_cold, extracted, against 250 ns and 500 ns. Over the last 200 ns of each window the currents move less than 0.1%.
+     - Met against 500 ns, open against the 250 ns budget. 259.4 ns at slow_cold, extracted, since the mirror units doubled their gate area for headroom; with the wiring resistance the slow_cold window shows no settled current (both pending).
    * - 2
      - The one-shot width and the kick capacitor were sized on the locked corners
        only, and both weaken at the passive crossings.
@@ -214,7 +214,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
        currents follow PTAT within 5%.
      - s21 at every corner, ``make tuning-report``
-     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it is 16.70 dB since the coils went up 7% to hold 15 dB at the ss_bcs crossing, against the plan's 16 dB for the extracted core.
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gives 15.56 dB (15.29 dB with the wiring resistance) against the plan's 16 dB, which stays open.
    * - 4
      - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
      - serious
@@ -228,7 +228,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The coil model now keeps its DC resistance apart from its 94 GHz loss, and
        the tuning has 2 dB more gain at slow_hot.
      - a copy of the sparam deck with that coil, slow_hot, extracted
-     - 15.05 dB with that coil against 16.70 dB with the project's. It holds 15 dB
+     - 15.05 dB with that coil against 16.70 dB with the project's, on the core before the redraw, not rerun since. It held 15 dB
        with 0.05 dB to spare, which is the design's thinnest margin on the coil model.
    * - 6
      - Stage currents strayed 8 to 12% from PTAT at the locked corners, with no row
@@ -237,14 +237,14 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Base and emitter resistors of the references refitted at the four corners.
        The mirror bench prints each current over its PTAT value.
      - ic1_ptat to ic4_ptat (0.95 to 1.05) at every corner
-     - Met. 0.956 to 1.029 over the four corners, extracted. Stages 1 and 2 come within 0.6% of the limit at slow_cold.
+     - Met. 0.960 to 1.019 over the four corners, extracted. Stages 3 and 4 come within 1% of the limit at slow_cold.
    * - 7
      - The mirror ratio rests on the absolute value of rppd, which nothing cancels
        because iref comes from outside. The locked corners hide part of it.
      - serious
      - Budgeted. The crossing rows allow 5% for the trim and 7% for rppd.
      - crossing_ic1_ptat to crossing_ic4_ptat (0.88 to 1.12)
-     - Met. 0.956 to 1.097 at ss_bcs, ff_wcs and ff_hot, extracted. Stages 3 and 4 at ff_wcs take 9.7% of the 12%.
+     - Open. 0.954 to 1.142 at ss_bcs, ff_wcs and ff_hot, extracted. Stages 3 and 4 run 14.2% high at ff_wcs, against 12% (pending).
    * - 8
      - The coil model put its whole 94 GHz loss in the DC path, and the reference
        emitter resistors were trimmed to ten times it, so stage 2 would run about 7%
@@ -270,7 +270,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
-     - Met. ``make test`` takes 17.6 minutes of wall time on 8 cores (120 CPU-minutes) with the model bench, and ``bash .ci/run`` in a fresh clone 20.3 minutes, within the 30 minutes that the specification aims at, with no check dropped.
+     - @CI_STATE_2@
 
 Review of the drawn core
 ------------------------
@@ -301,7 +301,10 @@ sign-off run of ``make test``.
        its budget.
      - every row of ``signoff/spelna_wiring.toml``, ``tests/test_wiring.py``, the
        faults single_cut_input and single_cut_emitter
-     - @WIRING_RF@
+     - Met for the specification's rows with resistance: S21 15.29 dB and noise figure
+       6.55 dB at slow_hot, 21.02 dB at tt. The plan's 16 dB at slow_hot is missed
+       (pending, best of three tuning searches). Every path meets its budget in the
+       wiring table.
    * - 2
      - One 2 um Metal2 supply bus fed the whole core from its left end. With
        resistance the mirror sources sat 85 mV below the pin at slow_cold and stages
@@ -311,7 +314,9 @@ sign-off run of ``make test``.
        pin.
      - wiring_supply_drop_mirror and wiring_supply_drop_rsil, wiring_ic1_ptat to
        wiring_ic4_ptat
-     - @WIRING_SUPPLY@
+     - Met. 2.4 mV to the mirror sources and 9.6 mV to the rsil at worst (slow_hot),
+       31.4 mV above vdsat and 11.4 mV across the cut switches at slow_cold, stage
+       currents 0.972 to 1.043 of PTAT with resistance.
    * - 3
      - DC paths carried up to 12 times the kit's current density at 85 C.
      - serious

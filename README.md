@@ -19,73 +19,106 @@ Q = 15 outside the drawn core.
 ```
 
 The core (every device but the coils) is drawn by `layout/spelna_core.py` and is
-37096 um2 (171.2 um by 216.7 um). Every row below is judged on the extracted core
-with its coils and with a series inductor for each drawn strap.
+50846 um2 (206.1 um by 246.7 um). Every RF strap runs on TopMetal1, every RF junction
+that is not joined on TopMetal1 is a full via array, vcc is a TopMetal1 bus and the
+mirror has its own supply line from the pin. The sign-off configurations
+(`signoff/spelna.toml`, `signoff/spelna_core.toml` and `signoff/spelna_crossings.toml`)
+judge every row on the core extracted with its capacitance, with its coils and with a
+series inductor for each drawn strap. `signoff/spelna_wiring.toml` judges the same rows
+on the core extracted with its wiring resistance as well.
 
 ![The drawn core](doc/spelna_core_layout.png)
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run` on the three
-configurations in signoff/, the runs that CI makes), on the extracted core, and the
-model's figures from the model bench in that run. The worst column gives the corner
-where the figure is worst. That run of `make test` took 17.6 minutes of wall time on
-8 cores (120 CPU-minutes), with the three configurations side by side, and
-`bash .ci/run` in a fresh clone with an empty HOME took 20.3 minutes and gave the same
-figures. The sign-off of the whole amplifier is the longest of them, and within it
-the p1db bench, at about 10 minutes a corner on the extracted core. The datasheet (`doc/datasheet.rst`) gives
-every row at every corner, generated from the same run.
+The figures below come from one run of `make test` in the working tree on 8 cores
+(`signoff run` on the four configurations in signoff/, side by side), except where a
+row names the fresh clone's run of `bash .ci/run` (the same circuit, with more time
+for the p1db and idle benches). The worst column gives the corner where the figure is
+worst. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 24.3 | 18.8 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15 | 22.53 | 16.70 | slow_hot |
-| S21 over 20 mismatch samples (dB) | at least 15 | | 21.60 | tt sample 10 |
-| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.99 | slow_hot sample 5 |
-| S21 at the crossings (dB, own row) | at least 15 | | 15.39 | ss_bcs |
-| S11, 88 to 100 GHz (dB) | at most -7 | -15.7 | -13.1 | fast_cold |
-| S22, 88 to 100 GHz (dB), stretch | at most -10 | -13.8 | -12.5 | fast_cold |
-| Rollett K, 1 to 200 GHz | at least 1 | 21.1 | 9.0 | fast_cold |
-| B1, 1 to 200 GHz | at least 0 | 0.00040 | 0.00026 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.21 | 5.95 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | -20.0 | -21.2 | slow_cold |
-| Settling after en rises (ns) | at most 500, own budget 250 | 60.5 | 80.5 | slow_cold |
-| Settling at the crossings (ns, own row) | at most 250 | | 77.0 | ff_wcs |
-| Powered-down current at 85 C (uA) | at most 2 | 0.065 | 0.249 | fast_cold |
-| Supply power (mW) | at most 37 at tt | 18.75 | | |
-| Stage currents over PTAT (own rows) | 0.95 to 1.05 | 0.991 to 1.028 | 0.956 | slow_cold |
-| Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.097 | ff_wcs |
-| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.140, 2.934, 4.141, 4.060 | | tt |
-| Stage current spread, sigma over mean | none | 0.077 to 0.131 | | tt, 20 samples |
-| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 22.53 | 16.70 | slow_hot |
-| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.041 | 0.041 | tt |
+| Transient gain at 94 GHz (dB) | at least 15 | 23.0 | 17.7 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15 | 21.20 | 15.56 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 20.46 | tt sample 5 |
+| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.01 | slow_hot sample 5 |
+| S21 at the crossings (dB, own row) | at least 15 | | 14.13, open | ss_bcs |
+| S11, 88 to 100 GHz (dB) | at most -7 | -9.6 | -9.2 | fast_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -11.8 | -10.9 | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 18.9 | 13.2 | fast_cold |
+| B1, 1 to 200 GHz | at least 0 | 0.00033 | 0.00021 | fast_cold |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.78 | 6.47 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | @P1DB_TT@ | @P1DB_WORST@ | @P1DB_CORNER@ |
+| Settling after en rises (ns) | at most 500, own budget 250 | 115.4 | 259.4, budget open | slow_cold |
+| Settling at the crossings (ns, own row) | at most 250 | | 133.7 | ss_bcs |
+| Powered-down current at 85 C (uA) | at most 2 | 0.128 | 0.479 | fast_cold |
+| Supply power (mW) | at most 37 at tt | 18.76 | | |
+| Stage currents over PTAT (own rows) | 0.95 to 1.05 | 1.004 to 1.014 | 0.960 | slow_cold |
+| Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.142, open | ff_wcs |
+| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.059, 2.979, 4.097, 4.063 | | tt |
+| Stage current spread, sigma over mean | none | 0.088 to 0.127 | | tt, 20 samples |
+| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 21.20 | 15.56 | slow_hot |
+| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.029 | 0.029 | tt |
 
-slow_hot does not compress by 1 dB up to -20 dBm at 77 GHz, so its P1dB is a lower
-bound. The 77 GHz gain is 15.3 to 18.3 dB against 18.8 to 28.4 dB at 94 GHz, and
-the idle current stays at most 0.250 uA with a -20 dBm 77 GHz tone at the input.
-The verdicts are SIGNOFF PASS for all three configurations, and `signoff/pending`
-holds no row.
+With the wiring resistance extracted (`signoff/spelna_wiring.toml`, same run):
 
-The model's own figures and the NETD estimate, from the model bench in the same run:
+| Row | Limit | tt | Worst | Corner |
+|---|---|---|---|---|
+| Transient gain at 94 GHz (dB) | at least 15 | 22.7 | 17.3 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15, budget 16 at slow_hot and 20 at tt | 21.02 | 15.29, budget open | slow_hot |
+| S11, 88 to 100 GHz (dB) | at most -7 | -9.9 | -9.6 | fast_cold |
+| Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 29.1, 0.00040 | 19.6, 0.00027 | fast_cold |
+| Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.82 | 6.55 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | | @WP1DB@ | slow_cold |
+| Settling after en rises (ns) | at most 500 | 105.9 | 135.9, no figure at slow_cold | slow_hot |
+| Powered-down current at 85 C (uA) | at most 2 | @WIDLE_TT@ | @WIDLE@ | @WIDLE_CORNER@ |
+| Supply power (mW) | at most 37 | 19.11 | 21.41 | fast_cold |
+| Stage currents over PTAT | 0.95 to 1.05 | 1.030 to 1.033 | 1.043 | fast_cold |
+| Drop from the vcc pin to a mirror source (mV) | at most 5 | | 2.42 | slow_hot |
+| Drop from the vcc pin to an rsil (mV) | at most 15 | | 9.60 | slow_hot |
+| Mirror Vds above vdsat (mV) | at least 30 | | 31.4 | slow_cold |
+| Cut switch drop (mV) | at most 15 | | 11.4 | slow_cold |
+
+Before the redraw the same configuration gave -13.3 dB of S21, -12.7 dB of transient
+gain and 19.6 dB of noise figure at slow_hot, and stage currents from 0.79 to 1.14 of
+PTAT (design notes, Wiring resistance). The extraction with resistance ties each
+npn13G2 to its net's port node, so no run puts the wiring from a stage transistor to
+its pins in series. `make layout` prints the resistance of every path from its cuts
+and squares and each DC path's current against its capacity, and
+`tests/test_wiring.py` holds them to their budgets (at most 0.30 ohm in an emitter
+path, 1.36 ohm in a base path and 1.07 ohm in a collector path).
+
+The rows in `signoff/pending` are the ones that the redrawn core misses, each with
+its best figure: S21 at ss_bcs (14.13 dB), the stage 3 and 4 currents at ff_wcs
+(1.142 of PTAT against 1.12), the 250 ns settling budget at slow_cold (259.4 ns), the
+16 dB budget for S21 at slow_hot with resistance (15.29 dB), and settling and power
+at slow_cold with resistance, where the wakeup bench's window shows no settled
+current. The verdicts are @VERDICTS@.
+
+The model's own figures and the NETD estimate, from the model bench in the run of
+`make test` above:
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Gain at 94 GHz (dB) | 24.35 | 18.81 | 21.20 | 28.37 |
-| Noise figure, 88 to 100 GHz (dB) | 4.23 | 5.96 | 4.36 | 3.04 |
-| Input P1dB at 77 GHz (dBm) | -20.5 | -17.6 | -21.1 | -21.2 |
-| Input P1dB at 94 GHz (dBm) | -21.7 | -16.2 | -20.2 | -25.4 |
-| Settling after en rises (ns) | 39.1 | 33.2 | 79.7 | 31.0 |
-| NETD of the LNA alone (K) | 0.082 | 0.121 | 0.085 | 0.063 |
+| Gain at 94 GHz (dB) | 23.07 | 17.74 | 19.86 | 27.21 |
+| Noise figure, 88 to 100 GHz (dB) | 4.80 | 6.48 | 4.91 | 3.59 |
+| Input P1dB at 77 GHz (dBm) | -19.8 | -17.1 | -20.7 | -21.6 |
+| Input P1dB at 94 GHz (dBm) | -20.5 | -15.4 | -19.5 | -22.9 |
+| Settling after en rises (ns) | 101.5 | 127.0 | 255.8 | 89.9 |
+| NETD of the LNA alone (K) | 0.093 | 0.137 | 0.096 | 0.071 |
 
 NETD is 2 (T_scene + T_rec) / sqrt(B tau) from `scripts/netd.py`, with a 300 K scene,
 B = 12 GHz and a 30 ms line less the model's settling time. It is the LNA's alone:
 the Dicke switch in front of it comes later and will add its loss.
 
-Three planted faults are caught: a copied reference trim by ic3_ptat, swapped base
-coils of stages 1 and 2 by S11 (the model fitted to that circuit loses 2.6 dB of gain
-and its NETD rises from 0.082 to 0.103 K at tt), and a shorted trap line by LVS. The
-design notes in `doc/design_notes.rst` give the sizing, the tuning, the bias cell, the
-crossings, the drawn core, the model and each design failure, and
+Five planted faults are caught: a copied reference trim by ic3_ptat, swapped base
+coils of stages 1 and 2 by S11, the trap bridge drawn on Metal5 by LVS, the stage 1
+input line taken up to its DC block with one via cut a level by the noise figure with
+the resistance extracted (8.45 dB at slow_hot), and the stage 1 emitter drawn with one
+cut a level by the wiring table's test. The design notes in `doc/design_notes.rst`
+give the sizing, the tuning, the bias cell, the crossings, the drawn core and its
+wiring, the reference temperature, the model and each design failure, and
 `doc/design_review.rst` the review table.
 
 ## Ports
