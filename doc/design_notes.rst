@@ -484,7 +484,7 @@ README gives every row with its limit.
      - -11.8
      - 4.78 (4.82)
      - 18.9 (29.1)
-     - @P1DB_tt@
+     - above -20
    * - slow_hot
      - 17.7 (17.3)
      - 15.56 (15.29)
@@ -492,7 +492,7 @@ README gives every row with its limit.
      - -13.1
      - 6.47 (6.55)
      - 32.3 (41.8)
-     - @P1DB_slow_hot@
+     - above -20
    * - slow_cold
      - 19.9 (19.6)
      - 17.78 (17.65)
@@ -500,7 +500,7 @@ README gives every row with its limit.
      - -12.3
      - 4.89 (4.93)
      - 17.2 (28.8)
-     - @P1DB_slow_cold@
+     - -20.7
    * - fast_cold
      - 27.2 (26.9)
      - 25.58 (25.29)
@@ -508,9 +508,10 @@ README gives every row with its limit.
      - -10.9
      - 3.58 (3.60)
      - 13.2 (19.6)
-     - @P1DB_fast_cold@
+     - -21.3
 
-Figures in brackets are with the resistance extracted. The wiring costs 0.3 dB of S21
+Figures in brackets are with the resistance extracted. At tt and slow_hot no power of
+the p1db bench, up to -20 dBm, compresses by 1 dB, so those figures are lower bounds. The wiring costs 0.3 dB of S21
 at slow_hot and 0.1 dB of noise figure, where it cost 30 dB and 13.6 dB before the
 redraw. S21 at slow_hot (15.56 dB, 15.29 dB with resistance) is the RF figure nearest
 its limit, and the plan's 16 dB for the core with resistance is missed (see Matching

@@ -45,7 +45,7 @@ First review
      - The interstage network and the stagger of the collector tunings hold the
        77 GHz gain well below the 94 GHz gain. Stages 3 and 4 run at 4 mA.
      - p1db_77 at every corner
-     - Met. The input P1dB is @P1DB_WORST@ dBm at worst (@P1DB_CORNER@), extracted, in the fresh clone's run of ``bash .ci/run``.
+     - Met. The input P1dB is -21.3 dBm at worst (fast_cold (run B)), extracted, in the fresh clone's run of ``bash .ci/run``.
    * - 4
      - At slow_hot NFmin, input loss and lost stage gain add up to about 8.5 dB of
        noise figure.
@@ -115,7 +115,9 @@ First review
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - @CI_STATE_1@
+     - Open. ``make test`` took 49 minutes of wall time on 8 cores on the redrawn core,
+       with the p1db bench stopped at 30 minutes, and the p1db and idle benches with
+       the resistance extracted take 30 CPU-minutes or more a corner.
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.
@@ -270,7 +272,9 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - The P1dB fit follows 6 ns instead of 10 ns, the wakeup record is 1.75 us
        instead of 3 us, and ``make test`` runs the three configurations side by side.
      - CI wall time in the README
-     - @CI_STATE_2@
+     - Open. The redrawn core and the configuration with resistance take CI past the 30
+       minutes that the specification aims at (see the README); no check was dropped,
+       and the longest jobs have not yet been shortened.
 
 Review of the drawn core
 ------------------------
