@@ -72,7 +72,7 @@ With the wiring resistance extracted (`signoff/spelna_wiring.toml`, same run):
 | Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.82 | 6.55 | slow_hot |
 | Input P1dB at 77 GHz (dBm) | at least -25 | | not yet read, see below | slow_cold |
 | Settling after en rises (ns) | at most 500 | 105.9 | 135.9, no figure at slow_cold | slow_hot |
-| Powered-down current at 85 C (uA) | at most 2 | not yet read, see below | 0.479 at fast_cold (fresh clone) | |
+| Powered-down current at 85 C (uA) | at most 2 | 0.128 (fresh clone) | 0.479 (fresh clone) | fast_cold |
 | Supply power (mW) | at most 37 | 19.11 | 21.41 | fast_cold |
 | Stage currents over PTAT | 0.95 to 1.05 | 1.030 to 1.033 | 1.043 | fast_cold |
 | Drop from the vcc pin to a mirror source (mV) | at most 5 | | 2.42 | slow_hot |
@@ -99,8 +99,7 @@ current. In the fresh clone's run the verdicts were SIGNOFF PASS for
 `signoff/spelna_crossings.toml`, everything that failed being on the pending list.
 With the resistance extracted the idle bench runs for more than 30 CPU-minutes a corner
 and the p1db bench longer, and `signoff/spelna_wiring.toml` had not finished its
-p1db bench at slow_cold and its idle bench at tt, slow_hot and slow_cold when this was
-written, so those figures are not given. `make test` in the working tree took 49
+p1db bench at slow_cold when this was written, so that figure is not given. `make test` in the working tree took 49
 minutes of wall time on 8 cores, with the p1db bench stopped at 30 minutes, so CI
 runs well past the 30 minutes that the specification aims at. The longest jobs (p1db
 and idle, with the resistance extracted) have not yet been shortened.
