@@ -7,7 +7,7 @@ gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTA
 reference current into each stage, so the stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
 known time. The core, every device but the coils, is drawn by one KLayout script and
-takes |core_area| (206.1 um by 246.7 um). The coils are lumped inductors of Q = 15
+takes 50846 um2 (206.1 um by 246.7 um). The coils are lumped inductors of Q = 15
 outside the core.
 
 ::
@@ -97,13 +97,14 @@ passives (ss_bcs, ff_wcs, ff_hot) are judged in ``signoff/spelna_crossings.toml`
 Performance
 -----------
 
-The tables below are generated from the sign-off run by
-``scripts/datasheet_tables.py`` (``make datasheet-tables``). Each cell is the worst
-value at its corner. A row over mismatch samples gives the worst sample, a mean row
-the mean of its samples, and a spread row sigma over mean. The last column says
-which netlist made the figure.
-
-.. include:: datasheet_tables.rst
+``make datasheet-tables`` (``scripts/datasheet_tables.py``) writes the tables of every
+row at every corner into ``doc/datasheet_tables.rst`` from a complete run of ``make
+test``. Each cell is the worst value at its corner. A row over mismatch samples gives
+the worst sample, a mean row the mean of its samples, and a spread row sigma over
+mean, and the last column says which netlist made the figure. No complete run of the redrawn core had ended when this
+datasheet was written (the configuration with resistance was still running its p1db
+bench), so the tables are not included here. The README gives the redrawn core's rows
+from the runs that it names.
 
 The input P1dB at 94 GHz comes from the model alone. The model's settling comes from
 its supply current and its fit sees one rising edge from the operating point, so it
@@ -127,7 +128,7 @@ Summary at tt, from the same run:
      - 3.01, 3.01, 4.05 and 4.05 mA
      - extracted, mirror bench without mismatch
    * - Core area
-     - |core_area|
+     - 50846 um2
      - drawn core, ``signoff run signoff/spelna_core.toml``
    * - NETD, LNA alone
      - 0.093 K (0.137 K at slow_hot, the worst corner)
