@@ -115,9 +115,9 @@ First review
      - minor
      - Estimate corrected.
      - CI wall time at each landing
-     - Open. ``make test`` took 49 minutes of wall time on 8 cores on the redrawn core,
-       with the p1db bench stopped at 30 minutes, and the p1db and idle benches with
-       the resistance extracted take 30 CPU-minutes or more a corner.
+     - Open. ``bash .ci/run`` in a fresh clone took 59.8 minutes on 8 cores on the
+       redrawn core, and the p1db and idle benches with the resistance extracted take
+       30 CPU-minutes or more a corner.
    * - 13
      - A -20 dBm 77 GHz tone at the input of the powered-down amplifier must not
        turn the stages on.

@@ -70,7 +70,7 @@ With the wiring resistance extracted (`signoff/spelna_wiring.toml`, same run):
 | S11, 88 to 100 GHz (dB) | at most -7 | -9.9 | -9.6 | fast_cold |
 | Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 29.1, 0.00040 | 19.6, 0.00027 | fast_cold |
 | Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.82 | 6.55 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | | not yet read, see below | slow_cold |
+| Input P1dB at 77 GHz (dBm) | at least -25 | | -20.6 (fresh clone) | slow_cold |
 | Settling after en rises (ns) | at most 500 | 105.9 | 135.9, no figure at slow_cold | slow_hot |
 | Powered-down current at 85 C (uA) | at most 2 | 0.128 (fresh clone) | 0.479 (fresh clone) | fast_cold |
 | Supply power (mW) | at most 37 | 19.11 | 21.41 | fast_cold |
@@ -94,15 +94,14 @@ its best figure: S21 at ss_bcs (14.13 dB), the stage 3 and 4 currents at ff_wcs
 (1.142 of PTAT against 1.12), the 250 ns settling budget at slow_cold (259.4 ns), the
 16 dB budget for S21 at slow_hot with resistance (15.29 dB), and settling and power
 at slow_cold with resistance, where the wakeup bench's window shows no settled
-current. In the fresh clone's run the verdicts were SIGNOFF PASS for
-`signoff/spelna_core.toml` and SIGNOFF OPEN for `signoff/spelna.toml` and
-`signoff/spelna_crossings.toml`, everything that failed being on the pending list.
-With the resistance extracted the idle bench runs for more than 30 CPU-minutes a corner
-and the p1db bench longer, and `signoff/spelna_wiring.toml` had not finished its
-p1db bench at slow_cold when this was written, so that figure is not given. `make test` in the working tree took 49
-minutes of wall time on 8 cores, with the p1db bench stopped at 30 minutes, so CI
-runs well past the 30 minutes that the specification aims at. The longest jobs (p1db
-and idle, with the resistance extracted) have not yet been shortened.
+current. In the fresh clone's run of `bash .ci/run` (exit 0 after 59.8 minutes on 8
+cores, 212 tests passed) the verdicts were SIGNOFF PASS for `signoff/spelna_core.toml`
+and SIGNOFF OPEN for `signoff/spelna.toml`, `signoff/spelna_crossings.toml` and
+`signoff/spelna_wiring.toml`, everything that failed being on the pending list, and
+all six planted faults were caught. With the resistance extracted the idle bench
+takes more than 30 CPU-minutes a corner and the p1db bench about 45, so CI runs well
+past the 30 minutes that the specification aims at. The longest jobs have not yet
+been shortened, and no check was dropped.
 
 The model's own figures and the NETD estimate, from the model bench in the run of
 `make test` above:
