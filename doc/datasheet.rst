@@ -101,10 +101,11 @@ Performance
 row at every corner into ``doc/datasheet_tables.rst`` from a complete run of ``make
 test``. Each cell is the worst value at its corner. A row over mismatch samples gives
 the worst sample, a mean row the mean of its samples, and a spread row sigma over
-mean, and the last column says which netlist made the figure. No complete run of the redrawn core had ended when this
-datasheet was written (the configuration with resistance was still running its p1db
-bench), so the tables are not included here. The README gives the redrawn core's rows
-from the runs that it names.
+mean, and the last column says which netlist made the figure. On the redrawn core the
+script stops at wiring_settle, a pending row with no value in the run, because the
+wakeup bench gives none at slow_cold with the resistance extracted. The tables are
+therefore not included here, and the README gives the redrawn core's rows from the
+runs that it names.
 
 The input P1dB at 94 GHz comes from the model alone. The model's settling comes from
 its supply current and its fit sees one rising edge from the operating point, so it
