@@ -25,11 +25,13 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 build/spelna_core.spice: spice/spelna_core.sp $(NETLISTS)
 	cat $^ > $@
 
-build/spelna_core.gds: layout/spelna_core.py
+# The script also writes the wiring table and the stage transistors' paths, which the
+# resistance-extracted configuration includes.
+build/spelna_core.gds build/spelna_core_paths.inc &: layout/spelna_core.py layout/wiring.py
 	@mkdir -p build
 	$(PYTHON_EXE) layout/spelna_core.py
 
-layout: build/spelna_core.spice build/spelna_core.gds
+layout: build/spelna_core.spice build/spelna_core.gds build/spelna_core_paths.inc
 
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.

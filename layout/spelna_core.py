@@ -13,6 +13,7 @@ from wiring import Path, format_table  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "spelna_core.gds")
 TABLE = os.path.join(ROOT, "build", "spelna_core_wiring.txt")
+PATHS = os.path.join(ROOT, "build", "spelna_core_paths.inc")
 PNG = os.path.join(ROOT, "doc", "spelna_core_layout.png")
 
 # DEVICE SIZES
@@ -305,11 +306,10 @@ def substrate_tap(x, y):
 TOP = 100.0                  # top edge, where the coil pins sit
 FOLD = 11.0                  # longest segment of a folded reference base resistor
 Y_Q = TOP - 10.0             # stage emitters
-PLANE_TOP = Y_Q - 5.5        # the gnd plane stays clear of the stage row above
 TM1_SPACE = 1.64
 MIM_CLEAR = 1.75             # from a MIM edge to the next TopMetal1 of another net, whose plate TopMetal1 may reach the edge
 PIN_W = 3.0                  # TopMetal1 straps of the plates and pins
-GROUND_W = 4.0               # TopMetal1 straps of the ground return
+GROUND_W = 4.0               # TopMetal1 straps of the decoupling returns
 
 # The three taps of a stage transistor, relative to its first and last emitter. The base
 # and collector bars each take a row of Via1 cuts along their whole length into a Metal2
@@ -428,22 +428,22 @@ for number, stage in enumerate(STAGES, start=1):
     dec = capacitor(DECOUPLE, vc_left - 0.5, Y_Q - 6.0 - DECOUPLE)
     decoupling = path(f"vc{s}", "decoupling top plate to pin", PLATE_BUDGET)
     strap(f"vc{s}", "decoupling to pin", vc_left, vc_left + PIN_W, dec.top - 2.0, [decoupling])
-    ground = path(f"vc{s}_ground", "decoupling bottom plate to the Metal4 plane", PLATE_BUDGET)
-    box("gnd", "M5", dec.left - 0.6, dec.bottom - 2.6, dec.right + 0.6, dec.bottom)
-    cuts("gnd", "V4", dec.left - 0.6, dec.bottom - 2.6, dec.right + 0.6, dec.bottom - 0.6, [ground])
     if stage["damping"]:
         # The damping resistor's vc end joins the top plate through a TopMetal1 tab.
         tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M1", "M2")
         tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M2", "TM1")
         box(f"vc{s}", "TM1", damping_x - 1.0, damping_low.y - 1.0, dec.left + 1.5, damping_low.y + 0.9)
 
-    # Ground return: a strap from the top edge to a tab of the bottom plate
+    # Decoupling return: the bottom plate is a net of its own, gndN, which reaches the coils'
+    # ground only through its strap from the top edge, so each stage returns through its own
+    # strap and no other stage's current crosses it.
     ground_left = vc_left + PIN_W + TM1_SPACE
-    ground_return = path(f"ground{s}", "pin to the decoupling bottom plate", PLATE_BUDGET, MIRROR_MA)
+    ground_return = path(f"gnd{s}", "pin to the decoupling bottom plate", PLATE_BUDGET)
     # Its TopMetal1 keeps 1.64 um from the top plate's own TopMetal1 below it.
-    box("gnd", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + 3.5)
-    cuts("gnd", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + 3.5, [ground_return])
-    strap("gnd", "ground return to pin", ground_left, ground_left + GROUND_W, dec.top + 2.4, [ground_return])
+    box(f"gnd{s}", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + 3.5)
+    cuts(f"gnd{s}", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + 3.5, [ground_return])
+    strap(f"gnd{s}", "decoupling return to pin", ground_left, ground_left + GROUND_W, dec.top + 2.4,
+          [ground_return])
     right = ground_left + GROUND_W
 
     # vc down to the supply resistor on TopMetal2
@@ -816,21 +816,34 @@ for kind, layer, size, width in [("metal", "M1", 1.0, 0.16), ("cuts", "V1", 1, N
     mirror_feed.segments.append((kind, layer, size, width, unit_ma / 2))
 
 # GROUND PLANE
-# Metal4 over the whole core below the RF straps, cleared 0.6 um around every other net's Metal4.
+# Metal4 over the whole core up to the top edge, under the RF straps too, cleared 0.6 um
+# around every other net's Metal4. Each TopMetal1 strap is then a line 1.83 um over the
+# plane, whose inductance spice/spelna.sp takes from that height.
 others = pya.Region()
 for (net, layer), region in drawn.items():
     if layer == "M4" and net != "gnd":
         others += region
 # Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.
-plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(PLANE_TOP))) - others.sized(grid(0.6))
+plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others.sized(grid(0.6))
 ground = drawn.setdefault(("gnd", "M4"), pya.Region())
 holes = pya.Region()
 for x_hole in range(8, int(WIDTH), 15):
-    for y_hole in range(int(PLANE_TOP) - 8, int(BOTTOM), -15):
+    for y_hole in range(int(TOP) - 8, int(BOTTOM), -15):
         holes.insert(pya.Box(grid(x_hole - 1), grid(y_hole - 1), grid(x_hole + 1), grid(y_hole + 1)))
 plane -= holes.not_interacting(ground.sized(grid(1.5)))
 plane = plane.sized(-grid(0.15)).sized(grid(0.15))
 ground.insert(plane)
+
+# The plane meets the coils' ground along the top edge, where its pin sits between the
+# strap pins. The bias cell and the substrate taps return through it.
+edge = [x_pin for x_pin in range(2, int(WIDTH) - 2)
+        if not plane.interacting(pya.Region(pya.Box(grid(x_pin - 1.5), grid(TOP - 1.5), grid(x_pin + 1.5),
+                                                      grid(TOP - 0.2)))).is_empty()
+        and (pya.Region(pya.Box(grid(x_pin - 1.5), grid(TOP - 1.5), grid(x_pin + 1.5), grid(TOP - 0.2)))
+             - plane).is_empty()]
+if not edge:
+    raise SystemExit("the ground plane does not reach the top edge")
+pins.append(("gnd", "M4", edge[len(edge) // 2], TOP - 0.5))
 
 # SHAPES, LABELS AND CHECKS
 for (net, layer), region in drawn.items():
@@ -862,6 +875,21 @@ view.save_image(PNG, 800, 760)
 os.makedirs(os.path.dirname(TABLE), exist_ok=True)
 with open(TABLE, "w") as stream:
     stream.write(format_table(paths))
+
+# TRANSISTOR PATHS
+# The resistance-extracted netlist ties each npn13G2 to its net's port node, so the wiring
+# from a stage transistor's bars to its pin is in no extraction. The runs that judge the
+# wiring put these resistances in series at the transistor's terminals through this include.
+by_name = {wire.name: wire for wire in paths}
+with open(PATHS, "w") as stream:
+    stream.write("* Generated by layout/spelna_core.py (make layout) from the wiring table of the drawn core\n")
+    stream.write("* Base, emitter and collector path of each stage transistor to its core pin, in ohm\n")
+    terminals = [f"{terminal}{stage}" for stage in range(1, len(STAGES) + 1) for terminal in "bec"]
+    ports = " ".join(f"{name}_device {name}" for name in terminals)
+    stream.write(f".subckt stage_paths {ports}\n")
+    for name in terminals:
+        stream.write(f"R{name} {name}_device {name} {by_name[name].resistance():.4f}\n")
+    stream.write(".ends stage_paths\n")
 
 
 def list_table(title, header, rows):

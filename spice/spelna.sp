@@ -22,25 +22,26 @@ Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
 * STRAPS
 * The kit's extraction gives capacitance and resistance only, so every strap between a
 * device or plate and its core pin is a series inductor here, of its drawn length and
-* width. The inductance an um is that of a microstrip line, the formula for W/d below 1
-* (Pozar, Microwave Engineering, section 3.8) with L = Z0/c, at the 9.7 um height that
-* the straps were first sized for. A 5 um strap then has 0.55 pH an um, and the self-
-* inductance of a straight bar (Grover, Inductance Calculations, the formula for a bar
-* of rectangular cross section) gives 0.53 pH an um over 10 um, close enough that one
-* rule serves. Strap losses are left to the extraction, which now holds each strap's
-* resistance as drawn.
-.param strap_height = 9.7
+* width. Each strap is a TopMetal1 line 1.83 um over the Metal4 plane (technology LEF:
+* Metal4 at 3.88 um and 0.45 um thick, TopMetal1 at 6.16 um), and its inductance an um
+* is that of a microstrip line in air, L = Z0/c, by the formula for its W/d (Pozar,
+* Microwave Engineering, section 3.8). A 3 um strap has 0.33 pH an um, a 4 um strap 0.28
+* and a 9.3 um strap 0.16. Strap losses are left to the extraction, which holds each
+* strap's resistance as drawn.
+.param strap_height = 1.83
 .param strap_scale = 1
 .subckt strap a b length = 20 width = 5
-.param per_um = {60*ln(8*strap_height/width + width/(4*strap_height))/2.99792458e8*1e-6}
-L1 a b {strap_scale*per_um*length}
+.param ratio = {width/strap_height}
+.param narrow = {60*ln(8/ratio + ratio/4)}
+.param wide = {120*3.14159265/(ratio + 1.393 + 0.667*ln(ratio + 1.444))}
+L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}
 .ends strap
 
 * STRAP LENGTHS AND WIDTHS (um)
 * As drawn on TopMetal1 by layout/spelna_core.py, which prints them. Each collector and
 * the next DC block meet outside the core where the collector coil lands, so the line
-* between them is two straps (cN, then inN+1 or cout). The four ground straps run from
-* the top edge to the decoupling bottom plates, which join the Metal4 plane. The emitter
+* between them is two straps (cN, then inN+1 or cout). Each ground strap runs from the top
+* edge to its stage's decoupling bottom plate, which no other path reaches. The emitter
 * straps of stages 3 and 4 are their whole return to ground.
 .param strap_rfin = 7.27 strap_rfin_w = 3.78 strap_rfout = 17.04 strap_rfout_w = 6.22
 .param strap_trap = 8.22 strap_ground = 13.6 strap_ground_w = 4
@@ -65,19 +66,24 @@ L1 a b {strap_scale*per_um*length}
 .param lb4 = 88.4p lc4 = 62.3p
 
 .subckt spelna rfin rfout vcc gnd en iref
-Xcore core_rfin core_rfout vcc core_gnd en iref
-+ b1in b1 e1 c1 vc1
-+ in2 b2in b2 e2 c2 vc2
-+ in3 b3in b3 e3 c3 vc3
-+ in4 b4in b4 e4 c4 vc4
+Xcore core_rfin core_rfout vcc gnd en iref
++ b1in b1_device e1_device c1_device vc1 gnd1
++ in2 b2in b2_device e2_device c2_device vc2 gnd2
++ in3 b3in b3_device e3_device c3_device vc3 gnd3
++ in4 b4in b4_device e4_device c4_device vc4 gnd4
 + cout trap spelna_core
 
-* PORTS AND GROUND RETURN
+* TRANSISTOR PATHS
+* Each configuration includes one definition of stage_paths: the resistance of each stage
+* transistor's drawn path to its pin where the wiring is judged, a plain joint elsewhere.
+Xpaths b1_device b1 e1_device e1 c1_device c1 b2_device b2 e2_device e2 c2_device c2
++ b3_device b3 e3_device e3 c3_device c3 b4_device b4 e4_device e4 c4_device c4 stage_paths
+
+* PORTS
+* The Metal4 plane meets the coils' ground along the core's top edge, so the core's gnd
+* pin is gnd itself.
 Xstrap_rfin rfin core_rfin strap length = {strap_rfin} width = {strap_rfin_w}
 Xstrap_rfout core_rfout rfout strap length = {strap_rfout} width = {strap_rfout_w}
-* The four ground straps are one inductor of a quarter of one strap's, because inductors
-* in parallel make a loop that leaves the operating point singular.
-Xstrap_ground core_gnd gnd strap length = {strap_ground/4} width = {strap_ground_w}
 
 * STAGE 1
 Xstrap_b1in b1in coil_b1in strap length = {strap_b1in} width = {strap_bin_w}
@@ -88,6 +94,7 @@ Xle1 coil_e1 gnd coil inductance = {le1}
 Xstrap_vc1 vc1 coil_vc1 strap length = {strap_vc1} width = {strap_vc_w}
 Xlc1 coil_vc1 coil_c1 coil inductance = {lc1}
 Xstrap_c1 coil_c1 c1 strap length = {strap_c1} width = {strap_c_w}
+Xstrap_gnd1 gnd1 gnd strap length = {strap_ground} width = {strap_ground_w}
 
 * STAGE 2
 Xstrap_in2 coil_c1 in2 strap length = {strap_in2} width = {strap_in2_w}
@@ -99,6 +106,7 @@ Xle2 coil_e2 gnd coil inductance = {le2}
 Xstrap_vc2 vc2 coil_vc2 strap length = {strap_vc2} width = {strap_vc_w}
 Xlc2 coil_vc2 coil_c2 coil inductance = {lc2}
 Xstrap_c2 coil_c2 c2 strap length = {strap_c2} width = {strap_c_w}
+Xstrap_gnd2 gnd2 gnd strap length = {strap_ground} width = {strap_ground_w}
 
 * TRAP
 Xstrap_trap trap coil_trap strap length = {strap_trap} width = {strap_trap_w}
@@ -113,6 +121,7 @@ Xstrap_e3 e3 gnd strap length = {strap_e3} width = {strap_e3_w}
 Xstrap_vc3 vc3 coil_vc3 strap length = {strap_vc3} width = {strap_vc_w}
 Xlc3 coil_vc3 coil_c3 coil inductance = {lc3}
 Xstrap_c3 coil_c3 c3 strap length = {strap_c3} width = {strap_c_w}
+Xstrap_gnd3 gnd3 gnd strap length = {strap_ground} width = {strap_ground_w}
 
 * STAGE 4
 Xstrap_in4 coil_c3 in4 strap length = {strap_in4} width = {strap_in4_w}
@@ -123,6 +132,7 @@ Xstrap_e4 e4 gnd strap length = {strap_e4} width = {strap_e4_w}
 Xstrap_vc4 vc4 coil_vc4 strap length = {strap_vc4} width = {strap_vc_w}
 Xlc4 coil_vc4 coil_c4 coil inductance = {lc4}
 Xstrap_c4 coil_c4 c4 strap length = {strap_c4} width = {strap_c_w}
+Xstrap_gnd4 gnd4 gnd strap length = {strap_ground} width = {strap_ground_w}
 
 * OUTPUT
 Xstrap_cout coil_c4 cout strap length = {strap_cout} width = {strap_cout_w}

@@ -19,6 +19,8 @@ the collector coil} 740 -180 0 0 0.2 0.2 {}
 T {0.46 pF, with R2
 about 12 ohm} 740 -30 0 0 0.2 0.2 {}
 T {COIL RETURN} 500 -300 0 0 0.35 0.35 {}
+T {to its own strap
+to the coils' ground} 680 -10 0 0 0.2 0.2 {}
 T {damps the collector coil
 below the band} 140 -290 0 0 0.2 0.2 {}
 N -440 0 -330 0 {lab=in}
@@ -39,8 +41,8 @@ N 560 -130 560 -100 {lab=vc}
 N 560 -100 560 -70 {lab=vc}
 N 560 -220 560 -190 {lab=vcc}
 N 560 -220 660 -220 {lab=vcc}
-N 560 -10 560 40 {lab=gnd}
-N 560 40 660 40 {lab=gnd}
+N 560 -10 560 40 {lab=ground}
+N 560 40 660 40 {lab=ground}
 N 120 -320 120 -100 {lab=c}
 N 120 -320 270 -320 {lab=c}
 N 330 -320 460 -320 {lab=vc}
@@ -53,7 +55,8 @@ C {iopin.sym} 220 -100 0 0 {name=p5 lab=c}
 C {iopin.sym} 380 -100 0 1 {name=p6 lab=vc}
 C {ipin.sym} -100 -140 0 0 {name=p7 lab=vbias}
 C {iopin.sym} 660 -220 0 0 {name=p8 lab=vcc}
-C {iopin.sym} 660 40 0 0 {name=p9 lab=gnd}
+C {iopin.sym} 660 40 0 0 {name=p9 lab=ground}
+C {iopin.sym} 660 100 0 0 {name=p10 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -300 0 3 1 {name=C1 model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 -70 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}

@@ -18,6 +18,8 @@ the collector coil} 740 -180 0 0 0.2 0.2 {}
 T {0.46 pF, with R2
 about 12 ohm} 740 -30 0 0 0.2 0.2 {}
 T {COIL RETURN} 500 -300 0 0 0.35 0.35 {}
+T {to its own strap
+to the coils' ground} 680 -10 0 0 0.2 0.2 {}
 N -440 0 -330 0 {lab=in}
 N -270 0 -200 0 {lab=bin}
 N -100 -140 0 -140 {lab=vbias}
@@ -36,8 +38,8 @@ N 560 -130 560 -100 {lab=vc}
 N 560 -100 560 -70 {lab=vc}
 N 560 -220 560 -190 {lab=vcc}
 N 560 -220 660 -220 {lab=vcc}
-N 560 -10 560 40 {lab=gnd}
-N 560 40 660 40 {lab=gnd}
+N 560 -10 560 40 {lab=ground}
+N 560 40 660 40 {lab=ground}
 C {ipin.sym} -440 0 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 0 0 0 {name=p2 lab=bin}
 C {iopin.sym} -40 0 0 1 {name=p3 lab=b}
@@ -46,7 +48,8 @@ C {iopin.sym} 220 -100 0 0 {name=p5 lab=c}
 C {iopin.sym} 380 -100 0 1 {name=p6 lab=vc}
 C {ipin.sym} -100 -140 0 0 {name=p7 lab=vbias}
 C {iopin.sym} 660 -220 0 0 {name=p8 lab=vcc}
-C {iopin.sym} 660 40 0 0 {name=p9 lab=gnd}
+C {iopin.sym} 660 40 0 0 {name=p9 lab=ground}
+C {iopin.sym} 660 100 0 0 {name=p10 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -300 0 3 1 {name=C1 model=cap_cmim w=4.54e-6 l=4.54e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 -70 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
