@@ -35,10 +35,10 @@ layout: build/spelna_core.spice build/spelna_core.gds build/spelna_core_paths.in
 
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.
+# Rows that are judged at other corners only are left out of the table and named below it.
 sim: $(BENCHES:%=sim-%)
 	@echo; echo "SPELNA at $(CORNER), extracted core (build/signoff/spelna.sim.BENCH/spec/table.md)"
-	@head -n 2 build/signoff/spelna.sim.tran94/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/spelna.sim.$$bench/spec/table.md; done
+	@python3 scripts/corner_table.py $(CORNER) signoff/spelna.toml $(BENCHES:%=build/signoff/spelna.sim.%/spec/table.md)
 
 sim-%: layout
 	@echo "simulating $* at $(CORNER)"
@@ -217,11 +217,11 @@ sizing:
 build/extracted/spelna_core.spice: build/spelna_core.gds build/spelna_core.spice signoff/spelna_wiring.toml
 	signoff extract signoff/spelna_wiring.toml spelna_core
 
-tuning: build/extracted/spelna_core.spice
+tuning: build/extracted/spelna_core.spice build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --out build/tuning --extracted build/extracted/spelna_core.spice --vary coils \
 	  --quick --robust --generations 6 --population 12 --jobs 7 --spread 0.08
 
-tuning-report: build/extracted/spelna_core.spice
+tuning-report: build/extracted/spelna_core.spice build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted build/extracted/spelna_core.spice \
 	  --vary coils --jobs 7
 

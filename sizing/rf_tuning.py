@@ -44,6 +44,11 @@ LIMITS = {"lb1": (20, 200), "le1": (2, 60), "lc1": (10, 150), "lb2": (5, 150), "
 
 STAGE_CURRENTS_MA = [3.0, 3.0, 4.0, 4.0]
 
+# The stage transistors' drawn paths go with the resistance-extracted core, which ties each
+# npn13G2 to its port node, and are left out with the schematic leaves.
+PATHS = {"extracted": ROOT / "build" / "spelna_core_paths.inc", "schematic": ROOT / "spice" / "stage_paths_joined.inc"}
+PATHS_USED = PATHS["schematic"]
+
 HEADER = """SPELNA tuning run
 .lib {kit}/models/cornerMOSlv.lib {mos}
 .lib {kit}/models/cornerMOShv.lib {mos}
@@ -57,6 +62,7 @@ HEADER = """SPELNA tuning run
 .include lna_stage_nm.spice
 .include lna_stage_gain.spice
 .include lna_bias.spice
+.include {paths}
 .include spelna.sp
 .include {benches}/supply.inc
 .param iref_c = 50p
@@ -210,7 +216,7 @@ class Design:
 
 
 def header(corner):
-    return HEADER.format(kit=KIT, benches=ROOT / "benches", **{**CORNERS, **CROSSINGS}[corner])
+    return HEADER.format(kit=KIT, benches=ROOT / "benches", paths=PATHS_USED, **{**CORNERS, **CROSSINGS}[corner])
 
 
 def stage_currents(folder, corner):
@@ -463,10 +469,13 @@ def main():
     parser.add_argument("--robust", action="store_true",
                         help="also hold S21 at ss_bcs and with the straps at half their estimate at slow_hot")
     args = parser.parse_args()
-    global SWEEPS
+    global SWEEPS, PATHS_USED
     SWEEPS = 1 if args.quick else 4
     if args.extracted:
         TARGETS.update(slow_hot=16.3, tt=20.3)
+        PATHS_USED = PATHS["extracted"]
+        if not PATHS_USED.is_file():
+            sys.exit(f"{PATHS_USED} is missing; run make layout first")
     if args.robust:
         TARGETS.update(robust=15.3)
 

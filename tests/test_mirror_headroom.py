@@ -100,7 +100,7 @@ def test_continuation_lines_are_joined():
 def test_bench_nodes():
     ports, groups = case()
     ports = bench_ports(ports)
-    assert (ports["vcc"], ports["gnd"], ports["iref"], ports["vc1"]) == ("vcc", "xdut.core_gnd", "iref", "xdut.vc1")
+    assert (ports["vcc"], ports["gnd"], ports["iref"], ports["vc1"]) == ("vcc", "0", "iref", "xdut.vc1")
     assert headroom.voltage("vcc__label23xt2", ports) == "v(xdut.xcore.vcc__label23xt2)"
     assert headroom.voltage("vc3", ports) == "v(xdut.vc3)"
     assert headroom.device_value("x3", "vdss") == "@n.xdut.xcore.x3.nsg13_lv_pmos[vdss]"

@@ -16,7 +16,7 @@ STAGES = range(1, 5)
 BUDGETS = {}
 for stage in STAGES:
     BUDGETS.update({f"e{stage}": 0.5, f"b{stage}": 1.5, f"c{stage}": 1.5, f"b{stage}in": 0.5,
-                    f"vc{stage}": 0.5, f"vc{stage}_ground": 0.5, f"ground{stage}": 0.5})
+                    f"vc{stage}": 0.5, f"gnd{stage}": 0.5})
 BUDGETS.update({"rfin": 0.5, "in2": 0.5, "in3": 0.5, "in4": 0.5, "cout": 0.5, "rfout": 0.5, "trap": 0.5,
                 "b3in_trap": 0.5})
 DC_PATHS = ["mirror"] + [f"{name}{stage}" for stage in STAGES

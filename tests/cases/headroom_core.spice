@@ -1,5 +1,5 @@
 * spelna_core cut down to a few devices of each bias group, with its nets split into wiring pieces
-.subckt spelna_core rfin rfout vcc gnd en iref b1in b1 e1 c1 vc1 in2 b2in b2 e2 c2 vc2 in3 b3in b3 e3 c3 vc3 in4 b4in b4 e4 c4 vc4 cout trap
+.subckt spelna_core rfin rfout vcc gnd en iref b1in b1 e1 c1 vc1 gnd1 in2 b2in b2 e2 c2 vc2 gnd2 in3 b3in b3 e3 c3 vc3 gnd3 in4 b4in b4 e4 c4 vc4 gnd4 cout trap
 Rw0 vcc vcc__label23xt0 0.2
 Rw1 vcc__label23xt0 vcc__label23xt1 1.5
 Rw2 iref iref__label25xt0 0.3
