@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import sys
@@ -12,12 +13,17 @@ BAND = 0.02
 LEAST_CURRENT = 0.1e-3
 LEAST_SWING = 0.1
 
-# The settled value is the current at the end of each en-high window, and it counts only
-# when the current stayed within STILL of it over the last TAIL of that window. A bias
-# node behind a large filter resistor can creep for microseconds, and the end of a short
-# window would then be taken for the settled value.
-TAIL = 200e-9
-STILL = 0.001
+# SETTLED VALUE
+# A bias node behind a large filter resistor creeps for microseconds after a wake-up, so the
+# current at the end of a window is not its settled value. We fit one exponential through the
+# current's averages over the three thirds of the last TAIL of the window, and take its asymptote
+# as the settled value. Averages keep a single sample, such as one taken as en begins to fall,
+# from moving the asymptote. It counts only when every sample of that TAIL lies within FIT of the
+# exponential, the one fitted to the last half TAIL reaches the same asymptote within FIT, and the
+# asymptote lies within STILL of the last sample.
+TAIL = 400e-9
+FIT = 0.0005
+STILL = 0.005
 
 # A window ends at its last sample with en still within HIGH of its high level, because
 # the currents begin to fall before en reaches the half-swing point of its falling edge.
@@ -46,6 +52,44 @@ def settling_time(time, current, edge, final):
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     moment = time[last] + fraction * (time[last + 1] - time[last])
     return max(moment - edge, 0.0)
+
+
+def mean(time, current, start, end):
+    """Time average of current from start to end, interpolated at both ends."""
+    inside = (time > start) & (time < end)
+    moments = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(moments, time, current)
+    return np.sum((values[1:] + values[:-1]) / 2 * np.diff(moments)) / (end - start)
+
+
+def exponential(time, current, stop, span):
+    """Asymptote and ratio a span of the exponential whose averages over the last three spans
+    before stop match the current's. A tail that does not decay gives its last average."""
+    first, middle, last = (mean(time, current, stop - (3 - k) * span, stop - (2 - k) * span) for k in range(3))
+    early, late = middle - first, last - middle
+    if early != 0 and 0 < late / early < 1:
+        ratio = late / early
+        return last + late * ratio / (1 - ratio), ratio, last
+    return last, 0.0, last
+
+
+def settled_value(time, current, stop):
+    """Asymptote of the exponential fitted to the last TAIL of a window, and how far the tail
+    strays from it, both relative to the asymptote."""
+    span = TAIL / 3
+    final, ratio, last = exponential(time, current, stop, span)
+    tail = time >= stop - TAIL
+    if ratio:
+        # The exponential final + scale * ratio ** ((t - stop) / span) averages last over the last span.
+        scale = (last - final) * math.log(ratio) / (1 - 1 / ratio)
+        fitted = final + scale * ratio ** ((time[tail] - stop) / span)
+    else:
+        fitted = final
+    # Fit the last half TAIL as well, because a fast and a slow term together can pass
+    # for one exponential over three spans.
+    late_final = exponential(time, current, stop, span / 2)[0]
+    misfit = max(np.abs(current[tail] - fitted).max(), abs(late_final - final)) / abs(final)
+    return final, misfit
 
 
 def measure(path, stages=STAGES):
@@ -78,19 +122,26 @@ def measure(path, stages=STAGES):
                 f"shorter than the {TAIL * 1e9:g} ns tail that shows a current settled")
         for stage in stages:
             current = data[stage][span]
-            final = current[-1]
-            if abs(final) < LEAST_CURRENT:
+            last = current[-1]
+            if abs(last) < LEAST_CURRENT:
                 raise MeasureError(
-                    f"{path}: {stage} ends at {final * 1e3:.4g} mA after the edge at {edge * 1e9:.4g} ns; "
+                    f"{path}: {stage} ends at {last * 1e3:.4g} mA after the edge at {edge * 1e9:.4g} ns; "
                     f"the stage did not turn on (least {LEAST_CURRENT * 1e3:g} mA)")
-            tail = current[time[span] >= stop - TAIL]
-            before = np.interp(stop - TAIL, time[span], current)
-            moved = max(np.abs(tail - final).max(), abs(before - final)) / abs(final)
-            if moved > STILL:
+            final, misfit = settled_value(time[span], current, stop)
+            recent = current[time[span] >= stop - TAIL / 2]
+            before = np.interp(stop - TAIL / 2, time[span], current)
+            moved = max(np.abs(recent - last).max(), abs(before - last)) / abs(last)
+            where = (f"{stage} still moves {moved * 100:.3g}% over the last {TAIL / 2 * 1e9:g} ns of the window "
+                     f"after the edge at {edge * 1e9:.4g} ns")
+            if misfit > FIT:
                 raise MeasureError(
-                    f"{path}: {stage} still moves {moved * 100:.3g}% over the last {TAIL * 1e9:g} ns of the "
-                    f"window after the edge at {edge * 1e9:.4g} ns (at most {STILL * 100:g}%), "
-                    f"so the window does not show its settled value")
+                    f"{path}: {where}, and strays {misfit * 100:.3g}% from one settling exponential over the "
+                    f"last {TAIL * 1e9:g} ns (at most {FIT * 100:g}%), so the window does not show its settled value")
+            away = abs(final - last) / abs(final)
+            if away > STILL:
+                raise MeasureError(
+                    f"{path}: {where}, and its tail settles {away * 100:.3g}% away from the last sample "
+                    f"(at most {STILL * 100:g}%), so the window does not show its settled value")
             settle = settling_time(time[span], current, edge, final)
             results.append((settle, number, edge, stage))
     return results

@@ -156,13 +156,66 @@ def test_still_moving_in_either_window(tmp_path, edge):
 
 
 def test_tail_at_the_limit(tmp_path):
-    # A 2% term of 1 us moves 0.16% over the last 200 ns and fails, half of it passes.
+    # A 2% term of 1 us is still 0.74% short at the end of the 1 us window and fails. Half of
+    # it is 0.37% short there, passes, and is read against where its tail settles.
     taus = [(20e-9,) * 4, (20e-9,) * 4]
     path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, tails=[(0.02, 1e-6)] * 2)
-    fails(path, "still moves 0.16")
+    fails(path, "settles 0.736% away")
     path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus, tails=[(0.01, 1e-6)] * 2)
     result, figures = run(path)
     assert result.returncode == 0, result.stderr
+    answer = passage_ns(lambda t: np.exp(-t / 20e-9) + 0.01 * np.exp(-t / 1e-6))
+    assert figures["settle_ns"] == pytest.approx(answer, abs=TOLERANCE * 1e9)
+
+
+def passage_ns(error):
+    """Time at which a decaying relative error falls to the 2% band, by bisection."""
+    low, high = 0.0, 10e-6
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > 0.02 else (low, middle)
+    return low * 1e9
+
+
+def test_tail_of_finding_37(tmp_path):
+    # Design review, finding 37: at slow_cold the currents come in from above with a 100 ns
+    # term and keep a 1.3% term of 2.2 us behind it. Against its settled value the current
+    # enters the band 302.8 ns after the edge. Read against the current at the end of the
+    # bench's old 800 ns window it enters 70 ns early, and that window is now refused. Against
+    # the end of the bench's 3 us window it still enters early, and the fitted tail reads right.
+    taus = [(100e-9,) * 4, (20e-9,) * 4]
+    tails = [(-0.0129, 2.2e-6), None]
+    answer = passage_ns(lambda t: 0.181 * np.exp(-t / 100e-9) + 0.0129 * np.exp(-t / 2.2e-6))
+    assert answer == pytest.approx(302.8, abs=0.1)
+
+    short = wakeup(tmp_path / "short.txt", (100e-9, 950e-9), (900e-9,), 1750e-9, taus,
+                   overshoot=-1.181, tails=tails)
+    assert old_settling_ns(short, 100e-9, 900e-9) == pytest.approx(answer - 70, abs=1)
+    fails(short, "ic1 still moves")
+    fails(short, "does not show its settled value")
+
+    path = wakeup(tmp_path / "wakeup.txt", (100e-9, 3150e-9), (3100e-9,), 6250e-9, taus,
+                  overshoot=-1.181, tails=tails)
+    assert old_settling_ns(path, 100e-9, 3100e-9) < answer - 10
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_long_ns"] == pytest.approx(answer, abs=TOLERANCE * 1e9)
+    assert figures["settle_ns"] == pytest.approx(answer, abs=TOLERANCE * 1e9)
+    assert figures["settle_short_ns"] == pytest.approx(20 * math.log(0.181 / 0.02), abs=TOLERANCE * 1e9)
+
+
+def test_drift_is_not_settled(tmp_path):
+    # ic2 climbs 0.3% in a straight line over the last 400 ns of the first window. A line
+    # has no asymptote, so no settled value can be read.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    path = wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, STOP, taus)
+    table = np.loadtxt(path, skiprows=1)
+    time = table[:, 0]
+    ramp = (time > FALLS[0] - 400e-9) & (time <= FALLS[0] + 25e-12)
+    table[ramp, 3] *= 1 + 0.003 * (time[ramp] - (FALLS[0] - 400e-9)) / 400e-9
+    np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    fails(path, "ic2 still moves 0.15")
+    fails(path, "strays")
 
 
 def test_bump_in_the_tail(tmp_path):
@@ -325,7 +378,7 @@ def test_stage_never_on(tmp_path):
 
 def test_window_shorter_than_the_tail(tmp_path):
     taus = [(20e-9,) * 4, (20e-9,) * 4]
-    fails(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, EDGES[1] + 150e-9, taus), "shorter than the 200 ns tail")
+    fails(wakeup(tmp_path / "wakeup.txt", EDGES, FALLS, EDGES[1] + 350e-9, taus), "shorter than the 400 ns tail")
 
 
 def test_no_sample_after_edge(tmp_path):
