@@ -56,7 +56,7 @@ LOGIC_PMOS = [
     ("pulse_p1", 1, 0.13, "charge_b", "en_on", "vcc"),
     ("pulse_p2", 1, 0.13, "charge_b", "late_b", "vcc"),
     ("charge_p", 1, 0.13, "charge", "charge_b", "vcc"),
-    ("switch_p", 8, 0.13, "iref", "charge_b", "gate"),
+    ("switch_p", 16, 0.13, "iref", "charge_b", "gate"),
 ]
 LOGIC_NMOS = [
     ("clamp1", 1, 0.13, "vb1", "en_b", "gnd"),
@@ -71,7 +71,7 @@ LOGIC_NMOS = [
     ("pulse_n1", 1, 0.13, "charge_b", "en_on", "pulse_mid"),
     ("pulse_n2", 1, 0.13, "pulse_mid", "late_b", "gnd"),
     ("charge_n", 0.5, 0.13, "charge", "charge_b", "gnd"),
-    ("switch_n", 4, 0.13, "iref", "charge", "gate"),
+    ("switch_n", 8, 0.13, "iref", "charge", "gate"),
 ]
 
 # DC CURRENTS

@@ -10,8 +10,8 @@ ng = 2, diode-connected
 at iref} 40 -60 0 0 0.2 0.2 {}
 T {REFERENCE FILTER} 520 -470 0 0 0.35 0.35 {}
 T {about 140 kohm} 500 -80 0 0 0.2 0.2 {}
-T {transmission gate across Rfilter, 4/8 um
-so the gate line follows iref in tens of ns} 640 -420 0 0 0.2 0.2 {}
+T {transmission gate across Rfilter, 8/16 um,
+wide enough to be well on at slow_cold} 640 -420 0 0 0.2 0.2 {}
 T {4 pF. With the mirror gates,
 a corner of 120 kHz at tt} 1140 -440 0 0 0.2 0.2 {}
 T {M1, 6 units, 0.3 mA} 1690 -215 0 0 0.2 0.2 {}
@@ -343,11 +343,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 180 -190 0 0 {name=M0[1:0] model=sg13_lv_pmos spi
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -240 0 1 {name=l1 lab=vcc}
 C {sg13g2_pr/rppd.sym} 560 -200 2 0 {name=Rfilter model=rppd w=5e-07 l=0.000269 b=0 m=1 body=gnd spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 2 1 {name=Mswitch_n model=sg13_lv_nmos spiceprefix=X w=4e-06 l=1.3e-07 ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -200 2 1 {name=Mswitch_n model=sg13_lv_nmos spiceprefix=X w=8e-06 l=1.3e-07 ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -200 0 0 {name=l2 lab=charge}
 C {lab_pin.sym} 790 -260 0 1 {name=l3 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=Mswitch_p model=sg13_lv_pmos spiceprefix=X w=8e-06 l=1.3e-07 ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=Mswitch_p model=sg13_lv_pmos spiceprefix=X w=1.6e-05 l=1.3e-07 ng=1 m=1 as=5.44e-12 ad=5.44e-12 ps=3.268e-05 pd=3.268e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 -200 0 0 {name=l4 lab=charge_b}
 C {lab_pin.sym} 1050 -260 0 1 {name=l5 lab=vcc}
