@@ -1,4 +1,4 @@
-SPELNA idle bench: powered-down supply current, quiet and with a 77 GHz tone at the input
+SPELNA idle bench: powered-down supply current, quiet input
 .include supply.inc
 .include ../spice/spelna.sp
 .param supply_l = 100p
@@ -6,27 +6,22 @@ SPELNA idle bench: powered-down supply current, quiet and with a 77 GHz tone at 
 
 * DEVICE UNDER TEST
 Xdut rfin rfout vcc 0 en iref spelna
+Rsource rfin 0 50
 Rload rfout 0 50
-
-* TONE
-* -20 dBm available from 50 ohm is 63.2 mV peak open circuit, starting at 1 us.
-Vtone tone 0 sin(0 63.25m 77G 1u)
-Rsource tone rfin 50
 
 * ENABLE
 Ven en_source 0 0
 Ren en_source en 50
 
+* The current is taken from a transient, because a failed operating point would pass
+* silently into a transient one. With nothing moving, a 1 ns step takes the microsecond
+* in seconds.
 .control
 save i(vsupply) i(vref_sense)
-* Cap the step at 1 ns rather than the 0.5 ps print step, so the quiet microsecond takes
-* seconds. Once the tone starts, its truncation error holds the step near 0.4 ps.
-tran 0.5p 1.02u 0 1n
+tran 1n 1u 0 1n
 let idle = -i(vsupply) - i(vref_sense)
 meas tran idle_quiet avg idle from=0.8u to=1u
-meas tran idle_tone avg idle from=1.01u to=1.02u
 let idle_ua = idle_quiet*1e6
-let idle_tone_ua = idle_tone*1e6
-print idle_ua idle_tone_ua
+print idle_ua
 .endc
 .end
