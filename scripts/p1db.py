@@ -9,7 +9,7 @@ from tone import MeasureError, fit_tone, read_columns  # noqa: E402
 
 FREQUENCY = 77e9
 PERIODS = 20
-EARLIEST = 6e-9
+EARLIEST = 1.2e-9
 LOAD = 50.0
 LEAST_POWERS = 4
 NAME = re.compile(r"p1db_m(\d+)\.txt")

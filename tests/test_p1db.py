@@ -15,6 +15,9 @@ from tone import MeasureError, fit_tone  # noqa: E402
 FREQUENCY = 77e9
 PERIOD = 1 / FREQUENCY
 POWERS = (-35, -30, -25, -20)
+EARLIEST = 1.2e-9
+STOP = 1.5e-9
+LONG_STOP = 6.3e-9
 
 
 def run(*arguments, environment=None):
@@ -26,7 +29,7 @@ def amplitude_for(power_dbm, gain_db):
     return math.sqrt(2 * 50 * output_watts)
 
 
-def record(amplitude, start=5.9e-9, stop=6.3e-9, seed=1, before=None, change=None):
+def record(amplitude, start=1.2e-9, stop=STOP, seed=1, before=None, change=None):
     """Time and rfout of a 77 GHz tone with harmonics, offset and uneven steps.
 
     before: another amplitude that holds until change (seconds), to test the fit window.
@@ -34,7 +37,7 @@ def record(amplitude, start=5.9e-9, stop=6.3e-9, seed=1, before=None, change=Non
     generator = np.random.default_rng(seed)
     steps = PERIOD / 50 * generator.uniform(0.5, 1.5, size=int(2 * (stop - start) / PERIOD * 50))
     time = start + np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time <= stop]
+    time = np.append(time[time < stop], stop)
     fundamental = np.full_like(time, amplitude)
     if before is not None:
         fundamental[time < change] = before
@@ -56,6 +59,15 @@ def write_powers(folder, gains, **options):
     return folder
 
 
+def write_bench_powers(folder, gains):
+    """The three low powers stop at 1.5 ns and -20 dBm at 6.3 ns, as the capacitance bench runs them."""
+    for power, gain in zip(POWERS, gains):
+        start, stop = (1.2e-9, STOP) if power < -20 else (5.9e-9, LONG_STOP)
+        time, value = record(amplitude_for(power, gain), start=start, stop=stop, seed=-power)
+        write_record(folder / f"p1db_m{-power}.txt", time, value)
+    return folder
+
+
 def interpolate(low, high, gain_low, gain_high, target):
     return low + (high - low) * (gain_low - target) / (gain_low - gain_high)
 
@@ -64,21 +76,22 @@ def interpolate(low, high, gain_low, gain_high, target):
 
 def test_fit_rejects_harmonics_and_offset():
     time, value = record(0.123)
-    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
+    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=EARLIEST)
     assert amplitude == pytest.approx(0.123, rel=1e-4)
 
 
 def test_fit_uses_last_twenty_periods():
-    change = 6.3e-9 - 20 * PERIOD
+    # The change comes a sample step before the window, so that no interpolated sample straddles it.
+    change = STOP - 20.05 * PERIOD
     time, value = record(0.05, before=0.5, change=change)
-    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
+    amplitude, _, _ = fit_tone(time, value, FREQUENCY, 20, earliest=EARLIEST)
     assert amplitude == pytest.approx(0.05, rel=1e-3)
 
 
-def test_fit_window_must_follow_6_ns():
-    time, value = record(0.1, stop=6.2e-9)
+def test_fit_window_must_follow_earliest():
+    time, value = record(0.1, stop=1.45e-9)
     with pytest.raises(MeasureError, match="need it to reach"):
-        fit_tone(time, value, FREQUENCY, 20, earliest=6e-9)
+        fit_tone(time, value, FREQUENCY, 20, earliest=EARLIEST)
 
 
 # KNOWN ANSWERS
@@ -108,6 +121,27 @@ def test_expansion_then_compression(tmp_path):
     assert figures["ip1db_77_dbm"] == pytest.approx(interpolate(-25, -20, 20.5, 18.5, 19.0), abs=0.02)
 
 
+def test_bench_stop_times(tmp_path):
+    gains = (22.0, 21.8, 21.2, 19.0)
+    result, figures = run(write_bench_powers(tmp_path, gains))
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_77_db"] == pytest.approx(22.0, abs=0.01)
+    assert figures["ip1db_77_dbm"] == pytest.approx(interpolate(-25, -20, 21.2, 19.0, 21.0), abs=0.02)
+
+
+def test_long_record_fits_its_own_end(tmp_path):
+    # A 6.3 ns record whose tone changes before its last twenty periods gives the later tone.
+    gains = (22.0, 21.8, 21.2, 19.0)
+    write_bench_powers(tmp_path, gains)
+    change = LONG_STOP - 20 * PERIOD
+    time, value = record(amplitude_for(-20, 19.0), start=5.9e-9, stop=LONG_STOP, seed=20,
+                         before=amplitude_for(-20, 22.0), change=change)
+    write_record(tmp_path / "p1db_m20.txt", time, value)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["ip1db_77_dbm"] == pytest.approx(interpolate(-25, -20, 21.2, 19.0, 21.0), abs=0.02)
+
+
 def test_expansion_is_not_compression(tmp_path):
     gains = (20.0, 20.5, 21.0, 21.5)
     result, figures = run(write_powers(tmp_path, gains))
@@ -128,7 +162,7 @@ def test_flat_gain_gives_lower_bound(tmp_path):
 def test_startup_before_window_is_ignored(tmp_path):
     # A large start-up tone up to 21 periods before the end must not enter the fit.
     gains = (22.0, 21.8, 21.2, 19.0)
-    change = 6.3e-9 - 20 * PERIOD
+    change = STOP - 20 * PERIOD
     for power, gain in zip(POWERS, gains):
         time, value = record(amplitude_for(power, gain), before=1.0, change=change, seed=-power)
         write_record(tmp_path / f"p1db_m{-power}.txt", time, value)
@@ -193,7 +227,7 @@ def test_nan(tmp_path):
 
 def test_short_record(tmp_path):
     write_powers(tmp_path, (22.0, 21.8, 21.2, 19.0))
-    time, value = record(0.1, stop=6.2e-9)
+    time, value = record(0.1, stop=1.45e-9)
     write_record(tmp_path / "p1db_m20.txt", time, value)
     fails(tmp_path, "p1db_m20.txt: record ends at")
 
