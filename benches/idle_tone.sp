@@ -21,9 +21,11 @@ Ren en_source en 50
 save i(vsupply) i(vref_sense)
 * Cap the step at 1 ns rather than the 0.5 ps print step, so the quiet microsecond takes
 * seconds. Once the tone starts, its truncation error holds the step near 0.4 ps.
-tran 0.5p 1.02u 0 1n
+* At fast_cold and 85 C the current settles 4 ns into the tone, where the averages over
+* each 2 ns up to 20 ns agree within 0.001 uA, so the run ends after 6 ns of tone.
+tran 0.5p 1.006u 0 1n
 let idle = -i(vsupply) - i(vref_sense)
-meas tran idle_tone avg idle from=1.01u to=1.02u
+meas tran idle_tone avg idle from=1.004u to=1.006u
 let idle_tone_ua = idle_tone*1e6
 print idle_tone_ua
 .endc
