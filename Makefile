@@ -1,6 +1,6 @@
 CELLS := lna_stage_nm lna_stage_gain lna_bias
 NETLISTS := $(CELLS:%=build/%.spice)
-BENCHES := tran94 sparam noise p1db wakeup idle mirror model
+BENCHES := tran94 sparam noise p1db wakeup idle idle_tone mirror model
 CORNER ?= tt
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
