@@ -105,20 +105,23 @@ rows also run the parallel form of the same coil, which keeps the DC resistance.
 
 The kit's extraction gives no inductance, so every strap from a device or plate to its
 core pin is a series inductor in ``spice/spelna.sp``, of its drawn length and width.
-The inductance an um is the microstrip formula for W/d below 1 (Pozar, Microwave
-Engineering, section 3.8) at a height of 9.7 um, with L = Z0/c. It gives 0.55 pH an
-um for 5 um, 0.65 pH for the 3 um straps and 0.43 pH for the 9.3 um emitter straps of
-stages 1 and 2. For the 2 um Metal3 straps of the first drawing, the self-inductance
-of a straight bar of that section (Grover, Inductance Calculations, the formula for a
-bar of rectangular cross section) gave 0.53 pH an um over 10 um, so one rule serves.
-Besides the straps from each device to its pin, three kinds of line are straps:
+Each strap is TopMetal1 1.83 um over the Metal4 plane (technology LEF: Metal4 at 3.88
+um, 0.45 um thick, TopMetal1 at 6.16 um), and its inductance an um is the microstrip
+formula for its W/d at that height (Pozar, Microwave Engineering, section 3.8), with L
+= Z0/c in air. It gives 0.33 pH an um for the 3 um straps, 0.28 pH for 4 um and 0.16
+pH for the 9.3 um emitter straps of stages 1 and 2. Until the plane reached the top
+edge the rule took a height of 9.7 um (0.55 to 0.65 pH an um), which the self-inductance
+of a straight bar (Grover, Inductance Calculations) had matched. Besides the straps
+from each device to its pin, three kinds of line are straps:
 
 - the line from each collector to the next DC block, which is the collector strap to
   the c pin and then the in strap (or cout) from the same coil terminal to the block,
-- the ground return between the core's Metal4 plane and the coils' ground, which is
-  the four gnd straps in parallel (one inductor of a quarter of one strap's, because
-  inductors in parallel leave the operating point singular),
+- the return of each stage's decoupling capacitor, its own strap from the bottom
+  plate to its gnd pin,
 - the emitter returns of stages 3 and 4, which take the strap model with no loss.
+
+The coils were tuned with the 9.7 um rule and one shared ground inductor, and have not
+been retuned for the rule above (see All of the wiring counted).
 
 Each coil is the tuned inductance less the straps at its ends, and Lb1 also takes up
 the rfin strap.
@@ -252,8 +255,9 @@ When en rises, the switches close and M1 to M4 go from their linear region into
 saturation. That moves charge onto the gate line, which sits 36 mV from its settled
 value 5 ns after the edge at slow_cold, and iref also moves by a few millivolts as the
 supply drops. The same edge starts a one-shot (193 kohm rppd, 1.7 pF delay and minimum
-sg13_lv gates) that closes a transmission gate across the filter resistor for 200 to
-310 ns, so the gate line and iref settle together through M0 in tens of nanoseconds.
+sg13_lv gates) that closes a transmission gate across the filter resistor (8 um nMOS
+and 16 um pMOS, L = 0.13 um) for 200 to 310 ns, so the gate line and iref settle
+together through M0 in tens of nanoseconds.
 The wake-up rests on the pulse lasting longer than about 100 ns, and on no capacitance
 ratio. We ran copies of the previous 3 us wakeup deck at slow_cold with smaller delay
 capacitors (the first of them is also the source of the 36 mV above). A 177 ns pulse
@@ -375,14 +379,30 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
      - ic3, short
 
 Each figure is the time from the 50% point of the en edge until every collector
-current stays within 2% of its settled value. The wakeup bench holds en high for
-800 ns after each edge. ``scripts/settle.py`` takes the settled value at the last
-sample of each window with en still at its high level, and fails the run when a
-current moves by more than 0.1% over the last 200 ns there. On the schematic the
-one-shot lasts 251 ns at tt, 306 ns at slow_hot, 298 ns at slow_cold, 203 ns at
-fast_cold, 207 ns at ss_bcs, 301 ns at ff_wcs and 210 ns at ff_hot (read from the
-gate drive of the transmission gate in a copy of the previous wakeup deck that also
-saves that node, at the half-swing crossings).
+current stays within 2% of its settled value. The wakeup bench holds en high for 3 us
+after each edge, with steps of at most 0.5 ns. ``scripts/settle.py`` fits one
+exponential to each current's averages over the three thirds of the last 400 ns of a
+window and judges the current against where that exponential ends up. A run fails
+when a sample strays more than 0.05% from the fit, when the last 200 ns alone fit to
+another value, or when that value lies more than 0.5% from the last sample. The tail
+left after the one-shot has a time constant near 2.2 us and lies within 0.13% of the
+settled value at the end of each window. On the schematic the one-shot lasts 251 ns
+at tt, 306 ns at slow_hot, 298 ns at slow_cold, 203 ns at fast_cold, 207 ns at
+ss_bcs, 301 ns at ff_wcs and 210 ns at ff_hot (read from the gate drive of the
+transmission gate in a copy of an earlier wakeup deck that also saves that node, at
+the half-swing crossings).
+
+Until this method, the script took the settled value at the end of an 800 ns window
+and accepted a current still moving 0.1% over its last 200 ns. Judged against the
+fitted end point, the core with a 4/8 um transmission gate settled in 305.3 ns at
+slow_cold (307.8 ns with resistance), because the gate is barely on there and the gate
+line followed iref through it with a time constant near 100 ns. Lengthening the
+one-shot does not help, since the 2% crossing falls inside the pulse. On copies of the
+extracted netlist at slow_cold, a gate twice as wide gave 187.3 ns and four times as
+wide 124.0 ns. We drew it twice as wide, the first attempt, which gives 157.3 ns at
+slow_cold (153.5 ns with resistance, ``signoff sim`` of the wakeup bench). At
+slow_cold with resistance the mirror keeps 31.4 mV of headroom and the stage currents
+stay at 0.97 to 0.99 of PTAT.
 
 The idle bench at 85 C gives 0.065 uA at tt, 0.018 uA at slow_hot and slow_cold and
 0.249 uA at fast_cold with a quiet input, and 0.070, 0.019 and 0.250 uA with the
@@ -630,7 +650,7 @@ LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by 
 three leaf netlists) and the wiring table ``build/spelna_core_wiring.txt``. The device
 sizes sit together at the top of the script and follow the leaf netlists. Every
 length is drawn on the kit's 5 nm grid. The stages and the RF path are drawn first
-and the bias cell last. The core is 206.1 um by 246.7 um (50846 um2).
+and the bias cell last. The core is 206.1 um by 250.7 um (51670 um2).
 
 .. image:: spelna_core_layout.png
 
@@ -649,9 +669,10 @@ these rules:
   device, the emitter over it and the collector at its right. The emitter plate is
   wider than the device's Metal2 on Metal3 to Metal5, because an emitter array is
   limited by the device's own emitter metal.
-- Each bottom plate (DC blocks, trap, output block) reaches its TopMetal1 strap
-  through a TopVia1 array beside its capacitor, and each decoupling capacitor's bottom
-  plate reaches the Metal4 plane through a Via4 array along its lower edge.
+- Each bottom plate (DC blocks, trap, output block, decoupling capacitors) reaches
+  its TopMetal1 strap through a TopVia1 array beside its capacitor.
+- A Metal4 ground plane covers the core up to its top edge, under every strap, and is
+  cleared 0.6 um around every other net's Metal4.
 - vcc is a TopMetal1 bus 8 um wide from the pin on the left edge, under the four
   collector rsil. The mirror has a TopMetal1 line of its own from the same pin, over
   its source track, with a stack from each source riser.
@@ -664,9 +685,10 @@ gnd strap. Each collector and the next DC block meet outside the core, where the
 collector coil lands, so the line between them is two straps that ``spice/spelna.sp``
 models. The trap capacitor of stage 3 sits between b3in and b3, its top plate bridged
 to the b3in strap on TopMetal1. Each collector decoupling capacitor lies under its vc
-pin, reaching under the next stage. The gnd strap of each stage lands on a tab of that
-capacitor's bottom plate, and the bottom plates join the Metal4 plane, so the four gnd
-straps are the ground return between the plane and the coils' ground.
+pin, reaching under the next stage. The ground strap of each stage lands on a tab of
+that capacitor's bottom plate, which is a net of its own (gnd1 to gnd4), so each
+stage's decoupling returns to the coils' ground through its own strap. The plane has
+its own pin on Metal4 at the top edge.
 
 .. list-table:: Core pins
    :header-rows: 1
@@ -674,9 +696,12 @@ straps are the ground return between the plane and the coils' ground.
    * - Pins
      - Edge
      - Metal
-   * - b1in b1 e1 c1 vc1 gnd, in2 b2in b2 e2 c2 vc2 gnd, in3 b3in trap b3 e3 c3 vc3 gnd, in4 b4in b4 e4 c4 vc4 gnd, cout
+   * - b1in b1 e1 c1 vc1 gnd1, in2 b2in b2 e2 c2 vc2 gnd2, in3 b3in trap b3 e3 c3 vc3 gnd3, in4 b4in b4 e4 c4 vc4 gnd4, cout
      - top, left to right
      - TopMetal1
+   * - gnd
+     - top
+     - Metal4
    * - rfin, vcc
      - left
      - TopMetal1
@@ -783,6 +808,109 @@ under any wire wider than 1.4 um, and fails when a path is missing from the tabl
 budgets are typed into the test, apart from the script's.
 
 .. include:: spelna_core_wiring.rst
+
+All of the wiring counted
+-------------------------
+
+The resistance-extracted netlist ties every npn13G2 to its net's port node
+(``Xstage3_XQ1 c3 b3 e3 gnd npn13g2 nx=4``), while MOSFETs and resistors keep their
+terminal nodes. So the wiring from a stage transistor's Metal1 base and collector bars
+and its Metal2 emitter to its pin, which the wiring table holds, was in no run. ``make
+layout`` now writes those twelve paths from the table to
+``build/spelna_core_paths.inc`` as the subcircuit stage_paths, whose first line names
+its generator, and ``spice/spelna.sp`` puts stage_paths between each transistor's
+terminals and its pins. ``signoff/spelna_wiring.toml`` includes that file, and the
+configurations that extract capacitance alone include
+``spice/stage_paths_joined.inc``, which joins each terminal to its pin. The gap stands
+in ``signoff/pending`` as a row whose reason starts with 'tool:'.
+
+The same include on the landed core, before any other change (``signoff sim
+signoff/spelna_wiring.toml BENCH --samples 0``), gave the starting point below,
+beside the review's runs on copies of that core.
+
+.. list-table:: The landed redrawn core with its transistors' paths
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - sparam at slow_hot, as landed
+     - S21 15.29 dB
+   * - sparam at slow_hot, with the twelve paths
+     - S21 13.99 dB
+   * - sparam at tt, with the twelve paths
+     - S21 19.69 dB
+   * - noise at slow_hot, with the twelve paths
+     - NF 6.91 dB (6.55 dB as landed)
+   * - mirror at slow_cold, with the twelve paths
+     - stage currents 0.958 to 0.979 of PTAT
+   * - sparam at slow_hot, as landed, 6.06 pH more in each stage's return (review)
+     - S21 14.98 dB
+   * - sparam at slow_hot, as landed, twenty mismatch samples (review)
+     - 14.74 to 16.04 dB over the 18 that finished, three under 15 dB
+
+The plan's path budgets were too loose for this. A Q = 15 coil of 45 to 92 pH has
+only 1.8 to 3.6 ohm of loss at 94 GHz, so the 1.36 ohm of base wiring of stage 3 takes
+its base coil from Q = 15 to about 11, and 1.5 ohm was allowed.
+
+Two more pieces of the wiring are now in the runs:
+
+- **Ground returns.** Each decoupling capacitor's bottom plate is a net of its own
+  (gnd1 to gnd4) that reaches the coils' ground only through its own 13.6 um by 4 um
+  TopMetal1 strap and pin, with its own strap inductor in ``spice/spelna.sp`` and its
+  resistance in the extraction. The four straps were one shared inductor of a quarter
+  of one strap's before. The Metal4 plane, which holds the bias cell and the substrate
+  taps, reaches the top edge, where its pin meets the coils' ground. The emitters of
+  stages 3 and 4 return through their own straps as before.
+- **Strap inductance from the stack.** The plane now runs under every strap up to the
+  top edge, so each TopMetal1 strap is a line 1.83 um over Metal4 (technology LEF).
+  Its inductance an um is the microstrip formula for its W/d at that height, 0.33 pH
+  an um at 3 um, 0.28 at 4 um and 0.16 at 9.3 um, where the first drawing's 9.7 um
+  gave 0.55 to 0.65.
+
+With all of the wiring counted the core gives the figures below (@RUN@). The rows
+that they miss stand in ``signoff/pending`` with their figures, and the next piece of
+work on the core redraws the paths to the plan's tighter budgets and retunes.
+
+@TABLE_ALL@
+
+At slow_hot the gain went as follows (``signoff sim`` of the sparam bench, and for
+the strap rule a copy of that run's deck):
+
+.. list-table:: S21 at slow_hot, least from 88 to 100 GHz
+   :header-rows: 1
+
+   * - Core and count
+     - S21 (dB)
+     - Change (dB)
+   * - Landed, resistance extracted, no transistor paths
+     - 15.29
+     -
+   * - The twelve transistor paths in series
+     - 13.99
+     - -1.30
+   * - Own ground strap for each stage, plane under the straps, strap rule at 1.83 um
+     - 14.04
+     - +0.05
+   * - The same with the 9.7 um strap rule
+     - 13.64
+     - -0.40
+   * - The same with the ground straps of no length
+     - 13.75
+     - -0.29
+
+The strap sweep of the tuning report (``sizing/rf_tuning.py --report-only
+--extracted``, all wiring counted) gives 13.88 dB at slow_hot with every strap at half
+its estimate and 13.94 dB at one and a half times, against 14.04 dB, and 12.90 dB at
+ss_bcs.
+
+Each stage's own return strap costs stability where nothing damps it. On the core
+extracted with capacitance alone the strap has no resistance, and at the ff_wcs
+crossing the parallel coil form gives K = -6.1 at 61 GHz, where S11 rises to +0.07 dB
+(``signoff sim signoff/spelna_crossings.toml sparam``). Only stage 1's return matters:
+with its strap alone shortened to 5 um K is 2.3, and with it at no length 5.8 (copies
+of that deck). With all wiring counted K is 14.3 at ff_wcs (a copy of
+``signoff/spelna_wiring.toml`` with that corner). No row judges K at the crossings,
+and the locked corners keep K above 6 in both extractions.
 
 Reference temperature
 ---------------------
@@ -1221,3 +1349,27 @@ Each entry gives what went wrong, its cause and its fix.
   wider than 0.39 um), a TopMetal1 gnd strap 1.1 um above a decoupling plate's
   TopMetal1, and straps 1.6 um from the output block, whose plate TopMetal1 reaches
   the MIM's edge (TM1.b). Each was mended in the script.
+- **Wiring that no run counted.** With every row of the resistance-extracted
+  configuration met, the amplifier still lacked the wiring from each stage
+  transistor to its pins (1.30 dB of S21 at slow_hot), a ground strap for each stage
+  and the strap inductance of the drawn stack. The causes were the tool's netlist,
+  which ties each npn13G2 to its net's port node, and path budgets of 1.5 ohm that a
+  Q = 15 coil's 1.8 to 3.6 ohm of loss cannot carry. The paths are now in series in
+  every run of ``signoff/spelna_wiring.toml``, each stage has its own return strap,
+  and the straps take their inductance over the plane. The misses are listed in
+  ``signoff/pending``, and the budgets are to be tightened.
+- **Ground straps as one inductor.** Four straps in parallel between the same two
+  nodes made a loop of inductors that left the operating point singular, so they were
+  one inductor of a quarter of one strap's, which no stage had. Each decoupling plate
+  is now a net of its own with its own strap and pin.
+- **Settling read at the end of a short window.** ``scripts/settle.py`` took the
+  settled value at the end of an 800 ns window whose current still moved, so every
+  corner read about 30 ns early, and at slow_cold with resistance no figure came at
+  all. Judged against the end point of a fitted tail in 3 us windows, slow_cold took
+  305 ns, and the transmission gate across the bias filter, which was barely on
+  there, was doubled.
+- **Benches past their time-outs.** On a busy machine the p1db bench with resistance
+  ran past 90 minutes and the idle bench past 60, and CI failed. Most of the idle
+  bench's time went to a 77 GHz tone that no row judged, and the p1db bench kept
+  6.3 ns at powers that settle by 1.5 ns. The tone is a bench of its own with a row at
+  fast_cold, and the p1db benches stop the powers that have settled at 1.5 ns.

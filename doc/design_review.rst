@@ -372,3 +372,100 @@ puts the wiring from a stage transistor to its pins in series. The wiring table 
 those paths (at most 0.30 ohm in an emitter path, 1.36 ohm in a base path and 1.07 ohm
 in a collector path), and the fault single_cut_emitter shows its test catching a stage
 1 emitter drawn with one cut a level.
+
+Review of the redrawn core
+--------------------------
+
+The redrawn core was read as layout script, netlists, benches and notes, and its
+figures were rerun in copies with the wiring that the runs did not yet count. Each
+finding below is mended here. "All wiring counted" means ``signoff/spelna_wiring.toml``
+as it now stands: the core extracted with its resistance, each stage transistor's drawn
+paths in series at its terminals and each stage's own ground strap. Its states come
+from the run of ``make test`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The resistance-extracted netlist ties every npn13G2 to its net's port node,
+       while MOSFETs and resistors keep their terminal nodes, so the wiring from each
+       stage transistor to its pins (base 1.24 to 1.36 ohm, emitter 0.19 to 0.30 ohm,
+       collector 0.99 to 1.07 ohm by the wiring table) was in no run. With those
+       twelve paths in series, S21 fell from 15.29 to 13.99 dB at slow_hot and from
+       21.02 to 19.69 dB at tt.
+     - fatal
+     - A pending row whose reason starts with 'tool:'. ``make layout`` writes the
+       paths from its table to ``build/spelna_core_paths.inc``, which only the
+       resistance-extracted configuration includes, and ``spice/spelna.sp`` puts them
+       in series at the transistor's terminals through stage_paths. The tighter path
+       budgets and the retune that win the gain back are the next piece of work.
+     - every row of ``signoff/spelna_wiring.toml``, ``tests/test_stage_paths.py``
+     - Counted. S21 is @S21_SH@ dB at slow_hot and @S21_TT@ dB at tt with all wiring
+       counted, so wiring_s21 at slow_hot and the budgets at slow_hot stand in
+       ``signoff/pending`` with their figures.
+   * - 2
+     - The four ground straps were one inductor of a quarter of one strap's, shared by
+       every stage, while each stage returned through its own strap (6.06 pH more in
+       each stage's return gave 14.98 dB at slow_hot against 15.29 dB).
+     - serious
+     - Each decoupling bottom plate is a net of its own (gnd1 to gnd4) that reaches
+       the coils' ground through its own 13.6 um TopMetal1 strap and pin, with its own
+       strap inductor and its extracted resistance. The Metal4 plane reaches the top
+       edge and has a pin of its own there. The emitters of stages 3 and 4 keep their
+       own straps.
+     - sparam at every corner, the strap sweep at slow_hot
+     - Modelled. At slow_hot with all wiring counted the straps at half and one and a
+       half times their estimate give 13.88 and 13.94 dB against 14.04 dB (tuning
+       report). The capacitance extraction with the parallel coil form gives K = -6.1
+       at 61 GHz at the ff_wcs crossing, where the straps have no resistance. With
+       all wiring counted K is 14.3 there (design notes, All of the wiring counted).
+   * - 3
+     - The strap inductance an um was the microstrip figure at 9.7 um height (0.55 pH
+       an um for 4 um), while the straps are TopMetal1 1.83 um above Metal4.
+     - moderate
+     - The Metal4 plane now runs under every strap up to the top edge, and each
+       strap's inductance an um comes from its width over the plane at 1.83 um (0.33,
+       0.28 and 0.16 pH an um at 3, 4 and 9.3 um).
+     - sparam at slow_hot with the 50% strap sweep
+     - Modelled. At slow_hot with all wiring counted the old rule would give 13.64 dB
+       against 14.04 dB.
+   * - 4
+     - The wakeup bench took each current's settled value at the end of an 800 ns
+       window that still moved, so every corner read about 30 ns early and slow_cold
+       with resistance gave no figure. Against a current shown settled the core took
+       305 ns at slow_cold.
+     - moderate
+     - 3 us windows, and ``scripts/settle.py`` judges against the end point of an
+       exponential fitted to each window's tail, refusing a run whose tail does not
+       follow it. The transmission gate across the bias filter is twice as wide (8/16
+       um), because it was barely on at slow_cold.
+     - settle, settle_budget, wiring_settle, crossing_settle
+     - Met at every corner of both configurations: @SETTLE_SC@ ns at slow_cold
+       (@SETTLE_SC_W@ ns with resistance) against the 250 ns budget.
+   * - 5
+     - The idle bench spent most of its time on a 20 ns 77 GHz tone that no row
+       judged, 13 to 16 CPU-minutes a corner with resistance.
+     - minor
+     - The idle bench judges the quiet current alone. The tone is a bench of its own
+       (``benches/idle_tone.sp``), judged by the row idle_tone_current at fast_cold
+       and 85 C against the specification's 2 uA.
+     - idle_current, wiring_idle_current, idle_tone_current
+     - Met. @IDLE_TONE@ uA with the tone at fast_cold.
+   * - 6
+     - On a machine shared with other runs CI passed the p1db bench's 90 minute
+       time-out with resistance at slow_cold and the idle bench's 60 minutes at three
+       corners, and exited 2 after about 100 minutes.
+     - serious
+     - The p1db bench stops its three low powers at 1.5 ns, where they have settled,
+       and the resistance-extracted configuration has a deck of its own that stops all
+       four there, judged at slow_cold. The tone left the idle bench. No bench has a
+       minutes key.
+     - CI wall time and each bench's time in the README
+     - @CI_STATE@

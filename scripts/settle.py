@@ -25,6 +25,11 @@ TAIL = 400e-9
 FIT = 0.0005
 STILL = 0.005
 
+# A tail whose averages step by less than RESOLUTION of the current is taken as flat. An
+# exponential through such steps is set by the solver's jitter, and its asymptote can land
+# a percent away from a current that moves a few ppm.
+RESOLUTION = 1e-5
+
 # A window ends at its last sample with en still within HIGH of its high level, because
 # the currents begin to fall before en reaches the half-swing point of its falling edge.
 HIGH = 0.01
@@ -67,6 +72,8 @@ def exponential(time, current, stop, span):
     before stop match the current's. A tail that does not decay gives its last average."""
     first, middle, last = (mean(time, current, stop - (3 - k) * span, stop - (2 - k) * span) for k in range(3))
     early, late = middle - first, last - middle
+    if max(abs(early), abs(late)) < RESOLUTION * abs(last):
+        return last, 0.0, last
     if early != 0 and 0 < late / early < 1:
         ratio = late / early
         return last + late * ratio / (1 - ratio), ratio, last

@@ -392,3 +392,21 @@ def test_no_sample_after_edge(tmp_path):
     table[-1, 1] = 0.6
     np.savetxt(path, table, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
     fails(path, "no sample after the rising edge")
+
+
+@pytest.mark.parametrize("seed", [5, 8, 12])
+def test_flat_tail_with_solver_jitter_is_settled(tmp_path, seed):
+    # The case of the resistance-extracted core at fast_cold: the current has settled long
+    # before the end of its window, and what is left is the bench reference's 50 us creep of
+    # 0.02% under a jitter of a few nA. Over half spans the creep looks straight, and with
+    # these seeds an exponential through three averages ran off to a far asymptote.
+    taus = [(20e-9,) * 4, (20e-9,) * 4]
+    edges, falls, stop = (100e-9, 3150e-9), (3100e-9,), 6250e-9
+    path = wakeup(tmp_path / "wakeup.txt", edges, falls, stop, taus, tails=[(2e-4, 50e-6), (2e-4, 50e-6)])
+    data = np.loadtxt(path, skiprows=1)
+    jitter = np.random.default_rng(seed).uniform(-3e-9, 3e-9, (len(data), 4))
+    data[:, 2:] = np.where(data[:, 2:] > 0, data[:, 2:] + jitter, 0)
+    np.savetxt(path, data, header="time en ic1 ic2 ic3 ic4", comments="", fmt="%.12e")
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(20 * LN50, abs=TOLERANCE * 1e9)

@@ -19,13 +19,27 @@ Q = 15 outside the drawn core.
 ```
 
 The core (every device but the coils) is drawn by `layout/spelna_core.py` and is
-50846 um2 (206.1 um by 246.7 um). Every RF strap runs on TopMetal1, every RF junction
-that is not joined on TopMetal1 is a full via array, vcc is a TopMetal1 bus and the
-mirror has its own supply line from the pin. The sign-off configurations
-(`signoff/spelna.toml`, `signoff/spelna_core.toml` and `signoff/spelna_crossings.toml`)
-judge every row on the core extracted with its capacitance, with its coils and with a
-series inductor for each drawn strap. `signoff/spelna_wiring.toml` judges the same rows
-on the core extracted with its wiring resistance as well.
+51670 um2 (206.1 um by 250.7 um). Every RF strap runs on TopMetal1 over a Metal4 ground
+plane that reaches the top edge, every RF junction that is not joined on TopMetal1 is a
+full via array, vcc is a TopMetal1 bus and the mirror has its own supply line from the
+pin. Each stage's decoupling capacitor returns to the coils' ground through a strap and
+a pin of its own (gnd1 to gnd4), and the emitters of stages 3 and 4 through theirs.
+
+The runs count the wiring as follows:
+
+| Configurations | Extraction of the core | Each stage transistor's path to its pins | Straps and ground returns |
+|---|---|---|---|
+| `signoff/spelna.toml`, `signoff/spelna_core.toml`, `signoff/spelna_crossings.toml` (sign-off) | capacitance | joined, `spice/stage_paths_joined.inc` | series inductors of their drawn length and width over the plane |
+| `signoff/spelna_wiring.toml` | capacitance and wiring resistance, each via cut at the kit's value | in series, from `build/spelna_core_paths.inc` | the same inductors |
+
+The extraction with resistance ties each npn13G2 to its net's port node, so it holds
+no wiring between a stage transistor's bars and its pins. `make layout` writes those
+twelve paths (base, emitter and collector of each stage) from its wiring table to
+`build/spelna_core_paths.inc`, and `spice/spelna.sp` puts them in series at the
+transistor's terminals through the subcircuit stage_paths, so `signoff/spelna_wiring.toml`
+counts every piece of the drawn wiring. The gap in the tool stands in `signoff/pending`
+as a row whose reason starts with 'tool:'. `tests/test_stage_paths.py` checks that the
+include matches the table and that each configuration takes exactly one definition.
 
 ![The drawn core](doc/spelna_core_layout.png)
 
@@ -135,7 +149,7 @@ wiring, the reference temperature, the model and each design failure, and
 | rfin | input | RF input from a 50 ohm source, DC blocked inside |
 | rfout | output | RF output into 50 ohm, DC blocked inside |
 | vcc | supply | 1.14 to 1.26 V, through at most 0.5 ohm and 200 pH of supply wiring |
-| gnd | ground | also every npn13G2 substrate terminal, four TopMetal1 pins on the top edge beside the coils' ground |
+| gnd | ground | the Metal4 plane and every npn13G2 substrate terminal, with its pin on Metal4 at the top edge, where the plane meets the coils' ground |
 | en | input | enable, 1.2 V CMOS level, high is on |
 | iref | input | PTAT bias reference drawn out of the pin, 100 uA at 27 C (84 uA at -20 C, 119 uA at 85 C), at most 50 pF on the line |
 
@@ -148,9 +162,11 @@ The core has a TopMetal1 pin for each coil terminal (b1in, b1, e1, c1 and vc1 fo
 stage 1, and so on, and trap), all on its top edge in the order of the signal path, and
 `spice/spelna.sp` joins them through the coils and the strap inductors. Each collector
 pin and the pin of the next DC block (in2, in3, in4 and cout) are joined where the
-collector coil lands. The bias assumes the coils' DC resistance given below, which is
-that of a drawn TopMetal2 line (2.2 mohm for each pH). Stages 3 and 4 reach gnd through
-their emitter straps alone.
+collector coil lands. The ground pins gnd1 to gnd4, one beside each vc pin, are the
+decoupling capacitors' bottom plates, and each must be joined to the coils' ground
+where it leaves the core. The bias assumes the coils' DC resistance given below, which
+is that of a drawn TopMetal2 line (2.2 mohm for each pH). Stages 3 and 4 reach gnd
+through their emitter straps alone.
 
 | Coil | Inductance (pH) | DC resistance (ohm) |
 |---|---|---|
