@@ -7,7 +7,7 @@ gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTA
 reference current into each stage, so the stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
 known time. The core, every device but the coils, is drawn by one KLayout script and
-takes 50846 um2 (206.1 um by 246.7 um). The coils are lumped inductors of Q = 15
+takes 51670 um2 (206.1 um by 250.7 um). The coils are lumped inductors of Q = 15
 outside the core.
 
 ::
@@ -21,11 +21,12 @@ outside the core.
     iref ─┐
     en ───┴── lna_bias ── vb1..vb4, each into its stage base through 2 kohm rppd
 
-Unless a figure says otherwise, it comes from the sign-off run of ``make test``
-(``signoff run`` on the configurations in ``signoff/``), on the extracted core with
-its coils and a series inductor for each drawn strap. The sign-off configurations
-extract the core with its capacitance, and ``signoff/spelna_wiring.toml`` with its
-wiring resistance as well. Figures marked model come from
+Unless a figure says otherwise, it comes from the fresh clone's run of ``bash
+.ci/run`` named in the README (``signoff run`` on the configurations in
+``signoff/``), on the extracted core with its coils and a series inductor for each
+drawn strap. The sign-off configurations extract the core with its capacitance, and
+``signoff/spelna_wiring.toml`` counts all of its wiring: the extraction with
+resistance and each stage transistor's drawn path to its pins. Figures marked model come from
 the Verilog-A model, fitted in that same run to block simulations of the extracted
 amplifier at the same corner. Nothing in this datasheet comes from silicon.
 
@@ -49,7 +50,12 @@ Ports
      - 1.14 to 1.26 V, through at most 0.5 ohm and 200 pH of supply wiring
    * - gnd
      - ground
-     - also every npn13G2 substrate terminal
+     - the Metal4 plane and every npn13G2 substrate terminal, pin on Metal4 at the
+       core's top edge, where the plane meets the coils' ground
+   * - gnd1 to gnd4
+     - ground
+     - each stage's decoupling return, a TopMetal1 pin on the top edge beside its vc
+       pin, joined to the coils' ground outside the core
    * - en
      - input
      - enable, 1.2 V CMOS level, high is on
@@ -99,20 +105,18 @@ Performance
 
 ``make datasheet-tables`` (``scripts/datasheet_tables.py``) writes the tables of every
 row at every corner into ``doc/datasheet_tables.rst`` from a complete run of ``make
-test``. Each cell is the worst value at its corner. A row over mismatch samples gives
-the worst sample, a mean row the mean of its samples, and a spread row sigma over
-mean, and the last column says which netlist made the figure. On the redrawn core the
-script stops at wiring_settle, a pending row with no value in the run, because the
-wakeup bench gives none at slow_cold with the resistance extracted. The tables are
-therefore not included here, and the README gives the redrawn core's rows from the
-runs that it names.
+test`` (here from the fresh clone's run). Each cell is the worst value at its corner.
+A row over mismatch samples gives the worst sample, a mean row the mean of its
+samples, and a spread row sigma over mean, and the last column says which netlist
+made the figure.
 
-The input P1dB at 94 GHz comes from the model alone. The model's settling comes from
-its supply current and its fit sees one rising edge from the operating point, so it
-does not show the longer settling after a short power-down that the transistors'
-settling row takes at tt and fast_cold. The rows that the redrawn core misses are
-listed in ``signoff/pending`` with their best figures.
+.. include:: datasheet_tables.rst
 
+The input P1dB at 94 GHz comes from the model alone. With all of the wiring counted,
+S21 at slow_hot (14.04 dB) misses the specification's 15 dB, and the plan's budgets
+for S21 and the noise figure at slow_hot are missed too. These rows are listed in
+``signoff/pending`` with their figures, as are the stage 3 and 4 currents at the
+ff_wcs crossing. The stretch row S22 is missed at every corner.
 
 Summary at tt, from the same run:
 
@@ -123,16 +127,16 @@ Summary at tt, from the same run:
      - Value
      - From
    * - Supply power
-     - 18.76 mW
+     - 18.73 mW
      - extracted, wakeup bench
    * - Stage currents, settled
      - 3.01, 3.01, 4.05 and 4.05 mA
      - extracted, mirror bench without mismatch
    * - Core area
-     - 50846 um2
+     - 51670 um2
      - drawn core, ``signoff run signoff/spelna_core.toml``
    * - NETD, LNA alone
-     - 0.093 K (0.137 K at slow_hot, the worst corner)
+     - 0.102 K (0.149 K at slow_hot, the worst corner)
      - model, ``scripts/netd.py``
 
 Curves
@@ -172,8 +176,8 @@ mirror switches swings, then rise with a short peak above their settled value, a
 every current is within 2% of its settled value within the settling figure of the
 results table. The supply must carry that peak. The settling row takes the worst
 stage over a rising edge after a long power-down and one after 50 ns of power-down.
-The peak currents of the earlier core are in the design notes; they have not been
-read again on the redrawn core.
+The peak currents of the earlier core are in the design notes, and have not been
+read again since the core was redrawn.
 
 Noise and NETD
 --------------

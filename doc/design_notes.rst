@@ -289,7 +289,7 @@ units are 40/1 um and the switches twice their former width. The headroom bench 
 gives 29.7 mV above vdss at slow_cold and 11.3 mV across the cut switches, before the
 last trim (the sign-off figures are in Results at every corner).
 
-.. list-table:: Stage currents (mirror bench, extracted, sign-off run)
+.. list-table:: Stage currents (mirror bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
    :header-rows: 1
 
    * - Corner
@@ -300,38 +300,38 @@ last trim (the sign-off figures are in Results at every corner).
      - ic1_ptat
      - ic3_ptat
    * - tt
-     - 2.972
-     - 2.972
-     - 4.111
-     - 4.111
-     - 0.991
-     - 1.028
-   * - slow_hot
-     - 3.597
-     - 3.597
-     - 4.911
-     - 4.911
+     - 3.014
+     - 3.013
+     - 4.055
+     - 4.054
      - 1.005
-     - 1.029
+     - 1.014
+   * - slow_hot
+     - 3.630
+     - 3.630
+     - 4.863
+     - 4.863
+     - 1.014
+     - 1.019
    * - slow_cold
-     - 2.420
-     - 2.419
-     - 3.278
-     - 3.278
-     - 0.956
-     - 0.972
+     - 2.451
+     - 2.450
+     - 3.237
+     - 3.237
+     - 0.969
+     - 0.960
    * - fast_cold
-     - 2.470
-     - 2.469
-     - 3.282
-     - 3.282
-     - 0.976
-     - 0.973
+     - 2.544
+     - 2.542
+     - 3.409
+     - 3.409
+     - 1.005
+     - 1.010
 
 The ptat columns are each current over 3 or 4 mA times (T + 273.15)/300.15 at the
 simulator's temperature. Stage 2 follows stage 1 and stage 4 follows stage 3 within
 0.1%. The rows ic1_ptat to ic4_ptat hold all four between 0.95 and 1.05 at every
-corner, and stages 1 and 2 come closest to a limit at slow_cold.
+corner, and stages 3 and 4 come closest to a limit at slow_cold.
 
 The ratio still rests on the absolute value of rppd, because iref comes from outside
 and nothing cancels rppd's spread. We budget it. At tt transistors, wcs and bcs rppd
@@ -342,7 +342,7 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
 9.7% above PTAT. The crossing rows hold 12%, the 5% of the locked corners and up to
 7% for rppd.
 
-.. list-table:: Wake-up (wakeup bench, extracted, sign-off run)
+.. list-table:: Wake-up (wakeup bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
    :header-rows: 1
 
    * - Corner
@@ -350,33 +350,36 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
      - Short power-down (ns)
      - Worst stage
    * - tt
-     - 36.9
-     - 60.5
-     - ic3, short
+     - 100.0
+     - 76.9
+     - ic3, long
    * - slow_hot
-     - 33.6
-     - 13.0
+     - 88.7
+     - 73.2
      - ic2, long
    * - slow_cold
-     - 80.5
-     - 15.0
-     - ic2, long
+     - 157.2
+     - 92.0
+     - ic3, long
    * - fast_cold
-     - 29.2
-     - 62.2
-     - ic3, short
+     - 113.4
+     - 79.0
+     - ic3, long
    * - ss_bcs
-     - 34.4
-     - 11.6
+     - 94.5
+     - 69.3
      - ic2, long
    * - ff_wcs
-     - 23.5
-     - 77.0
-     - ic3, short
+     - 108.2
+     - 83.8
+     - ic3, long
    * - ff_hot
-     - 24.8
-     - 42.1
-     - ic3, short
+     - 108.1
+     - 59.3
+     - ic3, long
+
+With all of the wiring counted the wakeup bench gives 85.4 ns at tt, 81.9 ns at
+slow_hot, 153.7 ns at slow_cold and 95.9 ns at fast_cold (same run).
 
 Each figure is the time from the 50% point of the en edge until every collector
 current stays within 2% of its settled value. The wakeup bench holds en high for 3 us
@@ -404,10 +407,11 @@ slow_cold (153.5 ns with resistance, ``signoff sim`` of the wakeup bench). At
 slow_cold with resistance the mirror keeps 31.4 mV of headroom and the stage currents
 stay at 0.97 to 0.99 of PTAT.
 
-The idle bench at 85 C gives 0.065 uA at tt, 0.018 uA at slow_hot and slow_cold and
-0.249 uA at fast_cold with a quiet input, and 0.070, 0.019 and 0.250 uA with the
--20 dBm 77 GHz tone, so the tone does not turn the stages on. The switches' leakage
-sets the fast_cold figure.
+The idle bench at 85 C gives 0.128 uA at tt, 0.036 uA at slow_hot and slow_cold and
+0.479 uA at fast_cold with a quiet input (the same with all wiring counted, within
+0.001 uA). The idle_tone bench adds a -20 dBm 77 GHz tone at the input at fast_cold and
+85 C and gives 0.481 uA, so the tone does not turn the stages on. The switches'
+leakage sets the fast_cold figure.
 
 Stage-current spread
 --------------------
@@ -479,12 +483,10 @@ dynamic gmin stepping, and the figures repeat from run to run.
 Results at every corner
 -----------------------
 
-The table gives the RF figures at each corner of the redrawn core with its coils and
-straps, extracted with its capacitance (the sign-off configurations) and with its
-wiring resistance as well (``signoff/spelna_wiring.toml``), from one run of ``make
-test`` in the working tree. The input P1dB comes from the fresh clone's run of
-``bash .ci/run``, because the first run stopped the p1db bench at 30 minutes. The
-README gives every row with its limit.
+The table gives the RF figures at each corner of the core with its coils and straps,
+extracted with its capacitance (the sign-off configurations) and with all of its
+wiring counted (``signoff/spelna_wiring.toml``), from the fresh clone's run of ``bash
+.ci/run`` named in the README, which gives every row with its limit.
 
 .. list-table::
    :header-rows: 1
@@ -498,44 +500,47 @@ README gives every row with its limit.
      - K least
      - Input P1dB at 77 GHz (dBm)
    * - tt
-     - 23.0 (22.7 with R)
-     - 21.20 (21.02)
-     - -9.6 (-9.9)
-     - -11.8
-     - 4.78 (4.82)
-     - 18.9 (29.1)
-     - above -20
+     - 24.7 (22.3 with all wiring)
+     - 22.27 (20.17)
+     - -9.7 (-9.9)
+     - -8.0 (-8.7)
+     - 5.15 (5.56)
+     - 17.4 (32.1)
+     - -21.2
    * - slow_hot
-     - 17.7 (17.3)
-     - 15.56 (15.29)
-     - -9.7 (-10.0)
-     - -13.1
-     - 6.47 (6.55)
-     - 32.3 (41.8)
+     - 18.6 (16.3)
+     - 16.16 (14.04)
+     - -10.1 (-10.5)
+     - -8.6 (-9.3)
+     - 6.81 (7.36)
+     - 29.9 (55.9)
      - above -20
    * - slow_cold
-     - 19.9 (19.6)
-     - 17.78 (17.65)
-     - -9.4 (-9.7)
-     - -12.3
-     - 4.89 (4.93)
-     - 17.2 (28.8)
-     - -20.7
+     - 20.9 (18.7)
+     - 18.49 (16.45)
+     - -9.5 (-10.0)
+     - -8.2 (-8.9)
+     - 5.27 (5.71)
+     - 15.9 (30.4)
+     - -22.2 (above -20)
    * - fast_cold
-     - 27.2 (26.9)
-     - 25.58 (25.29)
-     - -9.2 (-9.6)
-     - -10.9
-     - 3.58 (3.60)
-     - 13.2 (19.6)
-     - -21.3
+     - 30.0 (27.5)
+     - 27.89 (25.47)
+     - -9.9 (-9.7)
+     - -7.3 (-7.9)
+     - 3.94 (4.26)
+     - 6.05 (22.1)
+     - -23.3
 
-Figures in brackets are with the resistance extracted. At tt and slow_hot no power of
-the p1db bench, up to -20 dBm, compresses by 1 dB, so those figures are lower bounds. The wiring costs 0.3 dB of S21
-at slow_hot and 0.1 dB of noise figure, where it cost 30 dB and 13.6 dB before the
-redraw. S21 at slow_hot (15.56 dB, 15.29 dB with resistance) is the RF figure nearest
-its limit, and the plan's 16 dB for the core with resistance is missed (see Matching
-and tuning). S11 is worst at fast_cold, at -9.2 dB against -7 dB.
+Figures in brackets count all of the wiring. Where no power of the p1db bench, up to
+-20 dBm, compresses by 1 dB, the figure is a lower bound. The wiring costs 2.1 dB of
+S21 at slow_hot and 0.55 dB of noise figure, and S21 at slow_hot with all wiring
+counted (14.04 dB) misses the specification's 15 dB (see All of the wiring counted).
+The own ground straps and the lower strap inductance moved the band, so the stretch
+row S22 is missed at every corner (-7.3 dB at fast_cold against -10 dB), where the
+earlier coils gave -10.9 dB, and the P1dB at fast_cold fell from -21.3 to -23.3 dBm
+with 2.8 dB more gain at 94 GHz. The coils are to be retuned for the straps as they
+now stand.
 
 .. list-table:: Stage currents over PTAT (mirror bench, the same run)
    :header-rows: 1
@@ -543,41 +548,34 @@ and tuning). S11 is worst at fast_cold, at -9.2 dB against -7 dB.
    * - Corner
      - Stages 1, 2
      - Stages 3, 4
-     - Stages 1, 2 with R
-     - Stages 3, 4 with R
+     - Stages 1, 2, all wiring
+     - Stages 3, 4, all wiring
    * - tt
-     - 1.005
+     - 1.004
      - 1.014
-     - 1.030
-     - 1.033
+     - 1.013
+     - 1.010 to 1.011
    * - slow_hot
      - 1.014
      - 1.019
-     - 1.027
-     - 1.016 to 1.020
+     - 1.016
+     - 1.004 to 1.007
    * - slow_cold
      - 0.968
      - 0.960
-     - 0.989
-     - 0.972 to 0.974
+     - 0.975
+     - 0.954 to 0.956
    * - fast_cold
      - 1.005
      - 1.011
-     - 1.041 to 1.042
-     - 1.042 to 1.043
+     - 1.018 to 1.019
+     - 1.009 to 1.010
 
-The wiring raises every stage by 1 to 4%. Most of it is the resistance of the Metal4
-plane and the ground straps in the references' return, which lifts the reference
-emitters: in a copy of the mirror deck at fast_cold with the gnd wiring shorted, on an
-earlier state of the bias cell, the stages fell by 3%. The trim puts the two
-extractions on either side of the centre. On the same run the wakeup bench gives
-115.4 ns at tt, 141.0 ns at slow_hot, 259.4 ns at slow_cold and 103.0 ns at fast_cold
-(105.9, 135.9 and 93.9 ns with resistance, and no figure at slow_cold, where the
-current still moves 0.116% over the last 200 ns of the window). The 250 ns budget is
-missed at slow_cold. The mirror units doubled their gate area for the headroom at
-slow_cold, and the gate line takes longer to settle after the one-shot. The idle
-bench gives 0.128 uA at tt and 0.479 uA at fast_cold, where the switches, now twice as
-wide, leak twice as much.
+With the wiring counted, stages 3 and 4 at slow_cold come within 0.5% of the 0.95
+limit. They were at 0.972 to 0.974 before the transistors' paths were counted, and at
+0.959 and 0.958 with the paths alone on the landed core (``signoff sim`` of the
+mirror bench), so most of the fall is the emitter path in series with each stage.
+The wake-up figures are under Bias and wake-up.
 
 Crossings
 ---------
@@ -588,11 +586,12 @@ capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C an
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
 at the crossings as rows of our own, which CI runs. The figures below come from the
-sign-off run of that configuration in the run of ``make test`` in the working tree,
-on the redrawn core extracted with its capacitance. ``make crossings`` has not been
-run on the redrawn core, so the crossings' S11, K and idle current are not given.
+sign-off run of that configuration in the fresh clone's run of ``bash .ci/run`` named
+in the README, on the core extracted with its capacitance. ``make crossings`` has not
+been run on the current core, so the crossings' S11 and idle current are not given.
+K comes from ``signoff sim`` of the sparam bench at each crossing.
 
-.. list-table:: Crossings (extracted)
+.. list-table:: Crossings (extracted with capacitance)
    :header-rows: 1
 
    * - Crossing
@@ -600,29 +599,34 @@ run on the redrawn core, so the crossings' S11, K and idle current are not given
      - ic1_ptat
      - ic3_ptat
      - Settling (ns)
+     - K least
    * - ss_bcs
-     - 14.13
+     - 15.17
      - 0.965
      - 0.954
-     - 133.7
+     - 94.5
+     - 18.1
    * - ff_wcs
-     - 28.15
+     - 29.30
      - 1.080
      - 1.142
-     - 99.8
+     - 108.2
+     - -6.4
    * - ff_hot
-     - 23.71
-     - 0.987
+     - 25.34
+     - 0.986
      - 1.000
-     - 93.5
+     - 108.1
+     - 18.4
 
-Two rows are missed and stand in ``signoff/pending``. S21 at ss_bcs is 14.13 dB: the
-redrawn core peaks at 15.2 dB there, and the third tuning search, which scored it,
-gave 13.85 dB (quick sweep). The earlier core met it with 15.39 dB, with no inductance
-in its collector lines. Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the
-rows' 12%. The reference resistors were refitted for both extractions at the locked
-corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
-crossing for that row.
+Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the rows' 12%, which stands in
+``signoff/pending``. The reference resistors were refitted for both extractions at the
+locked corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
+crossing for that row. S21 at ss_bcs, missed before at 14.13 dB, is now 15.17 dB with
+the lower strap inductance. K at ff_wcs is below 1 with the parallel coil form on this
+extraction, where the ground straps have no resistance, and 14.3 with all wiring
+counted (see All of the wiring counted). With all wiring counted S21 at ss_bcs is 12.90
+dB (tuning report), which no row judges.
 
 Schematics
 ----------
@@ -867,11 +871,38 @@ Two more pieces of the wiring are now in the runs:
   an um at 3 um, 0.28 at 4 um and 0.16 at 9.3 um, where the first drawing's 9.7 um
   gave 0.55 to 0.65.
 
-With all of the wiring counted the core gives the figures below (@RUN@). The rows
+With all of the wiring counted the core gives the figures below (fresh clone's run of ``bash .ci/run``, named in the README). The rows
 that they miss stand in ``signoff/pending`` with their figures, and the next piece of
 work on the core redraws the paths to the plan's tighter budgets and retunes.
 
-@TABLE_ALL@
+.. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
+   :header-rows: 1
+
+   * - Corner
+     - S21, 88 to 100 GHz (dB)
+     - Noise figure at 94 GHz (dB)
+     - Transient gain at 94 GHz (dB)
+     - Stage currents over PTAT, all wiring counted
+   * - tt
+     - 22.27 / 20.17
+     - 5.15 / 5.56
+     - 24.7 / 22.3
+     - 1.010 to 1.013
+   * - slow_hot
+     - 16.16 / 14.04
+     - 6.81 / 7.36
+     - 18.6 / 16.3
+     - 1.004 to 1.016
+   * - slow_cold
+     - 18.49 / 16.45
+     - 5.27 / 5.71
+     - 20.9 / 18.7
+     - 0.954 to 0.975
+   * - fast_cold
+     - 27.89 / 25.47
+     - 3.94 / 4.26
+     - 30.0 / 27.5
+     - 1.009 to 1.019
 
 At slow_hot the gain went as follows (``signoff sim`` of the sparam bench, and for
 the strap rule a copy of that run's deck):

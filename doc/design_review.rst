@@ -29,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met. S21 is 15.56 dB and the 94 GHz gain 17.7 dB at slow_hot, extracted (15.29 and 17.3 dB with the wiring resistance).
+     - Met with capacitance extracted: S21 is 16.16 dB and the 94 GHz gain 18.6 dB at slow_hot. With all wiring counted they are 14.04 and 16.3 dB, and S21 misses 15 dB (pending, Review of the redrawn core).
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -168,7 +168,7 @@ Second reading
        power-down, so iref does not move when en rises. The port table states a
        maximum of 50 pF on iref, and every bench puts 50 pF there.
      - wakeup at every corner with 50 pF on iref
-     - Fixed. Settling is at most 259.4 ns over the corners with 50 pF on iref, extracted, against 500 ns.
+     - Fixed. Settling is at most 157.2 ns over the corners with 50 pF on iref, extracted, against 500 ns.
 
 Review of the first whole circuit
 ---------------------------------
@@ -199,7 +199,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
        settled value at the end of each 800 ns window and fails the run when a
        current still moves by more than 0.1% over its last 200 ns.
      - settle and settle_budget at every corner, ``tests/test_settle.py``
-     - Met against 500 ns, open against the 250 ns budget. 259.4 ns at slow_cold, extracted, since the mirror units doubled their gate area for headroom; with the wiring resistance the slow_cold window shows no settled current (both pending).
+     - Met. 157.2 ns at slow_cold, extracted (153.7 ns with all wiring counted), judged against a current shown settled, after the transmission gate across the filter was doubled (Review of the redrawn core).
    * - 2
      - The one-shot width and the kick capacitor were sized on the locked corners
        only, and both weaken at the passive crossings.
@@ -216,7 +216,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
        currents follow PTAT within 5%.
      - s21 at every corner, ``make tuning-report``
-     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gives 15.56 dB (15.29 dB with the wiring resistance) against the plan's 16 dB, which stays open.
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gave 15.56 dB (15.29 dB with the wiring resistance). With each stage's own ground strap and the strap inductance over the plane it gives 16.16 dB, and 14.04 dB with all wiring counted, against the plan's 16 dB, which stays open.
    * - 4
      - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
      - serious
@@ -283,7 +283,8 @@ The landed core was read as layout script, netlists, benches and model, and the 
 GDS was extracted with its wiring resistance for single-corner runs. Each finding
 below was mended in the redrawn core. "With resistance" means the core extracted with
 its wiring resistance in ``signoff/spelna_wiring.toml``; its figures come from the
-sign-off run of ``make test``.
+sign-off run of ``make test`` at the landing of the redrawn core. The review of the
+redrawn core below gives the figures with all of the wiring counted.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +408,7 @@ from the run of ``make test`` named in the README.
        in series at the transistor's terminals through stage_paths. The tighter path
        budgets and the retune that win the gain back are the next piece of work.
      - every row of ``signoff/spelna_wiring.toml``, ``tests/test_stage_paths.py``
-     - Counted. S21 is @S21_SH@ dB at slow_hot and @S21_TT@ dB at tt with all wiring
+     - Counted. S21 is 14.04 dB at slow_hot and 20.17 dB at tt with all wiring
        counted, so wiring_s21 at slow_hot and the budgets at slow_hot stand in
        ``signoff/pending`` with their figures.
    * - 2
@@ -447,8 +448,8 @@ from the run of ``make test`` named in the README.
        follow it. The transmission gate across the bias filter is twice as wide (8/16
        um), because it was barely on at slow_cold.
      - settle, settle_budget, wiring_settle, crossing_settle
-     - Met at every corner of both configurations: @SETTLE_SC@ ns at slow_cold
-       (@SETTLE_SC_W@ ns with resistance) against the 250 ns budget.
+     - Met at every corner of both configurations: 157.2 ns at slow_cold
+       (153.7 ns with resistance) against the 250 ns budget.
    * - 5
      - The idle bench spent most of its time on a 20 ns 77 GHz tone that no row
        judged, 13 to 16 CPU-minutes a corner with resistance.
@@ -457,7 +458,7 @@ from the run of ``make test`` named in the README.
        (``benches/idle_tone.sp``), judged by the row idle_tone_current at fast_cold
        and 85 C against the specification's 2 uA.
      - idle_current, wiring_idle_current, idle_tone_current
-     - Met. @IDLE_TONE@ uA with the tone at fast_cold.
+     - Met. 0.481 uA with the tone at fast_cold.
    * - 6
      - On a machine shared with other runs CI passed the p1db bench's 90 minute
        time-out with resistance at slow_cold and the idle bench's 60 minutes at three
@@ -468,4 +469,6 @@ from the run of ``make test`` named in the README.
        four there, judged at slow_cold. The tone left the idle bench. No bench has a
        minutes key.
      - CI wall time and each bench's time in the README
-     - @CI_STATE@
+     - Met. No bench takes more than 15 CPU-minutes a corner (p1db 13.5 with all
+       wiring counted, model 12.9), and the fresh clone's ``bash .ci/run`` took 34.2
+       minutes on 8 cores (README, Bench times).

@@ -41,6 +41,7 @@ LABELS = {
     "settle_budget": "Settling after en rises, budget (ns)",
     "s21_mismatch_slow_hot": "S21 over 20 mismatch samples at slow_hot, worst (dB)",
     "core_s21": "S21 of the drawn core with its coils (dB)",
+    "idle_tone_current": "Powered-down current at 85 C with a -20 dBm 77 GHz tone (uA)",
 }
 
 MODEL_FIGURES = (
@@ -195,11 +196,19 @@ def build(root):
             raise TableError(f"{log}: no such file; run make test first")
         if "lower bound" in log.read_text():
             marks["p1db_77", corner] = "lower bound"
+    wiring_marks = {}
+    for corner in wiring_rows["wiring_p1db_77"].get("corners", CORNERS):
+        log = root / f"build/signoff/spelna_wiring/spec/p1db/{corner}/post.log"
+        if not log.is_file():
+            raise TableError(f"{log}: no such file; run make test first")
+        if "lower bound" in log.read_text():
+            wiring_marks["wiring_p1db_77", corner] = "lower bound"
     specification = row_lines(rows, values, [name for name in locked if name != "model_gain"], netlist, marks)
     specification += row_lines(rows, values, ["model_gain"], lambda entries: "model against extracted")
     specification += row_lines(core_rows, core_values, ["core_s21"], lambda entries: "extracted")
     currents = row_lines(rows, values, [name for name in rows if name not in locked], netlist)
-    wiring = row_lines(wiring_rows, wiring_values, list(wiring_rows), lambda entries: "extracted with resistance")
+    wiring = row_lines(wiring_rows, wiring_values, list(wiring_rows), lambda entries: "extracted with resistance",
+                       wiring_marks)
 
     model = []
     for name, label in MODEL_FIGURES:
@@ -219,7 +228,8 @@ def build(root):
         "",
         list_table("Rows of the specification", header, specification),
         list_table("Stage currents and budgets (rows of our own)", header, currents),
-        list_table("The core extracted with its wiring resistance (signoff/spelna_wiring.toml)", header, wiring),
+        list_table("All of the wiring counted: the core extracted with its resistance and the stage transistors' "
+                   "paths (signoff/spelna_wiring.toml)", header, wiring),
         list_table("The model at each corner, fitted to the extracted amplifier", ["Figure"] + list(CORNERS) + ["From"],
                    model),
         f".. |core_area| replace:: {area:.0f} um2",

@@ -45,89 +45,84 @@ include matches the table and that each configuration takes exactly one definiti
 
 ## Results
 
-The figures below come from one run of `make test` in the working tree on 8 cores
-(`signoff run` on the four configurations in signoff/, side by side), except where a
-row names the fresh clone's run of `bash .ci/run` (the same circuit, with more time
-for the p1db and idle benches). The worst column gives the corner where the figure is
+The figures below come from the fresh clone's run of `bash .ci/run` on 8 cores
+(`signoff run` on the four configurations in signoff/, side by side, on commit
+cc0972e), on the extracted core. The worst column gives the corner where the figure is
 worst. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 23.0 | 17.7 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15 | 21.20 | 15.56 | slow_hot |
-| S21 over 20 mismatch samples (dB) | at least 15 | | 20.46 | tt sample 5 |
-| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.01 | slow_hot sample 5 |
-| S21 at the crossings (dB, own row) | at least 15 | | 14.13, open | ss_bcs |
-| S11, 88 to 100 GHz (dB) | at most -7 | -9.6 | -9.2 | fast_cold |
-| S22, 88 to 100 GHz (dB), stretch | at most -10 | -11.8 | -10.9 | fast_cold |
-| Rollett K, 1 to 200 GHz | at least 1 | 18.9 | 13.2 | fast_cold |
+| Transient gain at 94 GHz (dB) | at least 15 | 24.7 | 18.6 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15 | 22.27 | 16.16 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 21.43 | tt sample 5 |
+| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.50 | slow_hot sample 5 |
+| S21 at the crossings (dB, own row) | at least 15 | | 15.17 | ss_bcs |
+| S11, 88 to 100 GHz (dB) | at most -7 | -9.7 | -9.5 | slow_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -8.0 | -7.3, missed | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 17.4 | 6.05 | fast_cold |
 | B1, 1 to 200 GHz | at least 0 | 0.00033 | 0.00021 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.78 | 6.47 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | above -20, a lower bound (fresh clone) | -21.3 | fast_cold (fresh clone) |
-| Settling after en rises (ns) | at most 500, own budget 250 | 115.4 | 259.4, budget open | slow_cold |
-| Settling at the crossings (ns, own row) | at most 250 | | 133.7 | ss_bcs |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 5.15 | 6.81 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | -21.2 | -23.3 | fast_cold |
+| Settling after en rises (ns) | at most 500, own budget 250 | 100.0 | 157.2 | slow_cold |
+| Settling at the crossings (ns, own row) | at most 250 | | 108.2 | ff_wcs |
 | Powered-down current at 85 C (uA) | at most 2 | 0.128 | 0.479 | fast_cold |
-| Supply power (mW) | at most 37 at tt | 18.76 | | |
+| Powered-down current at 85 C with a -20 dBm 77 GHz tone (uA, own row) | at most 2 | | 0.481 | fast_cold |
+| Supply power (mW) | at most 37 at tt | 18.73 | | |
 | Stage currents over PTAT (own rows) | 0.95 to 1.05 | 1.004 to 1.014 | 0.960 | slow_cold |
 | Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.142, open | ff_wcs |
-| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.059, 2.979, 4.097, 4.063 | | tt |
-| Stage current spread, sigma over mean | none | 0.088 to 0.127 | | tt, 20 samples |
-| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 21.20 | 15.56 | slow_hot |
-| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.029 | 0.029 | tt |
+| Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.111, 3.044, 4.104, 4.109 | | tt |
+| Stage current spread, sigma over mean | none | 0.093 to 0.112 | | tt, 20 samples |
+| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 22.27 | 16.16 | slow_hot |
+| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.063 | 0.089 | slow_cold |
 
-With the wiring resistance extracted (`signoff/spelna_wiring.toml`, same run):
+With every piece of the wiring counted (`signoff/spelna_wiring.toml`, same run):
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 22.7 | 17.3 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15, budget 16 at slow_hot and 20 at tt | 21.02 | 15.29, budget open | slow_hot |
-| S11, 88 to 100 GHz (dB) | at most -7 | -9.9 | -9.6 | fast_cold |
-| Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 29.1, 0.00040 | 19.6, 0.00027 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.82 | 6.55 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | | -20.6 (fresh clone) | slow_cold |
-| Settling after en rises (ns) | at most 500 | 105.9 | 135.9, no figure at slow_cold | slow_hot |
-| Powered-down current at 85 C (uA) | at most 2 | 0.128 (fresh clone) | 0.479 (fresh clone) | fast_cold |
-| Supply power (mW) | at most 37 | 19.11 | 21.41 | fast_cold |
-| Stage currents over PTAT | 0.95 to 1.05 | 1.030 to 1.033 | 1.043 | fast_cold |
+| Transient gain at 94 GHz (dB) | at least 15 | 22.3 | 16.3 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15, budget 16 at slow_hot and 20 at tt | 20.17 | 14.04, open | slow_hot |
+| S11, 88 to 100 GHz (dB) | at most -7 | -9.9 | -9.7 | fast_cold |
+| Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 32.1, 0.00040 | 22.1, 0.00027 | fast_cold |
+| Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 5.56 | 7.36, budget open | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | | above -20, a lower bound | slow_cold |
+| Settling after en rises (ns) | at most 500 | 85.4 | 153.7 | slow_cold |
+| Powered-down current at 85 C (uA) | at most 2 | 0.128 | 0.479 | fast_cold |
+| Supply power (mW) | at most 37 | 18.76 | 21.18 | slow_hot |
+| Stage currents over PTAT | 0.95 to 1.05 | 1.010 to 1.013 | 0.954 | slow_cold |
 | Drop from the vcc pin to a mirror source (mV) | at most 5 | | 2.42 | slow_hot |
-| Drop from the vcc pin to an rsil (mV) | at most 15 | | 9.60 | slow_hot |
-| Mirror Vds above vdsat (mV) | at least 30 | | 31.4 | slow_cold |
+| Drop from the vcc pin to an rsil (mV) | at most 15 | | 9.49 | slow_hot |
+| Mirror Vds above vdsat (mV) | at least 30 | | 31.7 | slow_cold |
 | Cut switch drop (mV) | at most 15 | | 11.4 | slow_cold |
 
-Before the redraw the same configuration gave -13.3 dB of S21, -12.7 dB of transient
-gain and 19.6 dB of noise figure at slow_hot, and stage currents from 0.79 to 1.14 of
-PTAT (design notes, Wiring resistance). The extraction with resistance ties each
-npn13G2 to its net's port node, so no run puts the wiring from a stage transistor to
-its pins in series. `make layout` prints the resistance of every path from its cuts
-and squares and each DC path's current against its capacity, and
+Counting the stage transistors' paths, each stage's own ground strap and the strap
+inductance over the plane took S21 at slow_hot from 15.29 dB to 14.04 dB, under the
+specification's 15 dB, and the noise figure there from 6.55 to 7.36 dB (design notes,
+All of the wiring counted). The sign-off configurations, which extract capacitance
+alone, meet every locked row. `make layout` prints the resistance of every path from
+its cuts and squares and each DC path's current against its capacity, and
 `tests/test_wiring.py` holds them to their budgets (at most 0.30 ohm in an emitter
-path, 1.36 ohm in a base path and 1.07 ohm in a collector path).
+path, 1.36 ohm in a base path and 1.07 ohm in a collector path, all within the first
+plan's budgets and above the revised ones).
 
-The rows in `signoff/pending` are the ones that the redrawn core misses, each with
-its best figure: S21 at ss_bcs (14.13 dB), the stage 3 and 4 currents at ff_wcs
-(1.142 of PTAT against 1.12), the 250 ns settling budget at slow_cold (259.4 ns), the
-16 dB budget for S21 at slow_hot with resistance (15.29 dB), and settling and power
-at slow_cold with resistance, where the wakeup bench's window shows no settled
-current. In the fresh clone's run of `bash .ci/run` (exit 0 after 59.8 minutes on 8
-cores, 212 tests passed) the verdicts were SIGNOFF PASS for `signoff/spelna_core.toml`
-and SIGNOFF OPEN for `signoff/spelna.toml`, `signoff/spelna_crossings.toml` and
-`signoff/spelna_wiring.toml`, everything that failed being on the pending list, and
-all six planted faults were caught. With the resistance extracted the idle bench
-takes more than 30 CPU-minutes a corner and the p1db bench about 45, so CI runs well
-past the 30 minutes that the specification aims at. The longest jobs have not yet
-been shortened, and no check was dropped.
+The rows in `signoff/pending` are the ones missed, each with its figure: S21 at
+slow_hot with every piece of the wiring counted (14.04 dB against 15 dB) and the plan's
+budgets there (16 dB for S21, 7.3 dB for the noise figure), the stage 3 and 4
+currents at ff_wcs (1.142 of PTAT against 1.12), and the tool row for the bipolar
+terminals of the resistance-extracted netlist. In that run (exit 0, 230 tests passed) the
+verdicts were SIGNOFF PASS for `signoff/spelna.toml` and `signoff/spelna_core.toml` and
+SIGNOFF OPEN for `signoff/spelna_crossings.toml` and `signoff/spelna_wiring.toml`, with
+everything that failed on the pending list, and all five planted faults were caught.
 
-The model's own figures and the NETD estimate, from the model bench in the run of
-`make test` above:
+The model's own figures and the NETD estimate, from the model bench in the same run:
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Gain at 94 GHz (dB) | 23.07 | 17.74 | 19.86 | 27.21 |
-| Noise figure, 88 to 100 GHz (dB) | 4.80 | 6.48 | 4.91 | 3.59 |
-| Input P1dB at 77 GHz (dBm) | -19.8 | -17.1 | -20.7 | -21.6 |
-| Input P1dB at 94 GHz (dBm) | -20.5 | -15.4 | -19.5 | -22.9 |
-| Settling after en rises (ns) | 101.5 | 127.0 | 255.8 | 89.9 |
-| NETD of the LNA alone (K) | 0.093 | 0.137 | 0.096 | 0.071 |
+| Gain at 94 GHz (dB) | 24.74 | 18.71 | 21.03 | 30.01 |
+| Noise figure, 88 to 100 GHz (dB) | 5.18 | 6.84 | 5.29 | 3.96 |
+| Input P1dB at 77 GHz (dBm) | -21.3 | -18.2 | -21.9 | -23.7 |
+| Input P1dB at 94 GHz (dBm) | -21.6 | -16.4 | -20.2 | -27.3 |
+| Settling after en rises (ns) | 80.0 | 71.7 | 140.8 | 87.1 |
+| NETD of the LNA alone (K) | 0.102 | 0.149 | 0.105 | 0.077 |
 
 NETD is 2 (T_scene + T_rec) / sqrt(B tau) from `scripts/netd.py`, with a 300 K scene,
 B = 12 GHz and a 30 ms line less the model's settling time. It is the LNA's alone:
@@ -136,11 +131,37 @@ the Dicke switch in front of it comes later and will add its loss.
 Five planted faults are caught: a copied reference trim by ic3_ptat, swapped base
 coils of stages 1 and 2 by S11, the trap bridge drawn on Metal5 by LVS, the stage 1
 input line taken up to its DC block with one via cut a level by the noise figure with
-the resistance extracted (8.45 dB at slow_hot), and the stage 1 emitter drawn with one
-cut a level by the wiring table's test. The design notes in `doc/design_notes.rst`
-give the sizing, the tuning, the bias cell, the crossings, the drawn core and its
-wiring, the reference temperature, the model and each design failure, and
-`doc/design_review.rst` the review table.
+the wiring counted, and the stage 1 emitter drawn with one cut a level by the wiring
+table's test. The design notes in `doc/design_notes.rst` give the sizing, the tuning,
+the bias cell, the crossings, the drawn core and its wiring, the reference
+temperature, the model and each design failure, and `doc/design_review.rst` the review
+table.
+
+### Bench times
+
+Each bench's time for one corner, from `signoff sim CONFIG BENCH --corner C --samples
+0` under `/usr/bin/time` at its slowest measured corner, on a machine shared with
+other runs, so a quiet machine is faster. ngspice runs on one thread, so the user time
+is the CPU time. The benches were timed before the transistors' paths and the ground
+straps went in, which add 16 elements to a netlist of about 6000.
+
+| Bench | Capacitance extracted (CPU s) | Wiring counted (CPU s) |
+|---|---|---|
+| tran94 | 162 (slow_cold) | 429 (slow_cold) |
+| sparam | 17 | 29 |
+| noise | 10 | 16 |
+| p1db | 679 (fast_cold) | 808 (slow_cold, its only corner) |
+| wakeup | 172 (tt) | 374 (slow_cold) |
+| idle | 23 (slow_cold, 85 C) | 45 (slow_cold, 85 C) |
+| idle_tone | 242 (fast_cold, 85 C, its only corner) | not judged |
+| mirror | 33 a sample | 76 |
+| headroom | | 70 (slow_cold) |
+| model | 776 (slow_cold, three decks at once) | |
+
+No bench takes more than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
+cc0972e with a copy of the shared folder beside it and an empty HOME) took 34.2
+minutes of wall time on 8 cores, against the 45 minutes that CI must stay under and
+the specification's aim of 30. The p1db and model benches are the longest single jobs.
 
 ## Ports
 
@@ -184,7 +205,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run sim` | the main job: every bench at the typical corner, then the table of results |
+| `bash .ci/run sim` | the main job: every bench at the typical corner, then the table of the rows judged there (rows judged only at other corners are named under it) |
 | `bash .ci/run` | the tests, as CI runs them: netlists, pytest, `signoff run` on every configuration in signoff/, then the open items |
 
 `.ci/run` installs what it uses (make, python3 and pip from apt where missing, then
@@ -200,8 +221,8 @@ run the same steps directly. Other targets:
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
-| `make tuning` | the tuning search of the coils on the core extracted with its wiring resistance (about 20 minutes) |
-| `make tuning-report` | the score, the strap sweep at slow_hot and ss_bcs of the committed coils on that extraction |
+| `make tuning` | the tuning search of the coils on the core with all of its wiring counted (about 20 minutes) |
+| `make tuning-report` | the score, the strap sweep at slow_hot and ss_bcs of the committed coils with all wiring counted |
 | `make sizing` | the one-device sweep behind the stage sizes |
 
 `make plots` runs the sparam and noise benches at tt, slow_hot and fast_cold and the
@@ -274,12 +295,12 @@ the datasheet gives what the model covers.
 | Path | Contents |
 |---|---|
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
-| `spice/` | spelna_core (the core) and spelna (the core with its coils) |
+| `spice/` | spelna_core (the core), spelna (the core with its coils) and the joined form of stage_paths for the configurations that extract capacitance alone |
 | `layout/` | the KLayout script that draws the core (`make layout`), and the arithmetic of its wiring table |
 | `va/` | the Verilog-A model of the whole macro |
 | `benches/` | one ngspice deck for each bench, the supply and reference they share, and in `benches/model` the decks of the model bench |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, and the datasheet's plots and tables |
-| `tests/` | pytest tests of the measurements, the headroom bench, the model fit, the NETD script, the datasheet's plots and tables, the tuning score and the drawn core's wiring table, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, the datasheet's plots and tables, and the main job's table of one corner |
+| `tests/` | pytest tests of the measurements, the headroom bench, the model fit, the NETD script, the datasheet's plots and tables, the tuning score, the main job's table, the drawn core's wiring table and the stage transistors' paths, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
 | `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
 | `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core, of the crossings and of the core extracted with its wiring resistance, the specification's locked rows and the open items |
 | `doc/` | the datasheet with its generated tables and plots, the design notes and the review table |
