@@ -3,6 +3,9 @@ import pathlib
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from datasheet_tables import corner_of, read_rows  # noqa: E402
+
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 RULE = "|---|---|---|---|---|---|---|---|"
 
@@ -16,14 +19,9 @@ def rows_of(configuration):
     path = pathlib.Path(configuration)
     if not path.is_file():
         raise TableError(f"{path} is missing")
-    data = tomllib.loads(path.read_text())
-    rows = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows.update(rows_of(path.parent.parent / name))
-    for spec in data.get("spec", []):
-        rows[spec.get("about", spec["name"])] = (spec["name"], spec.get("corners"))
-    return rows
+    root = path.resolve().parent.parent
+    rows = read_rows(root, path.resolve().relative_to(root))
+    return {spec.get("about", name): (name, spec.get("corners")) for name, spec in rows.items()}
 
 
 def corner_table(corner, rows, tables):
@@ -39,8 +37,7 @@ def corner_table(corner, rows, tables):
                 raise TableError(f"unreadable row: {line}")
             if cells[0] not in rows:
                 raise TableError(f"no row of the configuration reads: {cells[0]}")
-            # A sampled row gives its corner before a comma (tt, mean of 20 samples).
-            if cells[4].split(",")[0] != corner:
+            if corner_of(cells[4]) != corner:
                 raise TableError(f"a row ran at {cells[4]}, not {corner}: {cells[0]}")
             name, corners = rows[cells[0]]
             if corners is None or corner in corners:
@@ -62,7 +59,7 @@ def main(arguments):
                 raise TableError(f"{path} is missing")
             tables.append(pathlib.Path(path).read_text())
         kept, left_out = corner_table(corner, rows_of(configuration), tables)
-    except (TableError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"corner_table.py: {error}", file=sys.stderr)
         return 1
     print(HEADER)

@@ -25,6 +25,14 @@ def test_row_of_another_corner_is_left_out_in_either_order():
         assert left_out == ["s21_mismatch_slow_hot (slow_hot)"]
 
 
+def test_sampled_and_hot_rows_keep_their_corner():
+    rows = [EVERY.replace("| tt |", "| tt sample 5 |"), EVERY.replace("| tt |", "| tt temp=85 |")]
+    kept, left_out = corner_table.corner_table("tt", ROWS, [table(*rows)])
+    assert kept == rows
+    with pytest.raises(corner_table.TableError):
+        corner_table.corner_table("slow_hot", ROWS, [table(rows[0])])
+
+
 def test_row_of_its_own_corner_is_kept():
     rows = [EVERY.replace("| tt |", "| slow_hot |"), SLOW.replace("| tt,", "| slow_hot,")]
     kept, left_out = corner_table.corner_table("slow_hot", ROWS, [table(*rows)])
