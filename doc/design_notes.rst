@@ -1404,3 +1404,9 @@ Each entry gives what went wrong, its cause and its fix.
   bench's time went to a 77 GHz tone that no row judged, and the p1db bench kept
   6.3 ns at powers that settle by 1.5 ns. The tone is a bench of its own with a row at
   fast_cold, and the p1db benches stop the powers that have settled at 1.5 ns.
+- **A flat tail read as a slow one.** The first full run with the fitted settled value
+  gave no wake-up figure at fast_cold with all wiring counted: ic4 moved 0.0004% over
+  the last 200 ns, and the fit over half spans, whose steps were a few nA of solver
+  jitter on the bench reference's 50 us creep, put its end point 0.94% away. A tail
+  whose steps are under 0.001% of the current is now taken as flat, and three seeded
+  cases of that jitter are in the tests.
