@@ -2,7 +2,9 @@
 
 SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
 passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB
-of gain from 88 to 100 GHz between 50 ohm ports. A bias cell mirrors the chip's PTAT
+of gain from 88 to 100 GHz between 50 ohm ports on the core extracted with its
+capacitance, and 14.04 dB at slow_hot with all of its wiring counted, which is still
+open. A bias cell mirrors the chip's PTAT
 reference current into each stage, and an enable pin powers the amplifier down
 between image lines and wakes it within a known time. Coils are lumped inductors of
 Q = 15 outside the drawn core.
