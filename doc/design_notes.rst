@@ -871,9 +871,10 @@ Two more pieces of the wiring are now in the runs:
   an um at 3 um, 0.28 at 4 um and 0.16 at 9.3 um, where the first drawing's 9.7 um
   gave 0.55 to 0.65.
 
-With all of the wiring counted the core gives the figures below (fresh clone's run of ``bash .ci/run``, named in the README). The rows
-that they miss stand in ``signoff/pending`` with their figures, and the next piece of
-work on the core redraws the paths to the plan's tighter budgets and retunes.
+With all of the wiring counted the core gives the figures below (the fresh clone's
+run of ``bash .ci/run`` named in the README). The rows that they miss stand in
+``signoff/pending`` with their figures, and the next piece of work on the core
+redraws the paths to the plan's tighter budgets and retunes.
 
 .. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
    :header-rows: 1
