@@ -103,8 +103,8 @@ All of the wiring counted). The sign-off configurations, which extract capacitan
 alone, meet every locked row. `make layout` prints the resistance of every path from
 its cuts and squares and each DC path's current against its capacity, and
 `tests/test_wiring.py` holds them to their budgets (at most 0.30 ohm in an emitter
-path, 1.36 ohm in a base path and 1.07 ohm in a collector path, all within the first
-plan's budgets and above the revised ones).
+path, 1.36 ohm in a base path and 1.07 ohm in a collector path). These meet the
+first plan's budgets, while the base and emitter paths are above the revised ones.
 
 The rows in `signoff/pending` are the ones missed, each with its figure: S21 at
 slow_hot with every piece of the wiring counted (14.04 dB against 15 dB) and the plan's
