@@ -163,7 +163,12 @@ straps went in, which add 16 elements to a netlist of about 6000.
 No bench takes more than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
 cc0972e with a copy of the shared folder beside it and an empty HOME) took 34.2
 minutes of wall time on 8 cores, against the 45 minutes that CI must stay under and
-the specification's aim of 30. The p1db and model benches are the longest single jobs.
+the specification's aim of 30. A second fresh clone, of commit a138719 (which changes
+only the main job's table, its tests and the datasheet's table script), exited 0
+after 34.6 minutes with 231 tests passed and the same verdicts. Its figures agree
+with the first to 0.02 ns of settling and 0.004 of K, since the resistance-extracted
+netlist orders its elements differently at each extraction. The p1db and model
+benches are the longest single jobs.
 
 ## Ports
 
