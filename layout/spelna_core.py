@@ -837,10 +837,8 @@ ground.insert(plane)
 # The plane meets the coils' ground along the top edge, where its pin sits between the
 # strap pins. The bias cell and the substrate taps return through it.
 edge = [x_pin for x_pin in range(2, int(WIDTH) - 2)
-        if not plane.interacting(pya.Region(pya.Box(grid(x_pin - 1.5), grid(TOP - 1.5), grid(x_pin + 1.5),
-                                                      grid(TOP - 0.2)))).is_empty()
-        and (pya.Region(pya.Box(grid(x_pin - 1.5), grid(TOP - 1.5), grid(x_pin + 1.5), grid(TOP - 0.2)))
-             - plane).is_empty()]
+        if (pya.Region(pya.Box(grid(x_pin - 1.5), grid(TOP - 1.5), grid(x_pin + 1.5), grid(TOP - 0.2)))
+            - plane).is_empty()]
 if not edge:
     raise SystemExit("the ground plane does not reach the top edge")
 pins.append(("gnd", "M4", edge[len(edge) // 2], TOP - 0.5))
