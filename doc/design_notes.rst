@@ -654,7 +654,7 @@ LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by 
 three leaf netlists) and the wiring table ``build/spelna_core_wiring.txt``. The device
 sizes sit together at the top of the script and follow the leaf netlists. Every
 length is drawn on the kit's 5 nm grid. The stages and the RF path are drawn first
-and the bias cell last. The core is 206.1 um by 250.7 um (51670 um2).
+and the bias cell last. The core is 213.3 um by 258.4 um (55124 um2).
 
 .. image:: spelna_core_layout.png
 
@@ -716,9 +716,10 @@ its own pin on Metal4 at the top edge.
      - left
      - Metal2
 
-Each collector rsil lies on its side in a row under the reference capacitors. It is
-9 um wide and 15.5 um long (12 ohm, as before), so that each end takes 22 Via1 cuts
-for its 5 mA. Its vc end rises to TopMetal2, which runs up to a tab of the decoupling
+Each collector rsil lies on its side in a row under the reference capacitors. Those of
+stages 1 and 2 are 9 um wide and 15.5 um long, and those of stages 3 and 4 13 um wide
+and 23.0 um long, all 13.05 ohm on the kit's model (typical, 27 C). Each end then takes
+22 or 31 Via1 cuts for the stage's highest current at 85 C (5.6 or 7.4 mA). Its vc end rises to TopMetal2, which runs up to a tab of the decoupling
 capacitor's top plate, and its vcc end rises to the TopMetal1 bus.
 
 The bias cell is as before in its arrangement. The mirror pMOS are one row of 30

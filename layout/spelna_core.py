@@ -8,7 +8,7 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import Path, format_table  # noqa: E402
+from wiring import Path, format_table, highest_current  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "spelna_core.gds")
@@ -18,14 +18,15 @@ PNG = os.path.join(ROOT, "doc", "spelna_core_layout.png")
 
 # DEVICE SIZES
 # These follow spice/spelna_core.sp and build/*.spice. Lengths in um, capacitors square.
+# Each rsil (w, l), vcc to vc, is 13.05 ohm on the kit's model at typical. Stages 3 and 4
+# take a wider one so that each end holds 31 Via1 cuts for their current.
 STAGES = [
-    dict(nx=6, c_in=4.54, damping=None),
-    dict(nx=6, c_in=4.54, damping=None),
-    dict(nx=4, c_in=3.31, damping=26.44),
-    dict(nx=4, c_in=3.31, damping=26.44),
+    dict(nx=6, c_in=4.54, damping=None, rsil=(9.0, 15.525)),
+    dict(nx=6, c_in=4.54, damping=None, rsil=(9.0, 15.525)),
+    dict(nx=4, c_in=3.31, damping=26.44, rsil=(13.0, 22.98)),
+    dict(nx=4, c_in=3.31, damping=26.44, rsil=(13.0, 22.98)),
 ]
 FEED = (0.5, 3.6)          # rppd, vbias to base
-SUPPLY_R = (9.0, 15.525)   # rsil, vcc to vc, 12 ohm and wide enough for 22 Via1 cuts at each end
 DAMPING_W = 2.0            # rppd, vc to c
 DECOUPLE = 17.38           # cap_cmim, vc to gnd
 TRAP_C = 3.56
@@ -76,20 +77,23 @@ LOGIC_NMOS = [
 ]
 
 # DC CURRENTS
-# mA at 85 C and 1.26 V: each stage at its PTAT current at 85 C with the 5% that the
-# stage-current rows allow, each reference at a tenth of its stage, and the bench's
-# reference at 119 uA with the same 5%.
+# mA at 85 C and 1.26 V: each stage at the highest current a row allows, 1.12 of its PTAT
+# current at 85 C (the crossings' bound) and three sigma of the widest spread of the stage
+# currents over the mismatch samples; each reference at a tenth of its stage, and the
+# bench's reference at 119 uA with 5%.
 PTAT_85 = (85 + 273.15) / (27 + 273.15)
-STAGE_MA = [1.05 * PTAT_85 * current for current in (3, 3, 4, 4)]
+CROSSING_BOUND = 1.12
+MISMATCH_SIGMA = 0.13
+STAGE_MA = [highest_current(PTAT_85 * current, CROSSING_BOUND, MISMATCH_SIGMA) for current in (3, 3, 4, 4)]
 REFERENCE_MA = [current / 10 for current in STAGE_MA]
 IREF_MA = 1.05 * 0.119
 MIRROR_MA = sum(REFERENCE_MA) + IREF_MA
 
 # WIRING BUDGETS (ohm)
-EMITTER_BUDGET = 0.5
-PLATE_BUDGET = 0.5
-BASE_BUDGET = 1.5
-COLLECTOR_BUDGET = 1.5
+EMITTER_BUDGET = [0.2, 0.2, 0.26, 0.26]
+PLATE_BUDGET = 0.2
+BASE_BUDGET = 0.3
+COLLECTOR_BUDGET = 1.1
 
 # LAYERS
 LAYER = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), M1=(8, 0), M2=(10, 0), V1=(19, 0), V2=(29, 0),
@@ -308,20 +312,48 @@ FOLD = 11.0                  # longest segment of a folded reference base resist
 Y_Q = TOP - 10.0             # stage emitters
 TM1_SPACE = 1.64
 MIM_CLEAR = 1.75             # from a MIM edge to the next TopMetal1 of another net, whose plate TopMetal1 may reach the edge
-PIN_W = 3.0                  # TopMetal1 straps of the plates and pins
-GROUND_W = 4.0               # TopMetal1 straps of the decoupling returns
+PIN_W = 3.0                  # TopMetal1 straps of the top plates
+COLUMN_W = 5.3               # TopMetal1 columns of the bottom plates
+COLUMN_RISE = 2.0            # TopVia1 of a bottom plate column above its capacitor
+GROUND_W = 6.0               # TopMetal1 straps of the decoupling returns
+GROUND_RISE = 5.5            # their Metal5 and TopVia1 above the decoupling capacitor
+# The tracks and lines from each mirror output to its reference carry a tenth of the stage
+# current, so they are wider than the others and take two rows of cuts.
+VB_LINE_W = 0.7
+WIDE_NETS = [f"{name}{number}" for name in ("drain", "vb") for number in range(1, len(STAGES) + 1)]
 
-# The three taps of a stage transistor, relative to its first and last emitter. The base
-# and collector bars each take a row of Via1 cuts along their whole length into a Metal2
-# plate, the emitter's own Metal2 takes a Via2 array, and each terminal rises to
-# TopMetal1 beside the others: base to the left, emitter over the device, collector to
-# the right.
-BASE_TOWER = (-5.525, -4.5, -1.525, -1.025)      # x from first, y from the emitters
+# The three taps of a stage transistor, relative to its first and last emitter and to the
+# emitters' row.
+# - Base: Metal1 drawn out below the base bar carries a Via1 array of many rows, and a
+#   plate under the device takes every level up to TopMetal1, whose strap rises at the left.
+# - Emitter: the device's own Metal2 is drawn out sideways and takes a Via2 array, and a
+#   plate over the device takes it up to TopMetal1.
+# - Collector: Metal1 drawn out above the collector bar carries a Via1 array into a
+#   Metal2 plate over the device, which rises in a tower at the right.
+BASE_PLATE = (-5.525, -6.5, 2.0, -1.02)          # x from first and last, y from the emitters
 BASE_STRAP = (-5.525, -2.1)
-EMITTER_PLATE = (-0.925, -3.0, 0.925, 4.0)       # x from first and last
+BASE_TOP_METAL = -1.2          # 1.7 um under the emitter's TopMetal1
+EMITTER_BAND = (-0.785, 0.77)                    # the device's own Metal2
+EMITTER_WING = 2.5
+EMITTER_PLATE = (-0.925, -0.785, 0.925, 7.5)
 EMITTER_STRAP = (-0.46, -0.415)
-COLLECTOR_PLATE_Y = (1.01, 4.88)
-COLLECTOR_TOWER = (1.225, 5.225)                 # x from last
+EMITTER_VIA_BOTTOM = 0.7
+# The collector's Metal1 holds three rows of Via1, the first on the bar. The rows above the
+# bar draw their current across the Metal1 at the bar's edge, so more rows would take the
+# stage 3 and 4 current there over the Metal1 density.
+COLLECTOR_ROWS = 3
+COLLECTOR_METAL = (-1.525, 1.02, 1.525, 1.02 + 0.1 + 0.19 * COLLECTOR_ROWS + 0.22 * (COLLECTOR_ROWS - 1))
+COLLECTOR_PLATE_Y = (1.01, 7.5)
+COLLECTOR_TOWER = (1.225, 5.225)
+
+
+def plate_column(net, wire, mim, left):
+    """Take a bottom plate out on Metal5 to a TopVia1 array under the TopMetal1 column at left."""
+    top = mim.top + COLUMN_RISE
+    box(net, "M5", mim.right, mim.bottom - 0.6, left + COLUMN_W, top)
+    wire.metal("M5", left + COLUMN_W / 2 - mim.right, mim.height() + 1.2)
+    cuts(net, "TV1", left, mim.bottom - 0.6, left + COLUMN_W, top, [wire])
+
 
 # STAGES
 x = 3.0
@@ -344,11 +376,9 @@ for number, stage in enumerate(STAGES, start=1):
         strap(in_net, "DC block to pin", block.left + 0.38, block.right - 0.38, block.center().y, [plate])
     bin_left = block.right + MIM_CLEAR
     bottom = path(f"b{s}in", "DC block bottom plate to pin", PLATE_BUDGET)
-    box(f"b{s}in", "M5", block.right, block.bottom - 0.6, bin_left + PIN_W, block.top + 0.6)
-    bottom.metal("M5", bin_left + PIN_W / 2 - block.right, c_in + 1.2)
-    cuts(f"b{s}in", "TV1", bin_left, block.bottom - 0.6, bin_left + PIN_W, block.top + 0.6, [bottom])
-    strap(f"b{s}in", "DC block to pin", bin_left, bin_left + PIN_W, block.center().y, [bottom])
-    right = bin_left + PIN_W
+    plate_column(f"b{s}in", bottom, block, bin_left)
+    strap(f"b{s}in", "DC block to pin", bin_left, bin_left + COLUMN_W, block.center().y, [bottom])
+    right = bin_left + COLUMN_W
 
     if number == 3:
         # Trap capacitor: top plate bridged to the b3in strap, bottom plate up to the trap pin
@@ -357,60 +387,65 @@ for number, stage in enumerate(STAGES, start=1):
         run("b3in", "TM1", right - 0.5, trap.bottom + 0.38, trap.left + 1.0, trap.top - 0.38, [bridge])
         trap_left = trap.right + MIM_CLEAR
         trap_wire = path("trap", "trap bottom plate to pin", PLATE_BUDGET)
-        box("trap", "M5", trap.right, trap.bottom - 0.6, trap_left + PIN_W, trap.top + 0.6)
-        trap_wire.metal("M5", trap_left + PIN_W / 2 - trap.right, TRAP_C + 1.2)
-        cuts("trap", "TV1", trap_left, trap.bottom - 0.6, trap_left + PIN_W, trap.top + 0.6, [trap_wire])
-        strap("trap", "trap capacitor to pin", trap_left, trap_left + PIN_W, trap.center().y, [trap_wire])
-        right = trap_left + PIN_W
+        plate_column("trap", trap_wire, trap, trap_left)
+        strap("trap", "trap capacitor to pin", trap_left, trap_left + COLUMN_W, trap.center().y, [trap_wire])
+        right = trap_left + COLUMN_W
 
     # Stage transistor
     x0 = right + TM1_SPACE - BASE_STRAP[0]
     q = npn(stage["nx"], x0, Y_Q)
     last = q["last"]
 
-    # Emitter: Via2 array on the device's own Metal2, then a plate to TopMetal1
-    emitter = path(f"e{s}", "emitter to pin", EMITTER_BUDGET, current)
-    cuts(f"e{s}", "V2", x0 - 0.925, Y_Q - 0.785, last + 0.925, Y_Q + 0.77, [emitter])
+    # Emitter: Via2 array on the device's Metal2 drawn out to both sides, then a plate to TopMetal1
+    emitter = path(f"e{s}", "emitter to pin", EMITTER_BUDGET[number - 1], current)
+    band = (x0 + EMITTER_PLATE[0] - EMITTER_WING, Y_Q + EMITTER_BAND[0],
+            last + EMITTER_PLATE[2] + EMITTER_WING, Y_Q + EMITTER_BAND[1])
+    box(f"e{s}", "M2", *band)
+    box(f"e{s}", "M3", *band)
+    cuts(f"e{s}", "V2", *band, [emitter])
     plate_box = (x0 + EMITTER_PLATE[0], Y_Q + EMITTER_PLATE[1], last + EMITTER_PLATE[2], Y_Q + EMITTER_PLATE[3])
     tower(f"e{s}", *plate_box, "M3", "M5", [emitter])
     strap_x = (x0 + EMITTER_STRAP[0], last + EMITTER_STRAP[1])
-    cuts(f"e{s}", "TV1", strap_x[0], plate_box[1], strap_x[1], plate_box[3], [emitter])
+    cuts(f"e{s}", "TV1", strap_x[0], Y_Q + EMITTER_VIA_BOTTOM, strap_x[1], plate_box[3], [emitter])
     strap(f"e{s}", "emitter to pin", *strap_x, Y_Q + 0.5, [emitter])
     own = path(f"q{s}", "emitter vias inside the npn13G2", None, current)
     own.cuts("V1", 8 * stage["nx"], 0.7)
 
-    # Collector: Via1 along the bar, Metal2 plate to a tower at the right
+    # Collector: Metal1 drawn out above the bar with a Via1 array, Metal2 plate to a tower at the right
     collector = path(f"c{s}", "collector to pin", COLLECTOR_BUDGET, current)
-    for end_x in (x0 - 1.525, last + 0.925):
-        box(f"c{s}", "M1", end_x, Y_Q + 1.02, end_x + 0.6, Y_Q + 1.46)
-    cuts(f"c{s}", "V1", x0 - 1.525, Y_Q + 1.095, last + 1.525, Y_Q + 1.385, [collector], width=0.44)
+    metal = (x0 + COLLECTOR_METAL[0], Y_Q + COLLECTOR_METAL[1], last + COLLECTOR_METAL[2], Y_Q + COLLECTOR_METAL[3])
+    box(f"c{s}", "M1", *metal)
+    collector.metal("M1", (COLLECTOR_METAL[3] - 1.46) / 2, metal[2] - metal[0],
+                    current * (COLLECTOR_ROWS - 1) / COLLECTOR_ROWS)
+    cuts(f"c{s}", "V1", *metal, [collector])
     tower_x = (last + COLLECTOR_TOWER[0], last + COLLECTOR_TOWER[1])
-    run(f"c{s}", "M2", x0 - 1.525, Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector],
+    run(f"c{s}", "M2", metal[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector],
         length=sum(tower_x) / 2 - (x0 + last) / 2)
     tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], "M2", "M5",
           [collector])
     cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector])
     strap(f"c{s}", "collector to pin", *tower_x, Y_Q + sum(COLLECTOR_PLATE_Y) / 2, [collector])
 
-    # Base: Via1 along the bar, Metal2 plate to a tower at the left
+    # Base: Metal1 drawn out below the bar with a Via1 array, a plate on every level under the device
     base = path(f"b{s}", "base to pin", BASE_BUDGET)
-    # The base row sits 0.24 um under the emitter's own Metal2, so its Metal2 encloses it by 5 nm there.
-    cuts(f"b{s}", "V1", x0 - 0.925, Y_Q - 1.23, last + 0.925, Y_Q - 1.02, [base], width=0.24,
-         enclosure=(0.01, 0.005))
-    tower_box = (x0 + BASE_TOWER[0], Y_Q + BASE_TOWER[1], x0 + BASE_TOWER[2], Y_Q + BASE_TOWER[3])
-    run(f"b{s}", "M2", tower_box[0], tower_box[1], last + 0.975, tower_box[3], [base],
-        length=(x0 + last) / 2 - (tower_box[0] + tower_box[2]) / 2)
-    tower(f"b{s}", *tower_box, "M2", "M5", [base])
-    cuts(f"b{s}", "TV1", x0 + BASE_STRAP[0], tower_box[1], x0 + BASE_STRAP[1], tower_box[3], [base])
-    strap(f"b{s}", "base to pin", x0 + BASE_STRAP[0], x0 + BASE_STRAP[1], (tower_box[1] + tower_box[3]) / 2, [base])
-    substrate_tap(q["left"] - 2.5, Y_Q - 6.5)
+    plate = (x0 + BASE_PLATE[0], Y_Q + BASE_PLATE[1], last + BASE_PLATE[2], Y_Q + BASE_PLATE[3])
+    box(f"b{s}", "M1", *plate)
+    base.metal("M1", (BASE_PLATE[3] - BASE_PLATE[1]) / 2, last - x0 + 1.95)
+    # The Metal2 keeps 0.235 um from the emitter's, so it encloses the top row by 5 nm.
+    cuts(f"b{s}", "V1", *plate, [base], enclosure=(0.01, 0.005))
+    tower(f"b{s}", *plate, "M2", "M5", [base])
+    via_top = Y_Q + BASE_TOP_METAL
+    cuts(f"b{s}", "TV1", plate[0], plate[1], plate[2], via_top, [base])
+    strap_y = (plate[1] + via_top) / 2
+    base.metal("TM1", (plate[0] + plate[2]) / 2 - (x0 + sum(BASE_STRAP) / 2), via_top - plate[1])
+    strap(f"b{s}", "base to pin", x0 + BASE_STRAP[0], x0 + BASE_STRAP[1], strap_y, [base])
+    substrate_tap(q["left"] - 2.5, plate[1] - 1.1)
 
-    # Base feed under the base tower
+    # Base feed under the base plate
     vb_x = x0 - 3.5
-    low_end, high_end = resistor("rppd", *FEED, vb_x - 0.25, Y_Q - 5.3 - FEED[1])
-    stack(f"b{s}", vb_x, high_end.y, "M1", "M2")
-    line(f"b{s}", "M2", vb_x, high_end.y, vb_x, tower_box[1] + 0.5, 0.39)
-    stack(f"vb{s}", vb_x, low_end.y, "M1", "M3", count=2)
+    low_end, high_end = resistor("rppd", *FEED, vb_x - 0.25, plate[1] - 1.0 - FEED[1])
+    line(f"b{s}", "M1", vb_x, high_end.y, vb_x, plate[1] + 0.3, 0.3)
+    stack(f"vb{s}", vb_x, low_end.y, "M1", "M2", count=2)
     vb_top = low_end.y
 
     # Damping resistor of stages 3 and 4, collector end at the top
@@ -440,8 +475,9 @@ for number, stage in enumerate(STAGES, start=1):
     ground_left = vc_left + PIN_W + TM1_SPACE
     ground_return = path(f"gnd{s}", "pin to the decoupling bottom plate", PLATE_BUDGET)
     # Its TopMetal1 keeps 1.64 um from the top plate's own TopMetal1 below it.
-    box(f"gnd{s}", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + 3.5)
-    cuts(f"gnd{s}", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + 3.5, [ground_return])
+    box(f"gnd{s}", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + GROUND_RISE)
+    cuts(f"gnd{s}", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + GROUND_RISE,
+         [ground_return])
     strap(f"gnd{s}", "decoupling return to pin", ground_left, ground_left + GROUND_W, dec.top + 2.4,
           [ground_return])
     right = ground_left + GROUND_W
@@ -460,8 +496,9 @@ for number, stage in enumerate(STAGES, start=1):
     reference = path(f"vb{s}", "reference collector to the vb line", None, REFERENCE_MA[number - 1])
     cuts(f"vb{s}", "V1", xr - 0.875, ref["collector"][1] - 0.145, xr + 0.875, ref["collector"][1] + 0.145,
          [reference], width=0.44, enclosure=(0.05, 0.02))
-    run(f"vb{s}", "M2", vb_x - 0.3, yr + 1.01, xr + 0.925, yr + 1.61, [reference])
+    run(f"vb{s}", "M2", vb_x - 0.3, yr + 1.01, xr + 0.925, yr + 1.71, [reference])
     stack(f"vb{s}", vb_x, ref["collector"][1], "M2", "M3", count=2)
+    line(f"vb{s}", "M2", vb_x, min(vb_top, ref["collector"][1]), vb_x, max(vb_top, ref["collector"][1]), VB_LINE_W)
     reference.cuts("V2", 4)
     substrate_tap(xr + 4.3, yr + 2.6)
 
@@ -513,17 +550,21 @@ strap("cout", "output DC block to pin", out_block.left + 0.38, out_block.right -
 WIDTH = max(out_block.right + 8.0, dec.right + 4.0)
 out_wire = path("rfout", "output DC block bottom plate to pin", PLATE_BUDGET)
 out_left = out_block.right + MIM_CLEAR
-box("rfout", "M5", out_block.right, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6)
-out_wire.metal("M5", out_left + PIN_W / 2 - out_block.right, OUT_C + 1.2)
-cuts("rfout", "TV1", out_left, out_block.bottom - 0.6, out_left + PIN_W, out_block.top + 0.6, [out_wire])
+plate_column("rfout", out_wire, out_block, out_left)
 
 # BIAS CELL
 class Channel:
-    """Horizontal Metal2 tracks, one for each net, as wide as a via pad so that close pads leave no notch."""
+    """Horizontal Metal2 tracks, one for each net, as wide as a via pad so that close pads leave
+    no notch, or wider for the nets that carry a reference current."""
 
-    def __init__(self, top_y, nets):
-        self.y = {net: top_y - 0.5 - 0.7 * index for index, net in enumerate(nets)}
-        self.bottom = top_y - 0.7 * len(nets) - 0.3
+    def __init__(self, top_y, nets, wide=()):
+        self.y, self.width, self.wide = {}, {}, wide
+        edge = top_y - 0.305
+        for net in nets:
+            self.width[net] = VB_LINE_W if net in wide else 0.39
+            self.y[net] = edge - self.width[net] / 2
+            edge -= self.width[net] + 0.31
+        self.bottom = edge + 0.005
         self.span = {}
         self.risers = []
 
@@ -539,14 +580,16 @@ class Channel:
         self.risers.append((net, x, abs(y - self.y[net])))
 
     def drop(self, net, x, y, count=1):
-        """Metal3 from a stack at (x, y) to the track."""
-        line(net, "M3", x, min(y, self.y[net]), x, max(y, self.y[net]), 0.4)
-        stack(net, x, self.y[net], "M2", "M3", count=count, rows=1)
+        """Metal3 from a stack at (x, y) to the track, two rows of cuts on a wide track."""
+        wide = net in self.wide
+        line(net, "M3", x, min(y, self.y[net]), x, max(y, self.y[net]), VB_LINE_W if wide else 0.4)
+        stack(net, x, self.y[net], "M2", "M3", count=count, rows=2 if wide else 1)
         self.reach(net, x)
 
     def draw(self):
         for net, (low, high) in self.span.items():
-            line(net, "M2", low - 0.195, self.y[net], high + 0.195, self.y[net], 0.39)
+            half = max(self.width[net], 0.39) / 2
+            line(net, "M2", low - half, self.y[net], high + half, self.y[net], self.width[net])
 
 
 def mos(model, x, y, w, l, ng, strips, gate, flip, gates, sources):
@@ -586,9 +629,8 @@ def interleave(counts):
 # Each rsil lies on its side in a row under the reference capacitors, its vc end under the
 # TopMetal2 line from its decoupling plate and its vcc end on a TopMetal1 bus from the pin.
 band_top = min(stage["bottom"] for stage in STAGES) - 3.0
-rsil_y = band_top - SUPPLY_R[0]
 BUS_W = 8.0
-bus_top = rsil_y - 2.0
+bus_top = band_top - max(stage["rsil"][0] for stage in STAGES) - 2.0
 bus_y = bus_top - BUS_W / 2
 TOWER_W = 4.0
 vb_columns = [stage["vb"][0] for stage in STAGES]
@@ -596,29 +638,32 @@ for number, stage in enumerate(STAGES, start=1):
     s = str(number)
     current = STAGE_MA[number - 1]
     line_left, line_right, line_top = stage["vc_line"]
-    # The rsil's vcc tower must clear the vb line that runs down past it.
+    width, length = stage["rsil"]
+    rsil_y = band_top - width
+    # The rsil and its towers must clear the vb lines that run down past them.
     end_x = line_left
-    while any(end_x - SUPPLY_R[1] - 0.35 - TOWER_W - 0.5 < x_vb + 0.2 < end_x + TOWER_W + 0.5 for x_vb in vb_columns):
+    while any(end_x - length - 0.35 - TOWER_W - 0.5 < x_vb + VB_LINE_W / 2 and
+              x_vb - VB_LINE_W / 2 < end_x + TOWER_W + 0.5 for x_vb in vb_columns):
         end_x += 0.5
-    place("rsil", end_x, rsil_y, rotation=1, w=f"{SUPPLY_R[0]}u", l=on_grid(SUPPLY_R[1]), b="0")
+    place("rsil", end_x, rsil_y, rotation=1, w=f"{width}u", l=on_grid(length), b="0")
 
     # vc end: Via1 along the terminal, then a tower to TopMetal2
     supply = stage["supply"]
-    cuts(f"vc{s}", "V1", end_x + 0.07, rsil_y + 0.02, end_x + 0.33, rsil_y + SUPPLY_R[0] - 0.02, [supply],
+    cuts(f"vc{s}", "V1", end_x + 0.07, rsil_y + 0.02, end_x + 0.33, rsil_y + width - 0.02, [supply],
          enclosure=(0.035, 0.035))
-    tower(f"vc{s}", end_x + 0.05, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + SUPPLY_R[0], "M2", "TM2", [supply])
+    tower(f"vc{s}", end_x + 0.05, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + width, "M2", "TM2", [supply])
     run(f"vc{s}", "TM2", line_left, rsil_y, line_right, line_top, [supply])
     if end_x != line_left:
         run(f"vc{s}", "TM2", line_left, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + 2.0)
 
     # vcc end: Via1 along the terminal, a tower to TopMetal1 and a tab down to the bus
     feed = path(f"vcc{s}", "supply pin to the rsil", None, current)
-    terminal_x = end_x - SUPPLY_R[1] - 0.2
+    terminal_x = end_x - length - 0.2
     run("vcc", "TM1", 0, bus_top - BUS_W, terminal_x, bus_top, [feed], length=terminal_x)
     feed.segments[-1] = ("metal", "TM1", terminal_x, BUS_W, sum(STAGE_MA))
     run("vcc", "TM1", terminal_x - TOWER_W, bus_top - 0.5, terminal_x, rsil_y + 0.5, [feed])
-    tower("vcc", terminal_x - TOWER_W, rsil_y, terminal_x + 0.15, rsil_y + SUPPLY_R[0], "M2", "TM1", [feed])
-    cuts("vcc", "V1", terminal_x - 0.13, rsil_y + 0.02, terminal_x + 0.13, rsil_y + SUPPLY_R[0] - 0.02, [feed],
+    tower("vcc", terminal_x - TOWER_W, rsil_y, terminal_x + 0.15, rsil_y + width, "M2", "TM1", [feed])
+    cuts("vcc", "V1", terminal_x - 0.13, rsil_y + 0.02, terminal_x + 0.13, rsil_y + width - 0.02, [feed],
          enclosure=(0.035, 0.035))
 pins.append(("vcc", "TM1", 0.5, bus_y))
 
@@ -635,7 +680,7 @@ p_row_top = pmos_gates.bottom - 1.0
 p_y = p_row_top - row_height
 sd_nets = ["vcc", "iref", "drain1", "drain2", "drain3", "drain4", "gate", "en_b", "en_on", "release_b",
            "late_b", "charge_b", "charge"]
-pmos_sd = Channel(p_y - 1.0, sd_nets)
+pmos_sd = Channel(p_y - 1.0, sd_nets, WIDE_NETS)
 
 bias_x = 6.0
 cursor = bias_x
@@ -662,7 +707,8 @@ for tap in taps:
 box("vcc", "NWell", bias_x - 0.8, p_y - 0.5, p_right, p_row_top + 0.6)
 
 # Switch row under the mirror, upside down so its strips meet a channel of their own
-cut_sd = Channel(pmos_sd.bottom - 0.5, ["vcc", "drain1", "drain2", "drain3", "drain4", "vb1", "vb2", "vb3", "vb4"])
+cut_sd = Channel(pmos_sd.bottom - 0.5, ["vcc", "drain1", "drain2", "drain3", "drain4", "vb1", "vb2", "vb3", "vb4"],
+                 WIDE_NETS)
 cut_y = cut_sd.bottom - 1.0
 cut_finger = max(w / ng for _, w, _, ng, *_ in CUT_PMOS)
 n_sd_nets = ["release_b", "gnd", "vb1", "vb2", "vb3", "vb4", "en_b", "en_on", "delay", "late_b", "charge_b",
@@ -694,15 +740,15 @@ vb_drops = [stage["vb"][0] for stage in STAGES]
 for net, x_link, step in links:
     while any(abs(x_link - x_drop) < 2.0 for x_drop in vb_drops):
         x_link += step
-    stack(net, x_link, cut_sd.y[net], "M2", "M3", count=2, rows=1)
+    stack(net, x_link, cut_sd.y[net], "M2", "M3", count=2, rows=2)
     cut_sd.reach(net, x_link)
     pmos_sd.drop(net, x_link, cut_sd.y[net], count=2)
     number = int(net[-1])
     drain = path(net, "mirror track to its cut switch", None, REFERENCE_MA[number - 1])
-    drain.metal("M2", 0, 0.39)
-    drain.cuts("V2", 2)
-    drain.metal("M3", abs(pmos_sd.y[net] - cut_sd.y[net]), 0.4)
-    drain.cuts("V2", 2)
+    drain.metal("M2", 0, VB_LINE_W)
+    drain.cuts("V2", 4)
+    drain.metal("M3", abs(pmos_sd.y[net] - cut_sd.y[net]), VB_LINE_W)
+    drain.cuts("V2", 4)
 
 # nMOS row
 n_y = nmos_sd.bottom - 1.0
@@ -746,9 +792,9 @@ for number, stage in enumerate(STAGES, start=1):
     x_vb, y_vb = stage["vb"]
     cut_sd.drop(f"vb{number}", x_vb, y_vb, count=2)
     vb_line = path(f"vb{number}_line", "cut switch track to the reference", None, REFERENCE_MA[number - 1])
-    vb_line.metal("M2", 0, 0.39)
-    vb_line.cuts("V2", 2)
-    vb_line.metal("M3", y_vb - cut_sd.y[f"vb{number}"], 0.4)
+    vb_line.metal("M2", 0, VB_LINE_W)
+    vb_line.cuts("V2", 4)
+    vb_line.metal("M3", y_vb - cut_sd.y[f"vb{number}"], VB_LINE_W)
     vb_line.cuts("V1", 4)
     vb_line.cuts("V2", 4)
 
@@ -790,8 +836,8 @@ WIDTH = max(WIDTH, spine_x + 2.0)
 # OUTPUT PIN
 # The line to rfout is drawn once the bias cell has set the width of the core.
 run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
-    length=WIDTH - out_left - PIN_W / 2)
-straps["rfout"] = [("output DC block to pin", WIDTH - out_left - PIN_W / 2, OUT_C + 1.2)]
+    length=WIDTH - out_left - COLUMN_W / 2)
+straps["rfout"] = [("output DC block to pin", WIDTH - out_left - COLUMN_W / 2, OUT_C + 1.2)]
 pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
 
 # MIRROR SUPPLY

@@ -19,6 +19,14 @@ class WiringError(Exception):
     pass
 
 
+def highest_current(nominal, bound, sigma, spread=3):
+    """The most current a path must carry: the nominal current at the bound that a row allows,
+    with spread sigmas of mismatch on top."""
+    if nominal < 0 or bound <= 0 or sigma < 0:
+        raise WiringError(f"current {nominal} mA at {bound} and sigma {sigma}")
+    return nominal * bound * (1 + spread * sigma)
+
+
 def metal_resistance(layer, length, width):
     if layer not in SHEET:
         raise WiringError(f"no sheet resistance for {layer}")

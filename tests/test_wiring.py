@@ -13,12 +13,19 @@ TABLE = ROOT / "build" / "spelna_core_wiring.txt"
 # BUDGETS
 # The wiring budgets of the drawn core in ohm, held here apart from the layout script.
 STAGES = range(1, 5)
+EMITTER_BUDGETS = {1: 0.2, 2: 0.2, 3: 0.26, 4: 0.26}
 BUDGETS = {}
 for stage in STAGES:
-    BUDGETS.update({f"e{stage}": 0.5, f"b{stage}": 1.5, f"c{stage}": 1.5, f"b{stage}in": 0.5,
-                    f"vc{stage}": 0.5, f"gnd{stage}": 0.5})
-BUDGETS.update({"rfin": 0.5, "in2": 0.5, "in3": 0.5, "in4": 0.5, "cout": 0.5, "rfout": 0.5, "trap": 0.5,
-                "b3in_trap": 0.5})
+    BUDGETS.update({f"e{stage}": EMITTER_BUDGETS[stage], f"b{stage}": 0.3, f"c{stage}": 1.1,
+                    f"b{stage}in": 0.2, f"vc{stage}": 0.2, f"gnd{stage}": 0.2})
+BUDGETS.update({"rfin": 0.2, "in2": 0.2, "in3": 0.2, "in4": 0.2, "cout": 0.2, "rfout": 0.2, "trap": 0.2,
+                "b3in_trap": 0.2})
+
+# DC CURRENTS
+# Each stage at 1.12 of its PTAT current at 85 C (the crossings' bound) with three sigma of
+# a 13% spread, each reference at a tenth of that.
+PTAT_85 = (85 + 273.15) / (27 + 273.15)
+STAGE_MA = {stage: 1.12 * PTAT_85 * nominal * (1 + 3 * 0.13) for stage, nominal in zip(STAGES, (3, 3, 4, 4))}
 DC_PATHS = ["mirror"] + [f"{name}{stage}" for stage in STAGES
                          for name in ("q", "vcc", "vb", "emitter", "drain")] \
     + [f"{name}{stage}{suffix}" for stage in STAGES
@@ -44,6 +51,13 @@ def test_capacity_at_two_thirds_of_the_density():
     assert wiring.metal_capacity("TM1", 1) == pytest.approx(10.0)
     assert wiring.cut_capacity("V1", 3) == pytest.approx(0.8)
     assert wiring.cut_capacity("TV1", 3) == pytest.approx(2.8)
+
+
+def test_highest_current():
+    assert wiring.highest_current(4.0, 1.12, 0.13) == pytest.approx(4.0 * 1.12 * 1.39)
+    assert wiring.highest_current(4.0, 1.0, 0.13, spread=0) == pytest.approx(4.0)
+    with pytest.raises(wiring.WiringError):
+        wiring.highest_current(4.0, 1.12, -0.1)
 
 
 def test_unknown_layer_or_empty_array_fails():
@@ -162,8 +176,10 @@ def test_drawn_core_keeps_the_budgets():
 
 def test_drawn_core_carries_its_stage_currents():
     rows = {row["name"]: row for row in drawn_rows()}
-    ptat = (85 + 273.15) / (27 + 273.15)
-    for stage, current in zip(STAGES, (3, 3, 4, 4)):
-        for name in (f"e{stage}", f"c{stage}", f"vcc{stage}", f"vc{stage}_rsil"):
-            assert rows[name]["current"] >= current * ptat, name
+    for stage in STAGES:
+        for name in (f"e{stage}", f"q{stage}", f"c{stage}", f"vcc{stage}", f"vc{stage}_rsil"):
+            assert rows[name]["current"] >= STAGE_MA[stage] - 0.001, name
+            assert rows[name]["load"] > 0, name
+        for name in (f"vb{stage}", f"emitter{stage}", f"drain{stage}", f"vb{stage}_line"):
+            assert rows[name]["current"] >= STAGE_MA[stage] / 10 - 0.001, name
             assert rows[name]["load"] > 0, name

@@ -61,6 +61,6 @@ C {sg13g2_pr/cap_cmim.sym} -300 0 3 1 {name=C1 model=cap_cmim w=3.31e-6 l=3.31e-
 C {sg13g2_pr/rppd.sym} 0 -70 0 0 {name=R1 model=rppd w=0.5e-6 l=3.6e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 200 0 0 1 {name=l1 lab=gnd}
-C {sg13g2_pr/rsil.sym} 560 -160 0 0 {name=R2 model=rsil w=9e-6 l=15.525e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 560 -160 0 0 {name=R2 model=rsil w=13e-6 l=22.98e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 -40 0 0 {name=C2 model=cap_cmim w=17.38e-6 l=17.38e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 -320 1 1 {name=R3 model=rppd w=2e-6 l=26.44e-6 b=0 m=1 body=gnd spiceprefix=X}

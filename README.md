@@ -21,7 +21,7 @@ Q = 15 outside the drawn core.
 ```
 
 The core (every device but the coils) is drawn by `layout/spelna_core.py` and is
-51670 um2 (206.1 um by 250.7 um). Every RF strap runs on TopMetal1 over a Metal4 ground
+55124 um2 (213.3 um by 258.4 um). Every RF strap runs on TopMetal1 over a Metal4 ground
 plane that reaches the top edge, every RF junction that is not joined on TopMetal1 is a
 full via array, vcc is a TopMetal1 bus and the mirror has its own supply line from the
 pin. Each stage's decoupling capacitor returns to the coils' ground through a strap and
@@ -102,9 +102,9 @@ specification's 15 dB, and the noise figure there from 6.55 to 7.36 dB (design n
 All of the wiring counted). The sign-off configurations, which extract capacitance
 alone, meet every locked row. `make layout` prints the resistance of every path from
 its cuts and squares and each DC path's current against its capacity, and
-`tests/test_wiring.py` holds them to their budgets (at most 0.30 ohm in an emitter
-path, 1.36 ohm in a base path and 1.07 ohm in a collector path). These meet the
-first plan's budgets, while the base and emitter paths are above the revised ones.
+`tests/test_wiring.py` holds them to their budgets (at most 0.23 ohm in an emitter
+path, 0.26 ohm in a base path and 0.54 ohm in a collector path), which meet the revised
+budgets.
 
 The rows in `signoff/pending` are the ones missed, each with its figure: S21 at
 slow_hot with every piece of the wiring counted (14.04 dB against 15 dB) and the plan's
