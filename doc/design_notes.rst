@@ -102,6 +102,8 @@ resistor that a small inductor bypasses below the band, the way skin effect does
 The bias cell sees only the DC resistance (0.035 ohm in Le1 and 0.037 ohm in Le2),
 so the reference emitter resistors no longer stand for any coil loss. The stability
 rows also run the parallel form of the same coil, which keeps the DC resistance.
+The two forms differ only in an inductance and a capacitance, so they share one DC
+matrix and one operating point (Mismatch with all of the wiring counted).
 
 The kit's extraction gives no inductance, so every strap from a device or plate to its
 core pin is a series inductor in ``spice/spelna.sp``, of its drawn length and width.
@@ -423,8 +425,8 @@ larger stage nor a larger reference reduces it. Only DC degeneration in the stag
 emitter would, and that costs gain at 94 GHz and headroom at 1.14 V, so we have none
 beyond the coils' 0.04 ohm. The design takes the spread as it is. The mirror trims
 only the means, the rows ic1_mean to ic4_mean hold the mean over 20 samples at tt
-within 5%, and the RF rows hold every sample (s21_mismatch at tt and
-s21_mismatch_slow_hot at slow_hot).
+within 5%, and the RF rows hold every sample (s21_mismatch at tt, and
+wiring_s21_mismatch_slow_hot at slow_hot with all of the wiring counted).
 
 .. list-table:: Stage currents over 20 mismatch samples at tt (extracted, run of make test in the working tree)
    :header-rows: 1
@@ -943,6 +945,70 @@ with its strap alone shortened to 5 um K is 2.3, and with it at no length 5.8 (c
 of that deck). With all wiring counted K is 14.3 at ff_wcs (a copy of
 ``signoff/spelna_wiring.toml`` with that corner). No row judges K at the crossings,
 and the locked corners keep K above 6 in both extractions.
+
+Mismatch with all of the wiring counted
+---------------------------------------
+
+The mismatch row at slow_hot is judged on the core extracted with its resistance and
+with each stage transistor's paths in series (wiring_s21_mismatch_slow_hot in
+``signoff/spelna_wiring.toml``), at the specification's 15 dB over 20 samples. It was
+held on the capacitance extraction in ``signoff/spelna.toml`` before, where it is no
+longer.
+
+- **Band deck.** ``benches/sparam_band.sp`` runs the four cases of the sparam bench
+  (both coil forms, 50 and 200 pH of supply wiring) from 88 to 100 GHz on the same
+  0.5 GHz points and prints s21_min_db alone. A sample takes about 25 CPU-seconds
+  against 38 for the full bench. The four operating points take most of the time, so
+  the band alone saves only a third.
+- **Operating point.** Each ``reset`` reloads the circuit, and ``noopiter`` solves the
+  operating point again from zero by gmin stepping. The supply inductance puts nothing
+  in the DC matrix, so both wirings of one coil form take the same path. The old coil
+  model switched Rskin between its loss and 1e-6 ohm, so the two forms did not. With
+  that model, 9 of 20 samples took a different path for the parallel form than for the
+  series form on each of two extractions (the count of the rppd vmax warnings on the
+  way differs, 468 against 624 in one). A sample whose series form converged could thus
+  fail in the parallel form, as two did in the review. The hang itself did not come back
+  in those 40 runs.
+- **Coil model.** The form is now switched by an inductance and a capacitance alone
+  (``spice/spelna.sp``, coil models), which put nothing in the DC matrix. Every sweep of
+  a sample then solves the same operating point along the same path, so a later reset
+  cannot fail where the first sweep converged. The first operating point of a sample
+  still rests on gmin stepping, as in every bench of this configuration.
+
+The runs below are ``signoff sim signoff/spelna_wiring.toml BENCH --corner slow_hot
+--samples 20``, each with a new extraction. Every sample converged by gmin stepping in
+all four sweeps, with the same count of warnings in each of its sweeps.
+
+.. list-table:: Twenty mismatch samples at slow_hot, all wiring counted
+   :header-rows: 1
+
+   * - Bench
+     - Samples finished
+     - S21, least, mean and most (dB)
+     - Wall time
+     - CPU time
+   * - sparam_band, first run
+     - 20 of 20
+     - 13.40, 14.03, 14.51
+     - 2 min 29 s
+     - 516 s
+   * - sparam_band, second run
+     - 20 of 20
+     - 13.40, 14.03, 14.51
+     - 1 min 44 s
+     - 514 s
+   * - sparam, nominal and 20 samples
+     - 21 of 21
+     - 13.40, 14.03, 14.51
+     - 2 min 33 s
+     - 800 s
+
+The least is sample 5. The two decks give each sample the same figure to the four
+decimals printed. On copies of the decks with one extracted netlist, every band point
+of every sweep of the band deck equals the full deck's at slow_hot and fast_cold, and
+the new coil model against the old one moves no S-parameter from 1 to 200 GHz in any
+sweep by more than 6.1e-5 dB at slow_hot and 5.7e-4 dB at fast_cold. S21 stays 14.04 dB
+at slow_hot and 25.47 dB at fast_cold.
 
 Reference temperature
 ---------------------

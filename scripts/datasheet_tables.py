@@ -39,7 +39,6 @@ LABELS = {
     "ic3_ptat": "Stage 3 current over PTAT",
     "ic4_ptat": "Stage 4 current over PTAT",
     "settle_budget": "Settling after en rises, budget (ns)",
-    "s21_mismatch_slow_hot": "S21 over 20 mismatch samples at slow_hot, worst (dB)",
     "core_s21": "S21 of the drawn core with its coils (dB)",
     "idle_tone_current": "Powered-down current at 85 C with a -20 dBm 77 GHz tone (uA)",
 }

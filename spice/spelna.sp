@@ -7,6 +7,14 @@
 * Lskin bypasses at DC and below the band like skin effect. The series form still
 * over-damps the coil below the band, so the stability rows also run the parallel
 * form (coil_parallel = 1) with the same DC resistance.
+*
+* The form is switched by an inductance and a capacitance alone, which put nothing in
+* the DC matrix, so a bench that runs both forms after a reset solves the same operating
+* point along the same path. A resistor switched between the forms changed that path,
+* and on the core extracted with its resistance some mismatch samples then failed their
+* operating point. In the parallel form Lskin shrinks to 1e-18 H (under 1.3 uohm up to
+* 200 GHz) and shorts Rskin, and Cparallel (1 nF) puts Rparallel across the coil. In the
+* series form Cparallel (1e-30 F) leaves Rparallel open.
 .param coil_parallel = 0
 .subckt coil a b inductance = 100p
 .param reactance = {2*3.14159265*94e9*inductance}
@@ -14,9 +22,10 @@
 .param loss = {reactance/15 - resistance}
 L1 a mid {inductance}
 Rdc mid skin {resistance}
-Rskin skin b {(1 - coil_parallel)*loss + coil_parallel*1e-6}
-Lskin skin b {10*loss/(2*3.14159265*94e9)}
-Rparallel a b {coil_parallel*15*reactance + (1 - coil_parallel)*1e12}
+Rskin skin b {loss}
+Lskin skin b {(1 - coil_parallel)*10*loss/(2*3.14159265*94e9) + coil_parallel*1e-18}
+Rparallel a shunt {15*reactance}
+Cparallel shunt b {coil_parallel*1e-9 + (1 - coil_parallel)*1e-30}
 .ends coil
 
 * STRAPS

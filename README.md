@@ -115,6 +115,13 @@ verdicts were SIGNOFF PASS for `signoff/spelna.toml` and `signoff/spelna_core.to
 SIGNOFF OPEN for `signoff/spelna_crossings.toml` and `signoff/spelna_wiring.toml`, with
 everything that failed on the pending list, and all five planted faults were caught.
 
+The mismatch row at slow_hot is now judged with all of the wiring counted
+(wiring_s21_mismatch_slow_hot in `signoff/spelna_wiring.toml`, 20 samples on the
+band-only deck `benches/sparam_band.sp`) and has left `signoff/spelna.toml`. Its samples
+gave 13.40 to 14.51 dB in `signoff sim` at slow_hot, every one finished, and the row
+stands in `signoff/pending` beside wiring_s21 (design notes, Mismatch with all of the
+wiring counted).
+
 The model's own figures and the NETD estimate, from the model bench in the same run:
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
