@@ -212,18 +212,24 @@ datasheet-tables:
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
 
-# The coils are tuned on the core extracted with its wiring resistance. The search takes
-# about 20 minutes with seven ngspice runs at once.
-build/extracted/spelna_core.spice: build/spelna_core.gds build/spelna_core.spice signoff/spelna_wiring.toml
+# The coils are tuned on the core extracted with its wiring resistance, and ss_bcs is held
+# on the core extracted with capacitance alone, where the crossings judge it. signoff
+# extract writes both to one name, so they are taken in turn.
+EXTRACTED := build/extracted/spelna_core.spice
+CAPACITANCE := build/extracted/spelna_core_capacitance.spice
+
+$(EXTRACTED) $(CAPACITANCE) &: build/spelna_core.gds build/spelna_core.spice signoff/spelna.toml signoff/spelna_wiring.toml
+	signoff extract signoff/spelna.toml spelna_core
+	mv $(EXTRACTED) $(CAPACITANCE)
 	signoff extract signoff/spelna_wiring.toml spelna_core
 
-tuning: build/extracted/spelna_core.spice build/spelna_core_paths.inc
-	python3 sizing/rf_tuning.py --out build/tuning --extracted build/extracted/spelna_core.spice --vary coils \
-	  --quick --robust --generations 6 --population 12 --jobs 7 --spread 0.08
+tuning: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
+	python3 sizing/rf_tuning.py --out build/tuning --extracted $(EXTRACTED) --capacitance $(CAPACITANCE) \
+	  --vary coils --quick --robust --generations 8 --population 14 --jobs 5 --spread 0.08
 
-tuning-report: build/extracted/spelna_core.spice build/spelna_core_paths.inc
-	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted build/extracted/spelna_core.spice \
-	  --vary coils --jobs 7
+tuning-report: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
+	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted $(EXTRACTED) \
+	  --capacitance $(CAPACITANCE) --vary coils --jobs 7
 
 clean:
 	rm -rf build

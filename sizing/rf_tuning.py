@@ -45,9 +45,13 @@ LIMITS = {"lb1": (20, 200), "le1": (2, 60), "lc1": (10, 150), "lb2": (5, 150), "
 STAGE_CURRENTS_MA = [3.0, 3.0, 4.0, 4.0]
 
 # The stage transistors' drawn paths go with the resistance-extracted core, which ties each
-# npn13G2 to its port node, and are left out with the schematic leaves.
+# npn13G2 to its port node, and are left out with the schematic leaves and the core
+# extracted with capacitance alone. Each kind of netlist takes the options of its
+# configuration.
 PATHS = {"extracted": ROOT / "build" / "spelna_core_paths.inc", "schematic": ROOT / "spice" / "stage_paths_joined.inc"}
-PATHS_USED = PATHS["schematic"]
+OPTIONS = {"extracted": "method=gear reltol=1e-4 rshunt=1e12 noopiter",
+           "schematic": "method=gear reltol=1e-4 rshunt=1e12 noopiter",
+           "capacitance": "method=gear reltol=1e-4 rshunt=1e12"}
 
 HEADER = """SPELNA tuning run
 .lib {kit}/models/cornerMOSlv.lib {mos}
@@ -56,7 +60,7 @@ HEADER = """SPELNA tuning run
 .lib {kit}/models/cornerCAP.lib {cap}
 .lib {kit}/models/cornerHBT.lib {hbt}
 .lib {kit}/models/cornerDIO.lib {dio}
-.option seed=1 method=gear reltol=1e-4 rshunt=1e12 noopiter
+.option seed=1 {options}
 .temp {temp}
 .param vdd = {vdd}
 .include lna_stage_nm.spice
@@ -154,7 +158,10 @@ def ngspice(folder, name, text):
 class Design:
     """The committed netlists with tuned values, strap scale and reference resistors put in."""
 
-    def __init__(self, extracted=None):
+    def __init__(self, extracted=None, kind="schematic"):
+        self.paths = PATHS["schematic" if kind == "capacitance" else kind]
+        self.options = OPTIONS[kind]
+        self.capacitance = None
         self.coil_text = (ROOT / "spice/spelna.sp").read_text()
         self.core_text = (ROOT / "spice/spelna_core.sp").read_text()
         self.extracted = pathlib.Path(extracted).read_text() if extracted else None
@@ -215,12 +222,13 @@ class Design:
                 for stage in range(1, 5)]
 
 
-def header(corner):
-    return HEADER.format(kit=KIT, benches=ROOT / "benches", paths=PATHS_USED, **{**CORNERS, **CROSSINGS}[corner])
+def header(design, corner):
+    return HEADER.format(kit=KIT, benches=ROOT / "benches", paths=design.paths, options=design.options,
+                         **{**CORNERS, **CROSSINGS}[corner])
 
 
-def stage_currents(folder, corner):
-    output = ngspice(folder, "mirror", header(corner) + MIRROR)
+def stage_currents(design, folder, corner):
+    output = ngspice(folder, "mirror", header(design, corner) + MIRROR)
     for line in output.splitlines():
         if line.startswith("currents "):
             return [1e3 * float(value) for value in line.split()[1:]]
@@ -236,7 +244,7 @@ def ptat_emitters(design, folder, corner, values):
     targets = [current * scale for current in STAGE_CURRENTS_MA]
     lengths = design.emitter_lengths()
     design.write(folder, values, emitter_lengths=lengths)
-    currents = stage_currents(folder, corner)
+    currents = stage_currents(design, folder, corner)
     previous = None
     for _ in range(6):
         errors = [current / target - 1 for current, target in zip(currents, targets)]
@@ -255,7 +263,7 @@ def ptat_emitters(design, folder, corner, values):
         previous = (lengths, currents)
         lengths = [max(length, 0.2e-6) for length in new_lengths]
         design.write(folder, values, emitter_lengths=lengths)
-        currents = stage_currents(folder, corner)
+        currents = stage_currents(design, folder, corner)
     if max(abs(current / target - 1) for current, target in zip(currents, targets)) > 0.01:
         raise RuntimeError(f"{folder}: stage currents {currents} do not reach PTAT")
     return lengths, currents
@@ -290,22 +298,24 @@ def sweep_figures(output):
     }
 
 
-# Every sweep of the sparam bench, or with --quick the series coil at 50 pH alone.
+# Every sweep of the sparam bench, or with --quick both coil forms at 50 pH alone. The
+# supply wiring moves S21 in the band by less than 0.01 dB, while the parallel coil form
+# sets the band's least S21.
 SWEEPS = 4
 
 
-def sparam(folder, corner):
-    quick = SWEEPS == 1
-    deck = SPARAM.replace("{coils}", "0" if quick else "0 1").replace("{wirings}", "50p" if quick else "50p 200p")
-    output = ngspice(folder, "sparam", header(corner) + deck)
+def sparam(design, folder, corner):
+    quick = SWEEPS == 2
+    deck = SPARAM.replace("{coils}", "0 1").replace("{wirings}", "50p" if quick else "50p 200p")
+    output = ngspice(folder, "sparam", header(design, corner) + deck)
     try:
         return sweep_figures(output)
     except RuntimeError as error:
         raise RuntimeError(f"{folder}: {error}") from None
 
 
-def noise(folder, corner):
-    output = ngspice(folder, "noise", header(corner) + NOISE)
+def noise(design, folder, corner):
+    output = ngspice(folder, "noise", header(design, corner) + NOISE)
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match and match.group(1) == "nf_94_db":
@@ -315,18 +325,22 @@ def noise(folder, corner):
 
 def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=None, with_noise=True):
     design.write(folder, values, strap_scale, emitter_lengths)
-    figures = sparam(folder, corner)
+    figures = sparam(design, folder, corner)
     if with_noise:
-        figures["nf_94_db"] = noise(folder, corner)
+        figures["nf_94_db"] = noise(design, folder, corner)
     return figures
 
 
 # SCORE
 # S21 at slow_hot is raised while every other row keeps its budget. Each budget missed
 # costs in proportion to the miss, so the search can cross a region where one is missed.
-# The extracted core is held to the plan's budgets with its wiring resistance, 16 dB at
-# slow_hot and 20 dB at tt, which --extracted aims at with 0.3 dB to spare.
-TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None}
+# The extracted core is held to the plan's budgets with all of its wiring counted, 16 dB
+# at slow_hot and 20 dB at tt, which --extracted aims at with 0.3 dB to spare. With
+# --robust, ss_bcs on the capacitance extraction (the crossing_s21 row) and the straps at
+# half their estimate at slow_hot are held to the specification's 15 dB with the same spare.
+# The 77 GHz gain at fast_cold stands for the P1dB at 77 GHz, which has about 1 dB of room
+# at 13.5 dB on the core with all wiring counted. S22 is a stretch row and is traded.
+TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None, "gain_77_fast": 14.5}
 
 
 def score(figures):
@@ -335,20 +349,17 @@ def score(figures):
     if TARGETS["tt"] is not None:
         cost += 5 * max(0, TARGETS["tt"] - typical["s21_min_db"])
     if TARGETS["robust"] is not None:
-        # ss_bcs and the straps at half their estimate at slow_hot are held to the
-        # specification's 15 dB with the same spare.
         for case in ("ss_bcs", "straps_half"):
             cost += 5 * max(0, TARGETS["robust"] - figures[case]["s21_min_db"])
     figures = {name: value for name, value in figures.items() if name in CORNERS}
     for corner in figures.values():
         cost += 2 * max(0, corner["s11_max_db"] + 10)
-        cost += 0.5 * max(0, corner["s22_max_db"] + 10)
         cost += 10 * max(0, 1.2 - corner["k_min"])
         cost += 1e4 * max(0, 1e-5 - corner["b1_min"])
         cost += 2 * max(0, corner["s21_peak_db"] - corner["gain_94_db"] - 1.5)
     cost += 2 * max(0, typical["nf_94_db"] - 5.0)
     cost += 2 * max(0, slow["nf_94_db"] - 6.8)
-    cost += max(0, fast["gain_94_db"] - 26)
+    cost += 2 * max(0, fast["gain_77_db"] - TARGETS["gain_77_fast"])
     cost += 2 * max(0, fast["gain_77_db"] - fast["gain_94_db"] + 7)
     cost -= 0.2 * min(typical["s21_min_db"] - 22, 0)
     return cost
@@ -362,7 +373,8 @@ def evaluate(design, folder, start, vector, names):
             figures[corner] = measure(design, folder / corner, corner, values,
                                       with_noise=corner != "fast_cold")
         if TARGETS["robust"] is not None:
-            figures["ss_bcs"] = measure(design, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
+            crossing = design.capacitance or design
+            figures["ss_bcs"] = measure(crossing, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
             figures["straps_half"] = measure(design, folder / "straps_half", "slow_hot", values, strap_scale=0.5,
                                              with_noise=False)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
@@ -424,17 +436,20 @@ def report(design, folder, values, jobs):
         cases += [("PTAT", corner, 1.0, True) for corner in CORNERS]
     cases += [("straps x0.5", "slow_hot", 0.5, False), ("straps x1.5", "slow_hot", 1.5, False)]
     cases += [("as built", corner, 1.0, False) for corner in CROSSINGS]
+    if design.capacitance is not None:
+        cases += [("C only", corner, 1.0, False) for corner in list(CORNERS) + list(CROSSINGS)]
 
     def run_case(index_case):
         index, (bias, corner, strap_scale, ptat) = index_case
         case_folder = folder / f"case{index}"
+        netlist = design.capacitance if bias == "C only" else design
         lengths, currents = None, None
         if ptat:
-            lengths, currents = ptat_emitters(design, case_folder, corner, values)
+            lengths, currents = ptat_emitters(netlist, case_folder, corner, values)
         else:
-            design.write(case_folder, values, strap_scale)
-            currents = stage_currents(case_folder, corner)
-        figures = measure(design, case_folder, corner, values, strap_scale, lengths)
+            netlist.write(case_folder, values, strap_scale)
+            currents = stage_currents(netlist, case_folder, corner)
+        figures = measure(netlist, case_folder, corner, values, strap_scale, lengths)
         figures["currents_ma"] = currents
         return {"bias": bias, "corner": corner, "strap_scale": strap_scale, **figures}
 
@@ -465,24 +480,27 @@ def main():
     parser.add_argument("--report-only", action="store_true", help="report the start values")
     parser.add_argument("--extracted", help="an extracted spelna_core (signoff extract) in place of the leaves; "
                                             "only the coils can then be tuned")
-    parser.add_argument("--quick", action="store_true", help="one S-parameter sweep, series coils at 50 pH")
+    parser.add_argument("--capacitance", help="the core extracted with capacitance alone (signoff extract "
+                                               "signoff/spelna.toml), on which --robust holds ss_bcs")
+    parser.add_argument("--quick", action="store_true", help="both coil forms at 50 pH of supply wiring alone")
     parser.add_argument("--robust", action="store_true",
                         help="also hold S21 at ss_bcs and with the straps at half their estimate at slow_hot")
     args = parser.parse_args()
-    global SWEEPS, PATHS_USED
-    SWEEPS = 1 if args.quick else 4
+    global SWEEPS
+    SWEEPS = 2 if args.quick else 4
     if args.extracted:
         TARGETS.update(slow_hot=16.3, tt=20.3)
-        PATHS_USED = PATHS["extracted"]
-        if not PATHS_USED.is_file():
-            sys.exit(f"{PATHS_USED} is missing; run make layout first")
+        if not PATHS["extracted"].is_file():
+            sys.exit(f"{PATHS['extracted']} is missing; run make layout first")
     if args.robust:
         TARGETS.update(robust=15.3)
 
     folder = pathlib.Path(args.out)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    design = Design(args.extracted)
+    design = Design(args.extracted, "extracted" if args.extracted else "schematic")
+    if args.capacitance:
+        design.capacitance = Design(args.capacitance, "capacitance")
     if args.extracted and args.vary != "coils":
         sys.exit("with --extracted only the coils can be tuned (--vary coils)")
 

@@ -62,9 +62,11 @@ def test_score_of_a_design_inside_every_budget():
 
 def test_score_counts_each_miss_with_its_sign():
     figures = corners()
-    figures["fast_cold"]["gain_94_db"] = 28
-    figures["fast_cold"]["s21_peak_db"] = 28
+    figures["fast_cold"]["gain_77_db"] = 15.5
     assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2)
+    figures = corners()
+    figures["fast_cold"]["gain_77_db"] = 20
+    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2 * 5.5 + 2 * 1)
     figures = corners()
     figures["slow_hot"]["s21_min_db"] = 17.0
     assert rf_tuning.score(figures) == pytest.approx(-17.0 + 5 * 0.3)
@@ -74,3 +76,20 @@ def test_score_counts_each_miss_with_its_sign():
     figures = corners()
     figures["fast_cold"]["k_min"] = 0.7
     assert rf_tuning.score(figures) == pytest.approx(-17.5 + 5)
+
+
+def test_stretch_row_is_traded():
+    figures = corners()
+    figures["slow_hot"]["s22_max_db"] = -5
+    assert rf_tuning.score(figures) == pytest.approx(-17.5)
+
+
+def test_quick_sweeps_take_both_coil_forms(monkeypatch):
+    monkeypatch.setattr(rf_tuning, "SWEEPS", 2)
+    order = [("0", "50p"), ("1", "50p")]
+    for sweeps in (order, order[::-1]):
+        figures = rf_tuning.sweep_figures(output(sweeps))
+        assert figures["s21_min_db"] == 17.5
+        assert figures["k_min"] == 12
+    with pytest.raises(RuntimeError, match="1 of 2"):
+        rf_tuning.sweep_figures(output(order[:1]))
