@@ -9,7 +9,7 @@ open. A bias cell mirrors the chip's PTAT reference current into each stage, so 
 stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
 known time. The core, every device but the coils, is drawn by one KLayout script and
-takes 55124 um2 (213.3 um by 258.4 um). The coils are lumped inductors of Q = 15
+takes 56365 um2 (218.1 um by 258.4 um). The coils are lumped inductors of Q = 15
 outside the core.
 
 ::

@@ -656,7 +656,7 @@ LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by 
 three leaf netlists) and the wiring table ``build/spelna_core_wiring.txt``. The device
 sizes sit together at the top of the script and follow the leaf netlists. Every
 length is drawn on the kit's 5 nm grid. The stages and the RF path are drawn first
-and the bias cell last. The core is 213.3 um by 258.4 um (55124 um2).
+and the bias cell last. The core is 218.1 um by 258.4 um (56365 um2).
 
 .. image:: spelna_core_layout.png
 
@@ -668,17 +668,20 @@ these rules:
 - Every RF strap runs on TopMetal1 (0.018 ohm a square) from its device or plate to
   its pin on the top edge. The DC blocks and the collector decoupling capacitors have
   their top plates on TopMetal1, so their straps join the plates with no via at all.
-- Each terminal of a stage transistor takes a via array over the whole of its own
-  metal. The base and collector bars each take a row of Via1 cuts along their length
-  into a Metal2 plate, and the emitter's own Metal2 takes a Via2 array. Each terminal
-  then rises to TopMetal1 in a tower of full arrays, the base at the left of the
-  device, the emitter over it and the collector at its right. The emitter plate is
-  wider than the device's Metal2 on Metal3 to Metal5, because an emitter array is
-  limited by the device's own emitter metal.
+- Each terminal of a stage transistor reaches TopMetal1 through full via arrays, and
+  its Metal2 and higher levels keep 1.5 um from the other terminals' metal, because at
+  94 GHz the capacitance at the base and collector costs more gain than their last
+  tenths of an ohm. The base's Metal1 is drawn out below its bar to a tower under the
+  device, whose strap rises at the left. The emitter's own Metal2 is drawn out sideways
+  into wings with Metal3 and Metal4 stacked over it, and Metal4 and Metal5 cover the
+  device above it under the emitter strap. The collector's Metal1 takes three rows of
+  Via1 above its bar into a Metal2 plate only as tall as its current needs, which rises
+  in a small tower at the right, so no emitter metal lies on Metal3 over it.
 - Each bottom plate (DC blocks, trap, output block, decoupling capacitors) reaches
   its TopMetal1 strap through a TopVia1 array beside its capacitor.
 - A Metal4 ground plane covers the core up to its top edge, under every strap, and is
-  cleared 0.6 um around every other net's Metal4.
+  cleared 0.6 um around every other net's Metal4 and 3 um around the stage
+  transistors' base and collector towers.
 - vcc is a TopMetal1 bus 8 um wide from the pin on the left edge, under the four
   collector rsil. The mirror has a TopMetal1 line of its own from the same pin, over
   its source track, with a stack from each source riser.

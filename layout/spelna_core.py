@@ -8,7 +8,7 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wiring import Path, format_table, highest_current  # noqa: E402
+from wiring import Path, format_table, highest_current, metal_capacity  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "spelna_core.gds")
@@ -323,18 +323,22 @@ VB_LINE_W = 0.7
 WIDE_NETS = [f"{name}{number}" for name in ("drain", "vb") for number in range(1, len(STAGES) + 1)]
 
 # The three taps of a stage transistor, relative to its first and last emitter and to the
-# emitters' row.
-# - Base: Metal1 drawn out below the base bar carries a Via1 array of many rows, and a
-#   plate under the device takes every level up to TopMetal1, whose strap rises at the left.
-# - Emitter: the device's own Metal2 is drawn out sideways and takes a Via2 array, and a
-#   plate over the device takes it up to TopMetal1.
+# emitters' row. Each terminal's Metal2 and higher levels keep 1.5 um from the others', and
+# no emitter metal below Metal4 lies over the collector's plate, because at 94 GHz the
+# capacitance at the base and collector costs more gain than their last tenths of an ohm.
+# - Base: Metal1 drawn out below the base bar reaches a tower of every level up to
+#   TopMetal1, whose strap rises at the left.
+# - Emitter: the device's own Metal2 is drawn out sideways with Metal3 and Metal4 over
+#   it, and Metal4 and Metal5 cover the device up to the TopVia1 array of its strap.
 # - Collector: Metal1 drawn out above the collector bar carries a Via1 array into a
-#   Metal2 plate over the device, which rises in a tower at the right.
-BASE_PLATE = (-5.525, -6.5, 2.0, -1.02)          # x from first and last, y from the emitters
+#   Metal2 plate as tall as its current needs, which rises in a tower at the right.
+BASE_PLATE = (-5.525, 3.0, -1.02)                # x from first and last, top from the emitters
+BASE_BOTTOM = {6: -6.0, 4: -7.0}                 # the tower's depth for each Nx, enough for 0.3 ohm
 BASE_STRAP = (-5.525, -2.1)
-BASE_TOP_METAL = -1.2          # 1.7 um under the emitter's TopMetal1
+BASE_TOWER_TOP = -2.285        # 1.5 um under the emitter's Metal2
 EMITTER_BAND = (-0.785, 0.77)                    # the device's own Metal2
-EMITTER_WING = 2.5
+# The left wing is the longer, as the right one runs beside the collector plate.
+EMITTER_WING = (5.5, 2.5)                        # left, right
 EMITTER_PLATE = (-0.925, -0.785, 0.925, 7.5)
 EMITTER_STRAP = (-0.46, -0.415)
 EMITTER_VIA_BOTTOM = 0.7
@@ -343,8 +347,10 @@ EMITTER_VIA_BOTTOM = 0.7
 # stage 3 and 4 current there over the Metal1 density.
 COLLECTOR_ROWS = 3
 COLLECTOR_METAL = (-1.525, 1.02, 1.525, 1.02 + 0.1 + 0.19 * COLLECTOR_ROWS + 0.22 * (COLLECTOR_ROWS - 1))
-COLLECTOR_PLATE_Y = (1.01, 7.5)
-COLLECTOR_TOWER = (1.225, 5.225)
+COLLECTOR_PLATE_BOTTOM = 1.01
+COLLECTOR_TOWER = (2.425, 6.425)
+COLLECTOR_TOWER_BOTTOM = 2.3   # 1.5 um over the emitter's wing
+COLLECTOR_MARGIN = 1.1         # collector plate height over what its current needs
 
 
 def plate_column(net, wire, mim, left):
@@ -396,15 +402,14 @@ for number, stage in enumerate(STAGES, start=1):
     q = npn(stage["nx"], x0, Y_Q)
     last = q["last"]
 
-    # Emitter: Via2 array on the device's Metal2 drawn out to both sides, then a plate to TopMetal1
+    # Emitter: the device's Metal2 drawn out to both sides with every level over it
     emitter = path(f"e{s}", "emitter to pin", EMITTER_BUDGET[number - 1], current)
-    band = (x0 + EMITTER_PLATE[0] - EMITTER_WING, Y_Q + EMITTER_BAND[0],
-            last + EMITTER_PLATE[2] + EMITTER_WING, Y_Q + EMITTER_BAND[1])
-    box(f"e{s}", "M2", *band)
-    box(f"e{s}", "M3", *band)
-    cuts(f"e{s}", "V2", *band, [emitter])
+    band = (x0 + EMITTER_PLATE[0] - EMITTER_WING[0], Y_Q + EMITTER_BAND[0],
+            last + EMITTER_PLATE[2] + EMITTER_WING[1], Y_Q + EMITTER_BAND[1])
+    tower(f"e{s}", *band, "M2", "M4", [emitter])
     plate_box = (x0 + EMITTER_PLATE[0], Y_Q + EMITTER_PLATE[1], last + EMITTER_PLATE[2], Y_Q + EMITTER_PLATE[3])
-    tower(f"e{s}", *plate_box, "M3", "M5", [emitter])
+    box(f"e{s}", "M4", *plate_box)
+    tower(f"e{s}", *plate_box, "M4", "M5", [emitter])
     strap_x = (x0 + EMITTER_STRAP[0], last + EMITTER_STRAP[1])
     cuts(f"e{s}", "TV1", strap_x[0], Y_Q + EMITTER_VIA_BOTTOM, strap_x[1], plate_box[3], [emitter])
     strap(f"e{s}", "emitter to pin", *strap_x, Y_Q + 0.5, [emitter])
@@ -419,25 +424,26 @@ for number, stage in enumerate(STAGES, start=1):
                     current * (COLLECTOR_ROWS - 1) / COLLECTOR_ROWS)
     cuts(f"c{s}", "V1", *metal, [collector])
     tower_x = (last + COLLECTOR_TOWER[0], last + COLLECTOR_TOWER[1])
-    run(f"c{s}", "M2", metal[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector],
+    plate_top = COLLECTOR_PLATE_BOTTOM + math.ceil(COLLECTOR_MARGIN * current / metal_capacity("M2", 1) / 0.05) * 0.05
+    plate_top = max(plate_top, COLLECTOR_TOWER_BOTTOM + 2.2)
+    run(f"c{s}", "M2", metal[0], Y_Q + COLLECTOR_PLATE_BOTTOM, tower_x[1], Y_Q + plate_top, [collector],
         length=sum(tower_x) / 2 - (x0 + last) / 2)
-    tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], "M2", "M5",
-          [collector])
-    cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_PLATE_Y[0], tower_x[1], Y_Q + COLLECTOR_PLATE_Y[1], [collector])
-    strap(f"c{s}", "collector to pin", *tower_x, Y_Q + sum(COLLECTOR_PLATE_Y) / 2, [collector])
+    tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, "M2", "M5", [collector])
+    cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, [collector])
+    strap(f"c{s}", "collector to pin", *tower_x, Y_Q + (COLLECTOR_TOWER_BOTTOM + plate_top) / 2, [collector])
 
-    # Base: Metal1 drawn out below the bar with a Via1 array, a plate on every level under the device
+    # Base: Metal1 drawn out below the bar, a tower under the device set back from the emitter
     base = path(f"b{s}", "base to pin", BASE_BUDGET)
-    plate = (x0 + BASE_PLATE[0], Y_Q + BASE_PLATE[1], last + BASE_PLATE[2], Y_Q + BASE_PLATE[3])
-    box(f"b{s}", "M1", *plate)
-    base.metal("M1", (BASE_PLATE[3] - BASE_PLATE[1]) / 2, last - x0 + 1.95)
-    # The Metal2 keeps 0.235 um from the emitter's, so it encloses the top row by 5 nm.
-    cuts(f"b{s}", "V1", *plate, [base], enclosure=(0.01, 0.005))
-    tower(f"b{s}", *plate, "M2", "M5", [base])
-    via_top = Y_Q + BASE_TOP_METAL
-    cuts(f"b{s}", "TV1", plate[0], plate[1], plate[2], via_top, [base])
-    strap_y = (plate[1] + via_top) / 2
-    base.metal("TM1", (plate[0] + plate[2]) / 2 - (x0 + sum(BASE_STRAP) / 2), via_top - plate[1])
+    plate = (x0 + BASE_PLATE[0], Y_Q + BASE_BOTTOM[stage["nx"]], last + BASE_PLATE[1], Y_Q + BASE_PLATE[2])
+    base_tower = (plate[0], plate[1], plate[2], Y_Q + BASE_TOWER_TOP)
+    box(f"b{s}", "M1", *base_tower)
+    box(f"b{s}", "M1", x0 - 0.975, base_tower[3] - 0.5, last + 0.975, plate[3])
+    base.metal("M1", plate[3] - base_tower[3] + (base_tower[3] - plate[1]) / 2, last - x0 + 1.95)
+    cuts(f"b{s}", "V1", *base_tower, [base])
+    tower(f"b{s}", *base_tower, "M2", "M5", [base])
+    cuts(f"b{s}", "TV1", *base_tower, [base])
+    strap_y = (base_tower[1] + base_tower[3]) / 2
+    base.metal("TM1", (plate[0] + plate[2]) / 2 - (x0 + sum(BASE_STRAP) / 2), base_tower[3] - base_tower[1])
     strap(f"b{s}", "base to pin", x0 + BASE_STRAP[0], x0 + BASE_STRAP[1], strap_y, [base])
     substrate_tap(q["left"] - 2.5, plate[1] - 1.1)
 
@@ -454,7 +460,7 @@ for number, stage in enumerate(STAGES, start=1):
         damping_x = tower_x[1] + 1.4
         low_end, high_end = resistor("rppd", DAMPING_W, stage["damping"], damping_x - DAMPING_W / 2,
                                      Y_Q + 4.0 - 0.43 - stage["damping"])
-        box(f"c{s}", "M2", tower_x[1] - 0.1, high_end.y - 0.3, damping_x + 0.8, Y_Q + COLLECTOR_PLATE_Y[1])
+        box(f"c{s}", "M2", tower_x[1] - 0.1, high_end.y - 0.3, damping_x + 0.8, Y_Q + plate_top)
         cuts(f"c{s}", "V1", damping_x - 0.9, high_end.y - 0.13, damping_x + 0.9, high_end.y + 0.13, enclosure=(0.035, 0.035))
         damping_low = low_end
         vc_left = damping_x + DAMPING_W / 2 + 1.5
@@ -863,20 +869,24 @@ for kind, layer, size, width in [("metal", "M1", 1.0, 0.16), ("cuts", "V1", 1, N
 
 # GROUND PLANE
 # Metal4 over the whole core up to the top edge, under the RF straps too, cleared 0.6 um
-# around every other net's Metal4. Each TopMetal1 strap is then a line 1.83 um over the
-# plane, whose inductance spice/spelna.sp takes from that height.
+# around every other net's Metal4 and 3 um around the stage transistors' base and collector
+# towers. Each TopMetal1 strap is then a line 1.83 um over the plane, whose inductance
+# spice/spelna.sp takes from that height.
+TOWER_CLEAR = 3.0
+TOWER_NETS = [f"{terminal}{number}" for number in range(1, len(STAGES) + 1) for terminal in "bc"]
 others = pya.Region()
 for (net, layer), region in drawn.items():
     if layer == "M4" and net != "gnd":
-        others += region
+        others += region.sized(grid(TOWER_CLEAR if net in TOWER_NETS else 0.6))
 # Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.
-plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others.sized(grid(0.6))
+plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others
 ground = drawn.setdefault(("gnd", "M4"), pya.Region())
 holes = pya.Region()
 for x_hole in range(8, int(WIDTH), 15):
     for y_hole in range(int(TOP) - 8, int(BOTTOM), -15):
         holes.insert(pya.Box(grid(x_hole - 1), grid(y_hole - 1), grid(x_hole + 1), grid(y_hole + 1)))
-plane -= holes.not_interacting(ground.sized(grid(1.5)))
+# A hole beside a clearance would leave a notch, so those are left out.
+plane -= holes.not_interacting(ground.sized(grid(1.5))).not_interacting(others.sized(grid(0.3)))
 plane = plane.sized(-grid(0.15)).sized(grid(0.15))
 ground.insert(plane)
 

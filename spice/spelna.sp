@@ -54,13 +54,13 @@ L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}
 * straps of stages 3 and 4 are their whole return to ground.
 .param strap_rfin = 7.27 strap_rfin_w = 3.78 strap_rfout = 3.6 strap_rfout_w = 6.22
 .param strap_trap = 8.22 strap_ground = 13.6 strap_ground_w = 6
-.param strap_b1in = 7.77 strap_b1 = 13.85 strap_e1 = 9.5 strap_e1_w = 9.3 strap_c1 = 5.75 strap_vc1 = 18
+.param strap_b1in = 7.77 strap_b1 = 14.14 strap_e1 = 9.5 strap_e1_w = 9.3 strap_c1 = 6.05 strap_vc1 = 18
 .param strap_in2 = 7.77 strap_in2_w = 3.78
-.param strap_b2in = 7.77 strap_b2 = 13.85 strap_e2 = 9.5 strap_e2_w = 9.3 strap_c2 = 5.75 strap_vc2 = 18
+.param strap_b2in = 7.77 strap_b2 = 14.14 strap_e2 = 9.5 strap_e2_w = 9.3 strap_c2 = 6.05 strap_vc2 = 18
 .param strap_in3 = 7.16 strap_in3_w = 2.55
-.param strap_b3in = 7.16 strap_b3 = 13.85 strap_e3 = 9.5 strap_e3_w = 5.6 strap_c3 = 5.75 strap_vc3 = 18
+.param strap_b3in = 7.16 strap_b3 = 14.64 strap_e3 = 9.5 strap_e3_w = 5.6 strap_c3 = 5.27 strap_vc3 = 18
 .param strap_in4 = 7.16 strap_in4_w = 2.55
-.param strap_b4in = 7.16 strap_b4 = 13.85 strap_e4 = 9.5 strap_e4_w = 5.6 strap_c4 = 5.75 strap_vc4 = 18
+.param strap_b4in = 7.16 strap_b4 = 14.64 strap_e4 = 9.5 strap_e4_w = 5.6 strap_c4 = 5.27 strap_vc4 = 18
 .param strap_cout = 8.01 strap_cout_w = 4.26
 .param strap_bin_w = 5.3 strap_b_w = 3.4 strap_c_w = 4 strap_vc_w = 3 strap_trap_w = 5.3
 

@@ -21,7 +21,7 @@ Q = 15 outside the drawn core.
 ```
 
 The core (every device but the coils) is drawn by `layout/spelna_core.py` and is
-55124 um2 (213.3 um by 258.4 um). Every RF strap runs on TopMetal1 over a Metal4 ground
+56365 um2 (218.1 um by 258.4 um). Every RF strap runs on TopMetal1 over a Metal4 ground
 plane that reaches the top edge, every RF junction that is not joined on TopMetal1 is a
 full via array, vcc is a TopMetal1 bus and the mirror has its own supply line from the
 pin. Each stage's decoupling capacitor returns to the coils' ground through a strap and
