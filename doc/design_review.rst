@@ -472,3 +472,98 @@ from the run of ``make test`` named in the README.
      - Met. No bench takes more than 15 CPU-minutes a corner (p1db 13.5 with all
        wiring counted, model 12.9), and the fresh clone's ``bash .ci/run`` took 34.2
        minutes on 8 cores (README, Bench times).
+   * - 7
+     - Twenty mismatch samples at slow_hot with the resistance extracted (before the
+       transistors' paths and the own ground straps were counted) gave 14.74 to 16.04
+       dB over the eighteen that finished, three of them under 15 dB, and no row judged
+       mismatch with resistance.
+     - serious
+     - The slow_hot mismatch row moved to ``signoff/spelna_wiring.toml``
+       (wiring_s21_mismatch_slow_hot, 20 samples at the specification's 15 dB) on a
+       band-only deck, ``benches/sparam_band.sp``, which gives the full bench's figure
+       for every sample.
+     - wiring_s21_mismatch_slow_hot
+     - MISMATCH_STATE
+   * - 8
+     - The wiring table took 1.05 of PTAT for the stage currents, while the crossings
+       allow 1.12 and the mismatch sigma is 9 to 13%. The stage 3 and 4 collector plate
+       would carry 1.04 of its capacity at 1.12 of PTAT.
+     - moderate
+     - The table takes 1.12 of PTAT at 85 C times one plus three sigma of 13%, 7.43 mA
+       for stages 3 and 4 and 5.57 mA for stages 1 and 2. The collector's Metal1 is
+       drawn out above the bar with three rows of Via1, and the rsil of stages 3 and 4
+       is 13 um by 23.0 um (13.05 ohm, as the 9 um one), so each end takes 31 cuts.
+     - ``tests/test_wiring.py``
+     - Met. The most loaded DC paths are at 0.91 of two thirds of the LEF density
+       (design notes, Gain with all of the wiring counted).
+   * - 9
+     - With the resistance extracted two of twenty samples at slow_hot never finished
+       the sparam bench. Each converged for the first sweeps and failed its operating
+       point on a later reset whose change leaves the DC circuit the same.
+     - serious
+     - The coil model switches between its series and parallel forms by an inductance
+       and a capacitance alone, which put nothing in the DC matrix, so every sweep of a
+       sample solves one operating point along one path.
+     - wiring_s21_mismatch_slow_hot, every sparam run with resistance
+     - Met. All 20 samples finished in each of three runs with different
+       extractions before the redraw, and in the run of ``make test`` named in the
+       README (design notes, Mismatch with all of the wiring counted).
+
+Reading of the revised plan
+---------------------------
+
+The revised plan for the drawn core's wiring was then read against the kit's PCell and
+the landed figures. These rows close with the redraw and retune of the stage wiring
+(design notes, Gain with all of the wiring counted). Figures with all wiring counted
+come from ``signoff/spelna_wiring.toml`` in the run of ``make test`` named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 10
+     - Wiring only subtracts gain. The core with its resistance gave 15.29 dB at slow_hot
+       before any transistor path was counted, and the budgets alone would end near
+       14.6 to 14.9 dB nominal and 14.0 to 14.4 dB for the worst sample.
+     - serious
+     - A gain ledger at slow_hot in the design notes, the stage wiring drawn for its
+       capacitance as well as its resistance, and the coils retuned with both coil
+       forms and every piece of wiring counted.
+     - wiring_s21, wiring_s21_budget_slow_hot, wiring_s21_mismatch_slow_hot
+     - LEDGER_STATE
+   * - 11
+     - The PCell puts the emitter on Metal2 over 8 Via1 cuts a finger (0.281 ohm at Nx
+       = 4, 0.188 ohm at Nx = 6), so 0.15 ohm counted from Metal1 is out of reach.
+     - serious
+     - Emitter paths are counted from the PCell's Metal2 pin, at most 0.2 ohm for
+       stages 1 and 2 and 0.26 ohm for stages 3 and 4, and one recorded run at
+       slow_hot adds the PCell's own Via1 rows.
+     - ``tests/test_wiring.py``, the recorded run
+     - EMITTER_STATE
+   * - 12
+     - Each PCell bar takes one row of Via1 (18 base cuts at Nx = 4, 0.50 ohm), and at
+       7.4 mA stage 3's collector needs 28 cuts where its bar holds 21, while the 22-cut
+       rsil ends reach 1.26 of their capacity.
+     - serious
+     - Base Metal1 drawn out below the bar with a Via1 array of many rows, the base's
+       upper levels set 1.5 um back from the emitter's Metal2, and the rsil of stages 3
+       and 4 widened.
+     - ``tests/test_wiring.py``, the fault single_row_base
+     - BASE_STATE
+   * - 13
+     - The collector budget assumed that the tank's current crosses the collector
+       wiring, but that wiring carries the device's signal current and only its own
+       output capacitance's current loses there.
+     - moderate
+     - Collector paths follow the DC rule within 1.1 ohm, with the least metal over
+       the device, and their area goes to the base.
+     - ``tests/test_wiring.py``
+     - Met. 0.872 ohm in stages 1 and 2 and 0.654 ohm in stages 3 and 4, with 6.5 and
+       5.3 fF to the emitter.

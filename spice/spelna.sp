@@ -65,14 +65,14 @@ L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}
 .param strap_bin_w = 5.3 strap_b_w = 3.4 strap_c_w = 4 strap_vc_w = 3 strap_trap_w = 5.3
 
 * COIL VALUES
-* Each coil is tuned net of the straps at its ends, on the core extracted with its wiring
-* resistance (make tuning), scored on S21 at slow_hot and tt, at ss_bcs and with the
-* straps at half their estimate at slow_hot.
-.param lb1 = 79.8p le1 = 11.0p lc1 = 66.0p
-.param lb2 = 43.9p le2 = 13.8p lc2 = 48.3p
-.param ltrap = 525.5p
-.param lb3 = 91.7p lc3 = 45.9p
-.param lb4 = 88.4p lc4 = 62.3p
+* Each coil is tuned net of the straps at its ends by make tuning, scored on S21 with both
+* coil forms and all of the wiring counted at slow_hot and tt, at ss_bcs on the core
+* extracted with capacitance alone, and with the straps at half their estimate at slow_hot.
+.param lb1 = 92.38p le1 = 9.54p lc1 = 56.13p
+.param lb2 = 50.41p le2 = 11.26p lc2 = 56.55p
+.param ltrap = 598.76p
+.param lb3 = 91.64p lc3 = 45.18p
+.param lb4 = 79.62p lc4 = 53.78p
 
 .subckt spelna rfin rfout vcc gnd en iref
 Xcore core_rfin core_rfout vcc gnd en iref
