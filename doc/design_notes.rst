@@ -122,8 +122,8 @@ from each device to its pin, three kinds of line are straps:
   plate to its gnd pin,
 - the emitter returns of stages 3 and 4, which take the strap model with no loss.
 
-The coils were tuned with the 9.7 um rule and one shared ground inductor, and have not
-been retuned for the rule above (see All of the wiring counted).
+The coils are tuned with this rule and each stage's own ground strap (see Gain with
+all of the wiring counted).
 
 Each coil is the tuned inductance less the straps at its ends, and Lb1 also takes up
 the rfin strap.
@@ -159,11 +159,12 @@ the rfin strap.
   The resistor damps the supply loop that the four coils share.
 - Stages 3 and 4 carry a 3.4 kohm rppd across their collector coil. Without it, the
   parallel coil form left K below 1 (see the failures below).
-- The branch at the input of stage 3 (525.5 pH and its 8 um strap to gnd through
-  19.6 fF) resonates near 50 GHz. At 77 and 94 GHz it is a shunt inductance, which
+- The branch at the input of stage 3 (599 pH and its 8 um strap to gnd through
+  19.6 fF) resonates near 47 GHz. At 77 and 94 GHz it is a shunt inductance, which
   with the 17 fF coupling capacitor forms a high-pass section. With the stagger of
-  the four collector tunings it holds the 77 GHz gain 11 to 14 dB below the 94 GHz
-  gain. The branch keeps the name trap, but it is no longer a notch.
+  the four collector tunings it holds the 77 GHz gain 7 to 18 dB below the 94 GHz
+  gain over the four corners (tuning report of the retuned coils). The branch keeps
+  the name trap, but it is no longer a notch.
 
 Before the core was redrawn for its wiring resistance, the coils were tuned on the
 schematic with wire loads, then raised 7% together on the capacitance-extracted core
@@ -221,8 +222,8 @@ from the third, which holds the straps in either direction. ss_bcs peaks at 15.1
 at 94 GHz there, so no tuning puts its whole band above 15 dB. The redrawn core has
 about 0.8 dB less gain at slow_hot than the figure of the old core, from the
 collector lines' inductance and the drawn wiring. The sign-off figures of the
-committed coils are in Results at every corner, and the rows that they miss are in
-``signoff/pending`` with their best figures.
+coils of that time were in Results at every corner. They were replaced by the retune
+with every piece of wiring counted (Gain with all of the wiring counted).
 
 A coil with the same inductance and Q at 94 GHz but half its loss in series and half
 in shunt, with its self-resonance at 250 GHz, gave 15.05 dB at slow_hot on the old
@@ -877,10 +878,9 @@ Two more pieces of the wiring are now in the runs:
   an um at 3 um, 0.28 at 4 um and 0.16 at 9.3 um, where the first drawing's 9.7 um
   gave 0.55 to 0.65.
 
-With all of the wiring counted the core gives the figures below (the fresh clone's
-run of ``bash .ci/run`` named in the README). The rows that they miss stand in
-``signoff/pending`` with their figures, and the next piece of work on the core
-redraws the paths to the plan's tighter budgets and retunes.
+With all of the wiring counted the landed core gave the figures below (the fresh
+clone's run of ``bash .ci/run`` on that core). The redraw and retune that won the gain
+back are in Gain with all of the wiring counted.
 
 .. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
    :header-rows: 1
@@ -948,7 +948,11 @@ crossing the parallel coil form gives K = -6.1 at 61 GHz, where S11 rises to +0.
 with its strap alone shortened to 5 um K is 2.3, and with it at no length 5.8 (copies
 of that deck). With all wiring counted K is 14.3 at ff_wcs (a copy of
 ``signoff/spelna_wiring.toml`` with that corner). No row judges K at the crossings,
-and the locked corners keep K above 6 in both extractions.
+and the locked corners keep K above 6 in both extractions. With the redrawn stage
+wiring and the retuned coils the same cases give K = -0.27 on the capacitance
+extraction at ff_wcs (the crossings' sparam run of ``make test`` named in the README)
+and K = 4.93 with all wiring counted (a copy of ``signoff/spelna_wiring.toml`` with
+that corner, ``signoff sim`` of sparam), while the locked corners keep K above 8.
 
 Mismatch with all of the wiring counted
 ---------------------------------------
@@ -1007,12 +1011,270 @@ all four sweeps, with the same count of warnings in each of its sweeps.
      - 2 min 33 s
      - 800 s
 
-The least is sample 5. The two decks give each sample the same figure to the four
+These three runs are on the core before the redraw of the next section. On the
+redrawn and retuned core the same band run gave 15.73 to 16.76 dB, 16.28 dB on
+average, with the least at sample 11 (``signoff sim`` of sparam_band at slow_hot with
+20 samples, 1 min 44 s of wall time and 597 CPU-seconds), and every sample finished.
+
+The least before the redraw is sample 5. The two decks give each sample the same figure to the four
 decimals printed. On copies of the decks with one extracted netlist, every band point
 of every sweep of the band deck equals the full deck's at slow_hot and fast_cold, and
 the new coil model against the old one moves no S-parameter from 1 to 200 GHz in any
 sweep by more than 6.1e-5 dB at slow_hot and 5.7e-4 dB at fast_cold. S21 stays 14.04 dB
 at slow_hot and 25.47 dB at fast_cold.
+
+Gain with all of the wiring counted
+-----------------------------------
+
+We redrew the wiring from each stage transistor's PCell pins to its core pin to the
+plan's tighter budgets, then cut the capacitance that the first redraw put at the
+terminals, and retuned the coils with every piece of wiring counted. The paths are
+counted from the npn13G2 PCell's Metal1 base and collector bars and its Metal2
+emitter, and each DC path is held at 1.12 of its PTAT current at 85 C times one plus
+three sigma of 13%, 7.43 mA in stages 3 and 4 and 5.57 mA in stages 1 and 2.
+
+- **Base.** Metal1 is drawn out below the bar and carries a Via1 array of many rows.
+  Only the Metal1 reaches the bar. The Metal2 to TopMetal1 tower sits under the
+  device with its top 1.5 um below the emitter's Metal2, deeper at Nx = 4 than at Nx =
+  6 so that each level holds enough cuts.
+- **Emitter.** The device's own Metal2 has wings to the sides, 5.5 um on the left and
+  2.5 um on the right, with Metal3 and Metal4 over them. Metal4 and Metal5 cover the
+  device under the strap's TopVia1 array, and no emitter Metal3 lies over the
+  collector.
+- **Collector.** Metal1 drawn out above the bar holds three rows of Via1. More rows
+  would take the stage 3 and 4 current across the Metal1 at the bar's edge over its
+  density. The Metal2 plate is as tall as the DC rule needs and 10% more, and the
+  tower starts 1.5 um above the emitter's wings.
+- **Plates and returns.** Each DC block's bottom plate rises through a 5.3 um
+  TopMetal1 column, and each decoupling return through a 6 um strap.
+- **Plane.** The Metal4 plane clears the base and collector towers by 3 um, which was
+  0.5 fF better on each than 2 um.
+- **Supply resistors.** The rsil of stages 3 and 4 is 13 um by 23.0 um, 13.05 ohm on
+  the kit's model at typical as the 9 um one of stages 1 and 2, so each end holds 31
+  Via1 cuts.
+
+.. list-table:: Stage transistor paths and plates (ohm, wiring table of make layout)
+   :header-rows: 1
+
+   * - Path
+     - Landed core
+     - First redraw
+     - As drawn
+     - Budget
+   * - Base, stages 1 and 2
+     - 1.237
+     - 0.225
+     - 0.281
+     - 0.3
+   * - Base, stages 3 and 4
+     - 1.357
+     - 0.261
+     - 0.284
+     - 0.3
+   * - Emitter, stages 1 and 2
+     - 0.194
+     - 0.157
+     - 0.182
+     - 0.2
+   * - Emitter, stages 3 and 4
+     - 0.304
+     - 0.228
+     - 0.253
+     - 0.26
+   * - Collector, stages 1 and 2
+     - 0.985
+     - 0.522
+     - 0.872
+     - 1.1
+   * - Collector, stages 3 and 4
+     - 1.072
+     - 0.541
+     - 0.654
+     - 1.1
+   * - Worst DC block or trap plate
+     - 0.290 (b3in)
+     - 0.183
+     - 0.183
+     - 0.2
+   * - Decoupling return
+     - 0.336
+     - 0.132
+     - 0.132
+     - 0.2
+
+The most loaded DC paths are the collector paths and the rsil ends at 0.90 to 0.95 of
+two thirds of the LEF density. The PCell's own emitter Via1 rows (48 cuts at Nx = 6, 32
+at Nx = 4) carry 0.44 and 0.87 of it.
+
+.. list-table:: Extracted capacitance from each terminal to the other nets (fF, capacitance extraction)
+   :header-rows: 1
+
+   * - Terminal
+     - Landed core
+     - First redraw
+     - As drawn
+   * - b1 (to e1, to gnd)
+     - 14.5 (6.8, 6.8)
+     - 27.0 (13.3, 12.8)
+     - 15.1 (5.1, 9.0)
+   * - c1 (to e1, to gnd)
+     - 15.5 (8.1, 6.6)
+     - 21.4 (13.3, 7.3)
+     - 12.3 (6.5, 5.1)
+   * - b3 (to e3, to gnd)
+     - 12.2 (5.1, 6.2)
+     - 21.9 (9.7, 11.4)
+     - 13.8 (4.1, 8.8)
+   * - c3 (to e3, to gnd)
+     - 12.8 (6.2, 6.3)
+     - 18.3 (10.7, 7.3)
+     - 11.1 (5.3, 5.4)
+
+The first redraw met every budget with plates on all levels beside the emitter's and a
+collector plate under the emitter's, and lost 3.3 dB at slow_hot to that capacitance
+(see Design failures). The stage transistor's own capacitances are tens of fF, so a
+few fF at a terminal costs as much as an ohm in its path.
+
+Ledger
+~~~~~~
+
+S21 at slow_hot, least from 88 to 100 GHz with all wiring counted. The first rows are
+copies of the tuning deck (``sizing/rf_tuning.py``, the sparam sweeps on a 1 GHz grid)
+on the extraction named. The retuned figures come from the tuning report of ``make
+tuning``.
+
+.. list-table:: Gain ledger at slow_hot
+   :header-rows: 1
+
+   * - Core, coils and count
+     - S21 (dB)
+     - Change (dB)
+   * - Landed core, landed coils, all wiring counted
+     - 14.04
+     -
+   * - The same with the paths at their budgets (base 0.3 ohm, emitter of stages 3 and 4 0.26 ohm)
+     - 14.65
+     - +0.61
+   * - First redraw, landed coils
+     - 12.32
+     - -2.33
+   * - First redraw with the landed core's capacitances put back at the terminals
+     - 15.61
+     - +3.29
+   * - Redraw with the capacitance cut, landed coils (``signoff sim`` of sparam)
+     - 15.66
+     - +0.05
+   * - Coils retuned with both coil forms (``make tuning``)
+     - 16.33
+     - +0.67
+   * - The same without the transistors' paths (resistance extraction alone)
+     - 17.07
+     - +0.74
+   * - The same on the capacitance extraction
+     - 17.45
+     - +0.38
+   * - The retuned core with the PCell's own emitter Via1 rows added to the emitter paths
+     - 16.21
+     - -0.12 against 16.33
+
+The plan asked for about 17 dB at slow_hot on the capacitance extraction, and the
+retuned core gives 17.45 dB there. The wiring now costs 1.12 dB at slow_hot, of which
+the twelve transistor paths take 0.74 dB.
+
+The PCell's own Via1 rows under each emitter (0.188 ohm at Nx = 6 and 0.281 ohm at Nx
+= 4) belong to the device as the kit draws it, and no kit document says whether the
+card holds them. The recorded run above adds them in series with the emitter paths
+(0.369 and 0.534 ohm in all). S21 at slow_hot falls by 0.12 dB to 16.21 dB and the
+noise figure rises from 6.64 to 6.66 dB, so the budgets hold either way.
+
+Levers
+~~~~~~
+
+Each lever below was measured at slow_hot with all wiring counted, on copies of the
+tuning deck unless named otherwise.
+
+.. list-table:: Levers tried for the gain at slow_hot
+   :header-rows: 1
+
+   * - Lever
+     - Figure
+     - Taken
+   * - Base paths to 0.3 ohm and the stage 3 and 4 emitter returns to 0.26 ohm, landed extraction
+     - +0.61 dB
+     - yes
+   * - The same paths drawn for their capacitance as well
+     - 15.66 dB against 12.32 dB with landed coils
+     - yes
+   * - Stage 3 base drawn as before, one Via1 row on the bar (1.357 ohm)
+     - 16.23 dB against 16.33 dB (``signoff sim`` on a copy with the planted fault)
+     - no, kept at 0.284 ohm
+   * - Emitter multiple of stages 3 and 4 at Nx = 3, the extracted netlist edited, coils not retuned
+     - +0.47 dB on the landed extraction with the budget paths, +0.35 dB on the retuned core while tt fell 1.25 dB
+     - no
+   * - All coils scaled together by 0.96, 0.92 and 0.88 to move the band up, landed extraction with the budget paths
+     - 14.84, 14.99 and 15.09 dB against 14.65 dB, while ss_bcs on the capacitance extraction fell from 15.17 to 14.79, 13.17 and 11.27 dB
+     - no
+   * - Coils retuned against both coil forms, ss_bcs held on the capacitance extraction
+     - +0.67 dB (15.66 to 16.33)
+     - yes
+   * - S22 stretch row left out of the score
+     - part of the retune. S22 is -14.89 dB at slow_hot and -9.14 dB at fast_cold
+     - yes
+   * - 77 GHz gain at fast_cold held at 14.5 dB in place of the 94 GHz gain at 26 dB
+     - part of the retune. The 77 GHz gain at fast_cold is 13.02 dB, and the 94 GHz gain 31.07 dB
+     - yes
+   * - Straps at half and one and a half times their estimate (tuning report)
+     - 16.22 and 16.20 dB against 16.33 dB
+     - the nominal is kept
+
+Nx = 3 in stages 3 and 4 was not taken. Its PCell has 24 emitter Via1 cuts, which
+would carry 7.43 mA at 1.16 of two thirds of the LEF density, and tt loses more than
+slow_hot gains with these coils. The 94 GHz gain at fast_cold is above the plan's
+26 dB budget, as it was before (27.7 dB with the landed coils). That budget stands for
+the P1dB at 77 GHz, which the specification judges, and the 77 GHz gain at fast_cold is
+lower than with the landed coils (13.47 dB).
+
+The tuning search (``make tuning``) now runs both coil forms at 50 pH of supply
+wiring, because the parallel form sets the band's least S21 and the series form alone
+read 0.7 dB high at slow_hot. It scores S21 at slow_hot and tt with all wiring counted,
+holds ss_bcs on the capacitance extraction, where the crossings judge it, and the
+straps at half their estimate at slow_hot, both at 15.3 dB. Six generations of twelve
+from the landed coils' neighbourhood took about 30 minutes with six ngspice runs at
+once.
+
+.. list-table:: Tuning report of the retuned coils (make tuning, series and parallel coil forms)
+   :header-rows: 1
+
+   * - Case
+     - S21 (dB)
+     - S11 (dB)
+     - NF at 94 GHz (dB)
+   * - tt, all wiring counted
+     - 22.89
+     - -11.10
+     - 4.92
+   * - slow_hot, all wiring counted
+     - 16.33
+     - -12.30
+     - 6.64
+   * - slow_cold, all wiring counted
+     - 18.90
+     - -11.15
+     - 5.05
+   * - fast_cold, all wiring counted
+     - 27.83
+     - -11.19
+     - 3.72
+   * - ss_bcs, all wiring counted
+     - 15.12
+     - -11.40
+     - 7.19
+   * - ss_bcs, capacitance extraction
+     - 16.70
+     - -11.36
+     - 6.90
+
+RESULTS_PLACEHOLDER
 
 Reference temperature
 ---------------------
@@ -1459,7 +1721,7 @@ Each entry gives what went wrong, its cause and its fix.
   Q = 15 coil's 1.8 to 3.6 ohm of loss cannot carry. The paths are now in series in
   every run of ``signoff/spelna_wiring.toml``, each stage has its own return strap,
   and the straps take their inductance over the plane. The misses are listed in
-  ``signoff/pending``, and the budgets are to be tightened.
+  ``signoff/pending`` until the redraw of Gain with all of the wiring counted met them.
 - **Ground straps as one inductor.** Four straps in parallel between the same two
   nodes made a loop of inductors that left the operating point singular, so they were
   one inductor of a quarter of one strap's, which no stage had. Each decoupling plate
@@ -1481,3 +1743,19 @@ Each entry gives what went wrong, its cause and its fix.
   jitter on the bench reference's 50 us creep, put its end point 0.94% away. A tail
   whose steps are under 0.001% of the current is now taken as flat, and three seeded
   cases of that jitter are in the tests.
+- **Capacitance bought with resistance.** The first redraw to the tighter path
+  budgets met every one of them and lost 3.3 dB of S21 at slow_hot (12.32 against
+  15.61 dB with the landed capacitances put back). The base's plates on every level
+  sat 0.235 um from the emitter's along the whole device, the collector's Metal2 plate
+  ran under the emitter's plates, and the Metal4 plane came within 0.6 um of the base
+  tower, which doubled b1 to 27 fF. Only the base's Metal1 now reaches the bar, its
+  upper levels stand 1.5 um back, the collector plate is as small as its DC rule
+  allows, and the plane clears both towers by 3 um.
+- **Tuned on one coil form.** A quick tuning sweep of the series coil form alone read
+  0.7 dB above the least of the four sweeps at slow_hot, because the parallel form
+  sets the band's least S21. The quick sweep now runs both forms.
+- **A fault that no gain row saw.** Stage 3's base drawn as before the redraw, one Via1
+  row on the PCell's bar, costs only 0.10 dB at slow_hot, because the single row adds
+  less capacitance than the array. The paths that the runs take are now rows of their
+  own in ``signoff/spelna_wiring.toml`` (benches/paths.sp), which the planted fault
+  fails.

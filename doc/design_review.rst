@@ -29,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met with capacitance extracted: S21 is 16.16 dB and the 94 GHz gain 18.6 dB at slow_hot. With all wiring counted they are 14.04 and 16.3 dB, and S21 misses 15 dB (pending, Review of the redrawn core).
+     - Met with capacitance extracted: S21 is 16.16 dB and the 94 GHz gain 18.6 dB at slow_hot. With all wiring counted they were 14.04 and 16.3 dB before the stage wiring was redrawn and the coils retuned, and are now 16.33 and 18.7 dB (Reading of the revised plan).
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -216,7 +216,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
        currents follow PTAT within 5%.
      - s21 at every corner, ``make tuning-report``
-     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gave 15.56 dB (15.29 dB with the wiring resistance). With each stage's own ground strap and the strap inductance over the plane it gives 16.16 dB, and 14.04 dB with all wiring counted, against the plan's 16 dB, which stays open.
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gave 15.56 dB (15.29 dB with the wiring resistance). With each stage's own ground strap and the strap inductance over the plane it gives 16.16 dB, and 14.04 dB with all wiring counted, against the plan's 16 dB. The redraw of the stage wiring and the retune give 17.45 dB on the capacitance extraction and 16.33 dB with all wiring counted (Reading of the revised plan).
    * - 4
      - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
      - serious
@@ -307,9 +307,10 @@ redrawn core below gives the figures with all of the wiring counted.
      - every row of ``signoff/spelna_wiring.toml``, ``tests/test_wiring.py``, the
        faults single_cut_input and single_cut_emitter
      - Met for the specification's rows with resistance: S21 15.29 dB and noise figure
-       6.55 dB at slow_hot, 21.02 dB at tt. The plan's 16 dB at slow_hot is missed
-       (pending, best of three tuning searches). Every path meets its budget in the
-       wiring table.
+       6.55 dB at slow_hot, 21.02 dB at tt. The plan's 16 dB at slow_hot was missed
+       then (best of three tuning searches), and is met since the redraw of the stage
+       wiring (Reading of the revised plan). Every path meets its budget in the wiring
+       table.
    * - 2
      - One 2 um Metal2 supply bus fed the whole core from its left end. With
        resistance the mirror sources sat 85 mV below the pin at slow_cold and stages
@@ -408,9 +409,9 @@ from the run of ``make test`` named in the README.
        in series at the transistor's terminals through stage_paths. The tighter path
        budgets and the retune that win the gain back are the next piece of work.
      - every row of ``signoff/spelna_wiring.toml``, ``tests/test_stage_paths.py``
-     - Counted. S21 is 14.04 dB at slow_hot and 20.17 dB at tt with all wiring
-       counted, so wiring_s21 at slow_hot and the budgets at slow_hot stand in
-       ``signoff/pending`` with their figures.
+     - Counted. S21 was 14.04 dB at slow_hot and 20.17 dB at tt with all wiring
+       counted, under the specification's 15 dB. The redraw and retune of rows 10 to
+       13 give 16.33 and 22.89 dB, and the tool row stays in ``signoff/pending``.
    * - 2
      - The four ground straps were one inductor of a quarter of one strap's, shared by
        every stage, while each stage returned through its own strap (6.06 pH more in
@@ -423,10 +424,11 @@ from the run of ``make test`` named in the README.
        own straps.
      - sparam at every corner, the strap sweep at slow_hot
      - Modelled. At slow_hot with all wiring counted the straps at half and one and a
-       half times their estimate give 13.88 and 13.94 dB against 14.04 dB (tuning
-       report). The capacitance extraction with the parallel coil form gives K = -6.1
-       at 61 GHz at the ff_wcs crossing, where the straps have no resistance. With
-       all wiring counted K is 14.3 there (design notes, All of the wiring counted).
+       half times their estimate give 16.22 and 16.20 dB against 16.33 dB with the
+       retuned coils (tuning report). The capacitance extraction with the parallel
+       coil form gives K = -0.27 at the ff_wcs crossing, where the straps have no
+       resistance. With all wiring counted K is 4.93 there (design notes, All of the
+       wiring counted).
    * - 3
      - The strap inductance an um was the microstrip figure at 9.7 um height (0.55 pH
        an um for 4 um), while the straps are TopMetal1 1.83 um above Metal4.
@@ -483,7 +485,8 @@ from the run of ``make test`` named in the README.
        band-only deck, ``benches/sparam_band.sp``, which gives the full bench's figure
        for every sample.
      - wiring_s21_mismatch_slow_hot
-     - MISMATCH_STATE
+     - Met. 15.73 to 16.76 dB over the 20 samples with all wiring counted, every
+       one finished.
    * - 8
      - The wiring table took 1.05 of PTAT for the stage currents, while the crossings
        allow 1.12 and the mismatch sigma is 9 to 13%. The stage 3 and 4 collector plate
@@ -537,7 +540,10 @@ README.
        capacitance as well as its resistance, and the coils retuned with both coil
        forms and every piece of wiring counted.
      - wiring_s21, wiring_s21_budget_slow_hot, wiring_s21_mismatch_slow_hot
-     - LEDGER_STATE
+     - Met. With all wiring counted S21 is 16.33 dB at slow_hot and 22.89 dB at
+       tt, and the noise figure 6.64 dB at slow_hot. The capacitance extraction
+       gives 17.45 dB at slow_hot (tuning report), and ss_bcs 15.12 dB with all
+       wiring counted.
    * - 11
      - The PCell puts the emitter on Metal2 over 8 Via1 cuts a finger (0.281 ohm at Nx
        = 4, 0.188 ohm at Nx = 6), so 0.15 ohm counted from Metal1 is out of reach.
@@ -546,7 +552,8 @@ README.
        stages 1 and 2 and 0.26 ohm for stages 3 and 4, and one recorded run at
        slow_hot adds the PCell's own Via1 rows.
      - ``tests/test_wiring.py``, the recorded run
-     - EMITTER_STATE
+     - Met. 0.182 and 0.253 ohm. With the PCell's rows added, S21 at slow_hot is
+       16.21 dB and the noise figure 6.66 dB (design notes, Ledger).
    * - 12
      - Each PCell bar takes one row of Via1 (18 base cuts at Nx = 4, 0.50 ohm), and at
        7.4 mA stage 3's collector needs 28 cuts where its bar holds 21, while the 22-cut
@@ -556,7 +563,9 @@ README.
        upper levels set 1.5 um back from the emitter's Metal2, and the rsil of stages 3
        and 4 widened.
      - ``tests/test_wiring.py``, the fault single_row_base
-     - BASE_STATE
+     - Met. 0.281 and 0.284 ohm, judged by wiring_base_paths on the include that
+       the runs take, and the rsil ends at 0.90 of their capacity. The planted fault
+       single_row_base, stage 3's base drawn as before (1.357 ohm), fails that row.
    * - 13
      - The collector budget assumed that the tank's current crosses the collector
        wiring, but that wiring carries the device's signal current and only its own
