@@ -3,9 +3,8 @@ SPELNA datasheet
 
 SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
 passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB of
-gain from 88 to 100 GHz between 50 ohm ports on the core extracted with its
-capacitance, and 14.04 dB at slow_hot with all of its wiring counted, which is still
-open. A bias cell mirrors the chip's PTAT reference current into each stage, so the
+gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.33 dB at slow_hot
+with every piece of its wiring counted. A bias cell mirrors the chip's PTAT reference current into each stage, so the
 stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
 known time. The core, every device but the coils, is drawn by one KLayout script and
@@ -107,7 +106,7 @@ Performance
 
 ``make datasheet-tables`` (``scripts/datasheet_tables.py``) writes the tables of every
 row at every corner into ``doc/datasheet_tables.rst`` from a complete run of ``make
-test`` (here from the fresh clone's run). Each cell is the worst value at its corner.
+test`` (here from the run of ``make test`` at commit fb735de). Each cell is the worst value at its corner.
 A row over mismatch samples gives the worst sample, a mean row the mean of its
 samples, and a spread row sigma over mean, and the last column says which netlist
 made the figure.
@@ -115,10 +114,9 @@ made the figure.
 .. include:: datasheet_tables.rst
 
 The input P1dB at 94 GHz comes from the model alone. With all of the wiring counted,
-S21 at slow_hot (14.04 dB) misses the specification's 15 dB, and the plan's budgets
-for S21 and the noise figure at slow_hot are missed too. These rows are listed in
-``signoff/pending`` with their figures, as are the stage 3 and 4 currents at the
-ff_wcs crossing. The stretch row S22 is missed at every corner.
+S21 is 16.33 dB at slow_hot and every one of 20 mismatch samples there is above 15.7
+dB. The stage 3 and 4 currents at the ff_wcs crossing (1.142 of PTAT against 1.12)
+are listed in ``signoff/pending``. The stretch row S22 is missed at fast_cold alone.
 
 Summary at tt, from the same run:
 
@@ -135,10 +133,10 @@ Summary at tt, from the same run:
      - 3.01, 3.01, 4.05 and 4.05 mA
      - extracted, mirror bench without mismatch
    * - Core area
-     - 51670 um2
+     - 56365 um2
      - drawn core, ``signoff run signoff/spelna_core.toml``
    * - NETD, LNA alone
-     - 0.102 K (0.149 K at slow_hot, the worst corner)
+     - 0.093 K (0.135 K at slow_hot, the worst corner)
      - model, ``scripts/netd.py``
 
 Curves

@@ -292,7 +292,7 @@ units are 40/1 um and the switches twice their former width. The headroom bench 
 gives 29.7 mV above vdss at slow_cold and 11.3 mV across the cut switches, before the
 last trim (the sign-off figures are in Results at every corner).
 
-.. list-table:: Stage currents (mirror bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
+.. list-table:: Stage currents (mirror bench, core extracted with capacitance, run of make test named in the README)
    :header-rows: 1
 
    * - Corner
@@ -345,7 +345,7 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
 9.7% above PTAT. The crossing rows hold 12%, the 5% of the locked corners and up to
 7% for rppd.
 
-.. list-table:: Wake-up (wakeup bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
+.. list-table:: Wake-up (wakeup bench, core extracted with capacitance, run of make test named in the README)
    :header-rows: 1
 
    * - Corner
@@ -353,35 +353,35 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
      - Short power-down (ns)
      - Worst stage
    * - tt
-     - 100.0
-     - 76.9
+     - 99.9
+     - 77.1
      - ic3, long
    * - slow_hot
      - 88.7
-     - 73.2
+     - 73.4
      - ic2, long
    * - slow_cold
      - 157.2
-     - 92.0
+     - 92.4
      - ic3, long
    * - fast_cold
-     - 113.4
-     - 79.0
+     - 113.2
+     - 79.2
      - ic3, long
    * - ss_bcs
-     - 94.5
-     - 69.3
+     - 94.4
+     - 69.5
      - ic2, long
    * - ff_wcs
-     - 108.2
-     - 83.8
+     - 107.9
+     - 84.0
      - ic3, long
    * - ff_hot
-     - 108.1
-     - 59.3
+     - 107.9
+     - 59.5
      - ic3, long
 
-With all of the wiring counted the wakeup bench gives 85.4 ns at tt, 81.9 ns at
+With all of the wiring counted the wakeup bench gives 85.9 ns at tt, 82.6 ns at
 slow_hot, 153.7 ns at slow_cold and 95.9 ns at fast_cold (same run).
 
 Each figure is the time from the 50% point of the en edge until every collector
@@ -488,8 +488,8 @@ Results at every corner
 
 The table gives the RF figures at each corner of the core with its coils and straps,
 extracted with its capacitance (the sign-off configurations) and with all of its
-wiring counted (``signoff/spelna_wiring.toml``), from the fresh clone's run of ``bash
-.ci/run`` named in the README, which gives every row with its limit.
+wiring counted (``signoff/spelna_wiring.toml``), from the run of ``make test`` named
+in the README, which gives every row with its limit.
 
 .. list-table::
    :header-rows: 1
@@ -503,47 +503,42 @@ wiring counted (``signoff/spelna_wiring.toml``), from the fresh clone's run of `
      - K least
      - Input P1dB at 77 GHz (dBm)
    * - tt
-     - 24.7 (22.3 with all wiring)
-     - 22.27 (20.17)
-     - -9.7 (-9.9)
-     - -8.0 (-8.7)
-     - 5.15 (5.56)
-     - 17.4 (32.1)
-     - -21.2
+     - 26.4 (25.2 with all wiring)
+     - 23.94 (22.89)
+     - -10.8 (-11.1)
+     - -12.5 (-12.0)
+     - 4.73 (4.92)
+     - 16.6 (29.6)
+     - -23.7
    * - slow_hot
-     - 18.6 (16.3)
-     - 16.16 (14.04)
-     - -10.1 (-10.5)
-     - -8.6 (-9.3)
-     - 6.81 (7.36)
-     - 29.9 (55.9)
-     - above -20
+     - 19.9 (18.7)
+     - 17.45 (16.33)
+     - -11.9 (-12.3)
+     - -14.1 (-14.9)
+     - 6.38 (6.64)
+     - 28.6 (52.4)
+     - -20.8
    * - slow_cold
-     - 20.9 (18.7)
-     - 18.49 (16.45)
-     - -9.5 (-10.0)
-     - -8.2 (-8.9)
-     - 5.27 (5.71)
-     - 15.9 (30.4)
-     - -22.2 (above -20)
+     - 22.4 (21.3)
+     - 19.93 (18.90)
+     - -10.8 (-11.1)
+     - -13.2 (-13.9)
+     - 4.85 (5.05)
+     - 15.3 (28.2)
+     - -24.3 (-23.4)
    * - fast_cold
-     - 30.0 (27.5)
-     - 27.89 (25.47)
-     - -9.9 (-9.7)
-     - -7.3 (-7.9)
-     - 3.94 (4.26)
-     - 6.05 (22.1)
-     - -23.3
+     - 32.1 (30.8)
+     - 29.46 (27.83)
+     - -10.9 (-11.2)
+     - -9.2 (-9.1)
+     - 3.59 (3.72)
+     - 8.02 (10.1)
+     - -24.6
 
-Figures in brackets count all of the wiring. Where no power of the p1db bench, up to
--20 dBm, compresses by 1 dB, the figure is a lower bound. The wiring costs 2.1 dB of
-S21 at slow_hot and 0.55 dB of noise figure, and S21 at slow_hot with all wiring
-counted (14.04 dB) misses the specification's 15 dB (see All of the wiring counted).
-The own ground straps and the lower strap inductance moved the band, so the stretch
-row S22 is missed at every corner (-7.3 dB at fast_cold against -10 dB), where the
-earlier coils gave -10.9 dB, and the P1dB at fast_cold fell from -21.3 to -23.3 dBm
-with 2.8 dB more gain at 94 GHz. The coils are to be retuned for the straps as they
-now stand.
+Figures in brackets count all of the wiring. The wiring costs 1.12 dB of S21 at
+slow_hot and 0.26 dB of noise figure. The retune traded the P1dB's room at 77 GHz for
+gain (-24.6 dBm at fast_cold against -23.3 dBm with the landed coils), and S22 is
+missed at fast_cold alone.
 
 .. list-table:: Stage currents over PTAT (mirror bench, the same run)
    :header-rows: 1
@@ -554,30 +549,28 @@ now stand.
      - Stages 1, 2, all wiring
      - Stages 3, 4, all wiring
    * - tt
-     - 1.004
+     - 1.005
      - 1.014
-     - 1.013
-     - 1.010 to 1.011
+     - 1.014 to 1.016
+     - 1.015 to 1.016
    * - slow_hot
      - 1.014
      - 1.019
-     - 1.016
-     - 1.004 to 1.007
-   * - slow_cold
-     - 0.968
-     - 0.960
-     - 0.975
-     - 0.954 to 0.956
-   * - fast_cold
-     - 1.005
-     - 1.011
      - 1.018 to 1.019
-     - 1.009 to 1.010
+     - 1.011 to 1.013
+   * - slow_cold
+     - 0.969
+     - 0.960
+     - 0.976 to 0.977
+     - 0.960
+   * - fast_cold
+     - 1.005 to 1.006
+     - 1.011
+     - 1.019 to 1.021
+     - 1.015 to 1.016
 
-With the wiring counted, stages 3 and 4 at slow_cold come within 0.5% of the 0.95
-limit. They were at 0.972 to 0.974 before the transistors' paths were counted, and at
-0.959 and 0.958 with the paths alone on the landed core (``signoff sim`` of the
-mirror bench), so most of the fall is the emitter path in series with each stage.
+With the wiring counted, stages 3 and 4 at slow_cold sit at 0.960 of PTAT, against
+0.954 before the redraw, because their emitter paths fell from 0.304 to 0.253 ohm.
 The wake-up figures are under Bias and wake-up.
 
 Crossings
@@ -589,10 +582,10 @@ capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C an
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
 at the crossings as rows of our own, which CI runs. The figures below come from the
-sign-off run of that configuration in the fresh clone's run of ``bash .ci/run`` named
-in the README, on the core extracted with its capacitance. ``make crossings`` has not
-been run on the current core, so the crossings' S11 and idle current are not given.
-K comes from ``signoff sim`` of the sparam bench at each crossing.
+sign-off run of that configuration in the run of ``make test`` named in the README, on
+the core extracted with its capacitance, K from the sparam runs of that configuration.
+``make crossings`` has not been run on the current core, so the crossings' S11 and idle
+current are not given.
 
 .. list-table:: Crossings (extracted with capacitance)
    :header-rows: 1
@@ -604,32 +597,32 @@ K comes from ``signoff sim`` of the sparam bench at each crossing.
      - Settling (ns)
      - K least
    * - ss_bcs
-     - 15.17
+     - 16.70
      - 0.965
      - 0.954
-     - 94.5
-     - 18.1
+     - 94.4
+     - 17.3
    * - ff_wcs
-     - 29.30
-     - 1.080
+     - 31.03
+     - 1.081
      - 1.142
-     - 108.2
-     - -6.4
+     - 107.9
+     - -0.27
    * - ff_hot
-     - 25.34
-     - 0.986
+     - 27.31
+     - 0.987
      - 1.000
-     - 108.1
-     - 18.4
+     - 107.9
+     - 17.5
 
 Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the rows' 12%, which stands in
 ``signoff/pending``. The reference resistors were refitted for both extractions at the
 locked corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
-crossing for that row. S21 at ss_bcs, missed before at 14.13 dB, is now 15.17 dB with
-the lower strap inductance. K at ff_wcs is below 1 with the parallel coil form on this
-extraction, where the ground straps have no resistance, and 14.3 with all wiring
-counted (see All of the wiring counted). With all wiring counted S21 at ss_bcs is 12.90
-dB (tuning report), which no row judges.
+crossing for that row. S21 at ss_bcs, missed at 14.13 dB two cores ago, is 16.70 dB
+with the retuned coils, and 15.12 dB with all wiring counted (tuning report), which no
+row judges. K at ff_wcs is below 1 with the parallel coil form on this extraction,
+where the ground straps have no resistance, and 4.93 with all wiring counted (see All
+of the wiring counted).
 
 Schematics
 ----------
@@ -1274,7 +1267,43 @@ once.
      - -11.36
      - 6.90
 
-RESULTS_PLACEHOLDER
+With every piece of wiring counted and on the capacitance extraction the retuned core
+gives the figures below (the run of ``make test`` named in the README).
+
+.. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
+   :header-rows: 1
+
+   * - Corner
+     - S21, 88 to 100 GHz (dB)
+     - Noise figure at 94 GHz (dB)
+     - Transient gain at 94 GHz (dB)
+     - Stage currents over PTAT, all wiring counted
+   * - tt
+     - 23.94 / 22.89
+     - 4.73 / 4.92
+     - 26.4 / 25.2
+     - 1.014 to 1.016
+   * - slow_hot
+     - 17.45 / 16.33
+     - 6.38 / 6.64
+     - 19.9 / 18.7
+     - 1.011 to 1.019
+   * - slow_cold
+     - 19.93 / 18.90
+     - 4.85 / 5.05
+     - 22.4 / 21.3
+     - 0.960 to 0.977
+   * - fast_cold
+     - 29.46 / 27.83
+     - 3.59 / 3.72
+     - 32.1 / 30.8
+     - 1.015 to 1.021
+
+The input P1dB at 77 GHz is -24.59 dBm at fast_cold on the capacitance extraction,
+against -23.3 dBm with the landed coils and the specification's -25 dBm, and -23.41 dBm
+at slow_cold with all wiring counted. The retune spent most of the P1dB's room there.
+The stretch row S22 is missed at fast_cold alone (-9.22 dB), and met at the other
+three corners.
 
 Reference temperature
 ---------------------
@@ -1759,3 +1788,15 @@ Each entry gives what went wrong, its cause and its fix.
   less capacitance than the array. The paths that the runs take are now rows of their
   own in ``signoff/spelna_wiring.toml`` (benches/paths.sp), which the planted fault
   fails.
+- **The model's tone stalled.** With the retuned coils the model bench at fast_cold
+  ran past its 30 minute time-out in the first full run. The model's 94 GHz tone at
+  -35 dBm stopped its timestep at 2.72 ns and never moved on, while -40 dBm and every
+  77 GHz power ran. An abstol of 1e-14 took the deck through, but the -40 dBm record
+  then held one time point 15 times over, which the tone measurement refuses. At a
+  reltol of 1e-3 in place of the configuration's 1e-4 the deck runs all 32 powers in
+  17 s with every record's time increasing, and the -40 dBm tone moves by 0.02 dB
+  (copies of that run's folder). The tone deck now sets that reltol.
+- **A fault patch that no longer applied.** The planted swapped_base_coils patch held
+  the old coil values, so it failed to apply after the retune and the faults check of
+  ``signoff/spelna.toml`` failed. It is regenerated for the retuned coils, and still
+  fails S11 (-2.44 dB at tt, -2.05 dB at fast_cold, ``signoff sim`` on a copy).

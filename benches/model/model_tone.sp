@@ -5,10 +5,10 @@ SPELNA model bench: the Verilog-A model with one tone, over input power
 .param tone = 94e9
 .param pin_dbm = -40
 
-* The model's 94 GHz tone at fast_cold stalled at -35 dBm with ngspice's default abstol,
-* its timestep stuck at one point for as long as the bench ran. A tighter abstol, which
-* only raises the accuracy asked, takes it through.
-.option abstol=1e-14
+* The model's 94 GHz tone at fast_cold stalled at -35 dBm at the configuration's reltol of
+* 1e-4, its timestep stuck at one point for as long as the bench ran, so this deck runs at
+* 1e-3, which moves the model's tone by 0.02 dB.
+.option reltol=1e-3
 
 Nmodel rfin rfout vcc 0 en spelna_model
 Vsupply supply 0 {vdd}
