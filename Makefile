@@ -225,7 +225,7 @@ $(EXTRACTED) $(CAPACITANCE) &: build/spelna_core.gds build/spelna_core.spice sig
 
 tuning: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --out build/tuning --extracted $(EXTRACTED) --capacitance $(CAPACITANCE) \
-	  --vary coils --quick --robust --generations 8 --population 14 --jobs 5 --spread 0.08
+	  --vary coils --quick --robust --generations 6 --population 12 --jobs 6 --spread 0.08
 
 tuning-report: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted $(EXTRACTED) \

@@ -99,7 +99,7 @@ is a differential evolution with a fixed seed and a fixed number of generations.
 Each coil is an inductor of Q = 15 at 94 GHz. Its DC resistance is that of a drawn
 TopMetal2 line, 2.2 mohm for each pH, and the rest of its 94 GHz loss sits in a
 resistor that a small inductor bypasses below the band, the way skin effect does.
-The bias cell sees only the DC resistance (0.035 ohm in Le1 and 0.037 ohm in Le2),
+The bias cell sees only the DC resistance (0.021 ohm in Le1 and 0.025 ohm in Le2),
 so the reference emitter resistors no longer stand for any coil loss. The stability
 rows also run the parallel form of the same coil, which keeps the DC resistance.
 The two forms differ only in an inductance and a capacitance, so they share one DC
@@ -137,20 +137,20 @@ the rfin strap.
      - Stage 3
      - Stage 4
    * - Base
-     - 79.8
-     - 43.9
-     - 91.7
-     - 88.4
+     - 92.4
+     - 50.4
+     - 91.6
+     - 79.6
    * - Emitter
-     - 11.0
-     - 13.8
-     - 5.1 (strap)
-     - 5.1 (strap)
+     - 9.5
+     - 11.3
+     - 2.2 (strap)
+     - 2.2 (strap)
    * - Collector
-     - 66.0
-     - 48.3
-     - 45.9
-     - 62.3
+     - 56.1
+     - 56.6
+     - 45.2
+     - 53.8
 
 - The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
   AC run at tt). Each is the series capacitor of its stage's input match, so its size
@@ -806,8 +806,10 @@ section above mend each of them.
 The layout script keeps a table of every path's resistance from its cuts and squares,
 and of each DC path's current against its capacity, and ``make layout`` prints it and
 writes it to ``build/spelna_core_wiring.txt``. ``tests/test_wiring.py`` holds every
-path to its budget (0.5 ohm for each emitter path and plate, 1.5 ohm for each base and
-collector path), holds every DC path to two thirds of the LEF density and two cuts
+path to its budget (0.3 ohm for each base path, 0.2 ohm for the emitter paths of
+stages 1 and 2 and each plate, 0.26 ohm for the emitter returns of stages 3 and 4 and
+1.1 ohm for each collector path, 0.5 and 1.5 ohm before the redraw of Gain with all of
+the wiring counted), holds every DC path to two thirds of the LEF density and two cuts
 under any wire wider than 1.4 um, and fails when a path is missing from the table. Its
 budgets are typed into the test, apart from the script's.
 
@@ -1043,7 +1045,7 @@ three sigma of 13%, 7.43 mA in stages 3 and 4 and 5.57 mA in stages 1 and 2.
 - **Plane.** The Metal4 plane clears the base and collector towers by 3 um, which was
   0.5 fF better on each than 2 um.
 - **Supply resistors.** The rsil of stages 3 and 4 is 13 um by 23.0 um, 13.05 ohm on
-  the kit's model at typical as the 9 um one of stages 1 and 2, so each end holds 31
+  the kit's model at typical, as is the 9 um one of stages 1 and 2, so each end holds 31
   Via1 cuts.
 
 .. list-table:: Stage transistor paths and plates (ohm, wiring table of make layout)
@@ -1231,9 +1233,11 @@ The tuning search (``make tuning``) now runs both coil forms at 50 pH of supply
 wiring, because the parallel form sets the band's least S21 and the series form alone
 read 0.7 dB high at slow_hot. It scores S21 at slow_hot and tt with all wiring counted,
 holds ss_bcs on the capacitance extraction, where the crossings judge it, and the
-straps at half their estimate at slow_hot, both at 15.3 dB. Six generations of twelve
-from the landed coils' neighbourhood took about 30 minutes with six ngspice runs at
-once.
+straps at half their estimate at slow_hot, both at 15.3 dB. The committed coils come
+from six generations of twelve (``make tuning``, about 20 minutes with six ngspice runs
+at once), started from the best of one generation of an earlier search on a copy of the
+first redraw with the landed capacitances put back, which was itself seeded at the
+landed coils. ``make tuning`` now starts from the committed coils.
 
 .. list-table:: Tuning report of the retuned coils (make tuning, series and parallel coil forms)
    :header-rows: 1

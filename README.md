@@ -232,7 +232,7 @@ run the same steps directly. Other targets:
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
-| `make tuning` | the tuning search of the coils on the core with all of its wiring counted, with ss_bcs held on the capacitance extraction (about 30 minutes) |
+| `make tuning` | the tuning search of the coils on the core with all of its wiring counted, with ss_bcs held on the capacitance extraction (about 20 minutes) |
 | `make tuning-report` | the committed coils at every corner and ss_bcs with all wiring counted and on the capacitance extraction, and the strap sweep at slow_hot |
 | `make sizing` | the one-device sweep behind the stage sizes |
 
@@ -280,8 +280,10 @@ bench, so `signoff run` leaves it out and `make test` is unchanged. The target c
 that each file has the option line `# Hz S RI R 50` and 399 frequency rows before it
 copies it.
 
-`make views` has not been run on the redrawn core, so no figure read back from its
-files is given here.
+`make views` was run on the retuned core at commit bdf2372. It wrote the four
+Touchstone files and the model cards of tt, slow_hot and slow_cold. At fast_cold the
+model bench failed there on the stalled model tone (design notes, Design failures), and
+VIEWS_FAST_COLD
 
 The model has the pins rfin, rfout, vcc, gnd and en, in that order, and no iref pin:
 it stands for the macro fed with its PTAT reference at the corner of its card. Each
