@@ -1804,3 +1804,10 @@ Each entry gives what went wrong, its cause and its fix.
   the old coil values, so it failed to apply after the retune and the faults check of
   ``signoff/spelna.toml`` failed. It is regenerated for the retuned coils, and still
   fails S11 (-2.44 dB at tt, -2.05 dB at fast_cold, ``signoff sim`` on a copy).
+- **Layout faults built side by side.** The first fresh clone's CI of the retuned core
+  failed the planted fault single_cut_input of ``signoff/spelna_wiring.toml``, because
+  its layout build ran beside another fault's and the kit's PCell library, which writes
+  and deletes its preprocessed modules under fixed names in the temporary directory,
+  lost a file to the other run. The third layout fault of that configuration made the
+  clash likely. The layout script now gives the library a temporary directory of its
+  own for each run, and two runs at once both finish.

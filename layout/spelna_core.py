@@ -1,11 +1,20 @@
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary directory and deletes them, so two layout runs at once, as the planted faults
+# run side by side, break each other. Each run takes a directory of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="spelna_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wiring import Path, format_table, highest_current, metal_capacity  # noqa: E402
