@@ -106,7 +106,7 @@ Performance
 
 ``make datasheet-tables`` (``scripts/datasheet_tables.py``) writes the tables of every
 row at every corner into ``doc/datasheet_tables.rst`` from a complete run of ``make
-test`` (here from the run of ``make test`` at commit fb735de). Each cell is the worst value at its corner.
+test`` (here from the fresh clone's run). Each cell is the worst value at its corner.
 A row over mismatch samples gives the worst sample, a mean row the mean of its
 samples, and a spread row sigma over mean, and the last column says which netlist
 made the figure.

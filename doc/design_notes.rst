@@ -292,7 +292,7 @@ units are 40/1 um and the switches twice their former width. The headroom bench 
 gives 29.7 mV above vdss at slow_cold and 11.3 mV across the cut switches, before the
 last trim (the sign-off figures are in Results at every corner).
 
-.. list-table:: Stage currents (mirror bench, core extracted with capacitance, run of make test named in the README)
+.. list-table:: Stage currents (mirror bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
    :header-rows: 1
 
    * - Corner
@@ -345,7 +345,7 @@ where the two work against each other. At ff_wcs they add, and stages 3 and 4 ru
 9.7% above PTAT. The crossing rows hold 12%, the 5% of the locked corners and up to
 7% for rppd.
 
-.. list-table:: Wake-up (wakeup bench, core extracted with capacitance, run of make test named in the README)
+.. list-table:: Wake-up (wakeup bench, core extracted with capacitance, fresh clone's run of bash .ci/run)
    :header-rows: 1
 
    * - Corner
@@ -429,29 +429,29 @@ only the means, the rows ic1_mean to ic4_mean hold the mean over 20 samples at t
 within 5%, and the RF rows hold every sample (s21_mismatch at tt, and
 wiring_s21_mismatch_slow_hot at slow_hot with all of the wiring counted).
 
-.. list-table:: Stage currents over 20 mismatch samples at tt (extracted, run of make test in the working tree)
+.. list-table:: Stage currents over 20 mismatch samples at tt (extracted with capacitance, fresh clone's run of bash .ci/run)
    :header-rows: 1
 
    * - Stage
      - Mean (mA)
      - Sigma over mean
    * - 1
-     - 3.059
-     - 0.103
+     - 3.004
+     - 0.109
    * - 2
-     - 2.979
-     - 0.127
+     - 3.054
+     - 0.115
    * - 3
-     - 4.097
-     - 0.106
+     - 4.017
+     - 0.131
    * - 4
-     - 4.063
-     - 0.088
+     - 4.136
+     - 0.099
 
 The mean of 20 samples has a standard error near 2.5% at this spread, so each mean
-row sits about two standard errors wide of a centred trim. Over the 20 samples at
-slow_hot S21 runs from 15.01 to 16.34 dB, and at tt from 20.46 to 22.07 dB. The
-slow_hot row (at least 15 dB) keeps 0.01 dB in its worst sample.
+row sits about two standard errors wide of a centred trim. Over the 20 samples at tt
+S21 runs from 23.26 to 24.64 dB on the capacitance extraction, and at slow_hot with all
+wiring counted from 15.73 to 16.76 dB (Mismatch with all of the wiring counted).
 
 Cold corners
 ------------
@@ -488,7 +488,7 @@ Results at every corner
 
 The table gives the RF figures at each corner of the core with its coils and straps,
 extracted with its capacitance (the sign-off configurations) and with all of its
-wiring counted (``signoff/spelna_wiring.toml``), from the run of ``make test`` named
+wiring counted (``signoff/spelna_wiring.toml``), from the fresh clone's run of ``bash .ci/run`` named
 in the README, which gives every row with its limit.
 
 .. list-table::
@@ -582,7 +582,7 @@ capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C an
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
 at the crossings as rows of our own, which CI runs. The figures below come from the
-sign-off run of that configuration in the run of ``make test`` named in the README, on
+sign-off run of that configuration in the fresh clone's run of ``bash .ci/run`` named in the README, on
 the core extracted with its capacitance, K from the sparam runs of that configuration.
 ``make crossings`` has not been run on the current core, so the crossings' S11 and idle
 current are not given.
@@ -945,7 +945,7 @@ of that deck). With all wiring counted K is 14.3 at ff_wcs (a copy of
 ``signoff/spelna_wiring.toml`` with that corner). No row judges K at the crossings,
 and the locked corners keep K above 6 in both extractions. With the redrawn stage
 wiring and the retuned coils the same cases give K = -0.27 on the capacitance
-extraction at ff_wcs (the crossings' sparam run of ``make test`` named in the README)
+extraction at ff_wcs (the crossings' sparam run in the fresh clone's run of ``bash .ci/run`` named in the README)
 and K = 4.93 with all wiring counted (a copy of ``signoff/spelna_wiring.toml`` with
 that corner, ``signoff sim`` of sparam), while the locked corners keep K above 8.
 
@@ -1272,7 +1272,7 @@ landed coils. ``make tuning`` now starts from the committed coils.
      - 6.90
 
 With every piece of wiring counted and on the capacitance extraction the retuned core
-gives the figures below (the run of ``make test`` named in the README).
+gives the figures below (the fresh clone's run of ``bash .ci/run`` named in the README).
 
 .. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
    :header-rows: 1
@@ -1393,8 +1393,8 @@ cross, timer, transition, idtmod and absdelay compile and then behave wrongly.
 
 The figures of this section and the next two come from the model bench of the
 sign-off run before the core was redrawn, and have not been read again since. The
-redrawn core's model figures and NETD are in the README, from the run of ``make test``
-in the working tree, where model_gain is at most 0.029 dB.
+retuned core's model figures and NETD are in the README, from the fresh clone's run of
+``bash .ci/run`` named there, where model_gain is at most 0.081 dB.
 
 The model reads block by block like the amplifier.
 

@@ -383,7 +383,7 @@ figures were rerun in copies with the wiring that the runs did not yet count. Ea
 finding below is mended here. "All wiring counted" means ``signoff/spelna_wiring.toml``
 as it now stands: the core extracted with its resistance, each stage transistor's drawn
 paths in series at its terminals and each stage's own ground strap. Its states come
-from the run of ``make test`` named in the README.
+from the fresh clone's run of ``bash .ci/run`` named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +509,7 @@ from the run of ``make test`` named in the README.
        sample solves one operating point along one path.
      - wiring_s21_mismatch_slow_hot, every sparam run with resistance
      - Met. All 20 samples finished in each of three runs with different
-       extractions before the redraw, and in the run of ``make test`` named in the
+       extractions before the redraw, and in the fresh clone's run of ``bash .ci/run`` named in the
        README (design notes, Mismatch with all of the wiring counted).
 
 Reading of the revised plan
@@ -518,7 +518,7 @@ Reading of the revised plan
 The revised plan for the drawn core's wiring was then read against the kit's PCell and
 the landed figures. These rows close with the redraw and retune of the stage wiring
 (design notes, Gain with all of the wiring counted). Figures with all wiring counted
-come from ``signoff/spelna_wiring.toml`` in the run of ``make test`` named in the
+come from ``signoff/spelna_wiring.toml`` in the fresh clone's run of ``bash .ci/run`` named in the
 README.
 
 .. list-table::

@@ -46,12 +46,10 @@ include matches the table and that each configuration takes exactly one definiti
 
 ## Results
 
-The figures below come from the run of `make test` in the working tree at commit
-fb735de (`signoff run` on the four configurations in signoff/, side by side), on the
-extracted core, except the model's figures at fast_cold, which come from `make views`
-at commit RUN_COMMIT because the model bench there ran past its time-out in that run
-(see below). The worst column gives the corner where the figure is worst. The
-datasheet (`doc/datasheet.rst`) gives every row at every corner.
+The figures below come from the fresh clone's run of `bash .ci/run` on 8 cores
+(`signoff run` on the four configurations in signoff/, side by side, on commit
+fe33c08), on the extracted core. The worst column gives the corner where the figure is
+worst. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
@@ -75,7 +73,7 @@ datasheet (`doc/datasheet.rst`) gives every row at every corner.
 | Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.004, 3.054, 4.017, 4.136 | | tt |
 | Stage current spread, sigma over mean | none | 0.099 to 0.131 | | tt, 20 samples |
 | Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 23.94 | 17.45 | slow_hot |
-| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.025 | MODEL_WORST | MODEL_WORST_CORNER |
+| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.069 | 0.081 | slow_cold |
 
 With every piece of the wiring counted (`signoff/spelna_wiring.toml`, same run):
 
@@ -110,14 +108,12 @@ are rows of `signoff/spelna_wiring.toml` too (`benches/paths.sp`).
 
 The rows in `signoff/pending` are the stage 3 and 4 currents at ff_wcs (1.142 of PTAT
 against 1.12) and the tool row for the bipolar terminals of the resistance-extracted
-netlist. In that run (238 tests passed) the verdicts were SIGNOFF PASS for
-`signoff/spelna_core.toml` and `signoff/spelna_wiring.toml` and SIGNOFF OPEN for
-`signoff/spelna_crossings.toml`, with everything that failed on the pending list.
-`signoff/spelna.toml` ended SIGNOFF FAIL there for two reasons, both mended since:
-the planted fault swapped_base_coils no longer applied to the retuned coil table, and
-the model bench at fast_cold ran past its 30 minute time-out because the model's 94 GHz
-tone stalled at -35 dBm. The fault was regenerated for the retuned coils, and the
-model's tone deck takes a tighter abstol (design notes, Design failures).
+netlist. In that run (exit 0, 238 tests passed) the verdicts were SIGNOFF PASS
+for `signoff/spelna.toml`, `signoff/spelna_core.toml` and `signoff/spelna_wiring.toml`
+and SIGNOFF OPEN for `signoff/spelna_crossings.toml`, with everything that failed on the
+pending list, and all six planted faults were caught. A run of `make test` in the working
+tree at commit fb735de gave every row the same figure, the model's aside, whose tone
+deck changed after it.
 
 The slow_hot mismatch row is judged with all of the wiring counted
 (wiring_s21_mismatch_slow_hot, 20 samples on the band-only deck
@@ -127,16 +123,18 @@ The model's own figures and the NETD estimate, from the model bench in the same 
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Gain at 94 GHz (dB) | 26.36 | 19.96 | 22.43 | MODEL_FC_GAIN |
-| Noise figure, 88 to 100 GHz (dB) | 4.77 | 6.40 | 4.88 | MODEL_FC_NF |
-| Input P1dB at 77 GHz (dBm) | -24.1 | -21.0 | -24.6 | MODEL_FC_P77 |
-| Input P1dB at 94 GHz (dBm) | -24.0 | -17.9 | -21.7 | MODEL_FC_P94 |
-| Settling after en rises (ns) | 79.8 | 71.6 | 140.5 | MODEL_FC_SETTLE |
-| NETD of the LNA alone (K) | 0.093 | 0.135 | 0.095 | MODEL_FC_NETD |
+| Gain at 94 GHz (dB) | 26.31 | 19.90 | 22.37 | 32.17 |
+| Noise figure, 88 to 100 GHz (dB) | 4.77 | 6.40 | 4.88 | 3.60 |
+| Input P1dB at 77 GHz (dBm) | -24.0 | -20.9 | -24.5 | -25.1 |
+| Input P1dB at 94 GHz (dBm) | -23.9 | -17.8 | -21.5 | -29.9 |
+| Settling after en rises (ns) | 79.8 | 71.6 | 140.5 | 86.9 |
+| NETD of the LNA alone (K) | 0.093 | 0.135 | 0.095 | 0.071 |
 
-NETD is 2 (T_scene + T_rec) / sqrt(B tau) from `scripts/netd.py`, with a 300 K scene,
-B = 12 GHz and a 30 ms line less the model's settling time. It is the LNA's alone:
-the Dicke switch in front of it comes later and will add its loss.
+The model's P1dB at 77 GHz at fast_cold lies 0.56 dB under the transistors' -24.59
+dBm, which the p1db row judges. NETD is 2 (T_scene + T_rec) / sqrt(B tau) from
+`scripts/netd.py`, with a 300 K scene, B = 12 GHz and a 30 ms line less the model's
+settling time. It is the LNA's alone: the Dicke switch in front of it comes later and
+will add its loss.
 
 Six planted faults are caught: a copied reference trim by ic3_ptat, swapped base
 coils of stages 1 and 2 by S11, the trap bridge drawn on Metal5 by LVS, the stage 1
@@ -172,7 +170,12 @@ straps went in, which add 16 elements to a netlist of about 6000.
 | model | 776 (slow_cold, three decks at once) | |
 
 The sparam_band and paths rows were timed on the redrawn core. No bench takes more
-than 15 CPU-minutes a corner. CI_PARAGRAPH
+than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
+fe33c08 with a copy of the shared folder beside it and an empty HOME) took 34.1
+minutes of wall time on 8 cores, against the 45 minutes that CI must stay under and
+the specification's aim of 30. The p1db and model benches at fast_cold are the longest
+single jobs. Later commits change documents only: the README, the design notes and
+review, and the datasheet's tables, generated from that run.
 
 ## Ports
 
@@ -280,10 +283,12 @@ bench, so `signoff run` leaves it out and `make test` is unchanged. The target c
 that each file has the option line `# Hz S RI R 50` and 399 frequency rows before it
 copies it.
 
-`make views` was run on the retuned core at commit bdf2372. It wrote the four
+`make views` was run on the retuned core at commit f771726. It wrote the four
 Touchstone files and the model cards of tt, slow_hot and slow_cold. At fast_cold the
-model bench failed there on the stalled model tone (design notes, Design failures), and
-VIEWS_FAST_COLD
+model bench failed, on the repeated time points that the tone deck's abstol of that
+commit left (design notes, Design failures), and the rerun of that corner after the
+fix was stopped unfinished, so the fast_cold card is not in build/views from this core. The fresh clone's sign-off run fitted the same card
+at fast_cold (README, Results). No figure read back from the view files is given here.
 
 The model has the pins rfin, rfout, vcc, gnd and en, in that order, and no iref pin:
 it stands for the macro fed with its PTAT reference at the corner of its card. Each
