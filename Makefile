@@ -27,7 +27,7 @@ build/spelna_core.spice: spice/spelna_core.sp $(NETLISTS)
 
 # The script also writes the wiring table and the stage transistors' paths, which the
 # resistance-extracted configuration includes.
-build/spelna_core.gds build/spelna_core_paths.inc &: layout/spelna_core.py layout/wiring.py
+build/spelna_core.gds build/spelna_core_paths.inc &: layout/spelna_core.py layout/drawing.py layout/wiring.py
 	@mkdir -p build
 	$(PYTHON_EXE) layout/spelna_core.py
 

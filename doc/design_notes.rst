@@ -648,9 +648,13 @@ kit's SG13_dev PCells one at a time and draws the metal between them. ``make lay
 writes ``build/spelna_core.gds``, the picture ``doc/spelna_core_layout.png``, the
 LVS schematic ``build/spelna_core.spice`` (``spice/spelna_core.sp`` followed by the
 three leaf netlists) and the wiring table ``build/spelna_core_wiring.txt``. The device
-sizes sit together at the top of the script and follow the leaf netlists. Every
-length is drawn on the kit's 5 nm grid. The stages and the RF path are drawn first
-and the bias cell last. The core is 218.1 um by 258.4 um (56365 um2).
+sizes sit together at the top of the script and follow the leaf netlists. The script
+draws through one ``Drawing`` object of ``layout/drawing.py``, which holds the kit's
+setup, the via rules and the generic primitives (boxes, via arrays, towers, stacks,
+resistors, capacitors and their plates), so that each layout script keeps its shapes
+apart from the others'. Every length is drawn on the kit's 5 nm grid. The stages and
+the RF path are drawn first and the bias cell last. The core is 218.1 um by 258.4 um
+(56365 um2).
 
 .. image:: spelna_core_layout.png
 

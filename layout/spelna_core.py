@@ -1,22 +1,11 @@
-import atexit
 import math
 import os
-import shutil
 import sys
-import tempfile
 
-# The kit's PCell library writes its preprocessed modules under fixed names in the
-# temporary directory and deletes them, so two layout runs at once, as the planted faults
-# run side by side, break each other. Each run takes a directory of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="spelna_layout_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import KIT, Drawing, grid, on_grid  # noqa: E402
 from wiring import Path, format_table, highest_current, metal_capacity  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -104,52 +93,9 @@ PLATE_BUDGET = 0.2
 BASE_BUDGET = 0.3
 COLLECTOR_BUDGET = 1.1
 
-# LAYERS
-LAYER = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), M1=(8, 0), M2=(10, 0), V1=(19, 0), V2=(29, 0),
-             M3=(30, 0), NWell=(31, 0), V3=(49, 0), M4=(50, 0), V4=(66, 0), M5=(67, 0), TV1=(125, 0),
-             TM1=(126, 0), TV2=(133, 0), TM2=(134, 0))
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-VIAS = ["V1", "V2", "V3", "V4", "TV1", "TV2"]
-
-# Cut size, space, space inside an array of more than three rows and columns, and the
-# enclosure by the metal below and above.
-CUT_RULES = {
-    "V1": (0.19, 0.22, 0.29, 0.05, 0.05),
-    "V2": (0.19, 0.22, 0.29, 0.05, 0.05),
-    "V3": (0.19, 0.22, 0.29, 0.05, 0.05),
-    "V4": (0.19, 0.22, 0.29, 0.05, 0.05),
-    "TV1": (0.42, 0.42, 0.42, 0.1, 0.42),
-    "TV2": (0.9, 1.06, 1.06, 0.5, 0.5),
-}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("spelna_core")
-drawn = {}      # (net, layer): Region
+core = Drawing("spelna_core")
 straps = {}     # net: [(what, length, width)]
-pins = []       # (net, layer, x, y)
 paths = []      # wiring.Path, in the order of the table
-
-
-def grid(value):
-    return int(round(value / 0.005)) * 5
-
-
-def box(net, layer, x1, y1, x2, y2):
-    shape = pya.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    drawn.setdefault((net, layer), pya.Region()).insert(shape)
-
-
-def pad(net, layer, x, y, width, height=None):
-    height = width if height is None else height
-    box(net, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def line(net, layer, x1, y1, x2, y2, width):
-    if x1 == x2:
-        box(net, layer, x1 - width / 2, y1, x2 + width / 2, y2)
-    else:
-        box(net, layer, x1, y1 - width / 2, x2, y2 + width / 2)
 
 
 def path(name, what, budget=None, current=0.0):
@@ -158,161 +104,21 @@ def path(name, what, budget=None, current=0.0):
     return wire
 
 
-def cuts(net, via, x1, y1, x2, y2, wires=(), width=None, enclosure=None):
-    """Fill a region with cuts of one via level and land them on both metals; the count goes to each wire."""
-    size, space, array_space, below, above = CUT_RULES[via]
-    if enclosure is not None:
-        below, above = enclosure
-    inset = max(below, above)
-    span_x, span_y = x2 - x1 - 2 * inset, y2 - y1 - 2 * inset
-
-    def fit(span, gap):
-        return int((span + gap) / (size + gap) + 1e-6)
-
-    columns, rows = fit(span_x, space), fit(span_y, space)
-    pitch_x = pitch_y = size + space
-    if rows > 3 and columns > 3:
-        # The wider space of a large array is needed in one direction only.
-        if fit(span_x, array_space) * rows >= columns * fit(span_y, array_space):
-            columns, pitch_x = fit(span_x, array_space), size + array_space
-        else:
-            rows, pitch_y = fit(span_y, array_space), size + array_space
-    if rows < 1 or columns < 1:
-        raise ValueError(f"no room for {via} on {net} in {x2 - x1:.2f} x {y2 - y1:.2f} um")
-    used_x = columns * size + (columns - 1) * (pitch_x - size)
-    used_y = rows * size + (rows - 1) * (pitch_y - size)
-    start_x, start_y = grid((x1 + x2 - used_x) / 2) / 1000, grid((y1 + y2 - used_y) / 2) / 1000
-    for row in range(rows):
-        for column in range(columns):
-            vx, vy = start_x + column * pitch_x, start_y + row * pitch_y
-            box(net, via, vx, vy, vx + size, vy + size)
-    # A tight enclosure applies across a row of cuts, and the endcap of 0.05 um along it.
-    level = VIAS.index(via)
-    for metal, margin in ((METALS[level], below), (METALS[level + 1], above)):
-        along = max(margin, 0.05)
-        margin_x, margin_y = (along, margin) if used_x >= used_y else (margin, along)
-        box(net, metal, start_x - margin_x, start_y - margin_y, start_x + used_x + margin_x, start_y + used_y + margin_y)
-    count = rows * columns
-    for wire in wires:
-        wire.cuts(via, count, width if width is not None else min(x2 - x1, y2 - y1))
-    return count
-
-
-def tower(net, x1, y1, x2, y2, low, high, wires=()):
-    """Metal on every level from low to high over one footprint, with a full via array between each pair."""
-    for level in range(METALS.index(low), METALS.index(high)):
-        box(net, METALS[level], x1, y1, x2, y2)
-        cuts(net, VIAS[level], x1, y1, x2, y2, wires)
-    box(net, high, x1, y1, x2, y2)
-
-
-def run(net, layer, x1, y1, x2, y2, wires=(), length=None):
-    """A straight run of metal; its length is the longer side unless given."""
-    box(net, layer, x1, y1, x2, y2)
-    width = min(abs(x2 - x1), abs(y2 - y1))
-    along = max(abs(x2 - x1), abs(y2 - y1)) if length is None else length
-    for wire in wires:
-        wire.metal(layer, along, width)
-
-
-def stack(net, x, y, low, high, count=1, rows=None):
-    """Vias from metal low up to metal high, count by count on each level (or count in a row
-    along a track with rows = 1), with a landing pad on each level."""
-    rows = count if rows is None else rows
-    for level in range(METALS.index(low), METALS.index(high)):
-        via = VIAS[level]
-        size, gap, margin = (0.42, 0.42, 0.1) if via == "TV1" else (0.19, 0.22, 0.05)
-        span_x = count * size + (count - 1) * gap
-        span_y = rows * size + (rows - 1) * gap
-        for row in range(rows):
-            for column in range(count):
-                vx, vy = x - span_x / 2 + column * (size + gap), y - span_y / 2 + row * (size + gap)
-                box(net, via, vx, vy, vx + size, vy + size)
-        pad(net, METALS[level], x, y, max(span_x + 2 * margin, 0.39), max(span_y + 2 * margin, 0.39))
-        upper = max(span_x + 0.84, 2.0) if via == "TV1" else max(span_x + 2 * margin, 0.39)
-        pad(net, METALS[level + 1], x, y, upper, max(span_y + 0.84, 2.0) if via == "TV1" else max(span_y + 2 * margin, 0.39))
-
-
-def place(name, x, y, rotation=0, mirror=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    trans = pya.Trans(rotation, mirror, grid(x), grid(y))
-    top.insert(pya.CellInstArray(cell.cell_index(), trans))
-    return cell, trans
-
-
-def terminals(cell, trans):
-    """The two Metal1 pins of a resistor, lower (or left) one first, as boxes."""
-    found = []
-    for item in cell.begin_shapes_rec(layout.layer(8, 2)):
-        found.append(item.shape().polygon.transformed(item.trans()).transformed(trans).bbox().to_dtype(layout.dbu))
-    return sorted(found, key=lambda shape: (shape.center().y, shape.center().x))
-
-
-def on_grid(length):
-    """A length on the 5 nm drawing grid, which a PCell keeps in every shape."""
-    return f"{round(length / 0.005) * 0.005:.3f}u"
-
-
-def resistor(model, width, length, x, y, segments=1, rotation=0):
-    """A straight resistor, or an even number in series side by side, so both ends are at the top."""
-    if segments == 1:
-        return [end.center() for end in terminals(*place(model, x, y, rotation, w=f"{width}u", l=on_grid(length), b="0"))]
-    ends = []
-    for index in range(segments):
-        ends.append([end.center() for end in
-                     terminals(*place(model, x + index * 1.5, y, w=f"{width}u", l=on_grid(length / segments), b="0"))])
-    for index in range(segments - 1):
-        joined = 0 if index % 2 == 0 else 1
-        a, b = ends[index][joined], ends[index + 1][joined]
-        box(f"joint_{model}_{x:.0f}_{y:.0f}_{index}", "M1", a.x - 0.23, a.y - 0.15, b.x + 0.23, b.y + 0.15)
-    return [ends[0][1], ends[-1][1]]
-
-
-def capacitor(size, x, y):
-    """A cap_cmim with the lower left corner of its MIM at (x, y)."""
-    place("cmim", x, y, w=f"{size}u", l=f"{size}u")
-    return pya.DBox(x, y, x + size, y + size)
-
-
-def top_plate(net, mim, x, y, low="M3"):
-    """Take a top plate out on TopMetal1 to a via island at (x, y), then down to metal low."""
-    inner = mim.enlarged(-1.5, -1.5)
-    tx = min(max(x, inner.left), inner.right)
-    ty = min(max(y, inner.bottom), inner.top)
-    box(net, "TM1", min(tx, x) - 1, y - 1, max(tx, x) + 1, y + 1)
-    box(net, "TM1", tx - 1, min(ty, y) - 1, tx + 1, max(ty, y) + 1)
-    stack(net, x, y, low, "TM1")
-
-
-def bottom_plate(net, mim, x, y, low="M3", count=2):
-    """Take a bottom plate out on Metal5 to (x, y), then down to metal low."""
-    edge = mim.enlarged(0.1, 0.1)
-    tx = min(max(x, edge.left), edge.right)
-    ty = min(max(y, edge.bottom), edge.top)
-    box(net, "M5", min(tx, x) - 0.5, min(ty, y) - 0.5, max(tx, x) + 0.5, max(ty, y) + 0.5)
-    stack(net, x, y, low, "M5", count=count)
-
-
 def strap(net, what, x1, x2, y_from, wires=()):
     """A TopMetal1 strap from y_from up to its pin on the top edge."""
-    run(net, "TM1", x1, y_from, x2, TOP, wires)
+    core.run(net, "TM1", x1, y_from, x2, TOP, wires)
     straps.setdefault(net, []).append((what, TOP - y_from, x2 - x1))
-    pins.append((net, "TM1", (x1 + x2) / 2, TOP - 0.5))
+    core.pin(net, "TM1", (x1 + x2) / 2, TOP - 0.5)
 
 
 def npn(nx, x, y):
     """An npn13G2 with its first emitter at (x, y), and the points where its terminals are taken out."""
-    place("npn13G2", x, y, Nx=nx)
+    core.place("npn13G2", x, y, Nx=nx)
     last = x + 1.85 * (nx - 1)
     collector_y = y + (1.24 if nx > 1 else 1.13)
     return dict(base=(x - 1.725, y - 1.14), emitter=(x + 1.85 * (nx - 1) / 2, y),
                 collector=(last + 1.675, collector_y), first=x, last=last,
                 left=x - 3.35, right=last + 3.35, bottom=y - 3.33, top=y + 3.78)
-
-
-def substrate_tap(x, y):
-    place("ptap1", x - 0.5, y - 0.5, w="1u", l="1u")
-    stack("gnd", x, y, "M1", "M4")
 
 
 # FLOOR PLAN
@@ -365,9 +171,9 @@ COLLECTOR_MARGIN = 1.1         # collector plate height over what its current ne
 def plate_column(net, wire, mim, left):
     """Take a bottom plate out on Metal5 to a TopVia1 array under the TopMetal1 column at left."""
     top = mim.top + COLUMN_RISE
-    box(net, "M5", mim.right, mim.bottom - 0.6, left + COLUMN_W, top)
+    core.box(net, "M5", mim.right, mim.bottom - 0.6, left + COLUMN_W, top)
     wire.metal("M5", left + COLUMN_W / 2 - mim.right, mim.height() + 1.2)
-    cuts(net, "TV1", left, mim.bottom - 0.6, left + COLUMN_W, top, [wire])
+    core.cuts(net, "TV1", left, mim.bottom - 0.6, left + COLUMN_W, top, [wire])
 
 
 # STAGES
@@ -379,14 +185,14 @@ for number, stage in enumerate(STAGES, start=1):
 
     # Input DC block: top plate up to in (rfin), bottom plate up to bNin
     c_in = stage["c_in"]
-    block = capacitor(c_in, x + 2.0, Y_Q + 4.5 - c_in)
+    block = core.capacitor(c_in, x + 2.0, Y_Q + 4.5 - c_in)
     in_net = "rfin" if number == 1 else ("in" + s)
     plate = path(in_net, "pin to DC block top plate", PLATE_BUDGET)
     if number == 1:
-        run("rfin", "TM1", 0, block.bottom + 0.38, block.right - 0.38, block.top - 0.38, [plate],
+        core.run("rfin", "TM1", 0, block.bottom + 0.38, block.right - 0.38, block.top - 0.38, [plate],
             length=block.center().x)
         straps["rfin"] = [("pin to DC block", block.center().x, c_in - 0.76)]
-        pins.append(("rfin", "TM1", 0.5, block.center().y))
+        core.pin("rfin", "TM1", 0.5, block.center().y)
     else:
         strap(in_net, "DC block to pin", block.left + 0.38, block.right - 0.38, block.center().y, [plate])
     bin_left = block.right + MIM_CLEAR
@@ -397,9 +203,9 @@ for number, stage in enumerate(STAGES, start=1):
 
     if number == 3:
         # Trap capacitor: top plate bridged to the b3in strap, bottom plate up to the trap pin
-        trap = capacitor(TRAP_C, right + 1.0, Y_Q)
+        trap = core.capacitor(TRAP_C, right + 1.0, Y_Q)
         bridge = path("b3in_trap", "b3in strap to trap top plate", PLATE_BUDGET)
-        run("b3in", "TM1", right - 0.5, trap.bottom + 0.38, trap.left + 1.0, trap.top - 0.38, [bridge])
+        core.run("b3in", "TM1", right - 0.5, trap.bottom + 0.38, trap.left + 1.0, trap.top - 0.38, [bridge])
         trap_left = trap.right + MIM_CLEAR
         trap_wire = path("trap", "trap bottom plate to pin", PLATE_BUDGET)
         plate_column("trap", trap_wire, trap, trap_left)
@@ -415,12 +221,12 @@ for number, stage in enumerate(STAGES, start=1):
     emitter = path(f"e{s}", "emitter to pin", EMITTER_BUDGET[number - 1], current)
     band = (x0 + EMITTER_PLATE[0] - EMITTER_WING[0], Y_Q + EMITTER_BAND[0],
             last + EMITTER_PLATE[2] + EMITTER_WING[1], Y_Q + EMITTER_BAND[1])
-    tower(f"e{s}", *band, "M2", "M4", [emitter])
+    core.tower(f"e{s}", *band, "M2", "M4", [emitter])
     plate_box = (x0 + EMITTER_PLATE[0], Y_Q + EMITTER_PLATE[1], last + EMITTER_PLATE[2], Y_Q + EMITTER_PLATE[3])
-    box(f"e{s}", "M4", *plate_box)
-    tower(f"e{s}", *plate_box, "M4", "M5", [emitter])
+    core.box(f"e{s}", "M4", *plate_box)
+    core.tower(f"e{s}", *plate_box, "M4", "M5", [emitter])
     strap_x = (x0 + EMITTER_STRAP[0], last + EMITTER_STRAP[1])
-    cuts(f"e{s}", "TV1", strap_x[0], Y_Q + EMITTER_VIA_BOTTOM, strap_x[1], plate_box[3], [emitter])
+    core.cuts(f"e{s}", "TV1", strap_x[0], Y_Q + EMITTER_VIA_BOTTOM, strap_x[1], plate_box[3], [emitter])
     strap(f"e{s}", "emitter to pin", *strap_x, Y_Q + 0.5, [emitter])
     own = path(f"q{s}", "emitter vias inside the npn13G2", None, current)
     own.cuts("V1", 8 * stage["nx"], 0.7)
@@ -428,61 +234,62 @@ for number, stage in enumerate(STAGES, start=1):
     # Collector: Metal1 drawn out above the bar with a Via1 array, Metal2 plate to a tower at the right
     collector = path(f"c{s}", "collector to pin", COLLECTOR_BUDGET, current)
     metal = (x0 + COLLECTOR_METAL[0], Y_Q + COLLECTOR_METAL[1], last + COLLECTOR_METAL[2], Y_Q + COLLECTOR_METAL[3])
-    box(f"c{s}", "M1", *metal)
+    core.box(f"c{s}", "M1", *metal)
     collector.metal("M1", (COLLECTOR_METAL[3] - 1.46) / 2, metal[2] - metal[0],
                     current * (COLLECTOR_ROWS - 1) / COLLECTOR_ROWS)
-    cuts(f"c{s}", "V1", *metal, [collector])
+    core.cuts(f"c{s}", "V1", *metal, [collector])
     tower_x = (last + COLLECTOR_TOWER[0], last + COLLECTOR_TOWER[1])
     plate_top = COLLECTOR_PLATE_BOTTOM + math.ceil(COLLECTOR_MARGIN * current / metal_capacity("M2", 1) / 0.05) * 0.05
     plate_top = max(plate_top, COLLECTOR_TOWER_BOTTOM + 2.2)
-    run(f"c{s}", "M2", metal[0], Y_Q + COLLECTOR_PLATE_BOTTOM, tower_x[1], Y_Q + plate_top, [collector],
+    core.run(f"c{s}", "M2", metal[0], Y_Q + COLLECTOR_PLATE_BOTTOM, tower_x[1], Y_Q + plate_top, [collector],
         length=sum(tower_x) / 2 - (x0 + last) / 2)
-    tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, "M2", "M5", [collector])
-    cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, [collector])
+    core.tower(f"c{s}", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, "M2", "M5", [collector])
+    core.cuts(f"c{s}", "TV1", tower_x[0], Y_Q + COLLECTOR_TOWER_BOTTOM, tower_x[1], Y_Q + plate_top, [collector])
     strap(f"c{s}", "collector to pin", *tower_x, Y_Q + (COLLECTOR_TOWER_BOTTOM + plate_top) / 2, [collector])
 
     # Base: Metal1 drawn out below the bar, a tower under the device set back from the emitter
     base = path(f"b{s}", "base to pin", BASE_BUDGET)
     plate = (x0 + BASE_PLATE[0], Y_Q + BASE_BOTTOM[stage["nx"]], last + BASE_PLATE[1], Y_Q + BASE_PLATE[2])
     base_tower = (plate[0], plate[1], plate[2], Y_Q + BASE_TOWER_TOP)
-    box(f"b{s}", "M1", *base_tower)
-    box(f"b{s}", "M1", x0 - 0.975, base_tower[3] - 0.5, last + 0.975, plate[3])
+    core.box(f"b{s}", "M1", *base_tower)
+    core.box(f"b{s}", "M1", x0 - 0.975, base_tower[3] - 0.5, last + 0.975, plate[3])
     base.metal("M1", plate[3] - base_tower[3] + (base_tower[3] - plate[1]) / 2, last - x0 + 1.95)
-    cuts(f"b{s}", "V1", *base_tower, [base])
-    tower(f"b{s}", *base_tower, "M2", "M5", [base])
-    cuts(f"b{s}", "TV1", *base_tower, [base])
+    core.cuts(f"b{s}", "V1", *base_tower, [base])
+    core.tower(f"b{s}", *base_tower, "M2", "M5", [base])
+    core.cuts(f"b{s}", "TV1", *base_tower, [base])
     strap_y = (base_tower[1] + base_tower[3]) / 2
     base.metal("TM1", (plate[0] + plate[2]) / 2 - (x0 + sum(BASE_STRAP) / 2), base_tower[3] - base_tower[1])
     strap(f"b{s}", "base to pin", x0 + BASE_STRAP[0], x0 + BASE_STRAP[1], strap_y, [base])
-    substrate_tap(q["left"] - 2.5, plate[1] - 1.1)
+    core.substrate_tap(q["left"] - 2.5, plate[1] - 1.1)
 
     # Base feed under the base plate
     vb_x = x0 - 3.5
-    low_end, high_end = resistor("rppd", *FEED, vb_x - 0.25, plate[1] - 1.0 - FEED[1])
-    line(f"b{s}", "M1", vb_x, high_end.y, vb_x, plate[1] + 0.3, 0.3)
-    stack(f"vb{s}", vb_x, low_end.y, "M1", "M2", count=2)
+    low_end, high_end = core.resistor("rppd", *FEED, vb_x - 0.25, plate[1] - 1.0 - FEED[1])
+    core.line(f"b{s}", "M1", vb_x, high_end.y, vb_x, plate[1] + 0.3, 0.3)
+    core.stack(f"vb{s}", vb_x, low_end.y, "M1", "M2", count=2)
     vb_top = low_end.y
 
     # Damping resistor of stages 3 and 4, collector end at the top
     vc_left = tower_x[1] + TM1_SPACE
     if stage["damping"]:
         damping_x = tower_x[1] + 1.4
-        low_end, high_end = resistor("rppd", DAMPING_W, stage["damping"], damping_x - DAMPING_W / 2,
+        low_end, high_end = core.resistor("rppd", DAMPING_W, stage["damping"], damping_x - DAMPING_W / 2,
                                      Y_Q + 4.0 - 0.43 - stage["damping"])
-        box(f"c{s}", "M2", tower_x[1] - 0.1, high_end.y - 0.3, damping_x + 0.8, Y_Q + plate_top)
-        cuts(f"c{s}", "V1", damping_x - 0.9, high_end.y - 0.13, damping_x + 0.9, high_end.y + 0.13, enclosure=(0.035, 0.035))
+        core.box(f"c{s}", "M2", tower_x[1] - 0.1, high_end.y - 0.3, damping_x + 0.8, Y_Q + plate_top)
+        core.cuts(f"c{s}", "V1", damping_x - 0.9, high_end.y - 0.13, damping_x + 0.9, high_end.y + 0.13,
+                  enclosure=(0.035, 0.035))
         damping_low = low_end
         vc_left = damping_x + DAMPING_W / 2 + 1.5
 
     # Collector decoupling under the vc pin, reaching under the next stage
-    dec = capacitor(DECOUPLE, vc_left - 0.5, Y_Q - 6.0 - DECOUPLE)
+    dec = core.capacitor(DECOUPLE, vc_left - 0.5, Y_Q - 6.0 - DECOUPLE)
     decoupling = path(f"vc{s}", "decoupling top plate to pin", PLATE_BUDGET)
     strap(f"vc{s}", "decoupling to pin", vc_left, vc_left + PIN_W, dec.top - 2.0, [decoupling])
     if stage["damping"]:
         # The damping resistor's vc end joins the top plate through a TopMetal1 tab.
-        tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M1", "M2")
-        tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M2", "TM1")
-        box(f"vc{s}", "TM1", damping_x - 1.0, damping_low.y - 1.0, dec.left + 1.5, damping_low.y + 0.9)
+        core.tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M1", "M2")
+        core.tower(f"vc{s}", damping_x - 1.0, damping_low.y - 1.0, damping_x + 1.0, damping_low.y + 0.9, "M2", "TM1")
+        core.box(f"vc{s}", "TM1", damping_x - 1.0, damping_low.y - 1.0, dec.left + 1.5, damping_low.y + 0.9)
 
     # Decoupling return: the bottom plate is a net of its own, gndN, which reaches the coils'
     # ground only through its strap from the top edge, so each stage returns through its own
@@ -490,8 +297,8 @@ for number, stage in enumerate(STAGES, start=1):
     ground_left = vc_left + PIN_W + TM1_SPACE
     ground_return = path(f"gnd{s}", "pin to the decoupling bottom plate", PLATE_BUDGET)
     # Its TopMetal1 keeps 1.64 um from the top plate's own TopMetal1 below it.
-    box(f"gnd{s}", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + GROUND_RISE)
-    cuts(f"gnd{s}", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + GROUND_RISE,
+    core.box(f"gnd{s}", "M5", ground_left, dec.top, ground_left + GROUND_W, dec.top + GROUND_RISE)
+    core.cuts(f"gnd{s}", "TV1", ground_left, dec.top + 1.26, ground_left + GROUND_W, dec.top + GROUND_RISE,
          [ground_return])
     strap(f"gnd{s}", "decoupling return to pin", ground_left, ground_left + GROUND_W, dec.top + 2.4,
           [ground_return])
@@ -499,9 +306,9 @@ for number, stage in enumerate(STAGES, start=1):
 
     # vc down to the supply resistor on TopMetal2
     tab_x = dec.left + 1.5
-    box(f"vc{s}", "TM1", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom + 1.5)
+    core.box(f"vc{s}", "TM1", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom + 1.5)
     supply = path(f"vc{s}_rsil", "decoupling top plate to the supply resistor", None, current)
-    cuts(f"vc{s}", "TV2", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom - 0.6, [supply])
+    core.cuts(f"vc{s}", "TV2", tab_x, dec.bottom - 3.6, tab_x + 4.0, dec.bottom - 0.6, [supply])
     stage["vc_line"] = (tab_x, tab_x + 4.0, dec.bottom - 2.1)
     stage["supply"] = supply
 
@@ -509,48 +316,48 @@ for number, stage in enumerate(STAGES, start=1):
     xr, yr = q["first"] + 2.5, Y_Q - 13.0
     ref = npn(1, xr, yr)
     reference = path(f"vb{s}", "reference collector to the vb line", None, REFERENCE_MA[number - 1])
-    cuts(f"vb{s}", "V1", xr - 0.875, ref["collector"][1] - 0.145, xr + 0.875, ref["collector"][1] + 0.145,
+    core.cuts(f"vb{s}", "V1", xr - 0.875, ref["collector"][1] - 0.145, xr + 0.875, ref["collector"][1] + 0.145,
          [reference], width=0.44, enclosure=(0.05, 0.02))
-    run(f"vb{s}", "M2", vb_x - 0.3, yr + 1.01, xr + 0.925, yr + 1.71, [reference])
-    stack(f"vb{s}", vb_x, ref["collector"][1], "M2", "M3", count=2)
-    line(f"vb{s}", "M2", vb_x, min(vb_top, ref["collector"][1]), vb_x, max(vb_top, ref["collector"][1]), VB_LINE_W)
+    core.run(f"vb{s}", "M2", vb_x - 0.3, yr + 1.01, xr + 0.925, yr + 1.71, [reference])
+    core.stack(f"vb{s}", vb_x, ref["collector"][1], "M2", "M3", count=2)
+    core.line(f"vb{s}", "M2", vb_x, min(vb_top, ref["collector"][1]), vb_x, max(vb_top, ref["collector"][1]), VB_LINE_W)
     reference.cuts("V2", 4)
-    substrate_tap(xr + 4.3, yr + 2.6)
+    core.substrate_tap(xr + 4.3, yr + 2.6)
 
     # Base resistor, folded below the collector decoupling with both ends at the top
     rb_x, rb_top = xr + 6.0, dec.bottom - 1.5
     width, length, segments = REF_BASE[number - 1]
-    vb_end, base_end = resistor("rppd", width, length, rb_x, rb_top - length / segments, segments=segments)
-    box(f"vb{s}", "M1", xr + 0.8, ref["collector"][1] - 0.12, vb_end.x + 0.15, ref["collector"][1] + 0.12)
-    line(f"vb{s}", "M1", vb_end.x, vb_end.y, vb_end.x, ref["collector"][1], 0.3)
-    box(f"base{s}", "M1", xr + 0.8, yr - 1.26, xr + 2.15, yr - 1.02)
-    stack(f"base{s}", xr + 2.0, yr - 1.14, "M1", "M2")
-    line(f"base{s}", "M2", xr + 2.0, yr - 1.14, base_end.x + 0.15, yr - 1.14, 0.3)
-    line(f"base{s}", "M2", base_end.x, yr - 1.29, base_end.x, base_end.y, 0.3)
-    stack(f"base{s}", base_end.x, base_end.y, "M1", "M2")
+    vb_end, base_end = core.resistor("rppd", width, length, rb_x, rb_top - length / segments, segments=segments)
+    core.box(f"vb{s}", "M1", xr + 0.8, ref["collector"][1] - 0.12, vb_end.x + 0.15, ref["collector"][1] + 0.12)
+    core.line(f"vb{s}", "M1", vb_end.x, vb_end.y, vb_end.x, ref["collector"][1], 0.3)
+    core.box(f"base{s}", "M1", xr + 0.8, yr - 1.26, xr + 2.15, yr - 1.02)
+    core.stack(f"base{s}", xr + 2.0, yr - 1.14, "M1", "M2")
+    core.line(f"base{s}", "M2", xr + 2.0, yr - 1.14, base_end.x + 0.15, yr - 1.14, 0.3)
+    core.line(f"base{s}", "M2", base_end.x, yr - 1.29, base_end.x, base_end.y, 0.3)
+    core.stack(f"base{s}", base_end.x, base_end.y, "M1", "M2")
 
     # Emitter resistor under the reference
     width, length = REF_EMITTER[number - 1]
     y_e = ref["bottom"] - 1.0 - 0.43 - length
     # Each ohm here lifts the stage current by about 1% at 0.3 mA, so both ends take a
     # Via1 row across the whole resistor and the ground end a tower into the plane.
-    low_end, high_end = resistor("rppd", width, length, xr - width / 2, y_e)
+    low_end, high_end = core.resistor("rppd", width, length, xr - width / 2, y_e)
     reference_emitter = path(f"emitter{s}", "reference emitter to its resistor", None, REFERENCE_MA[number - 1])
-    cuts(f"emitter{s}", "V1", xr - width / 2, high_end.y - 0.15, xr + width / 2, high_end.y + 0.15,
+    core.cuts(f"emitter{s}", "V1", xr - width / 2, high_end.y - 0.15, xr + width / 2, high_end.y + 0.15,
          [reference_emitter], width=0.3, enclosure=(0.035, 0.035))
-    run(f"emitter{s}", "M2", xr - 0.9, high_end.y, xr + 0.9, yr, [reference_emitter])
+    core.run(f"emitter{s}", "M2", xr - 0.9, high_end.y, xr + 0.9, yr, [reference_emitter])
     reference_ground = path(f"emitter{s}_ground", "reference emitter resistor to the Metal4 plane", None,
                             REFERENCE_MA[number - 1])
-    cuts("gnd", "V1", xr - width / 2, low_end.y - 0.15, xr + width / 2, low_end.y + 0.15, [reference_ground],
+    core.cuts("gnd", "V1", xr - width / 2, low_end.y - 0.15, xr + width / 2, low_end.y + 0.15, [reference_ground],
          width=0.3, enclosure=(0.035, 0.035))
-    tower("gnd", xr - width / 2, low_end.y - 1.8, xr + width / 2, low_end.y + 0.15, "M2", "M4", [reference_ground])
+    core.tower("gnd", xr - width / 2, low_end.y - 1.8, xr + width / 2, low_end.y + 0.15, "M2", "M4", [reference_ground])
 
     # Reference decoupling
     d_top = rb_top - FOLD - 2.6
-    ref_mim = capacitor(REF_DECOUPLE, vb_x - 1.5, d_top - REF_DECOUPLE)
-    top_plate(f"vb{s}", ref_mim, vb_x, d_top + 1.8)
-    bottom_plate("gnd", ref_mim, ref_mim.right + 2.0, ref_mim.center().y, low="M4")
-    box("gnd", "M5", ref_mim.right, ref_mim.bottom - 0.6, ref_mim.right + 2.5, ref_mim.top + 0.6)
+    ref_mim = core.capacitor(REF_DECOUPLE, vb_x - 1.5, d_top - REF_DECOUPLE)
+    core.top_plate(f"vb{s}", ref_mim, vb_x, d_top + 1.8)
+    core.bottom_plate("gnd", ref_mim, ref_mim.right + 2.0, ref_mim.center().y, low="M4")
+    core.box("gnd", "M5", ref_mim.right, ref_mim.bottom - 0.6, ref_mim.right + 2.5, ref_mim.top + 0.6)
     stage["vb"] = (vb_x, vb_top)
     stage["bottom"] = ref_mim.bottom
 
@@ -558,7 +365,7 @@ for number, stage in enumerate(STAGES, start=1):
     x = right + MIM_CLEAR - 2.0
 
 # OUTPUT DC BLOCK
-out_block = capacitor(OUT_C, x + 2.0, Y_Q + 4.5 - OUT_C)
+out_block = core.capacitor(OUT_C, x + 2.0, Y_Q + 4.5 - OUT_C)
 out_top = path("cout", "pin to output DC block top plate", PLATE_BUDGET)
 strap("cout", "output DC block to pin", out_block.left + 0.38, out_block.right - 0.38, out_block.center().y,
       [out_top])
@@ -589,27 +396,27 @@ class Channel:
 
     def riser(self, net, x, y):
         """Metal1 from a device terminal at (x, y) to the track."""
-        line(net, "M1", x, min(y, self.y[net]), x, max(y, self.y[net]), 0.16)
-        stack(net, x, self.y[net], "M1", "M2")
+        core.line(net, "M1", x, min(y, self.y[net]), x, max(y, self.y[net]), 0.16)
+        core.stack(net, x, self.y[net], "M1", "M2")
         self.reach(net, x)
         self.risers.append((net, x, abs(y - self.y[net])))
 
     def drop(self, net, x, y, count=1):
         """Metal3 from a stack at (x, y) to the track, two rows of cuts on a wide track."""
         wide = net in self.wide
-        line(net, "M3", x, min(y, self.y[net]), x, max(y, self.y[net]), VB_LINE_W if wide else 0.4)
-        stack(net, x, self.y[net], "M2", "M3", count=count, rows=2 if wide else 1)
+        core.line(net, "M3", x, min(y, self.y[net]), x, max(y, self.y[net]), VB_LINE_W if wide else 0.4)
+        core.stack(net, x, self.y[net], "M2", "M3", count=count, rows=2 if wide else 1)
         self.reach(net, x)
 
     def draw(self):
         for net, (low, high) in self.span.items():
             half = max(self.width[net], 0.39) / 2
-            line(net, "M2", low - half, self.y[net], high + half, self.y[net], self.width[net])
+            core.line(net, "M2", low - half, self.y[net], high + half, self.y[net], self.width[net])
 
 
 def mos(model, x, y, w, l, ng, strips, gate, flip, gates, sources):
     """One MOS with a contacted poly head. Strips run to the source-drain channel, the gate to its own."""
-    place(model, x, y, mirror=flip, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    core.place(model, x, y, mirror=flip, w=f"{w}u", l=f"{l}u", ng=str(ng))
     sign = -1 if flip else 1
     finger = w / ng
     pitch = l + 0.38
@@ -618,11 +425,12 @@ def mos(model, x, y, w, l, ng, strips, gate, flip, gates, sources):
     left, right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
     middle = (left + right) / 2
     head_low, head_high = y + sign * (finger + 0.10), y + sign * (finger + 0.48)
-    box(gate, "GatPoly", min(left, middle - 0.15), head_low, max(right, middle + 0.15), head_high)
+    core.box(gate, "GatPoly", min(left, middle - 0.15), head_low, max(right, middle + 0.15), head_high)
     for index in range(ng):
         centre = x + 0.34 + index * pitch + l / 2
-        pad(gate, "Cont", centre, y + sign * (finger + 0.33), 0.16)
-    box(gate, "M1", min(left, middle - 0.13), y + sign * (finger + 0.20), max(right, middle + 0.13), y + sign * (finger + 0.46))
+        core.pad(gate, "Cont", centre, y + sign * (finger + 0.33), 0.16)
+    core.box(gate, "M1", min(left, middle - 0.13), y + sign * (finger + 0.20), max(right, middle + 0.13),
+             y + sign * (finger + 0.46))
     gates.riser(gate, middle, y + sign * (finger + 0.33))
     return x + ng * pitch + 0.3
 
@@ -660,27 +468,27 @@ for number, stage in enumerate(STAGES, start=1):
     while any(end_x - length - 0.35 - TOWER_W - 0.5 < x_vb + VB_LINE_W / 2 and
               x_vb - VB_LINE_W / 2 < end_x + TOWER_W + 0.5 for x_vb in vb_columns):
         end_x += 0.5
-    place("rsil", end_x, rsil_y, rotation=1, w=f"{width}u", l=on_grid(length), b="0")
+    core.place("rsil", end_x, rsil_y, rotation=1, w=f"{width}u", l=on_grid(length), b="0")
 
     # vc end: Via1 along the terminal, then a tower to TopMetal2
     supply = stage["supply"]
-    cuts(f"vc{s}", "V1", end_x + 0.07, rsil_y + 0.02, end_x + 0.33, rsil_y + width - 0.02, [supply],
+    core.cuts(f"vc{s}", "V1", end_x + 0.07, rsil_y + 0.02, end_x + 0.33, rsil_y + width - 0.02, [supply],
          enclosure=(0.035, 0.035))
-    tower(f"vc{s}", end_x + 0.05, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + width, "M2", "TM2", [supply])
-    run(f"vc{s}", "TM2", line_left, rsil_y, line_right, line_top, [supply])
+    core.tower(f"vc{s}", end_x + 0.05, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + width, "M2", "TM2", [supply])
+    core.run(f"vc{s}", "TM2", line_left, rsil_y, line_right, line_top, [supply])
     if end_x != line_left:
-        run(f"vc{s}", "TM2", line_left, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + 2.0)
+        core.run(f"vc{s}", "TM2", line_left, rsil_y, end_x + 0.05 + TOWER_W, rsil_y + 2.0)
 
     # vcc end: Via1 along the terminal, a tower to TopMetal1 and a tab down to the bus
     feed = path(f"vcc{s}", "supply pin to the rsil", None, current)
     terminal_x = end_x - length - 0.2
-    run("vcc", "TM1", 0, bus_top - BUS_W, terminal_x, bus_top, [feed], length=terminal_x)
+    core.run("vcc", "TM1", 0, bus_top - BUS_W, terminal_x, bus_top, [feed], length=terminal_x)
     feed.segments[-1] = ("metal", "TM1", terminal_x, BUS_W, sum(STAGE_MA))
-    run("vcc", "TM1", terminal_x - TOWER_W, bus_top - 0.5, terminal_x, rsil_y + 0.5, [feed])
-    tower("vcc", terminal_x - TOWER_W, rsil_y, terminal_x + 0.15, rsil_y + width, "M2", "TM1", [feed])
-    cuts("vcc", "V1", terminal_x - 0.13, rsil_y + 0.02, terminal_x + 0.13, rsil_y + width - 0.02, [feed],
+    core.run("vcc", "TM1", terminal_x - TOWER_W, bus_top - 0.5, terminal_x, rsil_y + 0.5, [feed])
+    core.tower("vcc", terminal_x - TOWER_W, rsil_y, terminal_x + 0.15, rsil_y + width, "M2", "TM1", [feed])
+    core.cuts("vcc", "V1", terminal_x - 0.13, rsil_y + 0.02, terminal_x + 0.13, rsil_y + width - 0.02, [feed],
          enclosure=(0.035, 0.035))
-pins.append(("vcc", "TM1", 0.5, bus_y))
+core.pin("vcc", "TM1", 0.5, bus_y)
 
 bias_top = bus_top - BUS_W - 3.0
 vcc_bus_y = bias_top
@@ -717,9 +525,9 @@ for name, w, l, drain, gate, source in LOGIC_PMOS:
 taps.append(cursor)
 p_right = cursor + 1.5
 for tap in taps:
-    place("ntap1", tap + 0.25, p_y + 1.0, w="1u", l="1u")
+    core.place("ntap1", tap + 0.25, p_y + 1.0, w="1u", l="1u")
     pmos_sd.riser("vcc", tap + 0.75, p_y + 1.5)
-box("vcc", "NWell", bias_x - 0.8, p_y - 0.5, p_right, p_row_top + 0.6)
+core.box("vcc", "NWell", bias_x - 0.8, p_y - 0.5, p_right, p_row_top + 0.6)
 
 # Switch row under the mirror, upside down so its strips meet a channel of their own
 cut_sd = Channel(pmos_sd.bottom - 0.5, ["vcc", "drain1", "drain2", "drain3", "drain4", "vb1", "vb2", "vb3", "vb4"],
@@ -746,16 +554,16 @@ for name, w, l, ng, source, drain in CUT_PMOS:
 cut_taps.append(cursor)
 cut_right = cursor + 1.5
 for tap in cut_taps:
-    place("ntap1", tap + 0.25, cut_y - 2.0, w="1u", l="1u")
+    core.place("ntap1", tap + 0.25, cut_y - 2.0, w="1u", l="1u")
     cut_sd.riser("vcc", tap + 0.75, cut_y - 1.5)
-box("vcc", "NWell", cut_taps[0] - 0.8, cut_y - cut_finger - 0.6, cursor + 1.5, cut_y + 0.5)
+core.box("vcc", "NWell", cut_taps[0] - 0.8, cut_y - cut_finger - 0.6, cursor + 1.5, cut_y + 0.5)
 
 # Links from each switch's drainN track up to the mirror's, on a source strip clear of the vb lines
 vb_drops = [stage["vb"][0] for stage in STAGES]
 for net, x_link, step in links:
     while any(abs(x_link - x_drop) < 2.0 for x_drop in vb_drops):
         x_link += step
-    stack(net, x_link, cut_sd.y[net], "M2", "M3", count=2, rows=2)
+    core.stack(net, x_link, cut_sd.y[net], "M2", "M3", count=2, rows=2)
     cut_sd.reach(net, x_link)
     pmos_sd.drop(net, x_link, cut_sd.y[net], count=2)
     number = int(net[-1])
@@ -773,11 +581,11 @@ nmos_gates = Channel(n_low, n_gate_nets)
 cursor = bias_x
 for index, (name, w, l, drain, gate, source) in enumerate(LOGIC_NMOS):
     if index % 6 == 0:
-        place("ptap1", cursor, n_y - 1.0, w="1u", l="1u")
+        core.place("ptap1", cursor, n_y - 1.0, w="1u", l="1u")
         nmos_sd.riser("gnd", cursor + 0.5, n_y - 0.5)
         cursor += 2.5
     cursor = mos("nmos", cursor, n_y, w, l, 1, [source, drain], gate, True, nmos_gates, nmos_sd) + 0.8
-place("ptap1", cursor, n_y - 1.0, w="1u", l="1u")
+core.place("ptap1", cursor, n_y - 1.0, w="1u", l="1u")
 nmos_sd.riser("gnd", cursor + 0.5, n_y - 0.5)
 
 # Passives of the bias cell, each end taken up to the channel above
@@ -785,19 +593,19 @@ passive_top = nmos_gates.bottom - 4.0
 cursor = bias_x
 for net_a, net_b, (width, length), segments in [("iref", "gate", FILTER, 10), ("en_on", "delay", DELAY, 14)]:
     segment = length / segments
-    end_a, end_b = resistor("rppd", width, length, cursor, passive_top - 0.43 - segment, segments=segments)
+    end_a, end_b = core.resistor("rppd", width, length, cursor, passive_top - 0.43 - segment, segments=segments)
     for net, end in ((net_a, end_a), (net_b, end_b)):
-        stack(net, end.x, end.y, "M1", "M3")
+        core.stack(net, end.x, end.y, "M1", "M3")
         nmos_gates.drop(net, end.x, end.y)
     cursor += segments * 1.5 + 3.0
 for top_net, bottom_net, size in [("vcc", "gate", FILTER_C), ("delay", "gnd", DELAY_C)]:
-    mim = capacitor(size, cursor + 2.0, passive_top - 3.0 - size)
-    top_plate(top_net, mim, cursor + 4.0, passive_top - 1.0)
+    mim = core.capacitor(size, cursor + 2.0, passive_top - 3.0 - size)
+    core.top_plate(top_net, mim, cursor + 4.0, passive_top - 1.0)
     nmos_gates.drop(top_net, cursor + 4.0, passive_top - 1.0)
     if bottom_net == "gnd":
-        bottom_plate("gnd", mim, mim.right + 2.0, mim.center().y, low="M4")
+        core.bottom_plate("gnd", mim, mim.right + 2.0, mim.center().y, low="M4")
     else:
-        bottom_plate(bottom_net, mim, mim.right - 1.0, passive_top - 1.0)
+        core.bottom_plate(bottom_net, mim, mim.right - 1.0, passive_top - 1.0)
         nmos_gates.drop(bottom_net, mim.right - 1.0, passive_top - 1.0)
     cursor = mim.right + 4.5
 BOTTOM = passive_top - 2.5 - max(FILTER_C, DELAY_C) - 4.0
@@ -830,30 +638,30 @@ for net in dict.fromkeys(net for channel in channels for net in channel.span):
     ys = [channel.y[net] for channel in used]
     if len(ys) < 2:
         continue
-    line(net, "M3", spine_x, min(ys), spine_x, max(ys), 0.4)
+    core.line(net, "M3", spine_x, min(ys), spine_x, max(ys), 0.4)
     for channel in used:
-        stack(net, spine_x, channel.y[net], "M2", "M3")
+        core.stack(net, spine_x, channel.y[net], "M2", "M3")
         channel.reach(net, spine_x)
     spine_x += 0.9
 for channel in channels:
     channel.draw()
 
 # Pins of the bias cell on the left edge
-line("en", "M2", 0, nmos_gates.y["en"], nmos_gates.span["en"][0], nmos_gates.y["en"], 0.3)
-pins.append(("en", "M2", 0.3, nmos_gates.y["en"]))
-pins.append(("iref", "M2", 0.3, pmos_sd.y["iref"]))
+core.line("en", "M2", 0, nmos_gates.y["en"], nmos_gates.span["en"][0], nmos_gates.y["en"], 0.3)
+core.pin("en", "M2", 0.3, nmos_gates.y["en"])
+core.pin("iref", "M2", 0.3, pmos_sd.y["iref"])
 for x_gnd in range(int(bias_x), int(spine_x) - 10, 12):
-    stack("gnd", x_gnd + 0.5, nmos_sd.y["gnd"], "M2", "M4")
+    core.stack("gnd", x_gnd + 0.5, nmos_sd.y["gnd"], "M2", "M4")
     nmos_sd.reach("gnd", x_gnd + 0.5)
 nmos_sd.draw()
 WIDTH = max(WIDTH, spine_x + 2.0)
 
 # OUTPUT PIN
 # The line to rfout is drawn once the bias cell has set the width of the core.
-run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
+core.run("rfout", "TM1", out_left, out_block.bottom - 0.6, WIDTH, out_block.top + 0.6, [out_wire],
     length=WIDTH - out_left - COLUMN_W / 2)
 straps["rfout"] = [("output DC block to pin", WIDTH - out_left - COLUMN_W / 2, OUT_C + 1.2)]
-pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
+core.pin("rfout", "TM1", WIDTH - 0.5, out_block.center().y)
 
 # MIRROR SUPPLY
 # The mirror has a TopMetal1 line of its own from the pin, over its source track, with a
@@ -861,15 +669,15 @@ pins.append(("rfout", "TM1", WIDTH - 0.5, out_block.center().y))
 feed_y = pmos_sd.y["vcc"]
 feed_x = 2.0
 mirror_feed = path("mirror", "supply pin to the mirror sources", None, MIRROR_MA)
-run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, feed_x + 1.5, bus_top - BUS_W + 0.5, [mirror_feed])
-run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, p_right, feed_y + 1.0, [mirror_feed])
+core.run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, feed_x + 1.5, bus_top - BUS_W + 0.5, [mirror_feed])
+core.run("vcc", "TM1", feed_x - 1.5, feed_y - 1.0, p_right, feed_y + 1.0, [mirror_feed])
 drops = vb_columns + [spine_x]
 unit_ma = max(REFERENCE_MA) / min(MIRROR_UNITS[f"drain{number}"] for number in range(1, 5))
 tapped = 0
 for net, x_riser, length in pmos_sd.risers:
     if net != "vcc" or any(abs(x_riser - x_drop) < 1.2 for x_drop in drops):
         continue
-    stack("vcc", x_riser, feed_y, "M2", "TM1")
+    core.stack("vcc", x_riser, feed_y, "M2", "TM1")
     tapped += 1
 # One source riser of the most loaded unit, which carries half of that unit's current.
 for kind, layer, size, width in [("metal", "M1", 1.0, 0.16), ("cuts", "V1", 1, None), ("cuts", "V2", 1, None),
@@ -884,12 +692,12 @@ for kind, layer, size, width in [("metal", "M1", 1.0, 0.16), ("cuts", "V1", 1, N
 TOWER_CLEAR = 3.0
 TOWER_NETS = [f"{terminal}{number}" for number in range(1, len(STAGES) + 1) for terminal in "bc"]
 others = pya.Region()
-for (net, layer), region in drawn.items():
+for (net, layer), region in core.drawn.items():
     if layer == "M4" and net != "gnd":
         others += region.sized(grid(TOWER_CLEAR if net in TOWER_NETS else 0.6))
 # Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.
 plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others
-ground = drawn.setdefault(("gnd", "M4"), pya.Region())
+ground = core.drawn.setdefault(("gnd", "M4"), pya.Region())
 holes = pya.Region()
 for x_hole in range(8, int(WIDTH), 15):
     for y_hole in range(int(TOP) - 8, int(BOTTOM), -15):
@@ -906,26 +714,11 @@ edge = [x_pin for x_pin in range(2, int(WIDTH) - 2)
             - plane).is_empty()]
 if not edge:
     raise SystemExit("the ground plane does not reach the top edge")
-pins.append(("gnd", "M4", edge[len(edge) // 2], TOP - 0.5))
+core.pin("gnd", "M4", edge[len(edge) // 2], TOP - 0.5)
 
-# SHAPES, LABELS AND CHECKS
-for (net, layer), region in drawn.items():
-    top.shapes(layout.layer(*LAYER[layer])).insert(region.merged())
-for net, layer, x_pin, y_pin in pins:
-    number = LAYER[layer][0]
-    top.shapes(layout.layer(number, 25)).insert(pya.Text(net, pya.Trans(grid(x_pin), grid(y_pin))))
-
-# Different nets must never touch on one layer; this finds a bad strap before LVS does.
-for layer in METALS:
-    nets = [(net, region.merged()) for (net, shape_layer), region in drawn.items() if shape_layer == layer]
-    for index, (net, region) in enumerate(nets):
-        for other, other_region in nets[index + 1:]:
-            if net.split("_")[0] != "joint" and other.split("_")[0] != "joint" and not (region & other_region).is_empty():
-                print(f"short on {layer} between {net} and {other}", file=sys.stderr)
-
-top.transform(pya.Trans(0, -grid(BOTTOM)))  # lower left corner at the origin
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
+# GDS
+# The lower left corner goes to the origin.
+core.write(GDS, origin=(0, BOTTOM))
 
 # PICTURE
 view = pya.LayoutView()
@@ -982,7 +775,7 @@ with open(os.path.join(ROOT, "doc", "spelna_core_straps.rst"), "w") as stream:
                             strap_rows))
 
 print(f"spelna_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
-for net, layer, x_pin, y_pin in pins:
+for net, layer, x_pin, y_pin in core.pins:
     print(f"pin {net:6} {layer:3} {x_pin:7.2f} {y_pin - BOTTOM:7.2f}")
 for net in sorted(straps):
     for what, length, width in straps[net]:

@@ -314,7 +314,7 @@ the datasheet gives what the model covers.
 |---|---|
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
 | `spice/` | spelna_core (the core), spelna (the core with its coils) and the joined form of stage_paths for the configurations that extract capacitance alone |
-| `layout/` | the KLayout script that draws the core (`make layout`), and the arithmetic of its wiring table |
+| `layout/` | the KLayout script that draws the core (`make layout`), the module of drawing primitives that the layout scripts share, and the arithmetic of its wiring table |
 | `va/` | the Verilog-A model of the whole macro |
 | `benches/` | one ngspice deck for each bench, the supply and reference they share, and in `benches/model` the decks of the model bench |
 | `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, the datasheet's plots and tables, and the main job's table of one corner |
