@@ -1,0 +1,43 @@
+* SPELNA Dicke switch drawn core: shunt devices, their feeds and drivers, reference load
+* and plates. The two quarter-wave coils run outside the core from arm_antenna and
+* arm_reference to com, where the arms and their shared shunt capacitor meet. Each arm's
+* shunt devices have a pin of their own (shunt_antenna, shunt_reference), joined to the
+* arm's pin outside the core where its coil lands.
+
+.subckt spelna_spdt_core ant arm_antenna shunt_antenna arm_reference shunt_reference com dicke vcc gnd
+
+* DRIVERS
+* dicke high selects the reference, so it turns the antenna arm's shunt devices on.
+XMinput_p dicke_b dicke vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMinput_n dicke_b dicke gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMbuffer_p dicke_buffered dicke_b vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMbuffer_n dicke_buffered dicke_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
+* ANTENNA ARM
+* Three Nx = 10 devices in reverse saturation (emitter on the line, collector on gnd) are
+* about 3 ohm on and 30 fF off, which is the arm's end of the quarter-wave section.
+* The pMOS feed drives the joined bases straight, about 0.3 mA each at typical, and holds
+* them near vcc at 94 GHz while it is on. Off, the feed floats and only the long hold
+* nMOS keeps the bases at gnd, so the off devices' junctions stay in series and lose
+* little. A 3 kohm base feed instead cost 0.09 dB.
+Xblock ant arm_antenna cap_cmim w=40u l=40u m=1
+XQantenna1 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
+XQantenna2 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
+XQantenna3 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
+XMfeed_antenna base_antenna dicke_b vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=7.2u ps=10.8u
+XMhold_antenna base_antenna dicke_b gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
+
+* REFERENCE ARM
+* The 50 ohm reference load sits at the arm's end, at die temperature.
+XQreference1 gnd base_reference shunt_reference gnd npn13G2 Nx=10
+XQreference2 gnd base_reference shunt_reference gnd npn13G2 Nx=10
+XQreference3 gnd base_reference shunt_reference gnd npn13G2 Nx=10
+XMfeed_reference base_reference dicke_buffered vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=7.2u ps=10.8u
+XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XRload arm_reference gnd gnd rsil w=2u l=13.1u b=0
+
+* JUNCTION AND SUPPLY
+Xjunction com gnd cap_cmim w=6.25u l=6.25u m=1
+Xdecouple vcc gnd cap_cmim w=20u l=20u m=1
+
+.ends spelna_spdt_core
