@@ -12,12 +12,12 @@ PERIODS = 20
 EARLIEST = 1.2e-9
 LOAD = 50.0
 LEAST_POWERS = 4
-NAME = re.compile(r"p1db_m(\d+)\.txt")
+NAME = re.compile(r"p1db_([mp])(\d+)\.txt")
 
 
-def output_power_dbm(amplitude):
+def output_power_dbm(amplitude, node="rfout"):
     if amplitude <= 0:
-        raise MeasureError("no 77 GHz tone at rfout")
+        raise MeasureError(f"no 77 GHz tone at {node}")
     return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
 
 
@@ -36,7 +36,7 @@ def compression_point(powers, gains):
     return powers[-1], False
 
 
-def measure(folder):
+def measure(folder, node="rfout"):
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such folder")
@@ -44,7 +44,7 @@ def measure(folder):
     for path in folder.iterdir():
         match = NAME.fullmatch(path.name)
         if match:
-            files[-int(match.group(1))] = path
+            files[(-1 if match.group(1) == "m" else 1) * int(match.group(2))] = path
     if len(files) < LEAST_POWERS:
         found = ", ".join(f"{power} dBm" for power in sorted(files)) or "none"
         raise MeasureError(
@@ -53,10 +53,10 @@ def measure(folder):
     powers = sorted(files)
     gains = []
     for power in powers:
-        data = read_columns(files[power], ("time", "rfout"))
+        data = read_columns(files[power], ("time", node))
         try:
-            amplitude, _, _ = fit_tone(data["time"], data["rfout"], FREQUENCY, PERIODS, earliest=EARLIEST)
-            output = output_power_dbm(amplitude)
+            amplitude, _, _ = fit_tone(data["time"], data[node], FREQUENCY, PERIODS, earliest=EARLIEST)
+            output = output_power_dbm(amplitude, node)
         except MeasureError as error:
             raise MeasureError(f"{files[power]}: {error}") from None
         gains.append(output - power)
@@ -64,18 +64,24 @@ def measure(folder):
 
 
 def main(arguments):
+    node = "rfout"
+    if arguments[:1] == ["--output"]:
+        if len(arguments) < 2:
+            print("usage: p1db.py [--output NODE] [folder]", file=sys.stderr)
+            return 2
+        node, arguments = arguments[1], arguments[2:]
     if len(arguments) > 1:
-        print("usage: p1db.py [folder]", file=sys.stderr)
+        print("usage: p1db.py [--output NODE] [folder]", file=sys.stderr)
         return 2
     if arguments:
         folder = arguments[0]
     elif os.environ.get("SIGNOFF_DIR"):
         folder = os.environ["SIGNOFF_DIR"]
     else:
-        print("p1db.py: give the folder of p1db_mNN.txt files, or set SIGNOFF_DIR", file=sys.stderr)
+        print("p1db.py: give the folder of p1db_mNN.txt and p1db_pNN.txt files, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        powers, gains = measure(folder)
+        powers, gains = measure(folder, node)
         point, compressed = compression_point(powers, gains)
         if not all(math.isfinite(x) for x in gains + [point]):
             raise MeasureError("non-finite gain or compression point")

@@ -237,3 +237,39 @@ def test_no_tone(tmp_path):
     time, _ = record(0.1)
     write_record(tmp_path / "p1db_m30.txt", time, np.zeros_like(time))
     fails(tmp_path, "no 77 GHz tone")
+
+
+# SWITCH POWERS
+# The switch bench runs from -10 to +10 dBm and writes com, with p1db_pNN.txt for positive powers.
+
+SWITCH_POWERS = (-10, 0, 5, 10)
+
+
+def write_switch_powers(folder, gains, header="time com"):
+    for power, gain in zip(SWITCH_POWERS, gains):
+        time, value = record(amplitude_for(power, gain), seed=abs(power) + 1)
+        name = f"p1db_m{-power}.txt" if power < 0 else f"p1db_p{power}.txt"
+        write_record(folder / name, time, value, header=header)
+    return folder
+
+
+def test_positive_powers_and_output_node(tmp_path):
+    gains = (-1.3, -1.35, -1.9, -3.0)
+    result, figures = run("--output", "com", write_switch_powers(tmp_path, gains))
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_77_db"] == pytest.approx(-1.3, abs=0.01)
+    assert figures["ip1db_77_dbm"] == pytest.approx(interpolate(5, 10, -1.9, -3.0, -2.3), abs=0.02)
+
+
+def test_output_node_missing(tmp_path):
+    folder = write_switch_powers(tmp_path, (-1.3, -1.3, -1.3, -1.3), header="time rfout")
+    result, figures = run("--output", "com", folder)
+    assert result.returncode != 0
+    assert not figures
+    assert "lacks column com" in result.stderr
+
+
+def test_output_option_without_node(tmp_path):
+    result, figures = run("--output")
+    assert result.returncode == 2
+    assert not figures
