@@ -17,7 +17,7 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
 LOAD = 50.0
 CORE = "spelna_spdt_core"
-LOAD_MODEL = "rsil"
+LOAD_MODEL = "rppd"
 F0 = 94e9
 BAND = (88e9, 100e9)
 
@@ -37,7 +37,7 @@ DECK = {"switch": "noise.sp", "frontend": "frontend_noise.sp"}
 # NETLIST
 
 def reference_load(netlist):
-    """The instance name of the one rsil in the switch core, the reference load."""
+    """The instance name of the one rppd in the switch core, the reference load."""
     inside, found = False, []
     for raw in netlist.splitlines():
         words = raw.split()
@@ -56,7 +56,7 @@ def reference_load(netlist):
 
 
 def noise_vector(place, instance):
-    """ngspice's name for the output noise of the load's r3_cmc device inside the kit's rsil."""
+    """ngspice's name for the output noise of the load's r3_cmc device inside the kit's rppd."""
     return f"onoise_n.{place}.{instance}.nr1"
 
 

@@ -11,7 +11,7 @@
 .param strap_spdt_com = 10 strap_spdt_com_w = 6
 
 * COIL VALUES
-.param lquarter = 76.1p
+.param lquarter = 78.9p
 
 .subckt spelna_spdt ant com dicke vcc gnd
 Xcore core_ant arm_antenna shunt_antenna_device arm_reference shunt_reference_device core_com dicke vcc gnd

@@ -14,30 +14,31 @@ XMbuffer_p dicke_buffered dicke_b vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p
 XMbuffer_n dicke_buffered dicke_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ANTENNA ARM
-* Three Nx = 10 devices in reverse saturation (emitter on the line, collector on gnd) are
-* about 3 ohm on and 30 fF off, which is the arm's end of the quarter-wave section.
-* The pMOS feed drives the joined bases straight, about 0.3 mA each at typical, and holds
-* them near vcc at 94 GHz while it is on. Off, the feed floats and only the long hold
-* nMOS keeps the bases at gnd, so the off devices' junctions stay in series and lose
-* little. A 3 kohm base feed instead cost 0.09 dB.
+* Three Nx = 9 devices in reverse saturation (emitter on the line, collector on gnd) are
+* about 3.5 ohm on and 27 fF off, which is the arm's end of the quarter-wave section.
+* The pMOS feed drives the joined bases straight, 1.4 mA in all at typical, and holds them
+* at vcc for 94 GHz while it is on. Off, the feed floats and only the long hold nMOS keeps
+* the bases at gnd, so the off devices' junctions stay in series and lose little. A 3 kohm
+* rppd feed in place of the pMOS cost 0.09 dB.
 Xblock ant arm_antenna cap_cmim w=40u l=40u m=1
-XQantenna1 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
-XQantenna2 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
-XQantenna3 gnd base_antenna shunt_antenna gnd npn13G2 Nx=10
-XMfeed_antenna base_antenna dicke_b vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=7.2u ps=10.8u
+XQantenna1 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
+XQantenna2 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
+XQantenna3 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
+XMfeed_antenna base_antenna dicke_b vcc vcc sg13_lv_pmos w=13.2u l=0.13u ng=4 ad=1.98p as=2.97p pd=10.2u ps=15.3u
 XMhold_antenna base_antenna dicke_b gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
 
 * REFERENCE ARM
-* The 50 ohm reference load sits at the arm's end, at die temperature.
-XQreference1 gnd base_reference shunt_reference gnd npn13G2 Nx=10
-XQreference2 gnd base_reference shunt_reference gnd npn13G2 Nx=10
-XQreference3 gnd base_reference shunt_reference gnd npn13G2 Nx=10
-XMfeed_reference base_reference dicke_buffered vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.2p as=1.8p pd=7.2u ps=10.8u
+* The 50 ohm reference load sits at the arm's end, at die temperature. It is rppd, whose
+* value moves 8% over the corners, where an rsil moved 33% and unbalanced the states at com.
+XQreference1 gnd base_reference shunt_reference gnd npn13G2 Nx=9
+XQreference2 gnd base_reference shunt_reference gnd npn13G2 Nx=9
+XQreference3 gnd base_reference shunt_reference gnd npn13G2 Nx=9
+XMfeed_reference base_reference dicke_buffered vcc vcc sg13_lv_pmos w=13.2u l=0.13u ng=4 ad=1.98p as=2.97p pd=10.2u ps=15.3u
 XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
-XRload arm_reference gnd gnd rsil w=2u l=13.1u b=0
+XRload arm_reference gnd gnd rppd w=6u l=0.9u b=0
 
 * JUNCTION AND SUPPLY
-Xjunction com gnd cap_cmim w=6.25u l=6.25u m=1
+Xjunction com gnd cap_cmim w=6.1u l=6.1u m=1
 Xdecouple vcc gnd cap_cmim w=20u l=20u m=1
 
 .ends spelna_spdt_core

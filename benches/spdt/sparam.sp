@@ -38,6 +38,12 @@ let s11_antenna = vecmax(db(S_1_1))
 let s22_antenna_db = vecmax(db(S_2_2))
 let frequency_94 = frequency[12]
 set antenna_plot = $curplot
+* Datasheet curves
+sp lin 141 60G 130G
+let s11_db = db(S_1_1)
+let s21_db = db(S_2_1)
+let s22_db = db(S_2_2)
+wrdata spdt_antenna.txt s11_db s21_db s22_db
 
 * REFERENCE STATE
 alterparam dicke_high = 1
@@ -50,6 +56,11 @@ let isolation_band = vecmin(-db(S_2_1))
 let s22_reference_db = vecmax(db(S_2_2))
 let balance = vecmax(mag(S_2_2 - {$antenna_plot}.s22_antenna))
 set reference_plot = $curplot
+sp lin 141 60G 130G
+let s11_db = db(S_1_1)
+let s21_db = db(S_2_1)
+let s22_db = db(S_2_2)
+wrdata spdt_reference.txt s11_db s21_db s22_db
 sp lin 1 77G 77G
 let isolation_77 = -db(S_2_1)
 

@@ -22,7 +22,11 @@ Xdut ant com dicke vcc 0 spelna_spdt
 
 .control
 save v(com) v(dicke)
-tran 0.25p 41n 0 0.25p
+* At slow_hot the step at the second edge fell to 3e-25 s at reltol 1e-4, where the antenna
+* arm's devices leave saturation, so this deck runs at 1e-3. A print step under 1 ps also
+* stalled the first time point at the cold corners.
+option reltol=1e-3
+tran 1p 41n 0 0.25p
 set wr_singlescale
 set wr_vecnames
 let com = v(com)
