@@ -13,6 +13,7 @@ POINTS_PER_PERIOD = 32
 BAND = 0.1              # within 10% of the final envelope
 FINAL_SPAN = 1e-9       # the final envelope is the mean over the last nanosecond before the next edge
 LEAST_SEGMENT = 5e-9    # an edge needs this long after it to show a final value
+GUARD = 0.1e-9          # periods this close to the next edge belong to it
 FILE = "switching.txt"
 
 
@@ -58,12 +59,16 @@ def edges(time, dicke):
 
 
 def settling(centres, amplitude, edge, end):
-    """Time from edge until the envelope last leaves 10% of its final value, before end."""
+    """Time from edge until the envelope last leaves 10% of its final value, before end.
+
+    A period that reaches into the next edge's ramp would count that edge's own step, so the
+    periods within GUARD of end are left out.
+    """
     if end - edge < LEAST_SEGMENT:
         raise MeasureError(f"only {(end - edge) * 1e9:.3g} ns follow the edge at {edge * 1e9:.4g} ns, "
                            f"need {LEAST_SEGMENT * 1e9:g} ns")
-    inside = (centres > edge) & (centres < end)
-    tail = inside & (centres >= end - FINAL_SPAN)
+    inside = (centres > edge) & (centres < end - GUARD)
+    tail = inside & (centres >= end - GUARD - FINAL_SPAN)
     final = float(np.mean(amplitude[tail]))
     if final <= 0:
         raise MeasureError(f"no tone at the end of the state after {edge * 1e9:.4g} ns")

@@ -25,7 +25,7 @@ XQantenna1 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
 XQantenna2 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
 XQantenna3 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
 XMfeed_antenna base_antenna dicke_b vcc vcc sg13_lv_pmos w=13.2u l=0.13u ng=4 ad=1.98p as=2.97p pd=10.2u ps=15.3u
-XMhold_antenna base_antenna dicke_b gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XMhold_antenna base_antenna dicke_b gnd gnd sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
 
 * REFERENCE ARM
 * The 50 ohm reference load sits at the arm's end, at die temperature. It is rppd, whose
@@ -34,7 +34,7 @@ XQreference1 gnd base_reference shunt_reference gnd npn13G2 Nx=9
 XQreference2 gnd base_reference shunt_reference gnd npn13G2 Nx=9
 XQreference3 gnd base_reference shunt_reference gnd npn13G2 Nx=9
 XMfeed_reference base_reference dicke_buffered vcc vcc sg13_lv_pmos w=13.2u l=0.13u ng=4 ad=1.98p as=2.97p pd=10.2u ps=15.3u
-XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
+XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
 XRload arm_reference gnd gnd rppd w=6u l=0.9u b=0
 
 * JUNCTION AND SUPPLY

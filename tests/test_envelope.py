@@ -121,3 +121,11 @@ def test_too_short_after_edge(tmp_path):
     path = record(tmp_path / "short.txt", [2e-9, 14e-9], [0.2e-9, 1e-9], 16e-9)
     with pytest.raises(MeasureError, match="follow the edge"):
         envelope.measure(path)
+
+
+def test_next_edge_does_not_count(tmp_path):
+    # The second edge's response is complete within a period, as at fast_cold, and the edge
+    # falls in the middle of a period of the envelope.
+    path = record(tmp_path / "fast.txt", [2e-9, 13.997e-9], [0.2e-9, 2e-12], 26e-9)
+    times = envelope.measure(path)[0]
+    assert times["reference"] * 1e-9 == pytest.approx(expected(THROUGH, LEAK, 0.2e-9), abs=TOLERANCE)
