@@ -31,7 +31,16 @@ build/spelna_core.gds build/spelna_core_paths.inc &: layout/spelna_core.py layou
 	@mkdir -p build
 	$(PYTHON_EXE) layout/spelna_core.py
 
-layout: build/spelna_core.spice build/spelna_core.gds build/spelna_core_paths.inc
+# The Dicke switch's core, with its wiring table and its shunt devices' paths. It waits for
+# the amplifier's layout, so that the two scripts never run at once: the kit's PCell library
+# writes fixed temporary files.
+build/spelna_spdt_core.gds build/spelna_spdt_core_paths.inc &: layout/spelna_spdt.py layout/drawing.py layout/wiring.py \
+  | build/spelna_core.gds
+	@mkdir -p build
+	$(PYTHON_EXE) layout/spelna_spdt.py
+
+layout: build/spelna_core.spice build/spelna_core.gds build/spelna_core_paths.inc \
+  build/spelna_spdt_core.gds build/spelna_spdt_core_paths.inc
 
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.

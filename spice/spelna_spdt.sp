@@ -4,11 +4,14 @@
 .include spelna_spdt_core.sp
 
 * STRAPS (um)
-* As drawn on TopMetal1 by layout/spelna_spdt.py, which prints them.
-.param strap_spdt_ant = 10 strap_spdt_ant_w = 6
-.param strap_spdt_arm = 10 strap_spdt_arm_w = 6
-.param strap_spdt_shunt = 10 strap_spdt_shunt_w = 6
-.param strap_spdt_com = 10 strap_spdt_com_w = 6
+* As drawn on TopMetal1 by layout/spelna_spdt.py, which prints them. The arm strap is the
+* reference arm's, from the load to its pin, which is longer than the antenna arm's (1.3 um
+* by 41.2 um from the block's bottom plate). Each arm's three shunt devices share one
+* strap 3.98, 11.58 and 19.18 um from the pin, and the middle one's stands for all three.
+.param strap_spdt_ant = 22 strap_spdt_ant_w = 39.24
+.param strap_spdt_arm = 2.5 strap_spdt_arm_w = 7
+.param strap_spdt_shunt = 11.58 strap_spdt_shunt_w = 19.5
+.param strap_spdt_com = 3.73 strap_spdt_com_w = 6.25
 
 * COIL VALUES
 .param lquarter = 76.1p

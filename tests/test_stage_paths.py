@@ -96,11 +96,13 @@ def test_top_level_puts_the_paths_between_each_transistor_and_its_pin():
 
 # CONFIGURATIONS
 # Only the resistance-extracted configuration counts the transistors' paths. The others
-# extract capacitance alone, so they join each transistor to its pin.
+# extract capacitance alone, so they join each transistor to its pin. Configurations of the
+# Dicke switch's core hold no stage transistor and are left out.
 
 def configurations():
-    found = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
-    assert found, "no configuration in signoff/"
+    found = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")
+                   and "spelna_core" in [cell.get("name") for cell in tomllib.loads(path.read_text()).get("cell", [])])
+    assert found, "no configuration of spelna_core in signoff/"
     return found
 
 
