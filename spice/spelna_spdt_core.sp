@@ -14,13 +14,15 @@ XMbuffer_p dicke_buffered dicke_b vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p
 XMbuffer_n dicke_buffered dicke_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ANTENNA ARM
+* The DC block's bottom plate is on ant, outside the quarter-wave section, so its
+* capacitance to the substrate does not load the arm.
+Xblock arm_antenna ant cap_cmim w=20u l=20u m=1
 * Three Nx = 9 devices in reverse saturation (emitter on the line, collector on gnd) are
 * about 3.5 ohm on and 27 fF off, which is the arm's end of the quarter-wave section.
 * The pMOS feed drives the joined bases straight, 1.4 mA in all at typical, and holds them
 * at vcc for 94 GHz while it is on. Off, the feed floats and only the long hold nMOS keeps
 * the bases at gnd, so the off devices' junctions stay in series and lose little. A 3 kohm
 * rppd feed in place of the pMOS cost 0.09 dB.
-Xblock ant arm_antenna cap_cmim w=40u l=40u m=1
 XQantenna1 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
 XQantenna2 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
 XQantenna3 gnd base_antenna shunt_antenna gnd npn13G2 Nx=9
