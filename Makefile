@@ -1,13 +1,14 @@
 CELLS := lna_stage_nm lna_stage_gain lna_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := tran94 sparam noise p1db wakeup idle idle_tone mirror model
+SWITCH_BENCHES := sparam noise switching p1db frontend_sparam frontend_noise
 CORNER ?= tt
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim sizing tuning tuning-report test crossings reference-temperature views view-touchstone view-model plots datasheet-tables clean
+.PHONY: all netlist layout sim sizing sizing-switch plot-switch tuning tuning-report test crossings reference-temperature views view-touchstone view-model plots datasheet-tables clean
 
 MAKEFLAGS += --jobs=4
 
@@ -31,9 +32,8 @@ build/spelna_core.gds build/spelna_core_paths.inc &: layout/spelna_core.py layou
 	@mkdir -p build
 	$(PYTHON_EXE) layout/spelna_core.py
 
-# The Dicke switch's core, with its wiring table and its shunt devices' paths. It waits for
-# the amplifier's layout, so that the two scripts never run at once: the kit's PCell library
-# writes fixed temporary files.
+# The Dicke switch's core, with its wiring table and its shunt devices' paths. It is built
+# after the amplifier's, so that one layout script runs at a time.
 build/spelna_spdt_core.gds build/spelna_spdt_core_paths.inc &: layout/spelna_spdt.py layout/drawing.py layout/wiring.py \
   | build/spelna_core.gds
 	@mkdir -p build
@@ -45,14 +45,21 @@ layout: build/spelna_core.spice build/spelna_core.gds build/spelna_core_paths.in
 # MAIN JOB
 # Each bench has its own run folder, so the benches run in parallel.
 # Rows that are judged at other corners only are left out of the table and named below it.
-sim: $(BENCHES:%=sim-%)
+sim: $(BENCHES:%=sim-%) $(SWITCH_BENCHES:%=sim-switch-%)
 	@echo; echo "SPELNA at $(CORNER), extracted core (build/signoff/spelna.sim.BENCH/spec/table.md)"
 	@python3 scripts/corner_table.py $(CORNER) signoff/spelna.toml $(BENCHES:%=build/signoff/spelna.sim.%/spec/table.md)
+	@echo; echo "Dicke switch and front end at $(CORNER), extracted cores (build/signoff/spelna_spdt.sim.BENCH/spec/table.md)"
+	@python3 scripts/corner_table.py $(CORNER) signoff/spelna_spdt.toml $(SWITCH_BENCHES:%=build/signoff/spelna_spdt.sim.%/spec/table.md)
 
 sim-%: layout
 	@echo "simulating $* at $(CORNER)"
 	@signoff sim signoff/spelna.toml $* --corner $(CORNER) > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 	@test -s build/signoff/spelna.sim.$*/spec/table.md || { cat build/sim-$*.log; echo "$* printed no table"; exit 1; }
+
+sim-switch-%: layout
+	@echo "simulating switch bench $* at $(CORNER)"
+	@signoff sim signoff/spelna_spdt.toml $* --corner $(CORNER) > build/sim-switch-$*.log 2>&1 || { cat build/sim-switch-$*.log; exit 1; }
+	@test -s build/signoff/spelna_spdt.sim.$*/spec/table.md || { cat build/sim-switch-$*.log; echo "$* printed no table"; exit 1; }
 
 # TESTS AND SIGN-OFF
 # Every configuration is run whole, all at once, each into its own log, and the logs are
@@ -74,7 +81,7 @@ test: netlist layout
 # Run once outside CI. signoff sim empties a bench's run folder at each start, so the
 # corners of one bench run in turn, and each log is kept under build/crossings.
 CROSSINGS := ss_bcs ff_wcs ff_hot
-CROSSING_BENCHES := sparam mirror wakeup idle
+CROSSING_BENCHES := sparam mirror wakeup idle spdt_sparam
 
 crossings: $(CROSSING_BENCHES:%=crossing-%)
 	@echo; echo "SPELNA at the crossings (signoff/spelna_crossings.toml, build/crossings/BENCH.CORNER.log)"
@@ -191,9 +198,9 @@ PLOT_FILES_noise := noise
 PLOT_FILES_wakeup := wakeup
 PLOT_FILES_model := model_compression_77 model_compression_94
 PLOT_BENCHES := sparam noise wakeup model
-PLOTS := sparameters noise wakeup compression
+PLOTS := sparameters noise wakeup compression switch
 
-plots: $(PLOT_BENCHES:%=plot-%)
+plots: $(PLOT_BENCHES:%=plot-%) plot-switch
 	python3 scripts/datasheet_plots.py build/plots doc $(PLOTS)
 
 plot-noise: | plot-sparam
@@ -213,6 +220,21 @@ plot-%: layout
 	  done; \
 	done
 
+# The switch's curves come from its own configuration, in both states.
+plot-switch: layout
+	@mkdir -p build/plots
+	@for corner in tt slow_hot fast_cold; do \
+	  for file in spdt_antenna spdt_reference; do rm -f build/plots/$$file.$$corner.txt; done; \
+	  echo "simulating the switch's sparam at $$corner"; \
+	  signoff sim signoff/spelna_spdt.toml sparam --corner $$corner --samples 0 > build/plots/switch.$$corner.log 2>&1 \
+	    || { cat build/plots/switch.$$corner.log; exit 1; }; \
+	  for file in spdt_antenna spdt_reference; do \
+	    test -s build/signoff/spelna_spdt.sim.sparam/spec/sparam/$$corner/$$file.txt \
+	      || { echo "the switch's sparam at $$corner wrote no $$file.txt"; exit 1; }; \
+	    cp build/signoff/spelna_spdt.sim.sparam/spec/sparam/$$corner/$$file.txt build/plots/$$file.$$corner.txt; \
+	  done; \
+	done
+
 # DATASHEET TABLES
 # From the last sign-off run of make test, which must have run first.
 datasheet-tables:
@@ -220,6 +242,9 @@ datasheet-tables:
 
 sizing:
 	python3 sizing/device_sweep.py --out build/sizing
+
+sizing-switch:
+	python3 sizing/switch_device.py --out build/sizing_switch
 
 # The coils are tuned on the core extracted with its wiring resistance, and ss_bcs is held
 # on the core extracted with capacitance alone, where the crossings judge it. signoff

@@ -99,6 +99,45 @@ def sparameters(data, out):
     save(plot, out / "datasheet_sparameters.png")
 
 
+# DICKE SWITCH
+
+SWITCH_CURVES = (("spdt_antenna", "s21_db", "-", "S21, antenna state"),
+                 ("spdt_reference", "s21_db", "--", "S21, reference state"),
+                 ("spdt_antenna", "s11_db", ":", "S11 at ant, antenna state"),
+                 ("spdt_reference", "s22_db", "-.", "S22 at com, reference state"))
+
+
+def switch(data, out):
+    curves = {}
+    for corner in CORNERS:
+        for state in ("spdt_antenna", "spdt_reference"):
+            path = data / f"{state}.{corner}.txt"
+            columns = read_columns(path, ("frequency", "s11_db", "s21_db", "s22_db"))
+            covers(path, columns["frequency"], SPARAMETER_SPAN)
+            curves[state, corner] = (path, columns)
+
+    plot, axes = figure("Dicke switch S-parameters, extracted core with its coils",
+                        "signoff sim signoff/spelna_spdt.toml sparam --samples 0")
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.92", zorder=0)
+    for corner in CORNERS:
+        for state, name, style, _ in SWITCH_CURVES:
+            path, columns = curves[state, corner]
+            axes.plot(columns["frequency"] / 1e9, columns[name], style, color=COLOURS[corner])
+        antenna_path, antenna = curves["spdt_antenna", corner]
+        reference_path, reference = curves["spdt_reference", corner]
+        print(f"loss_94_db_{corner} = {-at_centre(antenna_path, antenna['frequency'], antenna['s21_db']):.3f}")
+        print(f"isolation_94_db_{corner} = "
+              f"{-at_centre(reference_path, reference['frequency'], reference['s21_db']):.3f}")
+    keys = [plt.Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
+    keys += [plt.Line2D([], [], linestyle=style, color="0.3", label=label) for _, _, style, label in SWITCH_CURVES]
+    axes.legend(handles=keys, fontsize=7, ncol=2, loc="lower right")
+    axes.set_xlim(SPARAMETER_SPAN[0] / 1e9, SPARAMETER_SPAN[1] / 1e9)
+    axes.set_ylim(-40, 0)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("dB")
+    save(plot, out / "datasheet_switch.png")
+
+
 # NOISE FIGURE
 
 def noise(data, out):
@@ -181,7 +220,8 @@ def compression(data, out):
 
 # MAIN
 
-PLOTS = {"sparameters": sparameters, "noise": noise, "wakeup": wakeup, "compression": compression}
+PLOTS = {"sparameters": sparameters, "noise": noise, "wakeup": wakeup, "compression": compression,
+         "switch": switch}
 
 
 def main(arguments):

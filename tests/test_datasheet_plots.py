@@ -73,6 +73,18 @@ def compression(data):
         write(data / f"model_compression_{frequency}.tt.txt", "pin_dbm gain_db", (power, curve))
 
 
+def switch(data, start=60e9, stop=130e9, points=141):
+    """The antenna state loses 1.3 dB plus a tenth of the corner's offset, the reference state
+    isolates 23 dB less the offset; reflections are flat."""
+    frequency = np.linspace(start, stop, points)
+    for corner in CORNERS:
+        loss = np.full_like(frequency, 1.3 + OFFSETS[corner] / 10)
+        isolation = np.full_like(frequency, 23 - OFFSETS[corner])
+        for state, s21 in (("spdt_antenna", -loss), ("spdt_reference", -isolation)):
+            write(data / f"{state}.{corner}.txt", "frequency s11_db s21_db s22_db",
+                  (frequency, np.full_like(frequency, -18.0), s21, np.full_like(frequency, -16.0)))
+
+
 @pytest.fixture
 def folders(tmp_path):
     data, out = tmp_path / "data", tmp_path / "out"
@@ -95,6 +107,30 @@ def test_sparameters(folders):
         assert figures[f"s22_band_max_db_{corner}"] == pytest.approx(-12, abs=1e-3)
     png = out / "datasheet_sparameters.png"
     assert 0 < png.stat().st_size < LARGEST_PNG
+
+
+def test_switch(folders):
+    data, out = folders
+    switch(data)
+    result, figures = run(data, out, "switch")
+    assert result.returncode == 0, result.stderr
+    for corner in CORNERS:
+        assert figures[f"loss_94_db_{corner}"] == pytest.approx(1.3 + OFFSETS[corner] / 10, abs=1e-3)
+        assert figures[f"isolation_94_db_{corner}"] == pytest.approx(23 - OFFSETS[corner], abs=1e-3)
+    assert 0 < (out / "datasheet_switch.png").stat().st_size < LARGEST_PNG
+
+
+def test_switch_states_not_swapped(folders):
+    data, out = folders
+    switch(data)
+    for corner in CORNERS:
+        (data / f"spdt_antenna.{corner}.txt").rename(data / "held.txt")
+        (data / f"spdt_reference.{corner}.txt").rename(data / f"spdt_antenna.{corner}.txt")
+        (data / "held.txt").rename(data / f"spdt_reference.{corner}.txt")
+    result, figures = run(data, out, "switch")
+    assert result.returncode == 0, result.stderr
+    assert figures["loss_94_db_tt"] == pytest.approx(23, abs=1e-3)
+    assert figures["isolation_94_db_tt"] == pytest.approx(1.3, abs=1e-3)
 
 
 def test_noise(folders):
@@ -136,10 +172,11 @@ def test_all_plots_by_default(folders):
     noise(data)
     wakeup(data)
     compression(data)
+    switch(data)
     result, figures = run(data, out)
     assert result.returncode == 0, result.stderr
     names = {"datasheet_sparameters.png", "datasheet_noise.png", "datasheet_wakeup.png",
-             "datasheet_compression.png"}
+             "datasheet_compression.png", "datasheet_switch.png"}
     assert {path.name for path in out.iterdir()} == names
 
 
@@ -147,13 +184,15 @@ def test_all_plots_by_default(folders):
 
 @pytest.mark.parametrize("plot, name", [("sparameters", "sparam.slow_hot.txt"), ("noise", "noise.fast_cold.txt"),
                                         ("wakeup", "wakeup.tt.txt"),
-                                        ("compression", "model_compression_94.tt.txt")])
+                                        ("compression", "model_compression_94.tt.txt"),
+                                        ("switch", "spdt_reference.slow_hot.txt")])
 def test_missing_file(folders, plot, name):
     data, out = folders
     sparameters(data)
     noise(data)
     wakeup(data)
     compression(data)
+    switch(data)
     (data / name).unlink()
     fails(data, out, plot, f"{name}: no such file")
     assert not (out / f"datasheet_{plot}.png").exists()
