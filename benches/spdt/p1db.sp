@@ -20,19 +20,23 @@ Rload com 0 50
 Xdut ant com dicke vcc 0 spelna_spdt
 
 .control
+* At reltol 1e-4 and a 0.32 ps step the saturated shunt devices stalled the first time
+* point at the cold corners, and at fast_cold the step collapsed on the last point when the
+* run ended at 1.5 ns, so the deck runs at 1e-3 and stops at 1.51 ns.
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save com
 let run = 0
 alterparam pin_dbm = -10
 reset
-tran 0.32p 1.5n 1.2n 0.32p
+tran 0.5p 1.51n 1.2n 0.32p
 wrdata p1db_m10.txt com
 let run = run + 1
 foreach power 0 5 10
   alterparam pin_dbm = $power
   reset
-  tran 0.32p 1.5n 1.2n 0.32p
+  tran 0.5p 1.51n 1.2n 0.32p
   set file = "p1db_p{$power}.txt"
   wrdata $file com
   let run = run + 1
