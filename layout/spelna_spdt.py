@@ -5,7 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import KIT, Drawing, grid  # noqa: E402
-from wiring import Path, check_table, format_table, read_table  # noqa: E402
+from wiring import Path, check_table, format_table, metal_capacity, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "spelna_spdt_core.gds")
@@ -16,14 +16,14 @@ PNG = os.path.join(ROOT, "doc", "spelna_spdt_core_layout.png")
 
 # DEVICE SIZES
 # These follow spice/spelna_spdt_core.sp. Lengths in um, capacitors square.
-SHUNT_NX = 10
+SHUNT_NX = 9
 SHUNTS = 3
-BLOCK_C = 40.0
-JUNCTION_C = 6.25
+BLOCK_C = 20.0
+JUNCTION_C = 7.5
 DECOUPLE_C = 20.0
-LOAD = (2.0, 13.1)
-FEED = dict(w=8, l=0.13, ng=4)
-HOLD = dict(w=0.15, l=2, ng=1)
+LOAD = (6.0, 0.9)
+FEED = dict(w=13.2, l=0.13, ng=4)
+HOLD = dict(w=0.15, l=0.5, ng=1)
 INVERTER_P = dict(w=2, l=0.13, ng=1)
 INVERTER_N = dict(w=1, l=0.13, ng=1)
 
@@ -34,6 +34,7 @@ FEED_MA = 2.0
 SHUNT_MA = 0.7
 SUPPLY_MA = 2.5
 LOAD_MA = SHUNTS * SHUNT_MA
+BASE_MA = FEED_MA / SHUNTS
 
 # WIRING BUDGETS (ohm)
 EMITTER_BUDGET = 0.5
@@ -41,8 +42,18 @@ COLLECTOR_BUDGET = 0.5
 PLATE_BUDGET = 0.2
 LOAD_BUDGET = 0.5
 
+# RF CLEARANCE
+# The Metal4 plane keeps this far from every RF net's metal, and the collectors reach it
+# through Metal1 to Metal3 towers beside the devices. In the kit's extraction TopMetal1 has
+# 19 aF/um2 to a Metal4 plane and 6 aF/um2 to the substrate.
+RF_NETS = ("ant", "arm_antenna", "shunt_antenna", "com", "shunt_reference", "arm_reference")
+RF_CLEAR = 3.0
+BASE_CLEAR = 1.0
+PLANE_CLEAR = 0.6            # Metal4 plane from other nets (Mn.f for a plane over 10 um)
+
 core = Drawing("spelna_spdt_core")
-straps = []     # (net, what, length, width)
+keepouts = []   # (x1, y1, x2, y2, clearance) of PCell metal that the plane keeps clear of
+straps = []     # (net, what, length, width, layer)
 paths = []      # wiring.Path, in the order of the table
 
 
@@ -50,15 +61,6 @@ def path(name, what, budget=None, current=0.0):
     wire = Path(name, what, budget, current)
     paths.append(wire)
     return wire
-
-
-def strap(net, what, x1, x2, y_from, wires=()):
-    """A TopMetal1 strap from y_from up to its pin on the top edge."""
-    core.box(net, "TM1", x1, y_from, x2, TOP)
-    for wire in wires:
-        wire.metal("TM1", TOP - y_from, x2 - x1)
-    straps.append((net, what, TOP - y_from, x2 - x1))
-    core.pin(net, "TM1", (x1 + x2) / 2, TOP - 0.5)
 
 
 def shapes(cell, trans, layer, datatype=0):
@@ -73,93 +75,280 @@ def shapes(cell, trans, layer, datatype=0):
 # FLOOR PLAN
 # The coils land on the top edge: arm_antenna, shunt_antenna, com, gnd, shunt_reference and
 # arm_reference from left to right. The antenna's DC block sits at the left edge with ant,
-# each arm's three shunt devices stand in a column under their strap, the junction plate
-# sits between the columns, and the load at the right. The drivers lie under the columns.
+# each arm's three shunt devices stand side by side in a row under the top edge, the
+# junction plate sits between the rows, and the load and the decoupling plate at the right.
+# The feeds, the inverters and the supply lie under the rows.
 TOP = 60.0
+ROW_Y = TOP - 18.6           # shunt devices' origin, their outlines 0.45 um inside the top edge
 TM1_SPACE = 1.64
-MIM_CLEAR = 1.75             # from a MIM edge to the next TopMetal1 of another net
-STRAP_MARGIN = 0.5           # TopMetal1 around the emitter bands
-ARM_RISE = 2.6               # TopVia1 rows of the block's bottom plate above the block
-Y_FIRST = TOP - 3.98         # top shunt device's emitters, its outline inside the top edge
-PITCH = 7.6                  # shunt devices in a column
-GROUND_W = 3.0               # TopMetal1 column of the gnd pin
-LOAD_PAD = (7.0, 5.0)        # Metal1 to TopMetal1 pads at the load's ends
-PLANE_CLEAR = 0.6            # Metal4 plane from other nets (Mn.f for a plane over 10 um)
-EMITTER_CLEAR = 2.0          # Metal4 plane from the emitter islands
 
-# The three taps of a shunt device, relative to its first emitter and the emitters' row.
-# - Emitter: the PCell's Metal2 band carries full via arrays up to a Metal5 band and two rows
-#   of TopVia1 into the strap.
-# - Collector: Metal1 drawn out above the bar carries Via1 rows into Metal2 and Metal3
-#   plates, whose Via3 array lands on the Metal4 plane over the device.
-# - Base: Metal1 drawn out below the bar carries Via1 rows into a Metal2 strip, which runs to
-#   the arm's base riser beside the column.
-# The collector and base plates keep about 0.9 um from the emitter band and the plane 2 um
-# from its Metal4, because every femtofarad between the emitter and gnd adds to the arm's
-# off capacitance. The plane at 1 um gave 4.4 fF more on each shunt pin in the extraction.
-EMITTER_BAND = (-0.925, -0.785, 17.575, 0.77)
-COLLECTOR_METAL = (-1.525, 1.02, 18.175, 3.9)
-COLLECTOR_VIAS = 1.75
-COLLECTOR_PLATE = (-1.525, 1.7, 18.175, 4.2)
-BASE_METAL = (-0.975, -3.0, 17.625, -1.02)
-BASE_STRIP = (-3.0, -1.6)
-RISER_W = 1.5
-RISER_GAP = 0.5              # from the collector plate to the riser
+# SHUNT DEVICES
+# Each npn13G2 is turned a quarter so that its emitter band runs down from the top edge, and
+# every other one is mirrored, so that neighbours face each other with their bases or with
+# their collectors. Coordinates are from the device's origin, with the collector side
+# positive; the PCell's bars and band in these terms follow.
+BAND = (-0.925, 15.725)      # emitter band and collector bar, along the device
+BAND_HALF = 0.7775
+BAND_OFFSET = -0.0075        # band centre toward the base side
+COLLECTOR_BAR = (1.02, 1.46)
+BASE_BAR = (1.02, 1.26)
+BASE_ENDS = (-0.975, 15.775)
+OUTLINE = dict(collector=3.78, base=3.33)   # pSD from the origin
+BASE_PITCH = 7.0             # neighbours facing with their bases (pSD.b)
+TOWER_W = 2.0                # collector tower, Metal1 to the Metal4 plane
+TOWER_LOW = (-2.3, -4.5)     # bottom of its Metal1 and Metal2, and of its Metal3, below the devices
+
+# Emitter stack. The Via2 strip covers the upper part of the band, four cuts across; the
+# pads above it are wider and shorter, shifted toward the base, and the TopVia1 land in one
+# TopMetal1 strap across the three devices. Every level adds about 25 aF per um of its
+# outline to the shunt net, so the stack holds no more cuts than the 0.5 ohm needs. Pads
+# shifted toward the collector put 1 fF more on each shunt net, over the collector's Metal1.
+STACK_TOP = 15.625
+VIA2_LENGTH = 11.0
+PAD_LENGTH = 6.0
+PAD_W = 3.0
+PAD_OFFSET = -0.75
+STRAP_MARGIN = 0.35          # TopMetal1 around a pad, for the TopVia1's 0.42 um
+BAR_W = 5.0                  # TopMetal1 strap between the pads
+# The strap stays on TopMetal1. A pad holds three TopVia2 of 1.1 ohm on their 1.96 um pitch,
+# which alone would take most of a device's 0.5 ohm.
+PAD_EDGE = max(BAND_HALF, PAD_OFFSET + PAD_W / 2)
+COLLECTOR_PITCH = 2 * (PAD_EDGE - BAND_OFFSET + RF_CLEAR) + TOWER_W
 
 
-def shunt(arm, number, x, y, riser):
-    """One shunt device: emitter up to the strap, collector into the plane, base to the riser."""
+def device(arm, number, x, mirror):
+    """One shunt device: emitter stack, collector Metal1 out to its side, base Metal1 widened
+    down the bar as its current grows. Returns its geometry and wiring."""
+    out = 1 if mirror else -1        # collector side in the layout
+    core.place("npn13G2", x, ROW_Y, rotation=1, mirror=mirror, Nx=SHUNT_NX)
+    centre = x + out * BAND_OFFSET
     net = f"shunt_{arm}"
-    core.place("npn13G2", x, y, Nx=SHUNT_NX)
+    keepouts.append((centre - BAND_HALF, ROW_Y + BAND[0], centre + BAND_HALF, ROW_Y + BAND[1], RF_CLEAR))
+    keepouts.append((x - out * BASE_BAR[1], ROW_Y + BASE_ENDS[0], x - out * BASE_BAR[0], ROW_Y + BASE_ENDS[1],
+                     BASE_CLEAR))
 
-    # Emitter: the PCell's Metal2 band up to Metal5, TopVia1 into the strap
+    # Emitter: Via2 strip on the band, wider pads for Via3, Via4 and TopVia1
     emitter = path(f"e_{arm}{number}", "emitter to shunt pin", EMITTER_BUDGET, SHUNT_MA)
-    band = (x + EMITTER_BAND[0], y + EMITTER_BAND[1], x + EMITTER_BAND[2], y + EMITTER_BAND[3])
-    core.tower(net, *band, "M2", "M5", [emitter])
-    # The strap around the band gives the TopVia1 their 0.42 um enclosure.
-    core.cuts(net, "TV1", *band, [emitter], enclosure=(0.1, 0.1))
-    emitter.metal("TM1", TOP - y, band[2] - band[0] + 2 * STRAP_MARGIN)
+    strip_bottom = ROW_Y + STACK_TOP - VIA2_LENGTH
+    # The band below the strip carries its own fingers' current up into it, which weighs its
+    # squares by the cube of its share of the band.
+    below = strip_bottom - (ROW_Y + BAND[0])
+    band_length = BAND[1] - BAND[0]
+    emitter.metal("M2", below ** 3 / (3 * band_length ** 2), 2 * BAND_HALF)
+    core.cuts(net, "V2", centre - BAND_HALF, strip_bottom, centre + BAND_HALF, ROW_Y + STACK_TOP,
+              [emitter], width=2 * BAND_HALF)
+    pad_centre = centre + out * PAD_OFFSET
+    pad = (pad_centre - PAD_W / 2, ROW_Y + STACK_TOP - PAD_LENGTH, pad_centre + PAD_W / 2, ROW_Y + STACK_TOP)
+    core.cuts(net, "V3", *pad, [emitter])
+    core.cuts(net, "V4", *pad, [emitter])
+    core.cuts(net, "TV1", *pad, [emitter], enclosure=(0.1, 0.1))
+    strap_pad = (pad[0] - STRAP_MARGIN, pad[1] - STRAP_MARGIN, pad[2] + STRAP_MARGIN, pad[3] + STRAP_MARGIN)
+    core.box(net, "TM1", *strap_pad)
 
-    # Collector: Metal1 above the bar, Via1 rows into the plates, Via3 into the plane
-    collector = path(f"c_{arm}{number}", "collector bars to the Metal4 plane", COLLECTOR_BUDGET, SHUNT_MA)
-    metal = (x + COLLECTOR_METAL[0], y + COLLECTOR_METAL[1], x + COLLECTOR_METAL[2], y + COLLECTOR_METAL[3])
-    width = metal[2] - metal[0]
-    core.box("gnd", "M1", *metal)
-    collector.metal("M1", (COLLECTOR_VIAS + COLLECTOR_METAL[3]) / 2 - 1.46, width)
-    core.cuts("gnd", "V1", metal[0], y + COLLECTOR_VIAS, metal[2], metal[3], [collector])
-    top = min(y + COLLECTOR_PLATE[3], TOP)
-    plate = (x + COLLECTOR_PLATE[0], y + COLLECTOR_PLATE[1], x + COLLECTOR_PLATE[2], top)
-    core.box("gnd", "M2", *plate)
-    collector.metal("M2", (plate[3] - plate[1]) / 2, width)
-    core.cuts("gnd", "V2", *plate, [collector])
-    collector.metal("M3", (plate[3] - plate[1]) / 2, width)
-    core.cuts("gnd", "V3", plate[0], band[3] + EMITTER_CLEAR, plate[2], plate[3], [collector])
+    # Collector: Metal1 from the bar out to the tower beside the device
+    collector = path(f"c_{arm}{number}", "collector bar to the Metal4 plane", COLLECTOR_BUDGET, SHUNT_MA)
 
-    # Base: Metal1 below the bar, Via1 rows into a strip out to the riser
-    base = (x + BASE_METAL[0], y + BASE_METAL[1], x + BASE_METAL[2], y + BASE_METAL[3])
-    core.box(f"base_{arm}", "M1", *base)
-    strip = (min(base[0], riser[0]), y + BASE_STRIP[0], max(base[2], riser[1]), y + BASE_STRIP[1])
-    count = core.cuts(f"base_{arm}", "V1", base[0], strip[1], base[2], strip[3])
-    core.box(f"base_{arm}", "M2", *strip)
-    return dict(emitter=emitter, collector=collector, base_cuts=count, band=band, strip=strip)
+    # Base: Metal1 beside the bar, in four steps wider toward the bottom end, which the feed
+    # drives, so that each step carries the fingers' current above it and little more.
+    base = f"base_{arm}"
+    bar_out = x - out * BASE_BAR[1]
+    bar_w = BASE_BAR[1] - BASE_BAR[0]
+    steps = 4
+    step = (BASE_ENDS[1] - BASE_ENDS[0]) / steps
+    for index in range(steps):
+        width = 1.05 * (1 - index / steps) * BASE_MA / metal_capacity("M1", 1.0)
+        if width - bar_w > 0.05:
+            low = ROW_Y + BASE_ENDS[0] + index * step
+            core.box(base, "M1", bar_out, low, bar_out - out * (width - bar_w), low + step + 0.2)
+    bottom_width = 1.05 * BASE_MA / metal_capacity("M1", 1.0)
+    return dict(x=x, out=out, centre=centre, pad=pad, strap_pad=strap_pad, emitter=emitter,
+                collector=collector, bottom_width=bottom_width)
 
 
-def column(arm, x, riser_side):
-    """Three shunt devices under one strap, their bases joined by a riser at one side."""
-    if riser_side == "right":
-        riser = (x + COLLECTOR_PLATE[2] + RISER_GAP, x + COLLECTOR_PLATE[2] + RISER_GAP + RISER_W)
-    else:
-        riser = (x + COLLECTOR_PLATE[0] - RISER_GAP - RISER_W, x + COLLECTOR_PLATE[0] - RISER_GAP)
-    devices = [shunt(arm, number, x, Y_FIRST - (number - 1) * PITCH, riser) for number in range(1, SHUNTS + 1)]
-    left = x + EMITTER_BAND[0] - STRAP_MARGIN
-    right = x + EMITTER_BAND[2] + STRAP_MARGIN
-    bottom = devices[-1]["band"][1] - STRAP_MARGIN
-    core.box(f"shunt_{arm}", "TM1", left, bottom, right, TOP)
-    core.pin(f"shunt_{arm}", "TM1", (left + right) / 2, TOP - 0.5)
-    for number in range(1, SHUNTS + 1):
-        length = TOP - (Y_FIRST - (number - 1) * PITCH)
-        straps.append((f"shunt_{arm}", f"shunt device {number} to pin", length, right - left))
-    return dict(devices=devices, riser=riser, left=left, right=right)
+def tower(x1, x2, wires, shared, top):
+    """A collector tower from Metal1 to the Metal4 plane over the devices' length and on below
+    them, Metal2 down to the bases' branch and Metal3 past it; Via3 only below top, where the
+    plane may be. Each wire takes its share of the cuts."""
+    y2 = ROW_Y + BAND[1]
+    counts = []
+    for via, low, high in (("V1", ROW_Y + TOWER_LOW[0], y2), ("V2", ROW_Y + TOWER_LOW[0], y2),
+                           ("V3", ROW_Y + TOWER_LOW[1], top)):
+        counts.append((via, core.cuts("gnd", via, x1, low, x2, high)))
+    core.box("gnd", "M1", x1, ROW_Y + TOWER_LOW[0], x2, y2)
+    core.box("gnd", "M4", x1, ROW_Y + TOWER_LOW[1], x2, top)
+    for wire in wires:
+        for via, count in counts:
+            wire.cuts(via, count // shared, x2 - x1)
+
+
+def arm(name, x_first, mirrors):
+    """Three shunt devices in a row with their emitter strap and pin and their collector
+    towers. Returns the devices and the towers."""
+    net = f"shunt_{name}"
+    xs = [x_first]
+    for left, right in zip(mirrors, mirrors[1:]):
+        facing_collectors = left and not right
+        xs.append(xs[-1] + (COLLECTOR_PITCH if facing_collectors else BASE_PITCH))
+    devices = [device(name, number + 1, x, mirror) for number, (x, mirror) in enumerate(zip(xs, mirrors))]
+
+    # Emitter strap: the pads joined at their top on TopMetal1, and the middle pad up to the pin
+    top = devices[0]["strap_pad"][3]
+    for left, right in zip(devices, devices[1:]):
+        core.box(net, "TM1", left["strap_pad"][0], top - BAR_W, right["strap_pad"][2], top)
+    middle = devices[1]
+    core.box(net, "TM1", middle["strap_pad"][0], top, middle["strap_pad"][2], TOP)
+    core.pin(net, "TM1", middle["centre"], TOP - 0.5)
+    pin_w = middle["strap_pad"][2] - middle["strap_pad"][0]
+    rise = TOP - (middle["pad"][1] + middle["pad"][3]) / 2
+    crossings = []
+    for number, unit in enumerate(devices, 1):
+        along = abs(unit["centre"] - middle["centre"])
+        if along > 0:
+            unit["emitter"].metal("TM1", along, BAR_W)
+            crossings.append(along)
+        unit["emitter"].metal("TM1", TOP - top, pin_w)
+        straps.append((net, f"shunt device {number} to pin", along + rise, pin_w if along == 0 else BAR_W, "TM1"))
+    # The three devices' paths are in parallel behind the rise, so for the arm the rise
+    # stands with a third of their mean crossing.
+    straps.append((net, "shunt devices to pin, equivalent", rise + sum(crossings) / 3 / 3, BAR_W, "TM1"))
+
+    # Collector towers: one shared where two devices face, one at the outer collector side.
+    # Under the strap the plane stops short, so the Via3 stop there too.
+    bar_clear = top - BAR_W - RF_CLEAR - 0.3
+    towers = []
+    for index, unit in enumerate(devices):
+        partner = None
+        if index + 1 < len(devices) and unit["out"] == 1 and devices[index + 1]["out"] == -1:
+            partner = devices[index + 1]
+        elif index > 0 and unit["out"] == -1 and devices[index - 1]["out"] == 1:
+            continue
+        if partner:
+            middle_x = (unit["x"] + partner["x"]) / 2
+            x1, x2 = middle_x - TOWER_W / 2, middle_x + TOWER_W / 2
+            core.box("gnd", "M1", unit["x"] + COLLECTOR_BAR[0], ROW_Y + BAND[0], partner["x"] - COLLECTOR_BAR[0],
+                     ROW_Y + BAND[1])
+            wires = [unit, partner]
+            tower(x1, x2, [wire["collector"] for wire in wires], 2, bar_clear)
+        else:
+            edge = unit["centre"] + unit["out"] * (PAD_EDGE + RF_CLEAR)
+            x1, x2 = sorted((edge, edge + unit["out"] * TOWER_W))
+            core.box("gnd", "M1", min(x1, unit["x"] + unit["out"] * COLLECTOR_BAR[0]), ROW_Y + BAND[0],
+                     max(x2, unit["x"] + unit["out"] * COLLECTOR_BAR[0]), ROW_Y + BAND[1])
+            wires = [unit]
+            tower(x1, x2, [unit["collector"]], 1, ROW_Y + BAND[1])
+        for wire in wires:
+            near = x1 if wire["out"] == 1 else x2
+            lateral = abs(near - (wire["x"] + wire["out"] * sum(COLLECTOR_BAR) / 2))
+            wire["collector"].metal("M1", lateral, BAND[1] - BAND[0])
+        towers.append((x1, x2))
+    return dict(devices=devices, towers=towers)
+
+
+# BLOCK
+# The block's top plate, arm_antenna, rises on its TopMetal1 straight to the pin. Its bottom
+# plate, ant, reaches the left edge through a short TopMetal1 stub on a Metal5 skirt.
+STUB_W = 2.1
+STUB_H = 10.0
+block = core.capacitor(BLOCK_C, STUB_W + TM1_SPACE - 0.55, TOP - 1.2 - BLOCK_C)
+ant = path("block_ant", "ant pin to block bottom plate", PLATE_BUDGET)
+stub = (0, block.center().y - STUB_H / 2, STUB_W, block.center().y + STUB_H / 2)
+core.box("ant", "M5", 0, stub[1], block.left, stub[3])
+core.box("ant", "TM1", *stub)
+core.cuts("ant", "TV1", *stub, [ant], enclosure=(0.1, 0.42))
+ant.metal("M5", block.left - 0.6 - STUB_W, STUB_H)
+ant.metal("M5", block.width() / 2 + 0.6, block.height() + 1.2)
+core.pin("ant", "TM1", 0.5, block.center().y)
+straps.append(("ant", "pin to block bottom plate centre", block.center().x, block.height() + 1.2, "M5"))
+
+ARM_W = 5.0
+block_arm = path("block_arm", "block top plate to arm_antenna pin", PLATE_BUDGET)
+arm_strap = (block.right - 0.55 - ARM_W, block.top - 0.55, block.right - 0.55, TOP)
+core.box("arm_antenna", "TM1", *arm_strap)
+block_arm.metal("TM1", block.height() / 2, block.width() - 1.1)
+block_arm.metal("TM1", TOP - block.top + 0.55, ARM_W)
+core.pin("arm_antenna", "TM1", (arm_strap[0] + arm_strap[2]) / 2, TOP - 0.5)
+straps.append(("arm_antenna", "block top plate to pin", TOP - block.top + 0.55, ARM_W, "TM1"))
+
+# ANTENNA ROW
+# Bases outward at the block, collectors facing between the first two devices, bases facing
+# between the last two, and the last collector toward the junction.
+antenna_x = block.right + 0.6 + 1.0 + OUTLINE["base"]
+antenna = arm("antenna", antenna_x, [True, False, True])
+
+# JUNCTION
+# The top plate rises straight to com. The bottom plate reaches the plane through a Via4
+# array on a Metal5 skirt below it, far enough from the com strap for the plane.
+JUNCTION_CLEAR = RF_CLEAR - 0.55                  # MIM edge to the plane
+junction_left = antenna["towers"][-1][1] + JUNCTION_CLEAR
+junction = core.capacitor(JUNCTION_C, junction_left, TOP - 1.2 - JUNCTION_C)
+keepouts.append((junction.left + 0.55, junction.bottom + 0.55, junction.right - 0.55, junction.top - 0.55,
+                 RF_CLEAR))
+com = path("junction_com", "junction top plate to com pin", PLATE_BUDGET)
+com_strap = (junction.left + 0.55, junction.top - 0.55, junction.right - 0.55, TOP)
+core.box("com", "TM1", *com_strap)
+com.metal("TM1", junction.height() / 2 + TOP - junction.top, junction.width() - 1.1)
+core.pin("com", "TM1", junction.center().x, TOP - 0.5)
+straps.append(("com", "junction top plate to pin", TOP - junction.center().y, junction.width() - 1.1, "TM1"))
+
+reference_tower_left = junction.right + JUNCTION_CLEAR
+junction_ground = path("junction_gnd", "junction bottom plate to the Metal4 plane", PLATE_BUDGET)
+skirt = (antenna["towers"][-1][0], junction.bottom + 0.55 - RF_CLEAR - 2.6, reference_tower_left + TOWER_W,
+         junction.bottom - 0.6)
+core.box("gnd", "M5", junction.left - 0.6, skirt[3], junction.right + 0.6, junction.bottom)
+core.box("gnd", "M5", *skirt)
+array_top = junction.bottom + 0.55 - RF_CLEAR
+junction_ground.metal("M5", junction.height() / 2 + junction.bottom - (skirt[1] + array_top) / 2,
+                      junction.width() + 1.2)
+core.cuts("gnd", "V4", skirt[0], skirt[1], skirt[2], array_top, [junction_ground])
+
+# REFERENCE ROW
+# The mirror of the antenna row: the first collector toward the junction, bases facing
+# between the first two devices, collectors facing between the last two, bases outward.
+reference_x = reference_tower_left + TOWER_W + RF_CLEAR + PAD_EDGE - BAND_OFFSET
+reference = arm("reference", reference_x, [False, True, False])
+
+# The gnd pin on the top edge returns the core's supply current to the coils' ground, down
+# the reference row's first tower.
+ground_pin = path("gnd", "gnd pin on the top edge to the Metal4 plane", None, SUPPLY_MA)
+ground_x1, ground_x2 = reference["towers"][0]
+ground_bottom = TOP - 6.0
+core.box("gnd", "TM1", ground_x1, ground_bottom, ground_x2, TOP)
+core.pin("gnd", "TM1", (ground_x1 + ground_x2) / 2, TOP - 0.5)
+core.tower("gnd", ground_x1, ground_bottom, ground_x2, TOP - 0.6, "M4", "M5", [ground_pin])
+core.cuts("gnd", "TV1", ground_x1, ground_bottom, ground_x2, TOP - 0.6, [ground_pin], enclosure=(0.1, 0.42))
+ground_pin.metal("TM1", (TOP - ground_bottom) / 2, TOWER_W)
+straps.append(("gnd", "pin to the Metal4 plane", TOP - ground_bottom, TOWER_W, "TM1"))
+
+# LOAD
+# The rppd lies across under the arm_reference pin. Its upper end takes a Metal1 pad with a
+# tower to TopMetal1 and the pin, its lower end a Metal1 pad that reaches the plane well
+# below the upper one.
+LOAD_PAD_W = LOAD[0] + 0.6
+UPPER_PAD = 4.0
+LOWER_PAD = 4.6
+last = reference["devices"][-1]
+load_left = last["x"] + OUTLINE["base"] + 2.0
+load_y = TOP - 0.6 - UPPER_PAD - 1.03
+cell, trans = core.place("rppd", load_left + 0.3, load_y, w=f"{LOAD[0]}u", l=f"{LOAD[1]}u", b="0")
+ends = core.terminals(cell, trans)
+load_arm = path("load_arm", "load upper end to arm_reference pin", LOAD_BUDGET, LOAD_MA)
+upper = (load_left, ends[1].bottom, load_left + LOAD_PAD_W, TOP - 0.6)
+core.box("arm_reference", "M1", *upper)
+load_arm.metal("M1", 0.5 * UPPER_PAD, LOAD_PAD_W)
+core.tower("arm_reference", upper[0], upper[1] + 0.35, upper[2], upper[3], "M1", "M5", [load_arm])
+core.cuts("arm_reference", "TV1", upper[0], upper[1] + 0.35, upper[2], upper[3], [load_arm], enclosure=(0.1, 0.42))
+core.box("arm_reference", "TM1", upper[0], upper[1] + 0.35, upper[2], TOP)
+core.pin("arm_reference", "TM1", (upper[0] + upper[2]) / 2, TOP - 0.5)
+load_arm.metal("TM1", 0.6, LOAD_PAD_W)
+straps.append(("arm_reference", "load upper end to pin", TOP - (upper[1] + upper[3]) / 2, LOAD_PAD_W, "TM1"))
+
+load_ground = path("load_gnd", "load lower end to the Metal4 plane", LOAD_BUDGET, LOAD_MA)
+lower = (load_left, ends[0].top - LOWER_PAD - 0.3, load_left + LOAD_PAD_W, ends[0].top)
+core.box("gnd", "M1", *lower)
+landing = (lower[0], lower[1], lower[2], upper[1] - RF_CLEAR - 0.1)
+load_ground.metal("M1", ends[0].top - landing[3] + (landing[3] - landing[1]) / 2, LOAD_PAD_W)
+core.tower("gnd", *landing, "M1", "M4", [load_ground])
+right_edge = upper[2] + 1.0
 
 
 # MOS
@@ -192,190 +381,151 @@ def mos(model, x, y, size, gate, flip=False):
     return dict(strips=sorted(shapes(cell, trans, 8), key=lambda box: box.left), head=head)
 
 
-# BLOCK
-# The block's bottom plate rises on Metal5 above the block to a TopVia1 array under the
-# arm_antenna strap, and ant enters its top plate from the left edge.
-block_top = TOP - MIM_CLEAR - ARM_RISE
-block = core.capacitor(BLOCK_C, 2.0, block_top - BLOCK_C)
-ant = path("block_ant", "ant pin to block top plate", PLATE_BUDGET)
-core.box("ant", "TM1", 0, block.bottom + 0.38, block.left + 2.0, block.top - 0.38)
-ant.metal("TM1", block.center().x, block.height() - 0.76)
-straps.append(("ant", "pin to block top plate", block.center().x, block.height() - 0.76))
-core.pin("ant", "TM1", 0.5, block.center().y)
-
-arm = path("block_arm", "block bottom plate to arm_antenna pin", PLATE_BUDGET)
-plate_width = block.width() + 1.2
-core.box("arm_antenna", "M5", block.left - 0.6, block.top, block.right + 0.6, TOP)
-arm.metal("M5", block.height() / 2 + MIM_CLEAR + ARM_RISE / 2, plate_width)
-core.box("arm_antenna", "TM1", block.left - 0.6, block.top + MIM_CLEAR, block.right + 0.6, TOP)
-core.cuts("arm_antenna", "TV1", block.left - 0.6, block.top + MIM_CLEAR, block.right + 0.6, TOP, [arm])
-strap("arm_antenna", "block bottom plate to pin", block.left - 0.6, block.right + 0.6,
-      block.top + MIM_CLEAR + ARM_RISE / 2, [arm])
-
-# ANTENNA COLUMN
-antenna_x = block.right + 0.6 + TM1_SPACE + STRAP_MARGIN - EMITTER_BAND[0]
-antenna = column("antenna", antenna_x, "right")
-
-# JUNCTION
-# Its top plate rises straight to com. The bottom plate reaches the plane through Via4 arrays
-# on Metal5 below and to the right, and the gnd pin's column takes TopVia1 from the right one.
-junction = core.capacitor(JUNCTION_C, antenna["right"] + MIM_CLEAR, TOP - 0.6 - JUNCTION_C)
-com = path("junction_com", "junction top plate to com pin", PLATE_BUDGET)
-strap("com", "junction top plate to pin", junction.left, junction.right, junction.center().y, [com])
-ground_left = junction.right + MIM_CLEAR
-ground_right = ground_left + GROUND_W
-ground_bottom = junction.bottom - 0.6 - 3.0
-junction_ground = path("junction_gnd", "junction bottom plate to the Metal4 plane", PLATE_BUDGET)
-below = (junction.left - 0.6, ground_bottom, ground_right, junction.bottom - 0.6)
-side = (junction.right + 0.6, ground_bottom, ground_right, TOP)
-core.box("gnd", "M5", *below)
-core.box("gnd", "M5", *side)
-junction_ground.metal("M5", (junction.height() + 1.2) / 2, junction.width() + 1.2)
-side_count = core.cuts("gnd", "V4", side[0], below[3] + 0.3, side[2], side[3])
-junction_ground.cuts("V4", core.cuts("gnd", "V4", *below) + side_count, below[3] - below[1])
-
-# The gnd pin on the top edge returns the core's supply current to the coils' ground.
-ground_pin = path("gnd", "gnd pin on the top edge to the Metal4 plane", None, SUPPLY_MA)
-core.box("gnd", "TM1", ground_left, ground_bottom, ground_right, TOP)
-ground_pin.metal("TM1", (TOP - ground_bottom) / 2, GROUND_W)
-core.pin("gnd", "TM1", (ground_left + ground_right) / 2, TOP - 0.5)
-core.cuts("gnd", "TV1", ground_left, ground_bottom, ground_right, TOP, [ground_pin])
-ground_pin.cuts("V4", side_count, GROUND_W)
-straps.append(("gnd", "junction bottom plate to pin", (TOP - ground_bottom) / 2, GROUND_W))
-
-# REFERENCE COLUMN
-reference_x = ground_right + TM1_SPACE + STRAP_MARGIN - EMITTER_BAND[0]
-reference = column("reference", reference_x, "left")
-
-# LOAD
-# The rsil stands on its lower end with its upper end under the arm_reference strap. Each
-# end takes a Metal1 pad wider than the resistor, which holds enough cuts for the budget.
-load_left = reference["right"] + TM1_SPACE
-load_x = load_left + LOAD_PAD[0] / 2
-load_upper = TOP - LOAD_PAD[1]
-load_y = load_upper - LOAD[1] - 0.07
-core.place("rsil", load_x - LOAD[0] / 2, load_y, w=f"{LOAD[0]}u", l=f"{LOAD[1]:.3f}u", b="0")
-load_arm = path("load_arm", "load upper end to arm_reference pin", LOAD_BUDGET, LOAD_MA)
-pad = (load_left, load_upper, load_left + LOAD_PAD[0], TOP)
-load_arm.metal("M1", LOAD_PAD[1] / 2, LOAD_PAD[0])
-core.tower("arm_reference", *pad, "M1", "TM1", [load_arm])
-strap("arm_reference", "load upper end to pin", pad[0], pad[2], (pad[1] + pad[3]) / 2, [load_arm])
-load_lower = load_y - 0.07
-load_ground = path("load_gnd", "load lower end to the Metal4 plane", LOAD_BUDGET, LOAD_MA)
-ground_pad = (load_left, load_lower - LOAD_PAD[1], load_left + LOAD_PAD[0], load_lower)
-load_ground.metal("M1", LOAD_PAD[1] / 2, LOAD_PAD[0])
-core.tower("gnd", *ground_pad, "M1", "M4", [load_ground])
-WIDTH = pad[2] + 1.0
-
-
 # FEEDS
-# Each pMOS feed carries its arm's base current, 1 mA in each inner strip, which no single
-# Metal2 stripe at the PCell's 0.51 um strip pitch can carry. So each strip takes a Via1
-# column and Metal2, Metal3 and Metal4 stripes stacked over it: the drains run up into
-# the arm's base riser and the sources down into a bus to vcc.
+# Each pMOS feed stands under the two bases that face each other, its drains straight up
+# into their joint. It carries its arm's base current, 1 mA in each inner strip, which no
+# single Metal2 stripe at the PCell's 0.51 um strip pitch can carry, so each strip takes a
+# Via1 column and a Metal2 stripe, with Metal3 and Metal4 stripes where its current needs
+# them. Full stacks on every strip put 11 fF between each base and vcc, and these 6 fF. The
+# third base takes a Metal2 branch under the row.
 STRIPE_W = 0.29
-FEED_GATE_X = -0.8           # gate stack, from the feed's left edge
-DRAIN_BUS = (2.9, 3.9)       # above the feed's strips
+STRIPE_M2 = 0.2              # Metal2 over a strip, narrow for the space to its neighbours
+FINGER = FEED["w"] / FEED["ng"]
+DRAIN_BUS = (FINGER + 0.9, FINGER + 1.9)     # above the feed's strips and gate head
 SOURCE_BUS = (-2.2, -0.8)
-HOLD_OFFSET = -5.0           # hold nMOS, from the feed
-FEED_BOTTOM = Y_FIRST - (SHUNTS - 1) * PITCH - 3.33 - 0.3 - DRAIN_BUS[1]
+FEED_Y = ROW_Y - OUTLINE["base"] - 0.3 - DRAIN_BUS[1]
+JOINT_H = 1.2
+BRANCH = (ROW_Y + BASE_ENDS[0] - JOINT_H - 1.0, ROW_Y + BASE_ENDS[0] - JOINT_H - 0.4)
+HOLD_GAP = 1.2
 
 
-def feed(arm, x, y, gate):
-    """The feed pMOS at (x, y) with its NWell tie, the hold nMOS beside it and a substrate tie."""
-    base = f"base_{arm}"
+def feed(name, row, gate, side):
+    """The feed pMOS under the facing bases with its NWell tie, the hold nMOS beside it on the
+    side toward the inverters, the base joint and the branch to the outer base."""
+    base = f"base_{name}"
+    devices = row["devices"]
+    pair = [unit for unit in devices if any(other is not unit and abs(other["x"] - unit["x"]) < BASE_PITCH + 0.01
+                                            and (other["x"] - unit["x"]) * unit["out"] < 0 for other in devices)]
+    outer = [unit for unit in devices if unit not in pair][0]
+    x_mid = sum(unit["x"] for unit in pair) / 2
+    x = x_mid - 1.17
+    y = FEED_Y
     placed = mos("pmos", x, y, FEED, gate)
     head = placed["head"]
     strips = placed["strips"]
 
-    # Gate bar out to the left, up to Metal3
-    core.box(gate, "M1", x + FEED_GATE_X - 0.2, head["bar"][1], head["bar"][2], head["bar"][3])
-    core.stack(gate, x + FEED_GATE_X, head["y"], "M1", "M3")
-
-    # Stripes: sources down to the vcc bus, drains up to the riser
-    feed_path = path(f"feed_{arm}", "vcc bus to the feed's source strips", None, FEED_MA)
-    base_path = path(f"base_{arm}", "feed's drain strips to the shunt device bases", None, FEED_MA)
-    strip_ma = FEED_MA / (FEED["ng"] / 2)
+    feed_path = path(f"feed_{name}", "vcc bus to the feed's source strips", None, FEED_MA)
+    base_path = path(f"base_{name}", "feed's drain strips to the shunt device bases", None, FEED_MA)
     for index, strip in enumerate(strips):
         middle = strip.center().x
         drain = index % 2 == 1
         net = base if drain else "vcc"
-        low, high = (y, y + DRAIN_BUS[1]) if drain else (y + SOURCE_BUS[0], y + FEED["w"] / FEED["ng"])
-        count = core.cuts(net, "V1", middle - STRIPE_W / 2, y, middle + STRIPE_W / 2, y + FEED["w"] / FEED["ng"])
-        for layer in ("M2", "M3", "M4"):
-            core.box(net, layer, middle - STRIPE_W / 2, low, middle + STRIPE_W / 2, high)
-        # The bus takes its own arrays where the stripe enters it.
-        inner = (y + SOURCE_BUS[1] + 0.3, high) if not drain else (low, y + DRAIN_BUS[0] - 0.3)
-        core.cuts(net, "V2", middle - STRIPE_W / 2, inner[0], middle + STRIPE_W / 2, inner[1])
-        core.cuts(net, "V3", middle - STRIPE_W / 2, inner[0], middle + STRIPE_W / 2, inner[1])
-        if index in (1, 2):  # a drain and the middle source, which serve two fingers each
-            wire = base_path if drain else feed_path
-            wire.cuts("V1", count, STRIPE_W, strip_ma)
-            # Three stripes in parallel, counted as one Metal2 stripe of their joint width.
-            wire.metal("M2", high - low, 3 * STRIPE_W, strip_ma)
+        current = FEED_MA / FEED["ng"] * (1 if index in (0, len(strips) - 1) else 2)
+        count = core.cuts(net, "V1", middle - STRIPE_W / 2, y, middle + STRIPE_W / 2, y + FINGER,
+                          enclosure=(0.05, 0.005))
+        # Metal3 and Metal4 join the stripe only where its current has grown past the layers
+        # below, toward the drain bus above or the source bus below, so that drain and source
+        # stripes seldom face each other on the same layer.
+        bus = (y + FINGER, y + DRAIN_BUS[1]) if drain else (y + SOURCE_BUS[0], y)
+        core.box(net, "M2", middle - STRIPE_M2 / 2, min(bus[0], y), middle + STRIPE_M2 / 2,
+                 max(bus[1], y + FINGER))
+        wire = base_path if drain else feed_path
+        if index in (1, 2):
+            wire.cuts("V1", count, STRIPE_W, current)
+        start = 0.0
+        width = 0.0
+        for layer, via in (("M2", None), ("M3", "V2"), ("M4", "V3")):
+            width += STRIPE_M2 if layer == "M2" else STRIPE_W
+            reach = min(FINGER, FINGER * 0.9 * metal_capacity("M2", width) / current)
+            if via:
+                low, high = (y + start, bus[1]) if drain else (bus[0], y + FINGER - start)
+                core.box(net, layer, middle - STRIPE_W / 2, low, middle + STRIPE_W / 2, high)
+                # The bus takes its own arrays where the stripe enters it.
+                inner = (low, y + DRAIN_BUS[0] - 0.3) if drain else (y + SOURCE_BUS[1] + 0.3, high)
+                core.cuts(net, via, middle - STRIPE_W / 2, inner[0], middle + STRIPE_W / 2, inner[1],
+                          enclosure=(0.005, 0.05) if via == "V2" else None)
+            if index in (1, 2):
+                wire.metal("M2", reach - start, width, current * reach / FINGER)
+            start = reach
+            if reach >= FINGER:
+                break
+        if index in (1, 2):
+            wire.metal("M2", bus[1] - bus[0], width, current)
     core.tower(base, x - 0.2, y + DRAIN_BUS[0], x + 2.54, y + DRAIN_BUS[1], "M2", "M4")
-    core.tower("vcc", x - 0.2, y + SOURCE_BUS[0], x + 4.0, y + SOURCE_BUS[1], "M2", "M4")
+    core.tower("vcc", x - 0.2, y + SOURCE_BUS[0], x + 2.54, y + SOURCE_BUS[1], "M2", "M4")
     feed_path.metal("M2", 2.0, 3 * (SOURCE_BUS[1] - SOURCE_BUS[0]))
 
-    # NWell tie to vcc
-    core.place("ntap1", x + 3.0, y + 0.5, w="1u", l="1u")
-    core.stack("vcc", x + 3.5, y + 1.0, "M1", "M2")
-    core.line("vcc", "M2", x + 3.5, y + SOURCE_BUS[1] - 0.2, x + 3.5, y + 1.0, 0.4)
-    core.box("vcc", "NWell", x - 0.31, y - 0.31, x + 4.24, y + 2.31)
+    # Joint of the facing bases, and the riser from the drain bus
+    left, right = sorted(pair, key=lambda unit: unit["x"])
+    joint_low = ROW_Y + BASE_ENDS[0] - JOINT_H
+    core.box(base, "M1", left["x"] + BASE_BAR[0], joint_low, right["x"] - BASE_BAR[0], ROW_Y + BASE_ENDS[0] + 0.2)
+    riser = (x + 0.2, y + DRAIN_BUS[0], x + 2.14, joint_low + JOINT_H - 0.1)
+    core.box(base, "M2", *riser)
+    core.cuts(base, "V1", riser[0], joint_low, riser[2], riser[3])
+    base_path.metal("M2", joint_low - y - DRAIN_BUS[1], riser[2] - riser[0])
+    base_path.metal("M1", abs(left["x"] - x_mid), JOINT_H, BASE_MA)
+    base_path.metal("M1", BASE_ENDS[1] - BASE_ENDS[0], left["bottom_width"], BASE_MA)
 
-    # Hold nMOS: source to the plane, drain up to the base riser, gate to the feed's gate line.
-    # Each stack into the plane takes two cuts a side, as the plane is wider than 1.4 um.
-    hold_x, hold_y = x + HOLD_OFFSET, y + 0.8
+    # Branch to the outer base on Metal2, up into its Metal1 at the bottom end
+    stub_x = outer["x"] - outer["out"] * (BASE_BAR[0] + outer["bottom_width"] / 2)
+    branch_ends = sorted((stub_x, x + 1.17))
+    core.box(base, "M2", branch_ends[0] - 0.3, BRANCH[0], branch_ends[1], BRANCH[1])
+    core.box(base, "M1", stub_x - outer["bottom_width"] / 2, BRANCH[0], stub_x + outer["bottom_width"] / 2,
+             ROW_Y + BASE_ENDS[0] + 0.2)
+    core.cuts(base, "V1", stub_x - outer["bottom_width"] / 2, BRANCH[0], stub_x + outer["bottom_width"] / 2,
+              BRANCH[1])
+    branch = path(f"branch_{name}", "feed's drain bus to the outer shunt device's base", None, BASE_MA)
+    branch.metal("M2", branch_ends[1] - branch_ends[0], BRANCH[1] - BRANCH[0])
+
+    # NWell tie to vcc
+    tie_x = x + 3.0 if side < 0 else x - 2.0
+    core.place("ntap1", tie_x, y + 0.5, w="1u", l="1u")
+    core.stack("vcc", tie_x + 0.5, y + 1.0, "M1", "M2")
+    core.line("vcc", "M2", tie_x + 0.5, y + SOURCE_BUS[1] - 0.2, tie_x + 0.5, y + 1.0, 0.4)
+    core.box("vcc", "NWell", min(x, tie_x) - 0.31, y - 0.31, max(x + 2.34, tie_x + 1.0) + 0.31, y + FINGER + 0.31)
+    core.line("vcc", "M2", x - 0.2, y + (SOURCE_BUS[0] + SOURCE_BUS[1]) / 2, tie_x + 0.5,
+              y + (SOURCE_BUS[0] + SOURCE_BUS[1]) / 2, SOURCE_BUS[1] - SOURCE_BUS[0])
+
+    # Hold nMOS: source to the plane, drain to the drain bus, gate to the feed's gate line
+    gate_x = x - 0.8 if side < 0 else x + 3.14
+    core.box(gate, "M1", min(gate_x - 0.2, head["bar"][0]), head["bar"][1], max(gate_x + 0.2, head["bar"][2]),
+             head["bar"][3])
+    core.stack(gate, gate_x, head["y"], "M1", "M3")
+    hold_x = x - HOLD_GAP - 1.24 - 1.0 if side < 0 else max(x + 2.34, tie_x + 1.0) + HOLD_GAP + 0.8
+    hold_y = y + 1.2
     hold = mos("nmos", hold_x, hold_y, HOLD, gate)
-    strips = hold["strips"]
-    source, drain = strips[0].center(), strips[-1].center()
-    core.line("gnd", "M1", source.x, hold_y - 0.9, source.x, source.y, 0.16)
-    core.stack("gnd", source.x, hold_y - 0.9, "M1", "M4", count=2)
-    core.box(base, "M1", drain.x - 0.08, strips[-1].bottom, drain.x + 0.55, strips[-1].top)
-    riser_x = drain.x + 0.4
-    core.line(base, "M1", riser_x, strips[-1].bottom, riser_x, y + DRAIN_BUS[1] - 0.5, 0.16)
+    # The drain is the strip toward the feed; its riser keeps clear of the gate head.
+    near, far = (hold["strips"][0], hold["strips"][-1]) if side > 0 else (hold["strips"][-1], hold["strips"][0])
+    source, drain = far.center(), near.center()
+    core.line("gnd", "M1", source.x, hold_y - 1.0, source.x, source.y, 0.16)
+    core.stack("gnd", source.x, hold_y - 1.0, "M1", "M4", count=2)
+    riser_x = drain.x - 0.4 * side
+    core.box(base, "M1", min(drain.x, riser_x) - 0.08, near.bottom, max(drain.x, riser_x) + 0.08, near.top)
+    core.line(base, "M1", riser_x, near.bottom, riser_x, y + DRAIN_BUS[1] - 0.5, 0.16)
     core.stack(base, riser_x, y + DRAIN_BUS[1] - 0.5, "M1", "M2")
-    core.line(base, "M2", riser_x, y + DRAIN_BUS[1] - 0.5, x, y + DRAIN_BUS[1] - 0.5, 0.4)
+    core.line(base, "M2", riser_x, y + DRAIN_BUS[1] - 0.5, x + 1.17, y + DRAIN_BUS[1] - 0.5, 0.4)
     gate_bar = hold["head"]
     core.line(gate, "M1", gate_bar["middle"], gate_bar["y"], gate_bar["middle"], head["y"], 0.16)
     core.stack(gate, gate_bar["middle"], head["y"], "M1", "M3")
-    core.line(gate, "M3", gate_bar["middle"], head["y"], x + FEED_GATE_X, head["y"], 0.4)
-    core.place("ptap1", hold_x - 1.7, hold_y - 0.35, w="1u", l="1u")
-    core.stack("gnd", hold_x - 1.2, hold_y + 0.15, "M1", "M4", count=2)
+    core.line(gate, "M3", gate_bar["middle"], head["y"], gate_x, head["y"], 0.4)
+    tap_x = hold_x + (1.2 + 1.24 if side > 0 else -1.7)
+    core.place("ptap1", tap_x, hold_y - 0.35, w="1u", l="1u")
+    core.stack("gnd", tap_x + 0.5, hold_y + 0.15, "M1", "M4", count=2)
     return dict(feed=feed_path, base=base_path, gate=(gate_bar["middle"], head["y"]),
-                vcc=(x + 1.9, y + SOURCE_BUS[0]), right=x + 4.24)
+                vcc=(x + 1.17, y + SOURCE_BUS[0]), left=min(x - 0.31, hold_x - 2.0),
+                right=max(x + 2.65, hold_x + 3.0))
 
 
-def riser(arm, columns, feed_y):
-    """The base riser from the feed's drain bus up past every device's base strip."""
-    left, right = columns["riser"]
-    top = columns["devices"][0]["strip"][3]
-    core.box(f"base_{arm}", "M2", left, feed_y + DRAIN_BUS[0], right, top)
-    core.box(f"base_{arm}", "M3", left, feed_y + DRAIN_BUS[0], right, top)
-    core.cuts(f"base_{arm}", "V2", left, feed_y + DRAIN_BUS[1] + 0.3, right, top)
-
-
-antenna_feed_x = sum(antenna["riser"]) / 2 - 1.17
-reference_feed_x = sum(reference["riser"]) / 2 - 1.17
-antenna_feed = feed("antenna", antenna_feed_x, FEED_BOTTOM, "dicke_b")
-reference_feed = feed("reference", reference_feed_x, FEED_BOTTOM, "dicke_buffered")
-for arm, columns, fed in (("antenna", antenna, antenna_feed), ("reference", reference, reference_feed)):
-    riser(arm, columns, FEED_BOTTOM)
-    wire = fed["base"]
-    # Metal2 and Metal3 of the riser in parallel, counted as one Metal2 riser of twice the width.
-    wire.metal("M2", columns["devices"][0]["strip"][1] - FEED_BOTTOM - DRAIN_BUS[0], 2 * RISER_W, FEED_MA)
-    fewest = min(device["base_cuts"] for device in columns["devices"])
-    wire.metal("M2", columns["devices"][0]["strip"][2] - columns["devices"][0]["strip"][0],
-               BASE_STRIP[1] - BASE_STRIP[0], FEED_MA / SHUNTS)
-    wire.cuts("V1", fewest, None, FEED_MA / SHUNTS)
+antenna_feed = feed("antenna", antenna, "dicke_b", 1)
+reference_feed = feed("reference", reference, "dicke_buffered", -1)
 
 # INVERTERS
-# Input and buffer inverters under the antenna column, each a pMOS over an nMOS with the
-# output strip joined between them and the two gate heads joined on Metal3 at the left.
+# Input and buffer inverters between the feeds, each a pMOS over an nMOS with the output strip
+# joined between them and the two gate heads joined on Metal3 at the left.
 INVERTER_GAP = 2.6
 GATE_X = -0.6
-inverter_x = antenna_x - 3.0
-inverter_y = FEED_BOTTOM
+inverter_x = (antenna_feed["right"] + reference_feed["left"]) / 2 - 2.5
+inverter_y = FEED_Y + 1.0
 n_top = inverter_y - INVERTER_GAP
 vcc_track = inverter_y - 0.6
 gnd_track = n_top + 0.6
@@ -399,12 +549,23 @@ for index, (gate, output) in enumerate((("dicke", "dicke_b"), ("dicke_b", "dicke
     inverters.append(dict(x=x, output=(drain_x, output_y), gate_low=n["head"]["y"], gate_high=p["head"]["y"]))
 inverters_right = inverter_x + 3.0 + 0.81
 
-# Input's output to the buffer's gate line, and on along the feed's gate line
+# Input's output to the buffer's gate line, and on along the antenna feed's gate line
 first, second = inverters
 core.line("dicke_b", "M2", first["output"][0], output_y, second["x"] + GATE_X, output_y, 0.4)
 core.stack("dicke_b", second["x"] + GATE_X, output_y, "M2", "M3")
-core.line("dicke_b", "M3", second["x"] + GATE_X, second["gate_high"], antenna_feed["gate"][0],
-          second["gate_high"], 0.4)
+gate_x, gate_y = antenna_feed["gate"]
+turn_x = first["x"] + GATE_X - 1.0
+core.line("dicke_b", "M2", turn_x, output_y, first["output"][0], output_y, 0.4)
+core.stack("dicke_b", turn_x, output_y, "M2", "M3")
+core.line("dicke_b", "M3", turn_x, output_y, turn_x, gate_y, 0.4)
+core.line("dicke_b", "M3", gate_x, gate_y, turn_x, gate_y, 0.4)
+
+# Buffer's output to the reference feed's gate line
+output_x = second["output"][0]
+gate_x, gate_y = reference_feed["gate"]
+core.stack("dicke_buffered", output_x, output_y, "M2", "M3")
+core.line("dicke_buffered", "M3", output_x, output_y, output_x, gate_y, 0.4)
+core.line("dicke_buffered", "M3", output_x, gate_y, gate_x, gate_y, 0.4)
 
 # Supply and ground tracks across both inverters, with their ties
 core.line("vcc", "M2", inverter_x, vcc_track, inverters_right + 2.5, vcc_track, 0.4)
@@ -418,81 +579,81 @@ core.place("ptap1", tap_x, n_top - 1.0, w="1u", l="1u")
 core.line("gnd", "M1", tap_x + 0.5, gnd_track, tap_x + 0.5, n_top - 0.5, 0.3)
 core.stack("gnd", tap_x + 0.5, gnd_track, "M1", "M4", count=2)
 
-# BOTTOM TRACKS
-# dicke_buffered runs on Metal2 to the reference feed's gate, and the vcc bus on Metal3
-# joins the inverters, both feeds' source buses and the decoupling plate.
+# SUPPLY
+# The vcc bus on Metal3 joins the inverters, both feeds' source buses and the decoupling
+# plate under the load.
 BUS_W = 3.0
 VCC_W = 2.0
-buffered_y = n_top - 3.0
-bus_y = buffered_y - 0.6 - BUS_W / 2 - 0.5
-output_x = second["output"][0]
-core.stack("dicke_buffered", output_x, output_y, "M2", "M3")
-core.line("dicke_buffered", "M3", output_x, buffered_y, output_x, output_y, 0.4)
-core.stack("dicke_buffered", output_x, buffered_y, "M2", "M3")
-core.line("dicke_buffered", "M2", output_x, buffered_y, reference_feed["gate"][0], buffered_y, 0.4)
-core.stack("dicke_buffered", reference_feed["gate"][0], buffered_y, "M2", "M3")
-core.line("dicke_buffered", "M3", reference_feed["gate"][0], buffered_y, reference_feed["gate"][0],
-          reference_feed["gate"][1], 0.4)
-
+bus_y = min(FEED_Y + SOURCE_BUS[0], n_top - 1.5) - 0.6 - BUS_W / 2
 supply = path("vcc", "vcc pin to the feeds' source buses", None, SUPPLY_MA)
 vcc_x = tap_x + 1.5
-bus_left = vcc_x - 0.2
 core.stack("vcc", vcc_x, vcc_track, "M2", "M3")
 core.line("vcc", "M3", vcc_x, bus_y, vcc_x, vcc_track, 0.4)
 
 # DECOUPLING
-# Under the reference column, beside its feed; the top plate comes down to the vcc bus.
-# Its island keeps its Metal5 clear of the bottom plate, and the bottom plate reaches the
-# plane through a Via4 array on Metal5 at the right.
+# Under the reference row's end and the load, its top plate down to the vcc bus through an
+# island that keeps its Metal5 clear of the bottom plate, which reaches the plane through a
+# Via4 array at the right.
 ISLAND_W = 2.2
-island = (reference_feed["right"] + 0.2, bus_y - BUS_W / 2, reference_feed["right"] + 0.2 + ISLAND_W,
-          bus_y + BUS_W / 2)
-decouple = core.capacitor(DECOUPLE_C, island[2] + 1.0, FEED_BOTTOM + DRAIN_BUS[1] - DECOUPLE_C)
+decouple_top = min(ROW_Y - OUTLINE["base"], landing[1]) - 1.6
+decouple = core.capacitor(DECOUPLE_C, reference_feed["right"] + 2.0 + ISLAND_W + 1.0, decouple_top - DECOUPLE_C)
+island = (decouple.left - 1.0 - ISLAND_W, bus_y - BUS_W / 2, decouple.left - 1.0, bus_y + BUS_W / 2)
 core.box("vcc", "TM1", island[0], island[1], decouple.left + 1.5, island[3])
 core.tower("vcc", *island, "M3", "TM1")
 core.box("gnd", "M5", decouple.right, decouple.bottom - 0.6, decouple.right + 3.0, decouple.top + 0.6)
 core.cuts("gnd", "V4", decouple.right + 0.6, decouple.bottom - 0.6, decouple.right + 3.0, decouple.top + 0.6)
+right_edge = max(right_edge, decouple.right + 3.0 + 1.0)
+WIDTH = right_edge
 
+bus_left = antenna_feed["vcc"][0] - VCC_W / 2
 core.run("vcc", "M3", bus_left, bus_y - BUS_W / 2, island[2], bus_y + BUS_W / 2, [supply],
-         length=island[0] - bus_left)
+         length=island[0] - vcc_x)
 for fed in (antenna_feed, reference_feed):
     x_vcc, y_vcc = fed["vcc"]
     core.line("vcc", "M3", x_vcc, bus_y, x_vcc, y_vcc + 0.5, VCC_W)
     fed["feed"].metal("M3", y_vcc - bus_y, VCC_W)
-    fed["feed"].metal("M3", abs(x_vcc - bus_left), BUS_W)
-BOTTOM = min(block.bottom - 0.6, decouple.bottom - 0.6, bus_y - BUS_W / 2) - 1.5
+    fed["feed"].metal("M3", abs(x_vcc - vcc_x), BUS_W)
+BOTTOM = min(decouple.bottom - 0.6, bus_y - BUS_W / 2) - 1.5
 
 # PINS AT THE BOTTOM EDGE
+# dicke passes under the vcc bus on Metal2.
 dicke_x = first["x"] + GATE_X
-core.line("dicke", "M3", dicke_x, BOTTOM, dicke_x, first["gate_low"], 0.4)
+under = bus_y - BUS_W / 2 - 0.6
+core.line("dicke", "M3", dicke_x, BOTTOM, dicke_x, under, 0.4)
+core.stack("dicke", dicke_x, under, "M2", "M3")
+core.line("dicke", "M2", dicke_x, under, dicke_x, first["gate_low"], 0.4)
 core.pin("dicke", "M3", dicke_x, BOTTOM + 0.3)
 core.line("vcc", "M3", vcc_x + 2.0, BOTTOM, vcc_x + 2.0, bus_y, VCC_W * 1.5)
 supply.metal("M3", bus_y - BOTTOM, VCC_W * 1.5)
 core.pin("vcc", "M3", vcc_x + 2.0, BOTTOM + 0.3)
 
 # GROUND PLANE
-# Metal4 over the core up to the top edge, under the RF straps too, cleared around every
-# other net's Metal4 and under the block, whose bottom plate is on the antenna arm. Each
-# TopMetal1 strap is then a line 1.83 um over the plane.
-block_keepout = pya.DBox(0, BOTTOM, block.right + 0.6 + 1.0, TOP)
+# Metal4 over the rest of the core, RF_CLEAR from every RF net's metal on any layer,
+# BASE_CLEAR from the bases and PLANE_CLEAR from other nets' Metal4. The plane crosses the
+# bases' Metal2 branches, which run under the collector towers' way down to it.
 others = pya.Region()
 for (net, layer), region in core.drawn.items():
-    if layer == "M4" and net != "gnd":
-        clear = EMITTER_CLEAR if net.startswith("shunt") else PLANE_CLEAR
-        others += region.sized(grid(clear))
-others.insert(pya.Box(grid(block_keepout.left), grid(block_keepout.bottom), grid(block_keepout.right),
-                      grid(block_keepout.top)))
+    if net in RF_NETS:
+        others += region.sized(grid(RF_CLEAR))
+    elif net.startswith("base") and layer != "M2":
+        others += region.sized(grid(BASE_CLEAR))
+    elif layer == "M4" and net != "gnd":
+        others += region.sized(grid(PLANE_CLEAR))
+for x1, y1, x2, y2, clear in keepouts:
+    others.insert(pya.Box(grid(min(x1, x2) - clear), grid(y1 - clear), grid(max(x1, x2) + clear),
+                          grid(y2 + clear)))
+others.insert(pya.Box(0, grid(block.bottom - 0.6 - RF_CLEAR), grid(block.right + 0.6 + RF_CLEAR), grid(TOP)))
 plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others
 ground = core.drawn.setdefault(("gnd", "M4"), pya.Region())
 # Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.
 holes = pya.Region()
-for x_hole in range(int(block_keepout.right) + 8, int(WIDTH), 15):
+for x_hole in range(8, int(WIDTH), 15):
     for y_hole in range(int(TOP) - 8, int(BOTTOM), -15):
         holes.insert(pya.Box(grid(x_hole - 1), grid(y_hole - 1), grid(x_hole + 1), grid(y_hole + 1)))
 plane -= holes.not_interacting(ground.sized(grid(1.5))).not_interacting(others.sized(grid(0.3)))
 plane = plane.sized(-grid(0.15)).sized(grid(0.15))
 ground.insert(plane)
-edge = [x_pin for x_pin in range(int(block_keepout.right) + 2, int(WIDTH) - 2)
+edge = [x_pin for x_pin in range(2, int(WIDTH) - 2)
         if (pya.Region(pya.Box(grid(x_pin - 1.5), grid(BOTTOM + 0.2), grid(x_pin + 1.5), grid(BOTTOM + 1.5)))
             - plane).is_empty()]
 if not edge:
@@ -525,16 +686,16 @@ with open(TABLE, "w") as stream:
 # SHUNT DEVICE PATHS
 # Each arm's three devices are in parallel, each through its own emitter and collector path.
 arm_paths = {}
-for arm, columns in (("antenna", antenna), ("reference", reference)):
-    conductance = sum(1 / (device["emitter"].resistance() + device["collector"].resistance())
-                      for device in columns["devices"])
-    arm_paths[arm] = 1 / conductance
+for name, row in (("antenna", antenna), ("reference", reference)):
+    conductance = sum(1 / (unit["emitter"].resistance() + unit["collector"].resistance())
+                      for unit in row["devices"])
+    arm_paths[name] = 1 / conductance
 with open(PATHS, "w") as stream:
     stream.write("* Generated by layout/spelna_spdt.py (make layout) from the wiring table of the drawn core\n")
     stream.write("* Each arm's three shunt devices, emitter and collector path in series, in parallel, in ohm\n")
     stream.write(".subckt spdt_paths shunt_antenna_device shunt_antenna shunt_reference_device shunt_reference\n")
-    for arm in ("antenna", "reference"):
-        stream.write(f"R{arm} shunt_{arm}_device shunt_{arm} {arm_paths[arm]:.4f}\n")
+    for name in ("antenna", "reference"):
+        stream.write(f"R{name} shunt_{name}_device shunt_{name} {arm_paths[name]:.4f}\n")
     stream.write(".ends spdt_paths\n")
 
 
@@ -551,23 +712,23 @@ rf_rows = [[wire.name, wire.what, f"{wire.resistance():.3f}", f"{wire.budget:g}"
            if wire.budget is not None]
 dc_rows = [[wire.name, wire.what, f"{wire.current:.3f}", f"{wire.worst_load()[0]:.2f}", wire.worst_load()[1]]
            for wire in paths if wire.current > 0]
-strap_rows = [[net, what, f"{length:.2f}", f"{width:.2f}"] for net, what, length, width in straps]
+strap_rows = [[net, what, layer, f"{length:.2f}", f"{width:.2f}"] for net, what, length, width, layer in straps]
 with open(DOCUMENT, "w") as stream:
     stream.write(".. Generated by layout/spelna_spdt.py (make layout) from the drawn core.\n\n")
     stream.write(list_table("RF paths, resistance from cuts and squares (ohm, make layout)",
                             ["Path", "From, to", "Resistance", "Budget"], rf_rows) + "\n")
     stream.write(list_table("DC paths, load against two thirds of the LEF density (make layout)",
                             ["Path", "From, to", "Current (mA)", "Load", "Most loaded segment"], dc_rows) + "\n")
-    stream.write(list_table("Drawn straps on TopMetal1 (make layout)", ["Net", "Path", "Length (um)", "Width (um)"],
-                            strap_rows))
+    stream.write(list_table("Drawn straps, over the cleared plane (make layout)",
+                            ["Net", "Path", "Layer", "Length (um)", "Width (um)"], strap_rows))
 
 print(f"spelna_spdt_core {WIDTH:.1f} x {TOP - BOTTOM:.1f} um")
 for net, layer, x_pin, y_pin in core.pins:
     print(f"pin {net:16} {layer:3} {x_pin:7.2f} {y_pin - BOTTOM:7.2f}")
-for net, what, length, width in straps:
-    print(f"strap {net:16} {what:32} {length:6.2f} um x {width:.2f} um")
-for arm in ("antenna", "reference"):
-    print(f"shunt paths {arm} {arm_paths[arm]:.4f} ohm")
+for net, what, length, width, layer in straps:
+    print(f"strap {net:16} {what:32} {layer:4} {length:6.2f} um x {width:.2f} um")
+for name in ("antenna", "reference"):
+    print(f"shunt paths {name} {arm_paths[name]:.4f} ohm")
 print()
 print("Wiring (ohm from cuts and squares, mA, load against two thirds of the LEF density)")
 print(format_table(paths), end="")

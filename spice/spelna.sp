@@ -36,11 +36,11 @@ Cparallel shunt b {coil_parallel*1e-9 + (1 - coil_parallel)*1e-30}
 * is that of a microstrip line in air, L = Z0/c, by the formula for its W/d (Pozar,
 * Microwave Engineering, section 3.8). A 3 um strap has 0.33 pH an um, a 4 um strap 0.28
 * and a 9.3 um strap 0.16. Strap losses are left to the extraction, which holds each
-* strap's resistance as drawn.
+* strap's resistance as drawn. A strap over a cleared plane gives its own height.
 .param strap_height = 1.83
 .param strap_scale = 1
-.subckt strap a b length = 20 width = 5
-.param ratio = {width/strap_height}
+.subckt strap a b length = 20 width = 5 height = {strap_height}
+.param ratio = {width/height}
 .param narrow = {60*ln(8/ratio + ratio/4)}
 .param wide = {120*3.14159265/(ratio + 1.393 + 0.667*ln(ratio + 1.444))}
 L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}

@@ -4,17 +4,24 @@
 .include spelna_spdt_core.sp
 
 * STRAPS (um)
-* As drawn on TopMetal1 by layout/spelna_spdt.py, which prints them. The arm strap is the
-* reference arm's, from the load to its pin, which is longer than the antenna arm's (1.3 um
-* by 41.2 um from the block's bottom plate). Each arm's three shunt devices share one
-* strap 3.98, 11.58 and 19.18 um from the pin, and the middle one's stands for all three.
-.param strap_spdt_ant = 22 strap_spdt_ant_w = 39.24
-.param strap_spdt_arm = 2.5 strap_spdt_arm_w = 7
-.param strap_spdt_shunt = 11.58 strap_spdt_shunt_w = 19.5
-.param strap_spdt_com = 3.73 strap_spdt_com_w = 6.25
+* As drawn by layout/spelna_spdt.py, which prints them. The core clears its Metal4 plane 3 um
+* around every RF net, so each strap's height is over the substrate: TopMetal1 at 6.16 um,
+* and Metal5, ant's bottom plate, at 4.88 um. The arm strap is the reference arm's, from the
+* load to its pin, which is longer than the antenna arm's (1.75 um by 5 um from the block's
+* top plate). Each arm's three shunt devices join on one TopMetal1 strap across their pads,
+* and the middle pad rises 5.98 um to the pin; the outer two cross 7 and 9.6 um to it in
+* parallel, so the arm's strap is the rise and a third of their mean crossing.
+.param strap_spdt_height = 6.16
+.param strap_spdt_ant = 13.19 strap_spdt_ant_w = 21.2 strap_spdt_ant_h = 4.88
+.param strap_spdt_arm = 2.6 strap_spdt_arm_w = 6.6
+.param strap_spdt_shunt = 7.82 strap_spdt_shunt_w = 5
+.param strap_spdt_com = 4.95 strap_spdt_com_w = 6.4
 
 * COIL VALUES
-.param lquarter = 78.9p
+* Tuned with the junction plate to the drawn core as extracted, whose wiring puts about 30 fF
+* more at each arm's end than the schematic has. The schematic core with these values loses
+* 1.8 dB at 94 GHz where it lost 1.3.
+.param lquarter = 66p
 
 .subckt spelna_spdt ant com dicke vcc gnd
 Xcore core_ant arm_antenna shunt_antenna_device arm_reference shunt_reference_device core_com dicke vcc gnd
@@ -27,15 +34,21 @@ Xpaths shunt_antenna_device shunt_antenna shunt_reference_device shunt_reference
 
 * PORTS
 Xstrap_ant ant core_ant strap length = {strap_spdt_ant} width = {strap_spdt_ant_w}
++ height = {strap_spdt_ant_h}
 Xstrap_com core_com com strap length = {strap_spdt_com} width = {strap_spdt_com_w}
++ height = {strap_spdt_height}
 
 * QUARTER-WAVE SECTIONS
 * Each arm's coil lands where the strap from its shunt devices meets the strap from the
 * rest of the arm.
 Xstrap_antenna arm_antenna coil_antenna strap length = {strap_spdt_arm} width = {strap_spdt_arm_w}
++ height = {strap_spdt_height}
 Xstrap_shunt_antenna shunt_antenna coil_antenna strap length = {strap_spdt_shunt} width = {strap_spdt_shunt_w}
++ height = {strap_spdt_height}
 Xlantenna coil_antenna com coil inductance = {lquarter}
 Xstrap_reference arm_reference coil_reference strap length = {strap_spdt_arm} width = {strap_spdt_arm_w}
++ height = {strap_spdt_height}
 Xstrap_shunt_reference shunt_reference coil_reference strap length = {strap_spdt_shunt} width = {strap_spdt_shunt_w}
++ height = {strap_spdt_height}
 Xlreference coil_reference com coil inductance = {lquarter}
 .ends spelna_spdt

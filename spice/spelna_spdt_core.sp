@@ -40,7 +40,7 @@ XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=0.
 XRload arm_reference gnd gnd rppd w=6u l=0.9u b=0
 
 * JUNCTION AND SUPPLY
-Xjunction com gnd cap_cmim w=6.1u l=6.1u m=1
+Xjunction com gnd cap_cmim w=7.5u l=7.5u m=1
 Xdecouple vcc gnd cap_cmim w=20u l=20u m=1
 
 .ends spelna_spdt_core
