@@ -386,7 +386,7 @@ def mos(model, x, y, size, gate, flip=False):
 # into their joint. It carries its arm's base current, 1 mA in each inner strip, which no
 # single Metal2 stripe at the PCell's 0.51 um strip pitch can carry, so each strip takes a
 # Via1 column and a Metal2 stripe, with Metal3 and Metal4 stripes where its current needs
-# them. Full stacks on every strip put 11 fF between each base and vcc, and these 6 fF. The
+# them. Full stacks on every strip put 11 fF between each base and vcc, and these 5 fF. The
 # third base takes a Metal2 branch under the row.
 STRIPE_W = 0.29
 STRIPE_M2 = 0.2              # Metal2 over a strip, narrow for the space to its neighbours
@@ -421,8 +421,10 @@ def feed(name, row, gate, side):
         drain = index % 2 == 1
         net = base if drain else "vcc"
         current = FEED_MA / FEED["ng"] * (1 if index in (0, len(strips) - 1) else 2)
+        # The Via1 column takes the least Metal1 and Metal2 across, for the space to the
+        # neighbouring strips.
         count = core.cuts(net, "V1", middle - STRIPE_W / 2, y, middle + STRIPE_W / 2, y + FINGER,
-                          enclosure=(0.05, 0.005))
+                          enclosure=(0.01, 0.005))
         # Metal3 and Metal4 join the stripe only where its current has grown past the layers
         # below, toward the drain bus above or the source bus below, so that drain and source
         # stripes seldom face each other on the same layer.
