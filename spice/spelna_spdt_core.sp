@@ -1,10 +1,11 @@
 * SPELNA Dicke switch drawn core: shunt devices, their feeds and drivers, reference load
-* and plates. The two quarter-wave coils run outside the core from arm_antenna and
-* arm_reference to com, where the arms and their shared shunt capacitor meet. Each arm's
-* shunt devices have a pin of their own (shunt_antenna, shunt_reference), joined to the
-* arm's pin outside the core where its coil lands.
+* and plates. The two quarter-wave coils run outside the core from each arm's end to com,
+* where the arms and their shared shunt capacitor meet. Each arm's shunt devices have a pin
+* of their own (shunt_antenna, shunt_reference), and the reference load its own
+* (arm_reference), joined outside the core where the arm's coil lands. The antenna line
+* lands there too, so ant is no pin of the core.
 
-.subckt spelna_spdt_core ant arm_antenna shunt_antenna arm_reference shunt_reference com dicke vcc gnd
+.subckt spelna_spdt_core shunt_antenna arm_reference shunt_reference com dicke vcc gnd
 
 * DRIVERS
 * dicke high selects the reference, so it turns the antenna arm's shunt devices on.
@@ -14,9 +15,6 @@ XMbuffer_p dicke_buffered dicke_b vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p
 XMbuffer_n dicke_buffered dicke_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ANTENNA ARM
-* The DC block's bottom plate is on ant, outside the quarter-wave section, so its
-* capacitance to the substrate does not load the arm.
-Xblock arm_antenna ant cap_cmim w=20u l=20u m=1
 * Three Nx = 9 devices in reverse saturation (emitter on the line, collector on gnd) are
 * about 3.5 ohm on and 27 fF off, which is the arm's end of the quarter-wave section.
 * The pMOS feed drives the joined bases straight, 1.4 mA in all at typical, and holds them
@@ -40,7 +38,7 @@ XMhold_reference base_reference dicke_buffered gnd gnd sg13_lv_nmos w=0.15u l=0.
 XRload arm_reference gnd gnd rppd w=6u l=0.9u b=0
 
 * JUNCTION AND SUPPLY
-Xjunction com gnd cap_cmim w=7.5u l=7.5u m=1
+Xjunction com gnd cap_cmim w=6.2u l=6.2u m=1
 Xdecouple vcc gnd cap_cmim w=20u l=20u m=1
 
 .ends spelna_spdt_core
