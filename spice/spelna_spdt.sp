@@ -18,37 +18,36 @@
 .param strap_spdt_com = 4.95 strap_spdt_com_w = 6.4
 
 * COIL VALUES
-* Tuned with the junction plate to the drawn core as extracted, whose wiring puts about 30 fF
-* more at each arm's end than the schematic has. The schematic core with these values loses
-* 1.8 dB at 94 GHz where it lost 1.3.
-.param lquarter = 66p
+* Tuned to the drawn core as extracted, whose wiring and PCell metal put about 30 fF more
+* at each arm's end than the devices' own off capacitance, at slow_hot for the least loss
+* in the band with at least 21 dB of isolation at 77 GHz. The shunt coil at each arm's
+* landing resonates that excess, which no quarter-wave section of 50 ohm can hold.
+.param lquarter = 73.9p lshunt = 177p
 
 .subckt spelna_spdt ant com dicke vcc gnd
-Xcore core_ant arm_antenna shunt_antenna_device arm_reference shunt_reference_device core_com dicke vcc gnd
-+ spelna_spdt_core
+Xcore shunt_antenna_device arm_reference shunt_reference_device core_com dicke vcc gnd spelna_spdt_core
 
 * SHUNT DEVICE PATHS
 * Each configuration includes one definition of spdt_paths: the resistance of the shunt
 * devices' drawn paths where the wiring is judged, a plain joint elsewhere.
 Xpaths shunt_antenna_device shunt_antenna shunt_reference_device shunt_reference spdt_paths
 
-* PORTS
-Xstrap_ant ant core_ant strap length = {strap_spdt_ant} width = {strap_spdt_ant_w}
-+ height = {strap_spdt_ant_h}
+* JUNCTION
 Xstrap_com core_com com strap length = {strap_spdt_com} width = {strap_spdt_com_w}
 + height = {strap_spdt_height}
 
-* QUARTER-WAVE SECTIONS
-* Each arm's coil lands where the strap from its shunt devices meets the strap from the
-* rest of the arm.
-Xstrap_antenna arm_antenna coil_antenna strap length = {strap_spdt_arm} width = {strap_spdt_arm_w}
+* ANTENNA ARM
+* The antenna line, the strap from the shunt devices and the arm's two coils meet at ant.
+Xstrap_shunt_antenna shunt_antenna ant strap length = {strap_spdt_shunt} width = {strap_spdt_shunt_w}
 + height = {strap_spdt_height}
-Xstrap_shunt_antenna shunt_antenna coil_antenna strap length = {strap_spdt_shunt} width = {strap_spdt_shunt_w}
-+ height = {strap_spdt_height}
-Xlantenna coil_antenna com coil inductance = {lquarter}
+Xlantenna ant com coil inductance = {lquarter}
+Xlshunt_antenna ant gnd coil inductance = {lshunt}
+
+* REFERENCE ARM
 Xstrap_reference arm_reference coil_reference strap length = {strap_spdt_arm} width = {strap_spdt_arm_w}
 + height = {strap_spdt_height}
 Xstrap_shunt_reference shunt_reference coil_reference strap length = {strap_spdt_shunt} width = {strap_spdt_shunt_w}
 + height = {strap_spdt_height}
 Xlreference coil_reference com coil inductance = {lquarter}
+Xlshunt_reference coil_reference gnd coil inductance = {lshunt}
 .ends spelna_spdt
