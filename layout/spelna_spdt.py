@@ -18,8 +18,7 @@ PNG = os.path.join(ROOT, "doc", "spelna_spdt_core_layout.png")
 # These follow spice/spelna_spdt_core.sp. Lengths in um, capacitors square.
 SHUNT_NX = 9
 SHUNTS = 3
-BLOCK_C = 20.0
-JUNCTION_C = 7.5
+JUNCTION_C = 6.2
 DECOUPLE_C = 20.0
 LOAD = (6.0, 0.9)
 FEED = dict(w=13.2, l=0.13, ng=4)
@@ -28,11 +27,13 @@ INVERTER_P = dict(w=2, l=0.13, ng=1)
 INVERTER_N = dict(w=1, l=0.13, ng=1)
 
 # DC CURRENTS
-# mA, the highest that each path carries. The on arm's emitter currents leave through the
-# coils and the reference load, so the load's ends carry all three.
-FEED_MA = 2.0
-SHUNT_MA = 0.7
-SUPPLY_MA = 2.5
+# mA, the highest that the rows allow. The supply row (spdt_supply) holds the switch to 3 mA,
+# so no feed or base net carries more, and each of the three devices takes a third of it.
+# The on arm's emitter currents leave through the coils and the reference load, so the
+# load's ends carry all three.
+SUPPLY_MA = 3.0
+FEED_MA = SUPPLY_MA
+SHUNT_MA = FEED_MA / SHUNTS
 LOAD_MA = SHUNTS * SHUNT_MA
 BASE_MA = FEED_MA / SHUNTS
 
@@ -46,7 +47,7 @@ LOAD_BUDGET = 0.5
 # The Metal4 plane keeps this far from every RF net's metal, and the collectors reach it
 # through Metal1 to Metal3 towers beside the devices. In the kit's extraction TopMetal1 has
 # 19 aF/um2 to a Metal4 plane and 6 aF/um2 to the substrate.
-RF_NETS = ("ant", "arm_antenna", "shunt_antenna", "com", "shunt_reference", "arm_reference")
+RF_NETS = ("shunt_antenna", "com", "shunt_reference", "arm_reference")
 RF_CLEAR = 3.0
 BASE_CLEAR = 1.0
 PLANE_CLEAR = 0.6            # Metal4 plane from other nets (Mn.f for a plane over 10 um)
@@ -73,14 +74,13 @@ def shapes(cell, trans, layer, datatype=0):
 
 
 # FLOOR PLAN
-# The coils land on the top edge: arm_antenna, shunt_antenna, com, gnd, shunt_reference and
-# arm_reference from left to right. The antenna's DC block sits at the left edge with ant,
-# each arm's three shunt devices stand side by side in a row under the top edge, the
-# junction plate sits between the rows, and the load and the decoupling plate at the right.
-# The feeds, the inverters and the supply lie under the rows.
+# The coils land on the top edge: shunt_antenna, com, gnd, shunt_reference and
+# arm_reference from left to right. Each arm's three shunt devices stand side by side in a
+# row under the top edge, the junction plate sits between the rows, and the load and the
+# decoupling plate at the right. The feeds, the inverters and the supply lie under the rows.
 TOP = 60.0
 ROW_Y = TOP - 18.6           # shunt devices' origin, their outlines 0.45 um inside the top edge
-TM1_SPACE = 1.64
+EDGE = 1.0                   # outlines and metal from the left and right edges
 
 # SHUNT DEVICES
 # Each npn13G2 is turned a quarter so that its emitter band runs down from the top edge, and
@@ -158,8 +158,9 @@ def device(arm, number, x, mirror):
     for index in range(steps):
         width = 1.05 * (1 - index / steps) * BASE_MA / metal_capacity("M1", 1.0)
         if width - bar_w > 0.05:
+            # The top step passes the bar's end alone, so it is never under Metal1's 0.16 um.
             low = ROW_Y + BASE_ENDS[0] + index * step
-            core.box(base, "M1", bar_out, low, bar_out - out * (width - bar_w), low + step + 0.2)
+            core.box(base, "M1", bar_out, low, bar_out - out * max(width - bar_w, 0.16), low + step + 0.2)
     bottom_width = 1.05 * BASE_MA / metal_capacity("M1", 1.0)
     return dict(x=x, out=out, centre=centre, pad=pad, strap_pad=strap_pad, emitter=emitter,
                 collector=collector, bottom_width=bottom_width)
@@ -244,35 +245,10 @@ def arm(name, x_first, mirrors):
     return dict(devices=devices, towers=towers)
 
 
-# BLOCK
-# The block's top plate, arm_antenna, rises on its TopMetal1 straight to the pin. Its bottom
-# plate, ant, reaches the left edge through a short TopMetal1 stub on a Metal5 skirt.
-STUB_W = 2.1
-STUB_H = 10.0
-block = core.capacitor(BLOCK_C, STUB_W + TM1_SPACE - 0.55, TOP - 1.2 - BLOCK_C)
-ant = path("block_ant", "ant pin to block bottom plate", PLATE_BUDGET)
-stub = (0, block.center().y - STUB_H / 2, STUB_W, block.center().y + STUB_H / 2)
-core.box("ant", "M5", 0, stub[1], block.left, stub[3])
-core.box("ant", "TM1", *stub)
-core.cuts("ant", "TV1", *stub, [ant], enclosure=(0.1, 0.42))
-ant.metal("M5", block.left - 0.6 - STUB_W, STUB_H)
-ant.metal("M5", block.width() / 2 + 0.6, block.height() + 1.2)
-core.pin("ant", "TM1", 0.5, block.center().y)
-straps.append(("ant", "pin to block bottom plate centre", block.center().x, block.height() + 1.2, "M5"))
-
-ARM_W = 5.0
-block_arm = path("block_arm", "block top plate to arm_antenna pin", PLATE_BUDGET)
-arm_strap = (block.right - 0.55 - ARM_W, block.top - 0.55, block.right - 0.55, TOP)
-core.box("arm_antenna", "TM1", *arm_strap)
-block_arm.metal("TM1", block.height() / 2, block.width() - 1.1)
-block_arm.metal("TM1", TOP - block.top + 0.55, ARM_W)
-core.pin("arm_antenna", "TM1", (arm_strap[0] + arm_strap[2]) / 2, TOP - 0.5)
-straps.append(("arm_antenna", "block top plate to pin", TOP - block.top + 0.55, ARM_W, "TM1"))
-
 # ANTENNA ROW
-# Bases outward at the block, collectors facing between the first two devices, bases facing
-# between the last two, and the last collector toward the junction.
-antenna_x = block.right + 0.6 + 1.0 + OUTLINE["base"]
+# Bases outward at the left edge, collectors facing between the first two devices, bases
+# facing between the last two, and the last collector toward the junction.
+antenna_x = EDGE + OUTLINE["base"]
 antenna = arm("antenna", antenna_x, [True, False, True])
 
 # JUNCTION
@@ -348,7 +324,7 @@ core.box("gnd", "M1", *lower)
 landing = (lower[0], lower[1], lower[2], upper[1] - RF_CLEAR - 0.1)
 load_ground.metal("M1", ends[0].top - landing[3] + (landing[3] - landing[1]) / 2, LOAD_PAD_W)
 core.tower("gnd", *landing, "M1", "M4", [load_ground])
-right_edge = upper[2] + 1.0
+right_edge = upper[2] + EDGE
 
 
 # MOS
@@ -383,19 +359,21 @@ def mos(model, x, y, size, gate, flip=False):
 
 # FEEDS
 # Each pMOS feed stands under the two bases that face each other, its drains straight up
-# into their joint. It carries its arm's base current, 1 mA in each inner strip, which no
+# into their joint. It carries its arm's base current, 1.5 mA in each inner strip, which no
 # single Metal2 stripe at the PCell's 0.51 um strip pitch can carry, so each strip takes a
 # Via1 column and a Metal2 stripe, with Metal3 and Metal4 stripes where its current needs
-# them. Full stacks on every strip put 11 fF between each base and vcc, and these 5 fF. The
+# them. Full stacks on every strip put 11 fF between each base and vcc, and these 6 fF. The
 # third base takes a Metal2 branch under the row.
 STRIPE_W = 0.29
 STRIPE_M2 = 0.2              # Metal2 over a strip, narrow for the space to its neighbours
+STRIPE_WIDE = 0.73           # Metal4 near the bus, to the edges of the neighbours' Metal3
+WIDE_SPACE = 0.22            # from the neighbours' Metal4 (M4.b and the grid)
 FINGER = FEED["w"] / FEED["ng"]
 DRAIN_BUS = (FINGER + 0.9, FINGER + 1.9)     # above the feed's strips and gate head
 SOURCE_BUS = (-2.2, -0.8)
 FEED_Y = ROW_Y - OUTLINE["base"] - 0.3 - DRAIN_BUS[1]
-JOINT_H = 1.2
-BRANCH = (ROW_Y + BASE_ENDS[0] - JOINT_H - 1.0, ROW_Y + BASE_ENDS[0] - JOINT_H - 0.4)
+JOINT_H = 1.6
+BRANCH = (ROW_Y + BASE_ENDS[0] - 2.4, ROW_Y + BASE_ENDS[0] - 1.6)
 HOLD_GAP = 1.2
 
 
@@ -438,6 +416,7 @@ def feed(name, row, gate, side):
         width = 0.0
         for layer, via in (("M2", None), ("M3", "V2"), ("M4", "V3")):
             width += STRIPE_M2 if layer == "M2" else STRIPE_W
+            joined = start
             reach = min(FINGER, FINGER * 0.9 * metal_capacity("M2", width) / current)
             if via:
                 low, high = (y + start, bus[1]) if drain else (bus[0], y + FINGER - start)
@@ -451,6 +430,18 @@ def feed(name, row, gate, side):
             start = reach
             if reach >= FINGER:
                 break
+        if current > metal_capacity("M2", width):
+            # An inner strip outgrows its three stripes near its bus, so its Metal4 widens
+            # there. It starts past the end of the neighbours' Metal4, which carry the same
+            # current toward the other bus and so end as far from it as this one's joined.
+            wide = max(start, FINGER - joined + WIDE_SPACE)
+            low, high = (y + wide, bus[1]) if drain else (bus[0], y + FINGER - wide)
+            core.box(net, "M4", middle - STRIPE_WIDE / 2, low, middle + STRIPE_WIDE / 2, high)
+            if index in (1, 2):
+                wire.metal("M2", wide - start, width, current * wide / FINGER)
+            width += STRIPE_WIDE - STRIPE_W
+            if index in (1, 2):
+                wire.metal("M2", FINGER - wide, width, current)
         if index in (1, 2):
             wire.metal("M2", bus[1] - bus[0], width, current)
     core.tower(base, x - 0.2, y + DRAIN_BUS[0], x + 2.54, y + DRAIN_BUS[1], "M2", "M4")
@@ -461,7 +452,7 @@ def feed(name, row, gate, side):
     left, right = sorted(pair, key=lambda unit: unit["x"])
     joint_low = ROW_Y + BASE_ENDS[0] - JOINT_H
     core.box(base, "M1", left["x"] + BASE_BAR[0], joint_low, right["x"] - BASE_BAR[0], ROW_Y + BASE_ENDS[0] + 0.2)
-    riser = (x + 0.2, y + DRAIN_BUS[0], x + 2.14, joint_low + JOINT_H - 0.1)
+    riser = (x - 0.2, y + DRAIN_BUS[0], x + 2.54, joint_low + JOINT_H - 0.1)
     core.box(base, "M2", *riser)
     core.cuts(base, "V1", riser[0], joint_low, riser[2], riser[3])
     base_path.metal("M2", joint_low - y - DRAIN_BUS[1], riser[2] - riser[0])
@@ -526,7 +517,8 @@ reference_feed = feed("reference", reference, "dicke_buffered", -1)
 # joined between them and the two gate heads joined on Metal3 at the left.
 INVERTER_GAP = 2.6
 GATE_X = -0.6
-inverter_x = (antenna_feed["right"] + reference_feed["left"]) / 2 - 2.5
+# On the drawing grid, or the cuts of its stacks round to less than 0.19 um.
+inverter_x = grid((antenna_feed["right"] + reference_feed["left"]) / 2 - 2.5) / 1000
 inverter_y = FEED_Y + 1.0
 n_top = inverter_y - INVERTER_GAP
 vcc_track = inverter_y - 0.6
@@ -585,7 +577,7 @@ core.stack("gnd", tap_x + 0.5, gnd_track, "M1", "M4", count=2)
 # The vcc bus on Metal3 joins the inverters, both feeds' source buses and the decoupling
 # plate under the load.
 BUS_W = 3.0
-VCC_W = 2.0
+VCC_W = 2.4
 bus_y = min(FEED_Y + SOURCE_BUS[0], n_top - 1.5) - 0.6 - BUS_W / 2
 supply = path("vcc", "vcc pin to the feeds' source buses", None, SUPPLY_MA)
 vcc_x = tap_x + 1.5
@@ -604,7 +596,7 @@ core.box("vcc", "TM1", island[0], island[1], decouple.left + 1.5, island[3])
 core.tower("vcc", *island, "M3", "TM1")
 core.box("gnd", "M5", decouple.right, decouple.bottom - 0.6, decouple.right + 3.0, decouple.top + 0.6)
 core.cuts("gnd", "V4", decouple.right + 0.6, decouple.bottom - 0.6, decouple.right + 3.0, decouple.top + 0.6)
-right_edge = max(right_edge, decouple.right + 3.0 + 1.0)
+right_edge = max(right_edge, decouple.right + 3.0 + EDGE)
 WIDTH = right_edge
 
 bus_left = antenna_feed["vcc"][0] - VCC_W / 2
@@ -644,7 +636,6 @@ for (net, layer), region in core.drawn.items():
 for x1, y1, x2, y2, clear in keepouts:
     others.insert(pya.Box(grid(min(x1, x2) - clear), grid(y1 - clear), grid(max(x1, x2) + clear),
                           grid(y2 + clear)))
-others.insert(pya.Box(0, grid(block.bottom - 0.6 - RF_CLEAR), grid(block.right + 0.6 + RF_CLEAR), grid(TOP)))
 plane = pya.Region(pya.Box(0, grid(BOTTOM), grid(WIDTH), grid(TOP))) - others
 ground = core.drawn.setdefault(("gnd", "M4"), pya.Region())
 # Holes on a 15 um pitch keep every part of it under the 30 um that needs a slit.

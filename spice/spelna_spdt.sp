@@ -15,7 +15,7 @@
 .param strap_spdt_ant = 13.19 strap_spdt_ant_w = 21.2 strap_spdt_ant_h = 4.88
 .param strap_spdt_arm = 2.6 strap_spdt_arm_w = 6.6
 .param strap_spdt_shunt = 7.82 strap_spdt_shunt_w = 5
-.param strap_spdt_com = 4.95 strap_spdt_com_w = 6.4
+.param strap_spdt_com = 4.3 strap_spdt_com_w = 5.1
 
 * COIL VALUES
 * Tuned with the junction plate to the drawn core as extracted, whose wiring puts about 30 fF

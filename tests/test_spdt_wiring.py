@@ -14,18 +14,18 @@ SHUNTS = range(1, 4)
 
 # BUDGETS
 # The Dicke switch core's wiring budgets in ohm, held here apart from the layout script.
-BUDGETS = {"block_ant": 0.2, "block_arm": 0.2, "junction_com": 0.2, "junction_gnd": 0.2,
-           "load_arm": 0.5, "load_gnd": 0.5}
+BUDGETS = {"junction_com": 0.2, "junction_gnd": 0.2, "load_arm": 0.5, "load_gnd": 0.5}
 for arm in ARMS:
     for number in SHUNTS:
         BUDGETS.update({f"e_{arm}{number}": 0.5, f"c_{arm}{number}": 0.5})
 
 # DC CURRENTS (mA)
-CURRENTS = {"vcc": 2.5, "gnd": 2.5}
+# The highest that the rows allow, the supply row's 3 mA in each feed and base net.
+CURRENTS = {"vcc": 3.0, "gnd": 3.0, "load_arm": 3.0, "load_gnd": 3.0}
 for arm in ARMS:
-    CURRENTS.update({f"feed_{arm}": 2.0, f"base_{arm}": 2.0})
+    CURRENTS.update({f"feed_{arm}": 3.0, f"base_{arm}": 3.0, f"branch_{arm}": 1.0})
     for number in SHUNTS:
-        CURRENTS.update({f"e_{arm}{number}": 0.7, f"c_{arm}{number}": 0.7})
+        CURRENTS.update({f"e_{arm}{number}": 1.0, f"c_{arm}{number}": 1.0})
 
 
 def rows():
