@@ -1,18 +1,16 @@
-* SPELNA Dicke switch: drawn core and its two quarter-wave coils
+* SPELNA Dicke switch: drawn core, its quarter-wave coils and its shunt coils
 * The coil and strap subcircuits are those of the amplifier in spelna.sp, which every deck
 * includes ahead of this file.
 .include spelna_spdt_core.sp
 
 * STRAPS (um)
 * As drawn by layout/spelna_spdt.py, which prints them. The core clears its Metal4 plane 3 um
-* around every RF net, so each strap's height is over the substrate: TopMetal1 at 6.16 um,
-* and Metal5, ant's bottom plate, at 4.88 um. The arm strap is the reference arm's, from the
-* load to its pin, which is longer than the antenna arm's (1.75 um by 5 um from the block's
-* top plate). Each arm's three shunt devices join on one TopMetal1 strap across their pads,
-* and the middle pad rises 5.98 um to the pin; the outer two cross 7 and 9.6 um to it in
-* parallel, so the arm's strap is the rise and a third of their mean crossing.
+* around every RF net, so each strap's height is TopMetal1's over the substrate, 6.16 um.
+* Each arm's three shunt devices join on one TopMetal1 strap across their pads, and the
+* middle pad rises 5.98 um to the pin; the outer two cross 7 and 9.6 um to it in parallel,
+* so the arm's strap is the rise and a third of their mean crossing. The reference load's
+* strap runs from its upper end to arm_reference.
 .param strap_spdt_height = 6.16
-.param strap_spdt_ant = 13.19 strap_spdt_ant_w = 21.2 strap_spdt_ant_h = 4.88
 .param strap_spdt_arm = 2.6 strap_spdt_arm_w = 6.6
 .param strap_spdt_shunt = 7.82 strap_spdt_shunt_w = 5
 .param strap_spdt_com = 4.3 strap_spdt_com_w = 5.1
