@@ -96,14 +96,17 @@ def test_top_level_puts_the_paths_between_each_transistor_and_its_pin():
 
 # CONFIGURATIONS
 # Only the resistance-extracted configuration counts the transistors' paths. The others
-# extract capacitance alone, so they join each transistor to its pin. Configurations of the
-# Dicke switch's core hold no stage transistor and are left out.
+# extract capacitance alone, so they join each transistor to its pin. The same holds for
+# the Dicke switch's shunt devices, wherever its core is a cell.
 
-def configurations():
-    found = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")
-                   and "spelna_core" in [cell.get("name") for cell in tomllib.loads(path.read_text()).get("cell", [])])
-    assert found, "no configuration of spelna_core in signoff/"
-    return found
+PATHS = {
+    "spelna_core": ("spice/stage_paths_joined.inc", "build/spelna_core_paths.inc"),
+    "spelna_spdt_core": ("spice/spdt_paths_joined.inc", "build/spelna_spdt_core_paths.inc"),
+}
+
+
+def cells(path):
+    return {cell.get("name"): cell.get("parasitics", "c") for cell in tomllib.loads(path.read_text()).get("cell", [])}
 
 
 def includes(path):
@@ -112,13 +115,21 @@ def includes(path):
 
 
 def test_each_configuration_takes_one_definition():
-    for path in configurations():
-        extraction = [cell.get("parasitics", "c") for cell in tomllib.loads(path.read_text()).get("cell", [])]
-        expected = "build/spelna_core_paths.inc" if "rc" in extraction else "spice/stage_paths_joined.inc"
-        chosen = [name for name in includes(path) if "paths" in name]
-        assert chosen == [expected], f"{path.name} includes {chosen}"
+    found = 0
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        for cell, extraction in cells(path).items():
+            if cell not in PATHS:
+                continue
+            joined, counted = PATHS[cell]
+            expected = counted if extraction == "rc" else joined
+            chosen = [name for name in includes(path) if name in (joined, counted)]
+            assert chosen == [expected], f"{path.name} includes {chosen} for {cell}"
+            found += 1
+    assert found, "no configuration in signoff/ holds a core with transistor paths"
 
 
 def test_wiring_configuration_counts_the_paths():
     wiring_configuration = ROOT / "signoff" / "spelna_wiring.toml"
-    assert includes(wiring_configuration) == ["build/spelna_core_paths.inc"]
+    assert includes(wiring_configuration) == ["build/spelna_core_paths.inc", "build/spelna_spdt_core_paths.inc"]
