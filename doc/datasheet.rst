@@ -190,8 +190,8 @@ NETD is estimated by ``scripts/netd.py`` from the model at each corner as
 2 (T_scene + T_rec) / sqrt(B tau), with T_rec from the model's noise figure referred
 to 290 K, a 300 K scene, B = 12 GHz, and tau the 30 ms line less the model's settling
 time, since the amplifier is powered down once per line. It is the LNA's alone. The
-Dicke switch comes later and will add its loss in front of the amplifier, which
-raises T_rec by its loss and the noise of what follows.
+Dicke switch in front of the amplifier raises T_rec by its loss and the noise of what
+follows, and the front end's NETD is given under Dicke switch.
 
 Stage currents and mismatch
 ---------------------------
@@ -212,3 +212,133 @@ rises as a continuous response. It has no iref pin and stands for the macro fed 
 its PTAT reference at the corner of its card. It does not model temperature or supply
 within a corner. ``make views`` compiles it and writes a card for each corner, and the
 README says how to load them. The design notes describe its equations and fit.
+
+Dicke switch
+------------
+
+spelna_spdt is the radiometer's Dicke switch, placed in front of the amplifier. It
+connects com, the amplifier's input, either to ant or to an on-chip 50 ohm reference
+load at die temperature. Each arm is a quarter-wave section of a coil from the arm's end
+to com and the shunt devices' capacitance, with three npn13G2 (Nx = 9) to ground at the
+arm's end in reverse saturation. A shunt coil at each arm's end resonates the wiring's
+capacitance there. Two sg13_lv inverters from dicke drive a pMOS feed for each arm's
+bases. The core (every device but the coils) is drawn by ``layout/spelna_spdt.py`` and
+takes 3547 um2 (77.7 um by 45.6 um).
+
+::
+
+              Lquarter             Lquarter
+    ant ─┬──────────────┬─ com ─┬──────────────┬───────┐
+         │              │       │              │       │
+      Lshunt  Q1..Q3   Cj     spelna        Lshunt  Q4..Q6  Rload 50 ohm (rppd)
+         │      │       │     rfin..rfout      │       │       │
+        gnd    gnd     gnd                    gnd     gnd     gnd
+
+.. list-table:: Switch ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ant
+     - input
+     - antenna, 50 ohm, DC-coupled at 0 V through the switch
+   * - com
+     - output
+     - to the amplifier's rfin, 50 ohm, at 0 V DC
+   * - dicke
+     - input
+     - 1.2 V CMOS, high selects the reference load
+   * - vcc
+     - supply
+     - 1.14 to 1.26 V, as the amplifier's
+   * - gnd
+     - ground
+     - the core's Metal4 plane, whose pin on the top edge meets the coils' ground
+
+Figures below come from ``signoff/spelna_spdt.toml`` (both cores extracted with
+capacitance, with their coils and straps) at the amplifier's four corners, and in the
+last column from ``signoff/spelna_wiring.toml``, where both cores are extracted with their
+wiring resistance.
+
+.. list-table:: Switch and front end
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst (corner)
+     - Wiring counted, worst
+   * - Insertion loss at 94 GHz (dB)
+     - at most 1.3 at tt
+     - 1.52, open
+     -
+     - 1.89 (tt), open
+   * - Insertion loss, 88 to 100 GHz (dB)
+     - at most 2.0
+     - 1.55
+     - 1.87 (slow_hot)
+     - 2.37 (slow_hot), open
+   * - Isolation, 88 to 100 GHz and 77 GHz (dB)
+     - at least 20
+     - 22.67
+     - 21.32 (slow_hot)
+     - 20.90 (slow_hot)
+   * - Reference load's share of the noise at com, antenna state (%)
+     - at most 1
+     - 0.47
+     - 0.63 (slow_hot)
+     - 0.87 (slow_hot)
+   * - Worst S11 at ant and S22 at com (dB)
+     - at most -10
+     - -13.6
+     - -12.9 (slow_hot)
+     - -12.7 (slow_hot)
+   * - States apart at com: reflection, loss (dB)
+     - 0.1, 0.2
+     - 0.059, 0.11
+     - 0.065, 0.14 (slow_cold)
+     - 0.052, 0.34 (fast_cold), open
+   * - Switching after a dicke edge (ns)
+     - at most 20
+     - 0.56
+     - 0.86 (slow_hot)
+     -
+   * - Input P1dB at 77 GHz, antenna state (dBm)
+     - at least 0
+     - above 10
+     - above 10
+     -
+   * - Supply current (mA)
+     - at most 3
+     - 1.40
+     - 2.05 (fast_cold)
+     -
+   * - Noise figure of switch and amplifier (dB)
+     - 6.0 at tt, 8.5
+     - 6.18, open
+     - 8.20 (slow_hot)
+     - 6.72 (tt) and 8.87 (slow_hot), open
+   * - NETD of the front end, amplifier alone (K)
+     -
+     - 0.128, 0.092
+     - 0.203, 0.134 (slow_hot)
+     -
+
+Open rows stand in ``signoff/pending`` with these figures. The isolation is least at
+77 GHz, where the radar leaks, and the match is worst at com in the reference state.
+The front end's gain from the selected source is 25.44 dB in the antenna state and
+25.37 dB in the reference state at tt, and a Dicke radiometer reading the antenna at die
+temperature sees an offset of 23.2 K at tt (15.9 to 35.5 K over the corners), a
+calibration constant. The input P1dB row prints +10 dBm as a lower bound, since the
+loss moves by 0.01 dB up to +10 dBm.
+
+.. figure:: datasheet_switch.png
+
+   S21 in both states, S11 at ant in the antenna state and S22 at com in the reference
+   state at tt, slow_hot and fast_cold, from the switch's sparam bench on the extracted
+   core with its coils, drawn by ``make plots``.
+
+.. figure:: spelna_spdt_core_layout.png
+
+   The drawn switch core, from ``make layout``.

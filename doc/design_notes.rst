@@ -1551,8 +1551,9 @@ NETD
 2 (T_scene + T_rec) / sqrt(B tau), with T_rec = 290 (F - 1) from the model's noise
 figure, a 300 K scene, B = 12 GHz, and tau the 30 ms line less the model's settling
 time, since the amplifier is powered down once per line. The model bench prints it
-as ``netd_k`` at every corner. It is the LNA's alone. The Dicke switch comes later
-and will add its loss in front of the amplifier. The settling time is at most 256 ns
+as ``netd_k`` at every corner. It is the LNA's alone. The front end's NETD, with the
+Dicke switch's loss in front of the amplifier, is printed by the frontend_noise bench
+(Dicke switch, Front end). The settling time is at most 256 ns
 of a 30 ms line, so it moves NETD by about ten parts in a million, and the noise
 figure sets NETD.
 
@@ -1568,6 +1569,349 @@ noise figure of 5.25 dB against 4.23 dB, a model S11 of -3.9 dB against -16.0 dB
 NETD of 0.103 K against 0.082 K. The model follows the slip, as it is fitted to the
 amplifier, and model_gain still holds (0.04 dB), so the fault is caught by the
 amplifier's own row.
+
+Dicke switch
+------------
+
+The Dicke switch (spelna_spdt) sits in front of the amplifier and connects com, the
+amplifier's input, either to ant or to an on-chip 50 ohm reference load. Each arm is a
+lumped quarter-wave section (a coil of Q = 15 outside the core between the arm's pin and
+com, with the shunt devices' off capacitance at the arm's end and the junction
+capacitor at com), and three npn13G2 to ground at the arm's end. A shunt device that
+is on shorts its arm's end, which the section turns into an open at com, so that arm
+drops out. dicke high selects the reference, which turns the antenna arm's devices on.
+The core is ``spice/spelna_spdt_core.sp``, the switch with its coils and straps
+``spice/spelna_spdt.sp``, and the switch in front of the amplifier
+``spice/spelna_frontend.sp``.
+
+Device choice
+~~~~~~~~~~~~~
+
+``make sizing-switch`` (``sizing/switch_device.py``, table in
+``build/sizing_switch/table.txt``) runs one device as a shunt switch at 94 GHz on the
+schematic: a 1 A current into the switched terminal reads its impedance. The npn13G2 is
+driven on by a base current into a base that is either floating at 94 GHz or held to
+ground by 1 pF, and off through 10 kohm to 0 V, with its emitter on the line (reverse
+saturation) or its collector (forward). The nMOS is driven through 10 kohm.
+
+.. list-table:: One shunt device at 94 GHz (``make sizing-switch``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - Drive
+     - Ron (ohm)
+     - Coff (fF)
+     - Ron Coff (fs)
+   * - tt
+     - npn13G2 Nx = 9, reverse
+     - 0.5 mA, base floating
+     - 10.61
+     - 9.13
+     - 97
+   * - tt
+     - npn13G2 Nx = 9, reverse
+     - 0.5 mA, base held
+     - 6.68
+     - 9.13 (floating when off)
+     - 61
+   * - tt
+     - npn13G2 Nx = 9, forward
+     - 0.5 mA, base floating
+     - 10.63
+     - 13.65
+     - 145
+   * - tt
+     - sg13_lv nMOS, 50 um, 25 fingers
+     - 1.2 V
+     - 12.36
+     - 29.63
+     - 366
+   * - slow_hot
+     - npn13G2 Nx = 9, reverse
+     - 0.5 mA, base held
+     - 8.89
+     - 10.31 (floating when off)
+     - 92
+   * - slow_hot
+     - sg13_lv nMOS, 50 um, 25 fingers
+     - 1.2 V
+     - 14.02
+     - 31.51
+     - 442
+
+- Reverse saturation wins: the off device's base-emitter and base-collector junctions
+  stay in series when the base floats, and the emitter side is the smaller.
+- The nMOS needs four to six times the product, so the switch uses npn13G2.
+- A base held to ground at 94 GHz takes the on resistance from 10.6 to 6.7 ohm, but a
+  held base doubles the off capacitance (19.3 fF) and its Q falls from 15 to 6. So the
+  base is held only while the device is on.
+
+Drive
+~~~~~
+
+Each arm's three bases are joined and fed straight from a pMOS (13.2 um, four fingers)
+whose source sits on vcc. While it is on, it passes the base current (1.4 mA for the
+arm at tt, 2.06 mA at fast_cold) and holds the bases to vcc, which the core decouples,
+so the on devices see a held base. While it is off, the bases float behind its drain
+capacitance and a hold nMOS (0.15 um by 0.5 um) keeps them at gnd. Two sg13_lv
+inverters from dicke drive the two feeds in opposite polarity.
+
+Tuning and loss on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quarter-wave coil (``lquarter``) and the junction capacitor were first tuned on the
+schematic for the least loss at 94 GHz with at least 22.5 dB of isolation and S11 and
+S22 under -14 dB, on copies of the sparam deck at tt (scipy's Nelder-Mead over the
+deck's figures). The coils dominate: with ideal coils the loss falls by 0.73 dB, 0.46 dB
+of it in the through coil and 0.27 dB in the on arm's coil, which sets how open the on
+arm is at com. These schematic attempts at the 1.3 dB row at tt came first:
+
+.. list-table:: Insertion loss at 94 GHz, schematic attempts (copies of the sparam deck, tt)
+   :header-rows: 1
+
+   * - Attempt
+     - Loss (dB)
+     - Isolation (dB)
+   * - Three Nx = 10 an arm, 3 kohm rppd base feeds from the inverters, 40 um DC block
+     - 1.39
+     - 24.2
+   * - A pMOS feed with an rppd and a bypass capacitor at the bases
+     - 1.32
+     - 24.2
+   * - The pMOS feed straight on the joined bases
+     - 1.30
+     - 24.5
+   * - Sizes searched again with that feed: three Nx = 9, a 13.2 um feed
+     - 1.275
+     - 23.0 (77 GHz)
+
+The drawn core
+~~~~~~~~~~~~~~
+
+``layout/spelna_spdt.py`` draws the core with the primitives that it shares with the
+amplifier's script (``layout/drawing.py``). Each arm's three devices stand side by side
+with short emitter stacks on one TopMetal1 strap, the Metal4 plane keeps 3 um from
+every RF net, and the collectors reach it through Metal1 to Metal3 towers between the
+devices. The feed and hold sit under the bases, and the coil pins on the top edge. The
+wiring table of ``make layout`` (``doc/spelna_spdt_core_wiring.rst``) holds each path to
+its budget: 0.5 ohm for each device's emitter and collector, 0.5 ohm at the load's ends
+and 0.2 ohm at the junction's plates, and each DC path at the highest current a row
+allows (3 mA in a feed, the supply row's limit).
+
+Extracted, the first drawing lost 4.37 dB at 94 GHz against 1.33 dB for its schematic.
+Each arm's end held about 38 fF of wiring and PCell metal beyond the devices' own
+27 fF, where a quarter-wave section of 50 ohm holds 34 fF in all. Redrawn for
+capacitance (devices in a row, the plane cleared, the fewest cuts that the budgets
+allow), each shunt net still holds 13.7 fF to gnd and 5.0 fF to its base, and about
+12 fF of the PCells' own bars alone. With the coils retuned the loss was 1.85 dB.
+Copies of the extracted netlist with groups of capacitors taken out, each retuned, show
+where it goes: the shunt nets' capacitance to gnd costs 0.33 dB, the DC block's plates
+0.2 dB and the base nets 0.14 dB.
+
+- The excess capacitance at each arm's end is resonated by a shunt coil of Q = 15 at the
+  arm's landing (``lshunt``, outside the core like the others). This took the loss to
+  1.56 dB, with the 77 GHz isolation as the limit.
+- The DC block is gone. The line rests at 0 V through the reference load and the on
+  devices, and com feeds the amplifier's own DC block, so the block only cost loss
+  (0.13 dB at equal isolation) and band flatness. ant is DC-coupled at 0 V.
+- The coils were then tuned at slow_hot for the least loss in the band with at least
+  21 dB of isolation at 77 GHz, since slow_hot sets both limits (the on resistance rises
+  33% at 85 C).
+
+.. list-table:: Insertion loss, extracted attempts (copies of the extracted netlist, retuned)
+   :header-rows: 1
+
+   * - Attempt
+     - Loss at 94 GHz, tt (dB)
+     - Worst in band, slow_hot (dB)
+     - Isolation, 77 GHz, slow_hot (dB)
+   * - First drawing
+     - 4.37
+     -
+     -
+   * - Redrawn for capacitance, 20 um DC block
+     - 1.85
+     -
+     -
+   * - With shunt coils
+     - 1.56
+     - 1.92
+     - 19.8
+   * - Without the DC block, tuned at tt
+     - 1.50
+     - 1.95
+     - 21.4
+   * - Tuned at slow_hot
+     - 1.52
+     - 1.87
+     - 21.3
+
+A last drawing gave each row of shunt devices a ground pin of its own on the top edge, so
+that the return currents leave the Metal4 plane (the plane's resistance to the single gnd
+pin costs 0.2 dB with the wiring resistance). Its ground straps ran 12.3 um to the pins,
+and with their inductance in series with the on devices the capacitance extraction lost
+2.00 dB at slow_hot in the band with 20.5 dB of isolation, against 1.87 and 21.3 dB
+without them. We went back to the plane. The plane meets the coils' ground at the gnd pin,
+as the amplifier's does, and no run holds an inductance in that return.
+
+The 1.3 dB row at tt stays missed at 1.52 dB, with its best figure in ``signoff/pending``.
+
+Corners and crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: The switch with capacitance extracted (``signoff sim signoff/spelna_spdt.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - Loss at 94 GHz (dB)
+     - Worst loss in band (dB)
+     - Least isolation (dB)
+     - Worst match (dB)
+     - Reflection apart
+     - Loss apart (dB)
+     - Reference share (%)
+     - Switching (ns)
+     - Supply (mA)
+   * - tt
+     - 1.52
+     - 1.55
+     - 22.67
+     - -13.63
+     - 0.059
+     - 0.11
+     - 0.47
+     - 0.56
+     - 1.40
+   * - slow_hot
+     - 1.79
+     - 1.87
+     - 21.32
+     - -12.92
+     - 0.063
+     - 0.14
+     - 0.63
+     - 0.86
+     - 1.02
+   * - slow_cold
+     - 1.75
+     - 1.82
+     - 21.77
+     - -13.08
+     - 0.065
+     - 0.14
+     - 0.55
+     - 0.65
+     - 0.86
+   * - fast_cold
+     - 1.30
+     - 1.33
+     - 24.08
+     - -13.73
+     - 0.064
+     - 0.11
+     - 0.37
+     - 0.50
+     - 2.05
+
+- The least isolation is at 77 GHz at every corner. The worst match is S22 at com in the
+  reference state.
+- The input P1dB at 77 GHz is above +10 dBm at every corner: the gain falls by 0.01 dB
+  from -10 to +10 dBm, so the p1db bench prints +10 dBm as a lower bound.
+- ``make crossings`` ran the switch's sparam bench once at the three crossings on the
+  capacitance extraction. The worst is ss_bcs: 1.96 dB worst in band, 21.2 dB of
+  isolation and S22 at com of -11.0 dB in the reference state. ff_wcs and ff_hot lose
+  1.37 dB. Each figure is a row of ``signoff/spelna_crossings.toml``.
+
+With the wiring resistance (``signoff/spelna_wiring.toml``, the shunt devices' drawn
+paths in series at their pins) the loss rises by 0.37 dB at tt and 0.5 dB at slow_hot:
+1.89 dB at 94 GHz at tt and 2.37 dB worst in band at slow_hot, with 20.9 dB of isolation.
+Copies of that extraction with one net's resistors shorted put 0.2 dB in the Metal4 plane
+between the shunt devices' collectors and the gnd pin, 0.07 dB in the base nets and 0.06
+dB in the shunt devices' paths. The reference load's wiring (about 1.3 ohm at each end)
+lifts the reference state's loss more than the antenna state's, 0.34 dB apart at
+fast_cold. These rows (wiring_spdt_loss, wiring_spdt_balance_loss and the two at tt)
+stand in ``signoff/pending`` with their figures.
+
+Drive, switching and current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The switching bench (``benches/spdt/switching.sp``) runs a -30 dBm tone at 94 GHz into
+  ant for 41 ns, with dicke rising at 1 ns and falling at 21 ns. ``scripts/envelope.py``
+  takes the tone's amplitude at com in each whole period and the time from each edge
+  until the envelope last leaves 10% of its final value (the mean over the last
+  nanosecond before the next edge). Both edges settle within 0.86 ns at every corner.
+- The hold nMOS was first 2 um long. At fast_cold the reference arm's bases then took
+  the whole 20 ns to discharge, and with it the reference state's leakage moved for
+  20 ns. At 0.5 um the base nets discharge within a nanosecond and the loss is the same.
+- The supply current is the arm's base current and is at most 2.05 mA (fast_cold).
+
+Front end
+~~~~~~~~~
+
+``spice/spelna_frontend.sp`` puts the switch in front of the amplifier. The
+frontend_noise bench (``scripts/spdt_noise.py frontend``) runs three 94 GHz noise runs:
+the front end in each state with ant terminated in 50 ohm at die temperature, and the
+amplifier alone beside it on its own supply. It prints the noise figure from ant, the
+gain from the selected source in each state (the antenna, or the reference load, from
+their noise at rfout), the offset between the states referred to the input in kelvin,
+and the NETD of ``scripts/netd.py`` from the front end's noise figure beside the
+amplifier's alone (tau is the 30 ms line less the specification's 500 ns of wake-up).
+
+.. list-table:: The front end with capacitance extracted (``signoff sim signoff/spelna_spdt.toml frontend_noise``)
+   :header-rows: 1
+
+   * - Corner
+     - NF from ant (dB)
+     - Amplifier alone (dB)
+     - Gain, antenna / reference state (dB)
+     - Offset (K)
+     - NETD, front end / amplifier alone (K)
+   * - tt
+     - 6.18
+     - 4.73
+     - 25.44 / 25.37
+     - 23.2
+     - 0.128 / 0.092
+   * - slow_hot
+     - 8.20
+     - 6.38
+     - 18.71 / 18.60
+     - 35.5
+     - 0.203 / 0.134
+   * - slow_cold
+     - 6.54
+     - 4.85
+     - 21.31 / 21.21
+     - 24.3
+     - 0.139 / 0.094
+   * - fast_cold
+     - 4.69
+     - 3.59
+     - 31.39 / 31.36
+     - 15.9
+     - 0.091 / 0.071
+
+- The offset is what a Dicke radiometer reads with the antenna at die temperature. It
+  comes from the states' different source impedance at com (the amplifier's noise
+  follows it) and the switch's own losses, and it is a calibration constant, judged by
+  no row.
+- With all wiring counted the noise figure is 6.72 dB at tt and 8.87 dB at slow_hot, so
+  wiring_frontend_nf and wiring_frontend_nf_tt stand in ``signoff/pending``.
+- K of the front end is at least 11.2 (fast_cold) and B1 at least 0.00020 from 1 to
+  200 GHz in both states with both coil models.
+
+Switch faults
+~~~~~~~~~~~~~
+
+- ``tests/faults/reference_feed_on_input.patch`` taps the reference feed's gate from the
+  buffer inverter's input line in the layout, and the schematic carries the same slip, so
+  LVS still matches. Both arms then follow dicke_b, neither is shorted in the antenna
+  state, and on a patched copy at tt the loss was 4.73 dB. spdt_loss of
+  ``signoff/spelna_spdt.toml`` catches it.
+- ``tests/faults/ground_pin_without_topvia.patch`` leaves out the TopVia1 array under the
+  gnd pin, so the pin never reaches the plane. LVS of ``signoff/spelna_spdt_core.toml``
+  finds the gnd port open.
 
 Design failures
 ---------------
@@ -1815,3 +2159,30 @@ Each entry gives what went wrong, its cause and its fix.
   lost a file to the other run. The third layout fault of that configuration made the
   clash likely. The layout script now gives the library a temporary directory of its
   own for each run, and two runs at once both finish.
+- **The reference load unbalanced the states.** The first reference load was rsil, which
+  moves from 37 to 66 ohm over the corners (bcs at -20 C to wcs at 85 C), so the
+  reflection at com was 0.115 apart between the states at fast_cold on the schematic.
+  rppd of 6 um by 0.9 um moves 46 to 55 ohm, and the states now lie at most 0.065 apart.
+- **The switch's tone decks stalled.** At reltol 1e-4 with a 0.25 ps print step the
+  transient stopped at its first time point at slow_cold and fast_cold, on a saturated
+  shunt device, and at slow_hot on the second dicke edge with a step of 3e-25 s. At
+  fast_cold the p1db deck also collapsed on its last time point at 1.5 ns. The switching
+  deck now runs at reltol 1e-3 with a 1 ps print step and a 0.25 ps largest step, and
+  the p1db deck at reltol 1e-3 with a 0.5 ps print step to 1.51 ns.
+- **A switching time of 20 ns.** At fast_cold the switching measurement gave 19.99 ns
+  for the edge into the reference state, where the envelope had settled within 2 ns. The
+  last whole period before the next edge reached into that edge's 50 ps ramp, and the
+  response there is complete within a period. Periods within 0.1 ns of the next edge are
+  now left out, with a test of an edge in the middle of a period.
+- **Slow turn-off.** With a hold nMOS 2 um long the reference arm's bases took about
+  10 ns to fall below 0.4 V, so the reference state's leakage moved for the whole 20 ns
+  at fast_cold. The hold is now 0.5 um long.
+- **The drawn switch lost 4.37 dB.** The first drawing put about 38 fF of wiring and
+  PCell metal on each arm's end beyond the devices' 27 fF. The core was redrawn for
+  capacitance, the DC block taken out and a shunt coil added at each arm's end (Dicke
+  switch, The drawn core).
+- **The main job stopped on an open row.** ``make sim`` failed on the switch's sparam
+  bench because spdt_loss_94, an open row, is missed at tt and ``signoff sim`` then exits
+  non-zero. The switch's benches in the main job and its plot now go on past missed rows
+  and stop on any other failure.
+

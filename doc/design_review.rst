@@ -576,3 +576,73 @@ README.
      - ``tests/test_wiring.py``
      - Met. 0.872 ohm in stages 1 and 2 and 0.654 ohm in stages 3 and 4, with 6.5 and
        5.3 fF to the emitter.
+
+Review of the front end plan
+----------------------------
+
+The plan's sections on the Dicke switch, the detector and the sequencer were read
+against the specification and worked by hand and by short Python models. The rows below
+are those findings as they stand now that the switch and the switch with the amplifier
+(the front end) are built. The detector and the sequencer are not built yet and stand in
+``signoff/pending``. Switch figures come from ``signoff/spelna_spdt.toml`` (both cores
+extracted with capacitance) and ``signoff/spelna_wiring.toml`` (with their wiring
+resistance) in the fresh clone's run of ``bash .ci/run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - One iref pin for the amplifier and the detector: a detector diode the size of M0
+       leaves the amplifier 50 uA, and cutting it with en steps M0's current at every
+       wake.
+     - serious
+     - The detector has its own PTAT reference pin, iref_det.
+     - amplifier stage currents with the detector on
+     - Open. The detector is not built (``signoff/pending``).
+   * - 2
+     - At slow_hot, with 2.0 dB of switch loss, an amplifier noise figure of 6 dB and a
+       detector of 0.5 pW/sqrt(Hz), the NETD is 0.316 K against 0.3 K.
+     - serious
+     - Detector NEP at most 0.3 pW/sqrt(Hz) at its input, and tau less the blanking
+       at every dicke edge as well as the wake-up.
+     - NETD at every corner
+     - In part. The front end's NETD with the switch's loss is printed by the
+       frontend_noise bench at every corner: 0.128 K at tt and 0.203 K at slow_hot with
+       capacitance extracted, against 0.092 and 0.134 K for the amplifier alone. The detector's NEP and the
+       blanking come with the detector and the sequencer.
+   * - 3
+     - 1% video settling after a dicke edge needs a 94 GHz transient of about 4 us,
+       11 to 19 CPU-hours a corner.
+     - serious
+     - Video settling from the video path's small-signal response, the whole front end
+       at transistors for about 60 ns around one dicke edge, and every new bench in the
+       CPU table first.
+     - CI wall time
+     - In part. The switch's own switching bench runs 41 ns through both dicke edges
+       at 94 GHz (86 to 94 CPU-seconds a corner), and every switch bench entered the README's
+       CPU table before it joined CI. The video path comes with the detector.
+   * - 4
+     - 150 mV above saturation on both the mirror pMOS and its cut switch needs 0.30 V,
+       and slow_cold leaves 0.195 V.
+     - serious
+     - At slow_cold each mirror pMOS keeps 30 mV above vdsat and each cut switch drops
+       at most 15 mV, from the resistance-extracted operating point.
+     - wiring_mirror_headroom and wiring_cut_drop at slow_cold
+     - Met. 35.3 mV above vdsat and 11.3 mV of cut switch drop at slow_cold.
+   * - 5
+     - A -25 dBm 77 GHz leak at ant reaches the detector at about -6 dBm in the antenna
+       state and -26 dBm in the reference state.
+     - minor
+     - Switch isolation at 77 GHz, detector gain stages 15 dB lower at 77 GHz than at
+       94 GHz, and a detector overload transient.
+     - spdt_isolation, which takes the least of 88 to 100 GHz and 77 GHz
+     - In part. The switch isolates at least 21.3 dB at 77 GHz at every corner with
+       capacitance extracted and 20.9 dB with its wiring resistance. The detector's
+       rows come with the detector.

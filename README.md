@@ -44,6 +44,28 @@ include matches the table and that each configuration takes exactly one definiti
 
 ![The drawn core](doc/spelna_core_layout.png)
 
+The radiometer's Dicke switch, spelna_spdt, sits in front of the amplifier and connects
+its input either to the antenna or to an on-chip 50 ohm reference load at die
+temperature. Each arm is a lumped quarter-wave section (a coil of Q = 15 to com and the
+shunt devices' capacitance) with three npn13G2 (Nx = 9) to ground at its end in reverse
+saturation, and a shunt coil that resonates the wiring's capacitance there. A pMOS feed
+for each arm, driven by two inverters from dicke, passes the base current and holds the
+bases while the arm is on. Its core is drawn by `layout/spelna_spdt.py` and is 3547 um2
+(77.7 um by 45.6 um). `spice/spelna_frontend.sp` is the switch and the amplifier
+together, the front of the receiver.
+
+```
+           Lquarter             Lquarter
+ ant ─┬──────────────┬─ com ─┬──────────────┬───────┐
+      │              │       │              │       │
+   Lshunt  Q1..Q3   Cj     spelna        Lshunt  Q4..Q6  Rload 50 ohm (rppd)
+      │      │       │     rfin..rfout      │       │       │
+     gnd    gnd     gnd                    gnd     gnd     gnd
+ dicke ── inverters ── pMOS feeds: Q1..Q3 on while dicke is high, Q4..Q6 while it is low
+```
+
+![The drawn switch core](doc/spelna_spdt_core_layout.png)
+
 ## Results
 
 The figures below come from the fresh clone's run of `bash .ci/run` on 8 cores
@@ -106,14 +128,57 @@ and each DC path's current at the highest current a row allows against its capac
 and `tests/test_wiring.py` holds them to their budgets. The paths that the runs take
 are rows of `signoff/spelna_wiring.toml` too (`benches/paths.sp`).
 
+### Dicke switch and front end
+
+From `signoff/spelna_spdt.toml` (both cores extracted with capacitance, with their coils
+and straps), the project's own rows at the amplifier's four corners. The wiring column
+comes from `signoff/spelna_wiring.toml`, where both cores are extracted with their
+wiring resistance and the shunt devices' drawn paths are in series at their pins.
+Rows marked open stand in `signoff/pending` with these figures.
+
+| Row | Limit | tt | Worst | Corner | Wiring counted, worst |
+|---|---|---|---|---|---|
+| Insertion loss ant to com at 94 GHz (dB) | at most 1.3 at tt | 1.52, open | | | 1.89 at tt, open |
+| Insertion loss, 88 to 100 GHz (dB) | at most 2.0 | 1.55 | 1.87 | slow_hot | 2.37 at slow_hot, open |
+| Isolation in the reference state, 88 to 100 GHz and 77 GHz (dB) | at least 20 | 22.67 | 21.32 | slow_hot | 20.90 at slow_hot |
+| Share of the reference load in the noise at com, antenna state, 94 GHz (%) | at most 1 | 0.47 | 0.63 | slow_hot | 0.87 at slow_hot |
+| S11 at ant, antenna state (dB) | at most -10 | -16.8 | -16.1 | slow_hot | -17.4 |
+| S22 at com, antenna state and reference state (dB) | at most -10 | -16.0, -13.6 | -12.9 | slow_hot, reference state | -12.7 |
+| Reflection at com apart between the states | at most 0.1 | 0.059 | 0.065 | slow_cold | 0.052 |
+| Loss apart between the states (dB) | at most 0.2 | 0.11 | 0.14 | slow_cold | 0.34 at fast_cold, open |
+| Switching, 94 GHz envelope within 10% after a dicke edge (ns) | at most 20 | 0.56 | 0.86 | slow_hot | |
+| Input P1dB at 77 GHz, antenna state (dBm) | at least 0 | above 10 | above 10 | every corner | |
+| Supply current, either state (mA) | at most 3 | 1.40 | 2.05 | fast_cold | |
+| Noise figure of switch and amplifier from ant at 94 GHz (dB) | at most 6.0 at tt, 8.5 | 6.18, open | 8.20 | slow_hot | 6.72 at tt and 8.87 at slow_hot, open |
+| Rollett K and B1 of switch and amplifier, 1 to 200 GHz, both states | above 1 and 0 | 23.2, 0.00033 | 11.2, 0.00020 | fast_cold | |
+| Drawn switch core: DRC, LVS, loss in band (dB) | zero, match, at most 2.0 | pass, pass, 1.55 | 1.87 | slow_hot | |
+| Switch at the crossings: loss in band (dB), isolation (dB), match (dB) | 2.0, 20, -10 | | 1.96, 21.2, -11.0 | ss_bcs | |
+
+Beside the rows, the frontend_noise bench prints the front end's gain at 94 GHz from the
+selected source in each state, the offset between the states referred to the input (ant
+terminated at die temperature) and the NETD with the switch's loss beside the
+amplifier's alone:
+
+| Corner | Gain, antenna / reference state (dB) | Offset (K) | NETD, front end / amplifier alone (K) |
+|---|---|---|---|
+| tt | 25.44 / 25.37 | 23.2 | 0.128 / 0.092 |
+| slow_hot | 18.71 / 18.60 | 35.5 | 0.203 / 0.134 |
+| slow_cold | 21.31 / 21.21 | 24.3 | 0.139 / 0.094 |
+| fast_cold | 31.39 / 31.36 | 15.9 | 0.091 / 0.071 |
+
+The insertion loss misses its 1.3 dB at tt after four attempts on the schematic (best
+1.275 dB) and five on the drawn core: the coils of Q = 15 alone take 0.73 dB, and the
+wiring and PCell metal at each arm's end hold about 30 fF more than a quarter-wave
+section of 50 ohm allows, which a shunt coil resonates at some loss. The front end's
+noise figure at tt follows it. With the wiring resistance, 0.2 dB more goes in the Metal4
+plane between the shunt devices and the core's gnd pin (design notes, Dicke switch).
+
+![Dicke switch S-parameters](doc/datasheet_switch.png)
+
 The rows in `signoff/pending` are the stage 3 and 4 currents at ff_wcs (1.142 of PTAT
-against 1.12) and the tool row for the bipolar terminals of the resistance-extracted
-netlist. In that run (exit 0, 238 tests passed) the verdicts were SIGNOFF PASS
-for `signoff/spelna.toml`, `signoff/spelna_core.toml` and `signoff/spelna_wiring.toml`
-and SIGNOFF OPEN for `signoff/spelna_crossings.toml`, with everything that failed on the
-pending list, and all six planted faults were caught. A run of `make test` in the working
-tree at commit fb735de gave every row the same figure, the model's aside, whose tone
-deck changed after it.
+against 1.12), the switch's rows above that are marked open, the tool row for the
+bipolar terminals of the resistance-extracted netlist, and the detector and the
+sequencer, which are not built yet. CI_VERDICTS
 
 The slow_hot mismatch row is judged with all of the wiring counted
 (wiring_s21_mismatch_slow_hot, 20 samples on the band-only deck
@@ -133,15 +198,17 @@ The model's own figures and the NETD estimate, from the model bench in the same 
 The model's P1dB at 77 GHz at fast_cold lies 0.56 dB under the transistors' -24.59
 dBm, which the p1db row judges. NETD is 2 (T_scene + T_rec) / sqrt(B tau) from
 `scripts/netd.py`, with a 300 K scene, B = 12 GHz and a 30 ms line less the model's
-settling time. It is the LNA's alone: the Dicke switch in front of it comes later and
-will add its loss.
+settling time. It is the LNA's alone. The front end's NETD with the switch's loss is in
+the table of the Dicke switch above.
 
-Six planted faults are caught: a copied reference trim by ic3_ptat, swapped base
+Eight planted faults are caught: a copied reference trim by ic3_ptat, swapped base
 coils of stages 1 and 2 by S11, the trap bridge drawn on Metal5 by LVS, the stage 1
 input line taken up to its DC block with one via cut a level by the noise figure with
 the wiring counted, the stage 1 emitter drawn with one cut a level by the wiring
-table's test, and the stage 3 base drawn with a single row of Via1 on its bar by the
-base path row with the wiring counted. The design notes in `doc/design_notes.rst`
+table's test, the stage 3 base drawn with a single row of Via1 on its bar by the
+base path row with the wiring counted, the switch's reference feed tapped from the
+wrong inverter (in layout and schematic alike) by the switch's loss row, and the
+switch core's gnd pin left off its plane by LVS. The design notes in `doc/design_notes.rst`
 give the sizing, the tuning, the bias cell, the crossings, the drawn core and its
 wiring, the gain ledger, the reference temperature, the model and each design failure,
 and `doc/design_review.rst` the review table.
@@ -168,8 +235,16 @@ straps went in, which add 16 elements to a netlist of about 6000.
 | sparam_band | | 30 a sample, 597 for the 20 samples at slow_hot |
 | paths | | under 1 (tt, its only corner) |
 | model | 776 (slow_cold, three decks at once) | |
+| switch sparam (`signoff/spelna_spdt.toml`, spdt_sparam elsewhere) | 3 | 5 |
+| switch noise (command, spdt_noise with the wiring) | 6 | 7 |
+| frontend_noise (command) | 45 (fast_cold) | 72 (slow_hot) |
+| switching | 94 (slow_hot) | not judged |
+| switch p1db | 21 (slow_hot) | not judged |
+| frontend_sparam | 29 (slow_hot) | not judged |
 
-The sparam_band and paths rows were timed on the redrawn core. No bench takes more
+The sparam_band and paths rows were timed on the redrawn core. The switch's rows were
+timed on its drawn core before the benches joined CI, with `/usr/bin/time` around
+`signoff sim` at every corner, and give the slowest. No bench takes more
 than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
 fe33c08 with a copy of the shared folder beside it and an empty HOME) took 34.1
 minutes of wall time on 8 cores, against the 45 minutes that CI must stay under and
@@ -187,6 +262,23 @@ review, and the datasheet's tables, generated from that run.
 | gnd | ground | the Metal4 plane and every npn13G2 substrate terminal, with its pin on Metal4 at the top edge, where the plane meets the coils' ground |
 | en | input | enable, 1.2 V CMOS level, high is on |
 | iref | input | PTAT bias reference drawn out of the pin, 100 uA at 27 C (84 uA at -20 C, 119 uA at 85 C), at most 50 pF on the line |
+
+The Dicke switch, `spelna_spdt ant com dicke vcc gnd`:
+
+| Port | Direction | Function |
+|---|---|---|
+| ant | input | antenna, 50 ohm, DC-coupled and at 0 V through the switch's line, so a DC-grounded antenna is fine and no DC may be applied |
+| com | output | to the amplifier's rfin, 50 ohm, at 0 V DC |
+| dicke | input | 1.2 V CMOS, high selects the reference load, low the antenna |
+| vcc | supply | 1.14 to 1.26 V, the switch's drivers and base current, at most 2.05 mA |
+| gnd | ground | the core's Metal4 plane, with its pin on the top edge where the plane meets the coils' ground |
+
+Its core has TopMetal1 pins on the top edge for shunt_antenna, com, gnd, shunt_reference
+and arm_reference. `spice/spelna_spdt.sp` joins them through the coils and straps:
+the antenna line, the antenna arm's shunt strap, its quarter-wave coil (Lquarter, 73.9 pH,
+to com) and its shunt coil (Lshunt, 177 pH, to gnd) meet at ant, and the reference arm's
+load strap, shunt strap and two coils meet the same way. The coils are the amplifier's
+coil model (Q = 15 at 94 GHz with a drawn line's DC resistance).
 
 The benches feed vcc through 0.5 ohm and 50 to 200 pH, and judge the stability rows at
 both ends of that range. The reference pMOS M0 conducts the iref current in power-down
@@ -229,8 +321,8 @@ run the same steps directly. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | the netlists, the GDS of the core in build/ and its picture |
-| `make crossings` | the shortest bench of each block at the three crossings, once, outside CI |
+| `make layout` | the netlists, the GDS of both cores in build/ and their pictures |
+| `make crossings` | the shortest bench of each block (the amplifier's and the switch's) at the three crossings, once, outside CI |
 | `make views` | the Touchstone files and the compiled model in build/views (see Views) |
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
@@ -238,6 +330,7 @@ run the same steps directly. Other targets:
 | `make tuning` | the tuning search of the coils on the core with all of its wiring counted, with ss_bcs held on the capacitance extraction (about 20 minutes) |
 | `make tuning-report` | the committed coils at every corner and ss_bcs with all wiring counted and on the capacitance extraction, and the strap sweep at slow_hot |
 | `make sizing` | the one-device sweep behind the stage sizes |
+| `make sizing-switch` | the one-device runs of Ron and Coff at 94 GHz behind the switch's shunt devices |
 
 `make plots` runs the sparam and noise benches at tt, slow_hot and fast_cold and the
 wakeup and model benches at tt, each with `signoff sim --samples 0` on the extracted core, keeps
@@ -249,6 +342,7 @@ each run's data in build/plots, and draws them with `scripts/datasheet_plots.py`
 | `doc/datasheet_noise.png` | noise, 80 to 110 GHz |
 | `doc/datasheet_wakeup.png` | wakeup at tt, stage currents for 300 ns after the first rising edge of en |
 | `doc/datasheet_compression.png` | model at tt, gain against input power at 77 and 94 GHz from -40 to 0 dBm |
+| `doc/datasheet_switch.png` | the switch's sparam bench (`signoff/spelna_spdt.toml`) at tt, slow_hot and fast_cold, both states, 60 to 130 GHz |
 
 The project needs these tools from the machine image, and CI stops if one is missing:
 
@@ -313,12 +407,12 @@ the datasheet gives what the model covers.
 | Path | Contents |
 |---|---|
 | `xschem/` | the leaf cells lna_stage_nm, lna_stage_gain and lna_bias |
-| `spice/` | spelna_core (the core), spelna (the core with its coils) and the joined form of stage_paths for the configurations that extract capacitance alone |
-| `layout/` | the KLayout script that draws the core (`make layout`), the module of drawing primitives that the layout scripts share, and the arithmetic of its wiring table |
+| `spice/` | spelna_core (the core), spelna (the core with its coils), spelna_spdt_core and spelna_spdt (the Dicke switch's core and the switch with its coils), spelna_frontend (the switch and the amplifier), and the joined forms of stage_paths and spdt_paths for the configurations that extract capacitance alone |
+| `layout/` | the KLayout scripts that draw the amplifier's core and the switch's core (`make layout`), the module of drawing primitives that they share, and the arithmetic of their wiring tables |
 | `va/` | the Verilog-A model of the whole macro |
-| `benches/` | one ngspice deck for each bench, the supply and reference they share, and in `benches/model` the decks of the model bench |
-| `scripts/` | the P1dB and settling measurements run after the p1db and wakeup benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, the datasheet's plots and tables, and the main job's table of one corner |
+| `benches/` | one ngspice deck for each bench, the supply and reference they share, in `benches/model` the decks of the model bench, and in `benches/spdt` the switch's and the front end's decks |
+| `scripts/` | the P1dB, settling and switching measurements run after the p1db, wakeup and switching benches, the switch's and the front end's noise benches, the bias cell's headroom bench on the core extracted with its resistance, the model bench and its fit, the radiometer's NETD from the model's noise figure and wake-up time, the datasheet's plots and tables, and the main job's table of one corner |
 | `tests/` | pytest tests of the measurements, the headroom bench, the model fit, the NETD script, the datasheet's plots and tables, the tuning score, the main job's table, the drawn core's wiring table, the stage transistors' paths and the bench that reads them, which build their own input records or read them from `tests/cases/`, and the planted faults in `tests/faults/` |
-| `sizing/` | the one-device sweep behind the stage sizes and the tuning search |
-| `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core, of the crossings and of the core extracted with its wiring resistance, the specification's locked rows and the open items |
+| `sizing/` | the one-device sweeps behind the stage sizes and the switch's shunt devices, and the tuning search |
+| `signoff/` | the sign-off configurations of the whole amplifier, of the drawn core, of the crossings, of the cores extracted with their wiring resistance, of the switch with the front end and of the switch's drawn core, the specification's locked rows and the open items |
 | `doc/` | the datasheet with its generated tables and plots, the design notes and the review table |
