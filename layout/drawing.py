@@ -204,6 +204,24 @@ class Drawing:
         self.stack(net, x, y, "M1", high)
 
     # GDS
+    def plane(self, net, layer, x1, y1, x2, y2, keepout):
+        """Fill a box on layer with net, less the keepout region, and return what is drawn.
+
+        Holes on a 15 um pitch keep every part of the plane under the 30 um that needs a
+        slit. A hole beside a clearance or the net's own metal would leave a notch, so those
+        are left out.
+        """
+        plane = pya.Region(pya.Box(grid(x1), grid(y1), grid(x2), grid(y2))) - keepout
+        drawn = self.drawn.setdefault((net, layer), pya.Region())
+        holes = pya.Region()
+        for x_hole in range(int(x1) + 8, int(x2), 15):
+            for y_hole in range(int(y2) - 8, int(y1), -15):
+                holes.insert(pya.Box(grid(x_hole - 1), grid(y_hole - 1), grid(x_hole + 1), grid(y_hole + 1)))
+        plane -= holes.not_interacting(drawn.sized(grid(1.5))).not_interacting(keepout.sized(grid(0.3)))
+        plane = plane.sized(-grid(0.15)).sized(grid(0.15))
+        drawn.insert(plane)
+        return plane
+
     def write(self, path, origin=(0, 0)):
         """Merge each net's shapes into the cell, label the pins, print any short between nets,
         and write the GDS with origin moved to (0, 0)."""

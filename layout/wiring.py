@@ -152,3 +152,27 @@ def check_table(rows, required):
         if row["cuts"] != "ok":
             faults.append(f"{row['name']}: a wire wider than 1.4 um has a single cut")
     return faults
+
+
+# DOCUMENT TABLES
+
+def list_table(title, header, rows):
+    """An RST list-table of rows of text."""
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def rf_rows(paths):
+    """Name, ends, resistance and budget of each path that has a budget."""
+    return [[wire.name, wire.what, f"{wire.resistance():.3f}", f"{wire.budget:g}"] for wire in paths
+            if wire.budget is not None]
+
+
+def dc_rows(paths):
+    """Name, ends, current, load and most loaded segment of each path that carries a current."""
+    return [[wire.name, wire.what, f"{wire.current:.3f}", f"{wire.worst_load()[0]:.2f}", wire.worst_load()[1]]
+            for wire in paths if wire.current > 0]
+

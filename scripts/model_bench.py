@@ -52,14 +52,19 @@ def setting(name):
     return value
 
 
-def prepare(folder):
-    """Put the corner's header, the extracted cells, the top level and the supply beside the decks."""
+def copy_inputs(folder):
+    """Put the corner's header and the extracted cells that signoff names beside the decks."""
     for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
         source = pathlib.Path(setting(variable))
         if not source.is_file():
             raise BenchError(f"{variable} names {source}, which does not exist")
         if source.resolve() != (folder / name).resolve():
             shutil.copyfile(source, folder / name)
+
+
+def prepare(folder):
+    """Put the corner's header, the extracted cells, the top level and the supply beside the decks."""
+    copy_inputs(folder)
     # The cells file holds the extracted core, so the top level must not include the schematic one.
     top = (ROOT / "spice" / "spelna.sp").read_text().splitlines()
     kept = [line for line in top if line.strip() != ".include spelna_core.sp"]

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import netd  # noqa: E402
-from model_bench import BenchError, setting, simulate  # noqa: E402
+from model_bench import BenchError, copy_inputs, setting, simulate  # noqa: E402
 from tone import MeasureError, read_columns  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -72,12 +72,7 @@ def without_include(source, include):
 
 def prepare(folder, mode):
     """Put the header, the extracted cells and both top levels, less their cores, beside the deck."""
-    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
-        source = pathlib.Path(setting(variable))
-        if not source.is_file():
-            raise BenchError(f"{variable} names {source}, which does not exist")
-        if source.resolve() != (folder / name).resolve():
-            shutil.copyfile(source, folder / name)
+    copy_inputs(folder)
     (folder / "spelna_top.sp").write_text(without_include(ROOT / "spice" / "spelna.sp", "spelna_core.sp"))
     (folder / "spelna_spdt_top.sp").write_text(without_include(ROOT / "spice" / "spelna_spdt.sp", "spelna_spdt_core.sp"))
     frontend = (ROOT / "spice" / "spelna_frontend.sp").read_text()
