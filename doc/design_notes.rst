@@ -1830,7 +1830,10 @@ Copies of that extraction with one net's resistors shorted put 0.2 dB in the Met
 between the shunt devices' collectors and the gnd pin, 0.07 dB in the base nets and 0.06
 dB in the shunt devices' paths. The reference load's wiring (about 1.3 ohm at each end)
 lifts the reference state's loss more than the antenna state's, 0.34 dB apart at
-fast_cold. These rows (wiring_spdt_loss, wiring_spdt_balance_loss and the two at tt)
+fast_cold. A load 0.8 um long in place of 0.9 um, to make up for that wiring, put the
+states 0.38 dB apart at fast_cold and 0.29 dB at slow_hot (copies of the configurations),
+since the difference lies at the band's edges rather than in the load's value, so the
+load stayed as it was. These rows (wiring_spdt_loss, wiring_spdt_balance_loss and the two at tt)
 stand in ``signoff/pending`` with their figures.
 
 Drive, switching and current
