@@ -1818,8 +1818,9 @@ Corners and crossings
   reference state.
 - The input P1dB at 77 GHz is above +10 dBm at every corner: the gain falls by 0.01 dB
   from -10 to +10 dBm, so the p1db bench prints +10 dBm as a lower bound.
-- ``make crossings`` ran the switch's sparam bench once at the three crossings on the
-  capacitance extraction. The worst is ss_bcs: 1.96 dB worst in band, 21.2 dB of
+- The switch's sparam bench ran once at the three crossings on the capacitance
+  extraction (``signoff sim signoff/spelna_crossings.toml spdt_sparam``, as
+  ``make crossings`` runs it). The worst is ss_bcs: 1.96 dB worst in band, 21.2 dB of
   isolation and S22 at com of -11.0 dB in the reference state. ff_wcs and ff_hot lose
   1.37 dB. Each figure is a row of ``signoff/spelna_crossings.toml``.
 
