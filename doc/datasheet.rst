@@ -259,7 +259,8 @@ takes 3547 um2 (77.7 um by 45.6 um).
 Figures below come from ``signoff/spelna_spdt.toml`` (both cores extracted with
 capacitance, with their coils and straps) at the amplifier's four corners, and in the
 last column from ``signoff/spelna_wiring.toml``, where both cores are extracted with their
-wiring resistance.
+wiring resistance, both in the fresh clone's run of ``bash .ci/run`` named in the README.
+The generated tables give every row at every corner.
 
 .. list-table:: Switch and front end
    :header-rows: 1

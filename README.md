@@ -69,8 +69,9 @@ together, the front of the receiver.
 ## Results
 
 The figures below come from the fresh clone's run of `bash .ci/run` on 8 cores
-(`signoff run` on the four configurations in signoff/, side by side, on commit
-fe33c08), on the extracted core. The worst column gives the corner where the figure is
+(`signoff run` on the six configurations in signoff/, side by side, on commit
+c099f52), on the extracted core. The amplifier's figures are the same as in the run
+before the switch was added. The worst column gives the corner where the figure is
 worst. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Corner |
@@ -131,7 +132,8 @@ are rows of `signoff/spelna_wiring.toml` too (`benches/paths.sp`).
 ### Dicke switch and front end
 
 From `signoff/spelna_spdt.toml` (both cores extracted with capacitance, with their coils
-and straps), the project's own rows at the amplifier's four corners. The wiring column
+and straps), the project's own rows at the amplifier's four corners, in the same fresh
+clone's run. The wiring column
 comes from `signoff/spelna_wiring.toml`, where both cores are extracted with their
 wiring resistance and the shunt devices' drawn paths are in series at their pins.
 Rows marked open stand in `signoff/pending` with these figures.
@@ -178,7 +180,11 @@ plane between the shunt devices and the core's gnd pin (design notes, Dicke swit
 The rows in `signoff/pending` are the stage 3 and 4 currents at ff_wcs (1.142 of PTAT
 against 1.12), the switch's rows above that are marked open, the tool row for the
 bipolar terminals of the resistance-extracted netlist, and the detector and the
-sequencer, which are not built yet. CI_VERDICTS
+sequencer, which are not built yet. In that run (exit 0, 280 tests passed) the verdicts
+were SIGNOFF PASS for `signoff/spelna.toml`, `signoff/spelna_core.toml` and
+`signoff/spelna_spdt_core.toml`, and SIGNOFF OPEN for `signoff/spelna_crossings.toml`,
+`signoff/spelna_spdt.toml` and `signoff/spelna_wiring.toml`, with everything that failed
+on the pending list, and all eight planted faults were caught.
 
 The slow_hot mismatch row is judged with all of the wiring counted
 (wiring_s21_mismatch_slow_hot, 20 samples on the band-only deck
@@ -246,11 +252,12 @@ The sparam_band and paths rows were timed on the redrawn core. The switch's rows
 timed on its drawn core before the benches joined CI, with `/usr/bin/time` around
 `signoff sim` at every corner, and give the slowest. No bench takes more
 than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
-fe33c08 with a copy of the shared folder beside it and an empty HOME) took 34.1
-minutes of wall time on 8 cores, against the 45 minutes that CI must stay under and
+c099f52 with a copy of the shared folder beside it and an empty HOME) took 37.8
+minutes of wall time on 8 cores with the switch's two configurations added (34.1
+before them), against the 45 minutes that CI must stay under and
 the specification's aim of 30. The p1db and model benches at fast_cold are the longest
-single jobs. Later commits change documents only: the README, the design notes and
-review, and the datasheet's tables, generated from that run.
+single jobs. Later commits change documents, the reasons in `signoff/pending` and the
+datasheet's table generator, whose tables come from that run.
 
 ## Ports
 
