@@ -16,7 +16,7 @@ XMbuffer_n dicke_buffered dicke_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p
 
 * ANTENNA ARM
 * Three Nx = 9 devices in reverse saturation (emitter on the line, collector on gnd) are
-* about 3.5 ohm on and 27 fF off, which is the arm's end of the quarter-wave section.
+* about 2.2 ohm on with their bases held and 27 fF off, the arm's end of its section.
 * The pMOS feed drives the joined bases straight, 1.4 mA in all at typical, and holds them
 * at vcc for 94 GHz while it is on. Off, the feed floats and only the long hold nMOS keeps
 * the bases at gnd, so the off devices' junctions stay in series and lose little. A 3 kohm
