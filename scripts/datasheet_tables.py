@@ -166,6 +166,19 @@ def row_lines(rows, values, names, source, marks=None):
     return lines
 
 
+def bound_marks(root, configuration, row, corners):
+    """Marks for the corners where the p1db post script says that no power compressed by
+    1 dB, so that the figure is a lower bound."""
+    marks = {}
+    for corner in corners:
+        log = root / f"build/signoff/{configuration}/spec/p1db/{corner}/post.log"
+        if not log.is_file():
+            raise TableError(f"{log}: no such file; run make test first")
+        if "lower bound" in log.read_text():
+            marks[row, corner] = "lower bound"
+    return marks
+
+
 def build(root):
     root = pathlib.Path(root)
     rows = read_rows(root, "signoff/spelna.toml")
@@ -189,28 +202,10 @@ def build(root):
         return "extracted" if kinds <= {"configured", "layout"} else ", ".join(sorted(kinds))
 
     header = ["Row", "Limit"] + list(CORNERS) + ["From"]
-    # The p1db post script says when no power compresses by 1 dB, and the figure is then a bound.
-    marks = {}
-    for corner in CORNERS:
-        log = root / f"build/signoff/spelna/spec/p1db/{corner}/post.log"
-        if not log.is_file():
-            raise TableError(f"{log}: no such file; run make test first")
-        if "lower bound" in log.read_text():
-            marks["p1db_77", corner] = "lower bound"
-    wiring_marks = {}
-    for corner in wiring_rows["wiring_p1db_77"].get("corners", CORNERS):
-        log = root / f"build/signoff/spelna_wiring/spec/p1db/{corner}/post.log"
-        if not log.is_file():
-            raise TableError(f"{log}: no such file; run make test first")
-        if "lower bound" in log.read_text():
-            wiring_marks["wiring_p1db_77", corner] = "lower bound"
-    switch_marks = {}
-    for corner in CORNERS:
-        log = root / f"build/signoff/spelna_spdt/spec/p1db/{corner}/post.log"
-        if not log.is_file():
-            raise TableError(f"{log}: no such file; run make test first")
-        if "lower bound" in log.read_text():
-            switch_marks["spdt_p1db_77", corner] = "lower bound"
+    marks = bound_marks(root, "spelna", "p1db_77", CORNERS)
+    wiring_marks = bound_marks(root, "spelna_wiring", "wiring_p1db_77",
+                               wiring_rows["wiring_p1db_77"].get("corners", CORNERS))
+    switch_marks = bound_marks(root, "spelna_spdt", "spdt_p1db_77", CORNERS)
     specification = row_lines(rows, values, [name for name in locked if name != "model_gain"], netlist, marks)
     specification += row_lines(rows, values, ["model_gain"], lambda entries: "model against extracted")
     specification += row_lines(core_rows, core_values, ["core_s21"], lambda entries: "extracted")
