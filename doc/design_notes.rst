@@ -1652,7 +1652,7 @@ Drive
 
 Each arm's three bases are joined and fed straight from a pMOS (13.2 um, four fingers)
 whose source sits on vcc. While it is on, it passes the base current (1.4 mA for the
-arm at tt, 2.06 mA at fast_cold) and holds the bases to vcc, which the core decouples,
+arm at tt, 2.05 mA at fast_cold) and holds the bases to vcc, which the core decouples,
 so the on devices see a held base. While it is off, the bases float behind its drain
 capacitance and a hold nMOS (0.15 um by 0.5 um) keeps them at gnd. Two sg13_lv
 inverters from dicke drive the two feeds in opposite polarity.
