@@ -58,10 +58,12 @@ sim-%: layout
 
 # Rows of the switch that are open (signoff/pending) are missed at tt, so a bench whose
 # only failures are missed rows goes on to the table, and any other failure stops the job.
+only_missed = grep -q "^row .*, missed" $(1) && ! grep -q "not measured" $(1)
+
 sim-switch-%: layout
 	@echo "simulating switch bench $* at $(CORNER)"
 	@signoff sim signoff/spelna_spdt.toml $* --corner $(CORNER) > build/sim-switch-$*.log 2>&1 \
-	  || { grep -q "^row .*, missed" build/sim-switch-$*.log && ! grep -q "not measured" build/sim-switch-$*.log; } \
+	  || { $(call only_missed,build/sim-switch-$*.log); } \
 	  || { cat build/sim-switch-$*.log; exit 1; }
 	@test -s build/signoff/spelna_spdt.sim.$*/spec/table.md || { cat build/sim-switch-$*.log; echo "$* printed no table"; exit 1; }
 
@@ -232,7 +234,7 @@ plot-switch: layout
 	  for file in spdt_antenna spdt_reference; do rm -f build/plots/$$file.$$corner.txt; done; \
 	  echo "simulating the switch's sparam at $$corner"; \
 	  signoff sim signoff/spelna_spdt.toml sparam --corner $$corner --samples 0 > build/plots/switch.$$corner.log 2>&1 \
-	    || { grep -q "^row .*, missed" build/plots/switch.$$corner.log && ! grep -q "not measured" build/plots/switch.$$corner.log; } \
+	    || { $(call only_missed,build/plots/switch.$$corner.log); } \
 	    || { cat build/plots/switch.$$corner.log; exit 1; }; \
 	  for file in spdt_antenna spdt_reference; do \
 	    test -s build/signoff/spelna_spdt.sim.sparam/spec/sparam/$$corner/$$file.txt \

@@ -27,6 +27,12 @@ FINGER_UM = [1, 2, 5]
 # either floating at 94 GHz (held) = 0 or held to ground by 1 pF (held = 1), and off through
 # 10 kohm to 0 V. Its emitter is on the line in reverse saturation and its collector in
 # forward saturation. The nMOS gate is driven through 10 kohm to 1.2 V or 0 V.
+MEASURE = """let impedance = v(line)
+let admittance = 1/impedance
+let resistance = real(impedance)
+let reactance = imag(impedance)
+let capacitance = imag(admittance)/(2*3.14159265*{frequency})"""
+
 HBT_DECK = """npn13G2 shunt switch at 94 GHz
 .lib {models}/cornerHBT.lib {hbt}
 .temp {temp}
@@ -48,11 +54,7 @@ foreach state 0 1
     alterparam held = {held}
     reset
     ac lin 1 {frequency} {frequency}
-    let impedance = v(line)
-    let admittance = 1/impedance
-    let resistance = real(impedance)
-    let reactance = imag(impedance)
-    let capacitance = imag(admittance)/(2*3.14159265*{frequency})
+    {measure}
     echo "point $state $current $&resistance $&reactance $&capacitance"
     if $state = 0
       break
@@ -77,11 +79,7 @@ foreach state 0 1.2
   alterparam gate = $state
   reset
   ac lin 1 {frequency} {frequency}
-  let impedance = v(line)
-  let admittance = 1/impedance
-  let resistance = real(impedance)
-  let reactance = imag(impedance)
-  let capacitance = imag(admittance)/(2*3.14159265*{frequency})
+  {measure}
   echo "point $state 0 $&resistance $&reactance $&capacitance"
 end
 .endc
@@ -110,6 +108,7 @@ def hbt(folder, corner, orientation, emitters, held):
     device = f"XQ {collector} base {emitter} 0 npn13G2 Nx={emitters}"
     name = f"hbt_{corner}_{orientation}_nx{emitters}_held{held}"
     text = HBT_DECK.format(models=KIT / "models", device=device, frequency=FREQUENCY, held=held,
+                           measure=MEASURE.format(frequency=FREQUENCY),
                            currents=" ".join(f"{current * 1e-3:g}" for current in BASE_MA), **CORNERS[corner])
     points = simulate(folder, name, text)
     off = [point for point in points if point[0] == 0]
@@ -129,6 +128,7 @@ def mos(folder, corner, width, finger):
     fingers = max(1, round(width / finger))
     name = f"mos_{corner}_w{width}_f{finger}"
     text = MOS_DECK.format(models=KIT / "models", width=width, fingers=fingers, frequency=FREQUENCY,
+                           measure=MEASURE.format(frequency=FREQUENCY),
                            diffusion=width * 0.3, perimeter=2 * width + 0.6 * fingers, **CORNERS[corner])
     points = simulate(folder, name, text)
     off, on = points[0], points[1]
