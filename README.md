@@ -257,9 +257,9 @@ minutes of wall time on 8 cores with the switch's two configurations added (34.1
 before them), against the 45 minutes that CI must stay under and
 the specification's aim of 30. The p1db and model benches at fast_cold are the longest
 single jobs. Later commits change documents, the reasons in `signoff/pending` and the
-datasheet's table generator, whose tables come from that run. A second fresh clone's
-`bash .ci/run`, of commit 07dd2b9, exited 0 in 35.6 minutes with the same verdicts, the
-eight faults caught and every figure of the switch the same (the amplifier's wake-up with
+datasheet's table generator, whose tables come from that run. Fresh clones of commits
+07dd2b9 and 1c1edd2 (the last change to code) then exited 0 in 35.6 and 29.8 minutes with
+the same verdicts, the eight faults caught and every figure of the switch the same (the amplifier's wake-up with
 its wiring counted moved by under 0.03 ns, as the resistance extraction orders its
 elements anew at each run).
 
