@@ -25,10 +25,13 @@ CORNERS = {
     "fast_cold": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff",
                   "temp": -20, "vdd": 1.26},
 }
-# The crossing of ss transistors with bcs passives, which the band must also cover.
+# The crossings of transistors against passives. The band must cover ss_bcs, and ff_wcs has the
+# most gain at 77 GHz, where wcs capacitors move the pass band's lower skirt down.
 CROSSINGS = {
     "ss_bcs": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_wcs", "dio": "dio_ss",
                "temp": 85, "vdd": 1.14},
+    "ff_wcs": {"mos": "mos_ff", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_bcs", "dio": "dio_ff",
+               "temp": -20, "vdd": 1.26},
 }
 
 # TUNED VALUES
@@ -124,6 +127,24 @@ echo "nf_94_db = $&nf_94"
 .end
 """
 
+# The 77 GHz tone at the bases of stages 3 and 4 over the source's EMF. Those stages compress
+# first, when their base swing nears the thermal voltage, so this drive stands for the P1dB at
+# 77 GHz, which takes a transient of minutes.
+DRIVE = """.param supply_l = 100p
+Vsource rfin_source 0 dc 0 ac 1
+Rsource rfin_source rfin 50
+Rload rfout 0 50
+Xdut rfin rfout vcc 0 en iref spelna
+.control
+set num_threads=1
+ac lin 1 77G 77G
+let drive3 = db(v(xdut.b3))
+let drive4 = db(v(xdut.b4))
+echo "drive $&drive3 $&drive4"
+.endc
+.end
+"""
+
 # Stage currents from the operating point, as the collector coils' branch currents.
 MIRROR = """.param supply_l = 100p
 Rsource rfin 0 50
@@ -137,6 +158,7 @@ echo "currents $&l.xdut.xlc1.l1#branch $&l.xdut.xlc2.l1#branch $&l.xdut.xlc3.l1#
 .end
 """
 
+DRIVE_LINE = re.compile(r"^drive (\S+) (\S+)\s*$")
 SWEEP = re.compile(r"^sweep (\d) (\S+)" + r" (\S+)" * 8 + r"\s*$")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
@@ -314,6 +336,31 @@ def sparam(design, folder, corner):
         raise RuntimeError(f"{folder}: {error}") from None
 
 
+def drive_figures(output):
+    """The 77 GHz drive at the bases of stages 3 and 4 (dB over the EMF), from the drive deck's one line."""
+    drives = []
+    for line in output.splitlines():
+        match = DRIVE_LINE.match(line.strip())
+        if match:
+            try:
+                drives.append([float(value) for value in match.groups()])
+            except ValueError:
+                raise RuntimeError(f"garbled drive line: {line.strip()}") from None
+    if len(drives) != 1:
+        raise RuntimeError(f"{len(drives)} drive lines, not 1")
+    if not all(math.isfinite(value) for value in drives[0]):
+        raise RuntimeError(f"drive line not finite: {drives[0]}")
+    return {"drive_b3_db": drives[0][0], "drive_b4_db": drives[0][1]}
+
+
+def drive(design, folder, corner):
+    output = ngspice(folder, "drive", header(design, corner) + DRIVE)
+    try:
+        return drive_figures(output)
+    except RuntimeError as error:
+        raise RuntimeError(f"{folder}: {error}") from None
+
+
 def noise(design, folder, corner):
     output = ngspice(folder, "noise", header(design, corner) + NOISE)
     for line in output.splitlines():
@@ -323,57 +370,78 @@ def noise(design, folder, corner):
     raise RuntimeError(f"{folder}: no noise figure")
 
 
-def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=None, with_noise=True):
+def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=None, with_noise=True,
+            with_drive=False):
     design.write(folder, values, strap_scale, emitter_lengths)
     figures = sparam(design, folder, corner)
     if with_noise:
         figures["nf_94_db"] = noise(design, folder, corner)
+    if with_drive:
+        figures.update(drive(design, folder, corner))
     return figures
 
 
 # SCORE
-# S21 at slow_hot is raised while every other row keeps its budget. Each budget missed
-# costs in proportion to the miss, so the search can cross a region where one is missed.
-# The extracted core is held to the plan's budgets with all of its wiring counted, 16 dB
-# at slow_hot and 20 dB at tt, which --extracted aims at with 0.3 dB to spare. With
-# --robust, ss_bcs on the capacitance extraction (the crossing_s21 row) and the straps at
-# half their estimate at slow_hot are held to the specification's 15 dB with the same spare.
-# The 77 GHz gain at fast_cold stands for the P1dB at 77 GHz, which has about 1 dB of room
-# at 13.5 dB on the core with all wiring counted. S22 is a stretch row and is traded.
-TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None, "gain_77_fast": 14.5}
+# The 77 GHz gain at ff_wcs (capacitance extraction, where the crossing_p1db_77 row is
+# judged) is lowered while every other row keeps its budget. Stage 4 compresses first as its
+# output current nears its bias, and stages 3 and 4 as their base swing nears the thermal
+# voltage, so the score takes that gain and half the larger drive at their bases (dB over the
+# source's EMF). Each budget missed costs 10 for each dB, so the search can cross a region
+# where one is missed:
+# - S21 in the band at slow_hot and tt with all wiring counted, at the plan's 16 and 20 dB
+#   with 0.1 and 0.3 dB to spare (--extracted), and with --robust ss_bcs on the capacitance
+#   extraction (the crossing_s21 row) and slow_hot with the straps at half their estimate.
+# - S11 at the plan's -10 dB, -8.5 dB at the fast corners, and K and B1 with both coil forms.
+# - The noise figure at tt and slow_hot, and the base drive at fast_cold and at slow_cold
+#   with all wiring counted (the p1db_77 and wiring_p1db_77 rows).
+# - The stretch row S22 at -10.3 dB, at a third of the weight, at the three corners where it
+#   is met.
+TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None, "straps": None, "drive_fast": 1.5, "drive_slow_cold": 3.2}
+FAST = ("fast_cold", "ff_wcs")
+MISS = 10
 
 
 def score(figures):
-    slow, typical, fast = figures["slow_hot"], figures["tt"], figures["fast_cold"]
-    cost = -min(slow["s21_min_db"], 17.6) + 5 * max(0, TARGETS["slow_hot"] - slow["s21_min_db"])
+    slow, typical = figures["slow_hot"], figures["tt"]
+    crossing = figures["ff_wcs_capacitance"]
+    cost = crossing["gain_77_db"] + 0.5 * max(crossing["drive_b3_db"], crossing["drive_b4_db"])
+    miss = max(0, TARGETS["slow_hot"] - slow["s21_min_db"])
     if TARGETS["tt"] is not None:
-        cost += 5 * max(0, TARGETS["tt"] - typical["s21_min_db"])
+        miss += max(0, TARGETS["tt"] - typical["s21_min_db"])
     if TARGETS["robust"] is not None:
-        for case in ("ss_bcs", "straps_half"):
-            cost += 5 * max(0, TARGETS["robust"] - figures[case]["s21_min_db"])
-    figures = {name: value for name, value in figures.items() if name in CORNERS}
-    for corner in figures.values():
-        cost += 2 * max(0, corner["s11_max_db"] + 10)
-        cost += 10 * max(0, 1.2 - corner["k_min"])
-        cost += 1e4 * max(0, 1e-5 - corner["b1_min"])
-        cost += 2 * max(0, corner["s21_peak_db"] - corner["gain_94_db"] - 1.5)
-    cost += 2 * max(0, typical["nf_94_db"] - 5.0)
-    cost += 2 * max(0, slow["nf_94_db"] - 6.8)
-    cost += 2 * max(0, fast["gain_77_db"] - TARGETS["gain_77_fast"])
-    cost += 2 * max(0, fast["gain_77_db"] - fast["gain_94_db"] + 7)
-    cost -= 0.2 * min(typical["s21_min_db"] - 22, 0)
-    return cost
+        miss += max(0, TARGETS["robust"] - figures["ss_bcs"]["s21_min_db"])
+        miss += max(0, TARGETS["straps"] - figures["straps_half"]["s21_min_db"])
+    for name in ("slow_hot", "tt", "slow_cold", "fast_cold", "ff_wcs"):
+        corner = figures[name]
+        miss += max(0, corner["s11_max_db"] + (8.5 if name in FAST else 10))
+        miss += max(0, 1.2 - corner["k_min"]) + 1e3 * max(0, 1e-5 - corner["b1_min"])
+        miss += 0.5 * max(0, corner["s21_peak_db"] - corner["gain_94_db"] - 1.5)
+        if name not in FAST:
+            miss += max(0, corner["s22_max_db"] + 10.3) / 3
+    miss += max(0, 1.2 - crossing["k_min"]) + 1e3 * max(0, 1e-5 - crossing["b1_min"])
+    miss += max(0, typical["nf_94_db"] - 5.0) + max(0, slow["nf_94_db"] - 6.8)
+    for stage in ("drive_b3_db", "drive_b4_db"):
+        miss += max(0, figures["fast_cold"][stage] - TARGETS["drive_fast"])
+        miss += max(0, figures["slow_cold"][stage] - TARGETS["drive_slow_cold"])
+    return cost + MISS * miss
 
 
 def evaluate(design, folder, start, vector, names):
     values = dict(start, **dict(zip(names, vector)))
+    crossing = design.capacitance or design
     figures = {}
     try:
-        for corner in ("slow_hot", "tt", "fast_cold"):
-            figures[corner] = measure(design, folder / corner, corner, values,
-                                      with_noise=corner != "fast_cold")
+        for corner in ("slow_hot", "tt"):
+            figures[corner] = measure(design, folder / corner, corner, values)
+        figures["slow_cold"] = measure(design, folder / "slow_cold", "slow_cold", values, with_noise=False,
+                                       with_drive=True)
+        figures["fast_cold"] = measure(design, folder / "fast_cold", "fast_cold", values, with_noise=False)
+        crossing.write(folder / "fast_cold_capacitance", values)
+        figures["fast_cold"].update(drive(crossing, folder / "fast_cold_capacitance", "fast_cold"))
+        figures["ff_wcs"] = measure(design, folder / "ff_wcs", "ff_wcs", values, with_noise=False)
+        figures["ff_wcs_capacitance"] = measure(crossing, folder / "ff_wcs_capacitance", "ff_wcs", values,
+                                                with_noise=False, with_drive=True)
         if TARGETS["robust"] is not None:
-            crossing = design.capacitance or design
             figures["ss_bcs"] = measure(crossing, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
             figures["straps_half"] = measure(design, folder / "straps_half", "slow_hot", values, strap_scale=0.5,
                                              with_noise=False)
@@ -430,7 +498,9 @@ def search(design, folder, start, names, generations, population, seed, jobs, sp
 
 
 def report(design, folder, values, jobs):
-    """Every corner with the bias as built and with PTAT currents, and the strap sweep at slow_hot."""
+    """Every corner with the bias as built and with PTAT currents, and the strap sweep at slow_hot.
+
+    D3 and D4 are the 77 GHz drive at the bases of stages 3 and 4 over the source's EMF."""
     cases = [("as built", corner, 1.0, False) for corner in CORNERS]
     if design.extracted is None:
         cases += [("PTAT", corner, 1.0, True) for corner in CORNERS]
@@ -449,20 +519,21 @@ def report(design, folder, values, jobs):
         else:
             netlist.write(case_folder, values, strap_scale)
             currents = stage_currents(netlist, case_folder, corner)
-        figures = measure(netlist, case_folder, corner, values, strap_scale, lengths)
+        figures = measure(netlist, case_folder, corner, values, strap_scale, lengths, with_drive=True)
         figures["currents_ma"] = currents
         return {"bias": bias, "corner": corner, "strap_scale": strap_scale, **figures}
 
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         rows = list(pool.map(run_case, enumerate(cases)))
     lines = ["bias      corner     straps  S21/dB  S11/dB  S22/dB  G94/dB  G77/dB  K      B1        "
-             "NF/dB  Ic/mA"]
+             "NF/dB  D3/dB  D4/dB  Ic/mA"]
     for row in rows:
         currents = " ".join(f"{current:.2f}" for current in row["currents_ma"])
         lines.append(f"{row['bias']:<9} {row['corner']:<10} {row['strap_scale']:<6.1f} "
                      f"{row['s21_min_db']:6.2f}  {row['s11_max_db']:6.2f}  {row['s22_max_db']:6.2f}  "
                      f"{row['gain_94_db']:6.2f}  {row['gain_77_db']:6.2f}  {row['k_min']:5.2f}  "
-                     f"{row['b1_min']:.2e}  {row['nf_94_db']:5.2f}  {currents}")
+                     f"{row['b1_min']:.2e}  {row['nf_94_db']:5.2f}  {row['drive_b3_db']:5.2f}  "
+                     f"{row['drive_b4_db']:5.2f}  {currents}")
     return "\n".join(lines) + "\n"
 
 
@@ -489,11 +560,11 @@ def main():
     global SWEEPS
     SWEEPS = 2 if args.quick else 4
     if args.extracted:
-        TARGETS.update(slow_hot=16.3, tt=20.3)
+        TARGETS.update(slow_hot=16.1, tt=20.3)
         if not PATHS["extracted"].is_file():
             sys.exit(f"{PATHS['extracted']} is missing; run make layout first")
     if args.robust:
-        TARGETS.update(robust=15.3)
+        TARGETS.update(robust=15.2, straps=15.0)
 
     folder = pathlib.Path(args.out)
     shutil.rmtree(folder, ignore_errors=True)

@@ -65,14 +65,15 @@ L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}
 .param strap_bin_w = 5.3 strap_b_w = 3.4 strap_c_w = 4 strap_vc_w = 3 strap_trap_w = 5.3
 
 * COIL VALUES
-* Each coil is tuned net of the straps at its ends by make tuning, scored on S21 with both
-* coil forms and all of the wiring counted at slow_hot and tt, at ss_bcs on the core
-* extracted with capacitance alone, and with the straps at half their estimate at slow_hot.
-.param lb1 = 92.38p le1 = 9.54p lc1 = 56.13p
-.param lb2 = 50.41p le2 = 11.26p lc2 = 56.55p
-.param ltrap = 598.76p
-.param lb3 = 91.64p lc3 = 45.18p
-.param lb4 = 79.62p lc4 = 53.78p
+* Each coil is tuned net of the straps at its ends by make tuning, which lowers the 77 GHz
+* gain at ff_wcs while S21 in the band keeps its budgets with both coil forms: with all of
+* the wiring counted at slow_hot and tt, at ss_bcs on the core extracted with capacitance
+* alone, and with the straps at half their estimate at slow_hot.
+.param lb1 = 94.46p le1 = 18.21p lc1 = 48.21p
+.param lb2 = 45.74p le2 = 12.29p lc2 = 48.14p
+.param ltrap = 616.44p
+.param lb3 = 82.93p lc3 = 44.73p
+.param lb4 = 80.75p lc4 = 57.13p
 
 .subckt spelna rfin rfout vcc gnd en iref
 Xcore core_rfin core_rfout vcc gnd en iref

@@ -52,36 +52,93 @@ def test_garbled_sweep_fails():
 def corners():
     corner = {"s21_min_db": 17.5, "s11_max_db": -15, "s22_max_db": -12, "s21_peak_db": 19, "gain_94_db": 19,
               "gain_77_db": 10, "k_min": 10, "b1_min": 1e-3, "nf_94_db": 5}
+    drive = {"drive_b3_db": 0.5, "drive_b4_db": 0.0}
     return {"slow_hot": dict(corner, nf_94_db=6.0), "tt": dict(corner, s21_min_db=22, nf_94_db=4.5),
-            "fast_cold": dict(corner, s21_min_db=24, s21_peak_db=26, gain_94_db=26)}
+            "slow_cold": dict(corner, **drive),
+            "fast_cold": dict(corner, s21_min_db=24, s21_peak_db=26, gain_94_db=26, **drive),
+            "ff_wcs": dict(corner, s21_min_db=28, s21_peak_db=30, gain_94_db=30),
+            "ff_wcs_capacitance": dict(corner, s21_min_db=29, **drive)}
+
+
+# Inside every budget the score is the 77 GHz gain at ff_wcs and half the larger base drive there.
+INSIDE = 10 + 0.5 * 0.5
 
 
 def test_score_of_a_design_inside_every_budget():
-    assert rf_tuning.score(corners()) == pytest.approx(-17.5)
+    assert rf_tuning.score(corners()) == pytest.approx(INSIDE)
+
+
+def test_score_follows_the_gain_and_the_larger_drive_at_ff_wcs():
+    figures = corners()
+    figures["ff_wcs_capacitance"]["gain_77_db"] = 15
+    assert rf_tuning.score(figures) == pytest.approx(15.25)
+    for drives in ((3.0, 1.0), (1.0, 3.0)):
+        figures = corners()
+        figures["ff_wcs_capacitance"].update(drive_b3_db=drives[0], drive_b4_db=drives[1])
+        assert rf_tuning.score(figures) == pytest.approx(10 + 1.5)
 
 
 def test_score_counts_each_miss_with_its_sign():
     figures = corners()
-    figures["fast_cold"]["gain_77_db"] = 15.5
-    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2)
-    figures = corners()
-    figures["fast_cold"]["gain_77_db"] = 20
-    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2 * 5.5 + 2 * 1)
-    figures = corners()
     figures["slow_hot"]["s21_min_db"] = 17.0
-    assert rf_tuning.score(figures) == pytest.approx(-17.0 + 5 * 0.3)
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.3)
+    figures = corners()
+    figures["slow_hot"]["s21_min_db"] = 18.0
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
     figures = corners()
     figures["tt"]["s11_max_db"] = -9
-    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 2)
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10)
     figures = corners()
     figures["fast_cold"]["k_min"] = 0.7
-    assert rf_tuning.score(figures) == pytest.approx(-17.5 + 5)
-
-
-def test_stretch_row_is_traded():
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 5)
     figures = corners()
-    figures["slow_hot"]["s22_max_db"] = -5
-    assert rf_tuning.score(figures) == pytest.approx(-17.5)
+    figures["ff_wcs_capacitance"]["k_min"] = 0.7
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 5)
+
+
+def test_fast_corners_hold_s11_to_their_own_budget():
+    figures = corners()
+    figures["fast_cold"]["s11_max_db"] = -9
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
+    figures["ff_wcs"]["s11_max_db"] = -8
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.5)
+
+
+def test_drive_at_the_other_corners_is_held_to_its_target():
+    figures = corners()
+    figures["fast_cold"]["drive_b3_db"] = 3.0
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 1.5)
+    figures = corners()
+    figures["slow_cold"]["drive_b3_db"] = 3.0
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
+    figures["slow_cold"]["drive_b4_db"] = 4.2
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 1.0)
+
+
+def test_stretch_row_is_held_where_it_is_met_and_traded_at_the_fast_corners():
+    figures = corners()
+    figures["tt"]["s22_max_db"] = -9.3
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 / 3)
+    figures = corners()
+    figures["fast_cold"]["s22_max_db"] = -5
+    figures["ff_wcs"]["s22_max_db"] = -5
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
+
+
+def test_drive_line_is_read():
+    output = "Circuit: SPELNA tuning run\ndrive 1.25 -0.5\n"
+    assert rf_tuning.drive_figures(output) == {"drive_b3_db": 1.25, "drive_b4_db": -0.5}
+
+
+def test_missing_or_garbled_drive_fails():
+    with pytest.raises(RuntimeError, match="0 drive lines"):
+        rf_tuning.drive_figures("Circuit: SPELNA tuning run\n")
+    with pytest.raises(RuntimeError, match="2 drive lines"):
+        rf_tuning.drive_figures("drive 1 2\ndrive 1 2\n")
+    with pytest.raises(RuntimeError, match="garbled"):
+        rf_tuning.drive_figures("drive 1.2 -O.5\n")
+    with pytest.raises(RuntimeError, match="not finite"):
+        rf_tuning.drive_figures("drive nan 1\n")
 
 
 def test_quick_sweeps_take_both_coil_forms(monkeypatch):
