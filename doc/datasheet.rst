@@ -3,7 +3,7 @@ SPELNA datasheet
 
 SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
 passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB of
-gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.33 dB at slow_hot
+gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.17 dB at slow_hot
 with every piece of its wiring counted. A bias cell mirrors the chip's PTAT reference current into each stage, so the
 stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
@@ -99,7 +99,15 @@ Operating conditions
 Every bench feeds vcc through 0.5 ohm and 50 to 200 pH, draws the PTAT reference out
 of iref with 50 pF on its line, drives en through 50 ohm with 50 ps edges, and puts
 50 ohm at both RF ports. The crossings of slow and fast devices with the other
-passives (ss_bcs, ff_wcs, ff_hot) are judged in ``signoff/spelna_crossings.toml``.
+passives (ss_bcs, ff_wcs, ff_hot) are judged in ``signoff/spelna_crossings.toml`` on the
+core extracted with capacitance. Its rows there are the stage currents over PTAT
+(crossing_ic1_ptat to crossing_ic4_ptat), the settling after en rises (crossing_settle)
+and the least S21 from 88 to 100 GHz (crossing_s21) at all three crossings, the input
+P1dB at 77 GHz (crossing_p1db_77) at ff_wcs alone, and the Dicke switch's loss, isolation,
+S11 and S22, reflection balance and supply current (crossing_spdt_loss to
+crossing_spdt_supply). Rollett K and B1 over both coil forms at ff_wcs, with all of the
+wiring counted, are judged in ``signoff/spelna_wiring_crossings.toml``
+(crossing_wiring_rollett_k and crossing_wiring_stability_b1).
 
 Performance
 -----------
@@ -114,9 +122,13 @@ made the figure.
 .. include:: datasheet_tables.rst
 
 The input P1dB at 94 GHz comes from the model alone. With all of the wiring counted,
-S21 is 16.33 dB at slow_hot and every one of 20 mismatch samples there is above 15.7
-dB. The stage 3 and 4 currents at the ff_wcs crossing (1.142 of PTAT against 1.12)
-are listed in ``signoff/pending``. The stretch row S22 is missed at fast_cold alone.
+S21 is 16.17 dB at slow_hot and every one of 20 mismatch samples there is above 15.4
+dB. The input P1dB at 77 GHz is missed at the ff_wcs crossing, where it is -25.82 dBm
+against the specification's -25 dBm. There wcs capacitors move the pass band's lower
+skirt down towards 77 GHz and fast transistors at -20 C add gain. At the four locked
+corners it is -20.46 dBm at worst (design notes, Crossings). That row and the stage 3
+and 4 currents at ff_wcs (1.142 of PTAT against 1.12) are listed in
+``signoff/pending``. The stretch row S22 is missed at fast_cold alone.
 
 Summary at tt, from the same run:
 
@@ -317,20 +329,20 @@ The generated tables give every row at every corner.
      -
    * - Noise figure of switch and amplifier (dB)
      - 6.0 at tt, 8.5
-     - 6.18, open
+     - 6.16, open
      - 8.20 (slow_hot)
-     - 6.72 (tt) and 8.87 (slow_hot), open
+     - 6.76 (tt) and 8.93 (slow_hot), open
    * - NETD of the front end, amplifier alone (K)
      -
-     - 0.128, 0.092
-     - 0.203, 0.134 (slow_hot)
+     - 0.128, 0.091
+     - 0.203, 0.133 (slow_hot)
      -
 
 Open rows stand in ``signoff/pending`` with these figures. The isolation is least at
 77 GHz, where the radar leaks, and the match is worst at com in the reference state.
-The front end's gain from the selected source is 25.44 dB in the antenna state and
-25.37 dB in the reference state at tt, and a Dicke radiometer reading the antenna at die
-temperature sees an offset of 23.2 K at tt (15.9 to 35.5 K over the corners), a
+The front end's gain from the selected source is 25.26 dB in the antenna state and
+25.18 dB in the reference state at tt, and a Dicke radiometer reading the antenna at die
+temperature sees an offset of 21.8 K at tt (20.0 to 31.5 K over the corners), a
 calibration constant. The input P1dB row prints +10 dBm as a lower bound, since the
 loss moves by 0.01 dB up to +10 dBm.
 

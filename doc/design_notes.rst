@@ -90,16 +90,18 @@ Matching and tuning
 
 The coils, the coupling capacitors and the supply decoupling are tuned together on
 the whole amplifier by ``make tuning`` (``sizing/rf_tuning.py``). It runs
-S-parameters at tt, slow_hot and fast_cold with both coil forms and both ends of the
-supply wiring, and scores S21 and S11 in the band, the noise figure at 94 GHz, the
-77 GHz gain, the 94 GHz gain at fast_cold, and K and B1 from 1 to 200 GHz. The search
-is a differential evolution with a fixed seed and a fixed number of generations.
-``make tuning-report`` reruns the score and the strap sweep of the committed values.
+S-parameters at the four corners and at ff_wcs with both coil forms, .noise at 94 GHz
+at tt and slow_hot, and an AC run of the 77 GHz tone's drive at the bases of stages 3
+and 4. It lowers the 77 GHz gain at ff_wcs while S21 and S11 in the band, the noise
+figure, K and B1 from 1 to 200 GHz and the drive at the other corners keep their
+budgets (see Compression at ff_wcs). The search is a differential evolution with a
+fixed seed and a fixed number of generations. ``make tuning-report`` reruns the score
+and the strap sweep of the committed values.
 
 Each coil is an inductor of Q = 15 at 94 GHz. Its DC resistance is that of a drawn
 TopMetal2 line, 2.2 mohm for each pH, and the rest of its 94 GHz loss sits in a
 resistor that a small inductor bypasses below the band, the way skin effect does.
-The bias cell sees only the DC resistance (0.021 ohm in Le1 and 0.025 ohm in Le2),
+The bias cell sees only the DC resistance (0.040 ohm in Le1 and 0.027 ohm in Le2),
 so the reference emitter resistors no longer stand for any coil loss. The stability
 rows also run the parallel form of the same coil, which keeps the DC resistance.
 The two forms differ only in an inductance and a capacitance, so they share one DC
@@ -137,20 +139,20 @@ the rfin strap.
      - Stage 3
      - Stage 4
    * - Base
-     - 92.4
-     - 50.4
-     - 91.6
-     - 79.6
+     - 94.5
+     - 45.7
+     - 82.9
+     - 80.8
    * - Emitter
-     - 9.5
-     - 11.3
+     - 18.2
+     - 12.3
      - 2.2 (strap)
      - 2.2 (strap)
    * - Collector
-     - 56.1
-     - 56.6
-     - 45.2
-     - 53.8
+     - 48.2
+     - 48.1
+     - 44.7
+     - 57.1
 
 - The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
   AC run at tt). Each is the series capacitor of its stage's input match, so its size
@@ -159,12 +161,13 @@ the rfin strap.
   The resistor damps the supply loop that the four coils share.
 - Stages 3 and 4 carry a 3.4 kohm rppd across their collector coil. Without it, the
   parallel coil form left K below 1 (see the failures below).
-- The branch at the input of stage 3 (599 pH and its 8 um strap to gnd through
-  19.6 fF) resonates near 47 GHz. At 77 and 94 GHz it is a shunt inductance, which
+- The branch at the input of stage 3 (616 pH and its 8 um strap to gnd through
+  19.6 fF) resonates near 46 GHz. At 77 and 94 GHz it is a shunt inductance, which
   with the 17 fF coupling capacitor forms a high-pass section. With the stagger of
-  the four collector tunings it holds the 77 GHz gain 7 to 18 dB below the 94 GHz
-  gain over the four corners (tuning report of the retuned coils). The branch keeps
-  the name trap, but it is no longer a notch.
+  the four collector tunings it holds the 77 GHz gain 11.5 to 23.8 dB below the 94 GHz
+  gain over the four corners and 15.0 dB below at ff_wcs, with all wiring counted
+  (tuning report of the retuned coils). The branch keeps the name trap, but it is no
+  longer a notch.
 
 Before the core was redrawn for its wiring resistance, the coils were tuned on the
 schematic with wire loads, then raised 7% together on the capacitance-extracted core
@@ -450,8 +453,8 @@ wiring_s21_mismatch_slow_hot at slow_hot with all of the wiring counted).
 
 The mean of 20 samples has a standard error near 2.5% at this spread, so each mean
 row sits about two standard errors wide of a centred trim. Over the 20 samples at tt
-S21 runs from 23.26 to 24.64 dB on the capacitance extraction, and at slow_hot with all
-wiring counted from 15.73 to 16.76 dB (Mismatch with all of the wiring counted).
+S21 runs from 23.05 to 24.16 dB on the capacitance extraction, and at slow_hot with all
+wiring counted from 15.44 to 16.48 dB (Mismatch with all of the wiring counted).
 
 Cold corners
 ------------
@@ -503,42 +506,43 @@ in the README, which gives every row with its limit.
      - K least
      - Input P1dB at 77 GHz (dBm)
    * - tt
-     - 26.4 (25.2 with all wiring)
-     - 23.94 (22.89)
-     - -10.8 (-11.1)
-     - -12.5 (-12.0)
-     - 4.73 (4.92)
-     - 16.6 (29.6)
-     - -23.7
+     - 26.3 (24.9 with all wiring)
+     - 23.77 (22.63)
+     - -14.6 (-14.3)
+     - -10.7 (-11.3)
+     - 4.70 (4.94)
+     - 17.6 (28.6)
+     - above -20
    * - slow_hot
-     - 19.9 (18.7)
-     - 17.45 (16.33)
-     - -11.9 (-12.3)
-     - -14.1 (-14.9)
-     - 6.38 (6.64)
-     - 28.6 (52.4)
-     - -20.8
+     - 19.9 (18.6)
+     - 17.34 (16.17)
+     - -16.2 (-16.2)
+     - -11.9 (-12.5)
+     - 6.35 (6.67)
+     - 29.9 (55.7)
+     - above -20
    * - slow_cold
-     - 22.4 (21.3)
-     - 19.93 (18.90)
-     - -10.8 (-11.1)
-     - -13.2 (-13.9)
-     - 4.85 (5.05)
-     - 15.3 (28.2)
-     - -24.3 (-23.4)
+     - 22.4 (21.2)
+     - 19.82 (18.72)
+     - -16.0 (-15.8)
+     - -11.2 (-11.8)
+     - 4.79 (5.05)
+     - 16.1 (30.2)
+     - -20.46 (above -20)
    * - fast_cold
-     - 32.1 (30.8)
-     - 29.46 (27.83)
-     - -10.9 (-11.2)
-     - -9.2 (-9.1)
-     - 3.59 (3.72)
-     - 8.02 (10.1)
-     - -24.6
+     - 31.8 (30.3)
+     - 27.27 (25.44)
+     - -8.1 (-8.8)
+     - -9.5 (-10.4)
+     - 3.58 (3.76)
+     - 10.4 (14.5)
+     - above -20
 
-Figures in brackets count all of the wiring. The wiring costs 1.12 dB of S21 at
-slow_hot and 0.26 dB of noise figure. The retune traded the P1dB's room at 77 GHz for
-gain (-24.6 dBm at fast_cold against -23.3 dBm with the landed coils), and S22 is
-missed at fast_cold alone.
+Figures in brackets count all of the wiring. The wiring costs 1.17 dB of S21 at
+slow_hot and 0.33 dB of noise figure. "Above -20" means that the gain falls by less
+than 1 dB up to the bench's highest power. The retune for the 77 GHz tone at ff_wcs
+(Crossings, Compression at ff_wcs) took S11 at fast_cold from -10.9 to -8.1 dB, within
+the specification's -7 dB, and S22 is missed at fast_cold alone, as before.
 
 .. list-table:: Stage currents over PTAT (mirror bench, the same run)
    :header-rows: 1
@@ -549,27 +553,27 @@ missed at fast_cold alone.
      - Stages 1, 2, all wiring
      - Stages 3, 4, all wiring
    * - tt
-     - 1.005
+     - 1.004
      - 1.014
-     - 1.014 to 1.016
+     - 1.014
      - 1.015 to 1.016
    * - slow_hot
      - 1.014
      - 1.019
-     - 1.018 to 1.019
+     - 1.018
      - 1.011 to 1.013
    * - slow_cold
-     - 0.969
+     - 0.968 to 0.969
      - 0.960
-     - 0.976 to 0.977
-     - 0.960
+     - 0.976
+     - 0.959 to 0.960
    * - fast_cold
-     - 1.005 to 1.006
-     - 1.011
-     - 1.019 to 1.021
-     - 1.015 to 1.016
+     - 1.004 to 1.005
+     - 1.010 to 1.011
+     - 1.019
+     - 1.015
 
-With the wiring counted, stages 3 and 4 at slow_cold sit at 0.960 of PTAT, against
+With the wiring counted, stages 3 and 4 at slow_cold sit at 0.959 to 0.960 of PTAT, against
 0.954 before the redraw, because their emitter paths fell from 0.304 to 0.253 ohm.
 The wake-up figures are under Bias and wake-up.
 
@@ -581,48 +585,139 @@ in ``signoff/spelna_crossings.toml``: ss transistors with bcs resistors and
 capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C and
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
-at the crossings as rows of our own, which CI runs. The figures below come from the
-sign-off run of that configuration in the fresh clone's run of ``bash .ci/run`` named in the README, on
-the core extracted with its capacitance, K from the sparam runs of that configuration.
-``make crossings`` has not been run on the current core, so the crossings' S11 and idle
-current are not given.
+at the crossings, and the input P1dB at 77 GHz at ff_wcs, as rows of our own, which CI
+runs. ``signoff/spelna_wiring_crossings.toml`` holds K and B1 at ff_wcs with all of the
+wiring counted. The figures below come from the sign-off runs of those configurations
+in the fresh clone's run of ``bash .ci/run`` named in the README, K and S11 from the
+sparam runs. ``make crossings`` has not been run on the current core, so the crossings'
+idle current is not given.
 
 .. list-table:: Crossings (extracted with capacitance)
    :header-rows: 1
 
    * - Crossing
      - S21 least (dB)
+     - S11 greatest (dB)
      - ic1_ptat
      - ic3_ptat
      - Settling (ns)
      - K least
+     - Input P1dB at 77 GHz (dBm)
    * - ss_bcs
-     - 16.70
-     - 0.965
+     - 15.32
+     - -11.9
+     - 0.964
      - 0.954
-     - 94.4
-     - 17.3
+     - 94.5
+     - 18.0
+     -
    * - ff_wcs
-     - 31.03
-     - 1.081
+     - 30.67
+     - -16.0
+     - 1.079
      - 1.142
      - 107.9
-     - -0.27
+     - 7.11 (10.1 with all wiring)
+     - -25.82
    * - ff_hot
-     - 27.31
-     - 0.987
+     - 25.43
+     - -9.0
+     - 0.985
      - 1.000
-     - 107.9
-     - 17.5
+     - 108.0
+     - 17.9
+     -
 
 Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the rows' 12%, which stands in
 ``signoff/pending``. The reference resistors were refitted for both extractions at the
 locked corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
-crossing for that row. S21 at ss_bcs, missed at 14.13 dB two cores ago, is 16.70 dB
-with the retuned coils, and 15.12 dB with all wiring counted (tuning report), which no
-row judges. K at ff_wcs is below 1 with the parallel coil form on this extraction,
-where the ground straps have no resistance, and 4.93 with all wiring counted (see All
-of the wiring counted).
+crossing for that row. S21 at ss_bcs is 15.32 dB with the coils retuned for ff_wcs
+(16.70 dB before), and 13.48 dB with all wiring counted (tuning report, 15.12 dB
+before), which no row judges. K at ff_wcs on the capacitance extraction was -0.27 with
+the parallel coil form before the retune and is 7.11 now. The input P1dB at ff_wcs is
+missed, as the next part tells.
+
+Compression at ff_wcs
+~~~~~~~~~~~~~~~~~~~~~
+
+The crossing_p1db_77 row runs the p1db bench at ff_wcs and holds it to the
+specification's -25 dBm. With the coils landed before it, the bench gave -29.98 dBm
+there (``signoff sim signoff/spelna_crossings.toml p1db --corner ff_wcs``), against
+-24.59 dBm at fast_cold, the worst locked corner.
+
+- **Where it compresses.** Copies of the p1db deck with every collector and base
+  saved put the compression in stages 3 and 4, whose base swing at 77 GHz nears the
+  thermal voltage (21.8 mV at -20 C). At ff_wcs and -30 dBm their bases swing 61 and
+  74 mV, where fast_cold reached 50 and 42 mV only at -25 dBm. Stage 4's 77 GHz output
+  current is then near its bias current. With the coils of attempt 2 below, base feed
+  and reference base resistors of stages 3 and 4 a quarter as long moved the
+  compression at -25 dBm by 0.07 dB only, so the bias feed is not the cause.
+- **Why ff_wcs.** Every coupling and decoupling capacitor is cap_cmim, 10% larger at
+  wcs, and most of them sit in the series and tank resonances that set the pass band's
+  lower skirt. On the capacitance extraction at fast_cold, each DC block of stages 2 to
+  4 made 22% larger alone raised the 77 GHz gain by 2.2 to 2.7 dB, the four decoupling
+  capacitors together by 1.9 dB, and the DC blocks, trap and output capacitor together
+  by 8.5 dB (landed coils). The trap capacitor
+  alone moved it by less than 0.01 dB. Fast transistors at -20 C and 1.26 V add their
+  gain on top.
+- **Proxy.** ``make tuning`` takes the 77 GHz gain at ff_wcs and the tone's drive at the
+  bases of stages 3 and 4 from AC runs, because the bench takes about 6 CPU-minutes.
+  The drive (dB over the source's EMF) was 9.3 and 11.4 dB at ff_wcs with the landed
+  coils, against 2.4 and 1.3 dB at fast_cold.
+
+We made five attempts on copies of the tuning deck, with the figures that the
+search's own report gives (quick sweeps, both coil forms), and ran the p1db bench on
+the candidates named.
+
+.. list-table:: Attempts at the input P1dB at ff_wcs
+   :header-rows: 1
+
+   * - Attempt
+     - P1dB at ff_wcs (dBm)
+     - S21 at slow_hot, all wiring (dB)
+     - Held back by
+   * - Landed coils
+     - -29.98
+     - 16.33
+     -
+   * - 1. Coils searched with the drive at the bases of stages 3 and 4 at ff_wcs and
+       fast_cold in the score
+     - about -25.1 (1.03 dB of compression at -25 dBm, 1.5 ns transients of a copy)
+     - 16.25
+     - S11 of -6.21 dB at fast_cold, against the specification's -7 dB
+   * - 2. The same with S11 held at -10 dB (-8.5 dB at the fast corners) and S22 at the
+       three corners where it is met
+     - -24.93 (``signoff sim`` on a copy)
+     - 15.75
+     - the 16 dB budget row at slow_hot
+   * - 3. DC blocks of stages 2 to 4 and the decoupling capacitors 1.5 times larger, base
+       and collector coils shortened by their lost reactance
+     - drive at stage 4's base 5.1 dB before any search
+     - 15.65
+     - the spread of that drive from fast_cold to ff_wcs fell from 10.1 to 8.7 dB only,
+       as the skirt grew less steep. Not pursued
+   * - 4. Trap capacitor moved to the input of stage 4 (drawn on a copy, DRC and LVS
+       clean), coils searched
+     - -25.85 (``signoff sim`` on the copy)
+     - 15.76
+     - no better than the coils alone
+   * - 5. Output DC block and the DC blocks of stages 3 and 4 searched with the coils
+     - 77 GHz gain at ff_wcs 19.02 dB against 19.24 dB with the coils alone
+     - 16.14
+     - 0.22 dB was not worth a redrawn core
+   * - Committed: ``make tuning`` from the best of a search that held every budget
+     - -25.82 (``signoff sim``)
+     - 16.17
+     - the 16 dB budget row at slow_hot
+
+Between attempt 2 and the committed coils each dB of P1dB at ff_wcs cost about 0.5 dB
+of S21 at slow_hot with all wiring counted, where the budget row holds 16 dB and the 20
+mismatch samples the specification's 15 dB. Both corners have wcs capacitors, so the
+skirt that must pass 88 GHz at slow_hot lies just as low at ff_wcs. The row stays in
+``signoff/pending`` at -25.82 dBm. The retune moved the input P1dB at the four locked
+corners from -24.59 dBm at worst to -20.46 dBm at worst (slow_cold), and at tt, slow_hot
+and fast_cold the gain falls less than 1 dB up to -20 dBm, so the bench gives -20 dBm as
+a lower bound there.
 
 Schematics
 ----------
@@ -945,13 +1040,14 @@ extracted with capacitance alone the strap has no resistance, and at the ff_wcs
 crossing the parallel coil form gives K = -6.1 at 61 GHz, where S11 rises to +0.07 dB
 (``signoff sim signoff/spelna_crossings.toml sparam``). Only stage 1's return matters:
 with its strap alone shortened to 5 um K is 2.3, and with it at no length 5.8 (copies
-of that deck). With all wiring counted K is 14.3 at ff_wcs (a copy of
-``signoff/spelna_wiring.toml`` with that corner). No row judges K at the crossings,
-and the locked corners keep K above 6 in both extractions. With the redrawn stage
-wiring and the retuned coils the same cases give K = -0.27 on the capacitance
-extraction at ff_wcs (the crossings' sparam run in the fresh clone's run of ``bash .ci/run`` named in the README)
-and K = 4.93 with all wiring counted (a copy of ``signoff/spelna_wiring.toml`` with
-that corner, ``signoff sim`` of sparam), while the locked corners keep K above 8.
+of that deck). With all wiring counted K was 14.3 at ff_wcs (a copy of
+``signoff/spelna_wiring.toml`` with that corner). No row judged K at the crossings,
+and the locked corners kept K above 6 in both extractions. With the redrawn stage
+wiring and the coils retuned for the wiring the same cases gave K = -0.27 on the
+capacitance extraction at ff_wcs (the crossings' sparam run) and K = 4.93 with all wiring counted (a copy of ``signoff/spelna_wiring.toml`` with
+that corner, ``signoff sim`` of sparam), while the locked corners kept K above 8. The
+coils retuned for ff_wcs give 7.11 and 10.1 there, and crossing_wiring_rollett_k now
+holds the case with all wiring counted (Crossings).
 
 Mismatch with all of the wiring counted
 ---------------------------------------
@@ -1014,6 +1110,8 @@ These three runs are on the core before the redraw of the next section. On the
 redrawn and retuned core the same band run gave 15.73 to 16.76 dB, 16.28 dB on
 average, with the least at sample 11 (``signoff sim`` of sparam_band at slow_hot with
 20 samples, 1 min 44 s of wall time and 597 CPU-seconds), and every sample finished.
+With the coils retuned for ff_wcs the row gives 15.44 to 16.48 dB, again least at
+sample 11, in the fresh clone's run named in the README.
 
 The least before the redraw is sample 5. The two decks give each sample the same figure to the four
 decimals printed. On copies of the decks with one extracted netlist, every band point
@@ -1175,16 +1273,24 @@ tuning``.
    * - The retuned core with the PCell's own emitter Via1 rows added to the emitter paths
      - 16.21
      - -0.12 against 16.33
+   * - Coils retuned for the 77 GHz tone at ff_wcs (``make tuning``, Crossings), all
+       wiring counted
+     - 16.17
+     - -0.16 against 16.33
+   * - The same on the capacitance extraction
+     - 17.34
+     - +1.17
 
 The plan asked for about 17 dB at slow_hot on the capacitance extraction, and the
-retuned core gives 17.45 dB there. The wiring now costs 1.12 dB at slow_hot, of which
-the twelve transistor paths take 0.74 dB.
+core gives 17.34 dB there with the coils retuned for ff_wcs. The wiring costs 1.17 dB
+at slow_hot, of which the twelve transistor paths took 0.74 dB with the coils before.
 
 The PCell's own Via1 rows under each emitter (0.188 ohm at Nx = 6 and 0.281 ohm at Nx
 = 4) belong to the device as the kit draws it, and no kit document says whether the
 card holds them. The recorded run above adds them in series with the emitter paths
-(0.369 and 0.534 ohm in all). S21 at slow_hot falls by 0.12 dB to 16.21 dB and the
-noise figure rises from 6.64 to 6.66 dB, so the budgets hold either way.
+(0.369 and 0.534 ohm in all). With the coils before the retune for ff_wcs, S21 at
+slow_hot fell by 0.12 dB to 16.21 dB and the noise figure rose from 6.64 to 6.66 dB, so
+the budgets held either way. We have not rerun it with the coils retuned for ff_wcs.
 
 Levers
 ~~~~~~
@@ -1220,7 +1326,7 @@ tuning deck unless named otherwise.
      - part of the retune. S22 is -14.89 dB at slow_hot and -9.14 dB at fast_cold
      - yes
    * - 77 GHz gain at fast_cold held at 14.5 dB in place of the 94 GHz gain at 26 dB
-     - part of the retune. The 77 GHz gain at fast_cold is 13.02 dB, and the 94 GHz gain 31.07 dB
+     - part of the retune. The 77 GHz gain at fast_cold was 13.02 dB, and the 94 GHz gain 31.07 dB
      - yes
    * - Straps at half and one and a half times their estimate (tuning report)
      - 16.22 and 16.20 dB against 16.33 dB
@@ -1230,53 +1336,78 @@ Nx = 3 in stages 3 and 4 was not taken. Its PCell has 24 emitter Via1 cuts, whic
 would carry 7.43 mA at 1.16 of two thirds of the LEF density, and tt loses more than
 slow_hot gains with these coils. The 94 GHz gain at fast_cold is above the plan's
 26 dB budget, as it was before (27.7 dB with the landed coils). That budget stands for
-the P1dB at 77 GHz, which the specification judges, and the 77 GHz gain at fast_cold is
+the P1dB at 77 GHz, which the specification judges, and the 77 GHz gain at fast_cold was
 lower than with the landed coils (13.47 dB).
 
-The tuning search (``make tuning``) now runs both coil forms at 50 pH of supply
-wiring, because the parallel form sets the band's least S21 and the series form alone
-read 0.7 dB high at slow_hot. It scores S21 at slow_hot and tt with all wiring counted,
-holds ss_bcs on the capacitance extraction, where the crossings judge it, and the
-straps at half their estimate at slow_hot, both at 15.3 dB. The committed coils come
-from six generations of twelve (``make tuning``, about 20 minutes with six ngspice runs
-at once), started from the best of one generation of an earlier search on a copy of the
-first redraw with the landed capacitances put back, which was itself seeded at the
-landed coils. ``make tuning`` now starts from the committed coils.
+The tuning search (``make tuning``) runs both coil forms at 50 pH of supply wiring,
+because the parallel form sets the band's least S21 and the series form alone read
+0.7 dB high at slow_hot. Since the retune for ff_wcs it lowers the 77 GHz gain at ff_wcs
+on the capacitance extraction and half the larger drive at the bases of stages 3 and 4
+there, and costs 10 for each dB that a budget is missed: S21 at slow_hot (16.1 dB) and tt
+(20.3 dB) with all wiring counted, ss_bcs on the capacitance extraction (15.2 dB), the
+straps at half their estimate at slow_hot (15 dB), S11, K and B1 at the four corners and
+ff_wcs, the noise figure, the drive at fast_cold and slow_cold, and S22 where it is met.
+The committed coils come from six generations of twelve (``make tuning``, about 20
+minutes with six ngspice runs at once), started from the best of six generations of
+twenty-four of a search on copies, which held the same budgets with 16.3 dB at slow_hot,
+scored the larger drive at the bases alone, and was seeded from attempt 2 in Crossings,
+Compression at ff_wcs. ``make tuning`` starts from the committed coils.
 
-.. list-table:: Tuning report of the retuned coils (make tuning, series and parallel coil forms)
+.. list-table:: Report of make tuning for the committed coils (series and parallel coil forms)
    :header-rows: 1
 
    * - Case
      - S21 (dB)
      - S11 (dB)
      - NF at 94 GHz (dB)
+     - Gain at 77 GHz (dB)
    * - tt, all wiring counted
-     - 22.89
-     - -11.10
-     - 4.92
+     - 22.64
+     - -14.33
+     - 4.94
+     - 7.45
    * - slow_hot, all wiring counted
-     - 16.33
-     - -12.30
-     - 6.64
+     - 16.17
+     - -16.23
+     - 6.67
+     - 7.42
    * - slow_cold, all wiring counted
-     - 18.90
-     - -11.15
+     - 18.73
+     - -15.78
      - 5.05
+     - 8.53
    * - fast_cold, all wiring counted
-     - 27.83
-     - -11.19
-     - 3.72
+     - 25.44
+     - -8.77
+     - 3.76
+     - 6.68
    * - ss_bcs, all wiring counted
-     - 15.12
-     - -11.40
-     - 7.19
+     - 13.48
+     - -11.98
+     - 7.37
+     - -3.01
    * - ss_bcs, capacitance extraction
-     - 16.70
-     - -11.36
-     - 6.90
+     - 15.33
+     - -11.85
+     - 6.99
+     - -1.89
+   * - ff_wcs, all wiring counted
+     - 29.65
+     - -16.25
+     - 3.32
+     - 17.98
+   * - ff_wcs, capacitance extraction
+     - 30.67
+     - -16.10
+     - 3.16
+     - 19.24
 
-With every piece of wiring counted and on the capacitance extraction the retuned core
-gives the figures below (the fresh clone's run of ``bash .ci/run`` named in the README).
+The straps at half and one and a half times their estimate give 16.06 and 15.99 dB at
+slow_hot with all wiring counted. At ff_wcs on the capacitance extraction the drive at
+the bases of stages 3 and 4 is 2.16 and 4.03 dB over the source's EMF.
+
+With every piece of wiring counted and on the capacitance extraction the core gives the
+figures below (the fresh clone's run of ``bash .ci/run`` named in the README).
 
 .. list-table:: Both extractions at the four corners (capacitance / all wiring counted)
    :header-rows: 1
@@ -1287,31 +1418,31 @@ gives the figures below (the fresh clone's run of ``bash .ci/run`` named in the 
      - Transient gain at 94 GHz (dB)
      - Stage currents over PTAT, all wiring counted
    * - tt
-     - 23.94 / 22.89
-     - 4.73 / 4.92
-     - 26.4 / 25.2
+     - 23.77 / 22.63
+     - 4.70 / 4.94
+     - 26.3 / 24.9
      - 1.014 to 1.016
    * - slow_hot
-     - 17.45 / 16.33
-     - 6.38 / 6.64
-     - 19.9 / 18.7
-     - 1.011 to 1.019
+     - 17.34 / 16.17
+     - 6.35 / 6.67
+     - 19.9 / 18.6
+     - 1.011 to 1.018
    * - slow_cold
-     - 19.93 / 18.90
-     - 4.85 / 5.05
-     - 22.4 / 21.3
-     - 0.960 to 0.977
+     - 19.82 / 18.72
+     - 4.79 / 5.05
+     - 22.4 / 21.2
+     - 0.959 to 0.976
    * - fast_cold
-     - 29.46 / 27.83
-     - 3.59 / 3.72
-     - 32.1 / 30.8
-     - 1.015 to 1.021
+     - 27.27 / 25.44
+     - 3.58 / 3.76
+     - 31.8 / 30.3
+     - 1.015 to 1.019
 
-The input P1dB at 77 GHz is -24.59 dBm at fast_cold on the capacitance extraction,
-against -23.3 dBm with the landed coils and the specification's -25 dBm, and -23.41 dBm
-at slow_cold with all wiring counted. The retune spent most of the P1dB's room there.
-The stretch row S22 is missed at fast_cold alone (-9.22 dB), and met at the other
-three corners.
+The input P1dB at 77 GHz is -20.46 dBm at slow_cold on the capacitance extraction, and
+at tt, slow_hot and fast_cold, and at slow_cold with all wiring counted, the gain falls by
+less than 1 dB up to -20 dBm. Before the retune for ff_wcs it was -24.59 dBm at
+fast_cold. The stretch row S22 is missed at fast_cold alone (-9.47 dB), and met at the
+other three corners.
 
 Reference temperature
 ---------------------
@@ -1462,31 +1593,28 @@ extracted core, and it runs its own decks from ``benches/model`` through
 ``tests/test_model_fit.py``.
 
 - The ports are fitted from sixty fixed random starts by least squares on the
-  reflection coefficient. At tt the input's reflection is within 0.110 of the
-  transistors' and the output's within 0.057. The input ladder cannot follow the
+  reflection coefficient. At tt the input's reflection is within 0.097 of the
+  transistors' and the output's within 0.073. The input ladder cannot follow the
   double-tuned dip of the match, so the model's S11 at 90 GHz is -17 dB where the
   amplifier has -22 dB.
 - Each section is fitted by Sanathanan-Koerner iteration on the relative error, from
   60 to 130 GHz. The back section is what is left of S21 once the model's ports and
-  the front are divided out. At tt the fits hold within 0.021 dB and 0.22 degrees
-  (front) and 0.044 dB and 0.27 degrees (back). A fit that finds a pole in the right
+  the front are divided out. At tt the fits hold within 0.244 dB and 0.96 degrees
+  (front) and 0.118 dB and 0.56 degrees (back). A fit that finds a pole in the right
   half plane fails the bench.
 - The limiters are found from the compression of the two large tones against the
   small ones at the same frequency, through the describing function of tanh. At tt
-  the transistors compress by 1.03 dB at 77 GHz and -20 dBm and by 1.01 dB at 94 GHz
-  and -22 dBm. The fit puts the output current limit at 21.1 mA and the front limit
-  at 0.95 V, far above the 0.19 V that the stage 2 collector swings at 77 GHz and
-  -20 dBm, so nearly all the compression is at the output. That agrees with the node
-  amplitudes of a transistor run at tt, where stage 4 compresses first at both
-  frequencies.
+  the transistors compress by 0.78 dB at 77 GHz and -20 dBm and by 1.58 dB at 94 GHz
+  and -22 dBm. The fit puts the output current limit at 30.2 mA and the front limit
+  at 0.205 V at the stage 2 collector.
 - The wake-up is fitted to the mean of the four stage currents, each over its value
   at the end of the pulse, for 300 ns after en rises. The three amplitudes are solved
   by non-negative least squares inside the search over the four times. At tt the
-  gate line lags 8.9 ns, the overshoot is 0.22 decaying in 12.5 ns, the tail 0.006
-  decaying in 121 ns, and the RMS error is 0.0064. The spike is held at the least
+  gate line lags 10.7 ns, the overshoot is 0.187 decaying in 10.9 ns, the tail 0.052
+  decaying in 75 ns, and the RMS error is 0.0090. The spike is held at the least
   time that the fit allows (0.1 ns), where it stands for the 1 ns peak of stages 3
   and 4 at 2.2 times their current. The fall time comes from the half-way time after
-  en falls (0.95 ns at tt).
+  en falls (1.24 ns at tt).
 
 The model is then simulated itself, with the same source, load, record and step as
 the transistor tones, over -40 to 0 dBm at 77 and 94 GHz, and its S-parameters,
@@ -1495,8 +1623,10 @@ noise and wake-up are run as the transistor benches run them. The bench prints
 less the transistors', for the locked row model_gain, and the model's own figures,
 each named ``model_...``. ``make plots`` draws the model's compression curves.
 
-The table compares the model with the transistors at each corner, from the sign-off
-run of ``make test``. The transistor gain is the model bench's own tone at -40 dBm,
+The table compares the model with the transistors at each corner, from the fresh
+clone's run of ``bash .ci/run`` named in the README, with the transistors' P1dB at 77 GHz
+from the p1db bench and their compression at 94 GHz from the model bench's tones. The
+transistor gain is the model bench's own tone at -40 dBm,
 which matches the tran94 bench to 0.001 dB. The transistor settling is the wakeup
 bench's after the long power-down, the edge that the model is fitted to.
 
@@ -1510,39 +1640,37 @@ bench's after the long power-down, the edge that the model is fitted to.
      - Noise figure at 94 GHz, extracted / model (dB)
      - Settling, long power-down, extracted / model (ns)
    * - tt
-     - 24.31 / 24.35
-     - -20.0 / -20.5
-     - 1.01 / -21.7
-     - 4.21 / 4.23
-     - 36.9 / 39.1
+     - 26.30 / 26.26
+     - above -20 / -19.4
+     - 1.58 / -23.6
+     - 4.70 / 4.76
+     - 99.9 / 79.8
    * - slow_hot
-     - 18.78 / 18.81
-     - above -20 / -17.6
-     - 0.32 / -16.2
-     - 5.95 / 5.96
-     - 33.6 / 33.2
+     - 19.90 / 19.92
+     - above -20 / -17.5
+     - 0.43 / -17.5
+     - 6.35 / 6.41
+     - 88.7 / 71.6
    * - slow_cold
-     - 21.16 / 21.20
-     - -21.2 / -21.1
-     - 0.80 / -20.2
-     - 4.35 / 4.36
-     - 80.5 / 79.7
+     - 22.44 / 22.45
+     - -20.5 / -21.1
+     - 0.95 / -21.2
+     - 4.79 / 4.85
+     - 157.2 / 140.6
    * - fast_cold
-     - 28.37 / 28.37
-     - -20.8 / -21.2
-     - 2.09 / -25.4
-     - 3.02 / 3.04
-     - 29.2 / 31.0
+     - 31.81 / 31.70
+     - above -20 / -20.8
+     - 4.68 / -29.6
+     - 3.58 / 3.60
+     - 113.2 / 86.7
 
-The gain agrees within 0.05 dB at every corner against the locked 1 dB. The P1dB at
-77 GHz agrees within 0.5 dB where the transistors compress. The model's noise figure
-sits 0.01 to 0.02 dB above the figure at 94 GHz, because it is the band's. The model
-does not know the short power-down of the wakeup bench, after which the transistors
-take 60.5 ns at tt and 62.2 ns at fast_cold, because its fit sees one edge. At
-slow_hot and slow_cold the front limiter comes out unbound (100 V, the top of its
-range), so the output current limit alone sets the compression. At fast_cold the
-search found the three decaying terms in another order, so the bench names them by
-their times.
+The gain agrees within 0.12 dB at every corner against the locked 1 dB. The P1dB at
+77 GHz agrees within 0.7 dB at slow_cold, the one corner where the transistors compress
+by 1 dB below -20 dBm, and the model puts it at or above -21.1 dBm at the other three.
+The model's noise figure sits 0.02 to 0.07 dB above the figure at 94 GHz, because it is
+the band's. The model settles 17 to 26 ns sooner than the transistors after the long
+power-down. It does not know the short power-down of the wakeup bench, after which the
+transistors take 77.1 ns at tt and 79.2 ns at fast_cold, because its fit sees one edge.
 
 NETD
 ~~~~
@@ -1862,7 +1990,7 @@ their noise at rfout), the offset between the states referred to the input in ke
 and the NETD of ``scripts/netd.py`` from the front end's noise figure beside the
 amplifier's alone (tau is the 30 ms line less the specification's 500 ns of wake-up).
 
-.. list-table:: The front end with capacitance extracted (``signoff sim signoff/spelna_spdt.toml frontend_noise``)
+.. list-table:: The front end with capacitance extracted (``signoff sim signoff/spelna_spdt.toml frontend_noise``, coils retuned for ff_wcs)
    :header-rows: 1
 
    * - Corner
@@ -1872,37 +2000,37 @@ amplifier's alone (tau is the 30 ms line less the specification's 500 ns of wake
      - Offset (K)
      - NETD, front end / amplifier alone (K)
    * - tt
-     - 6.18
-     - 4.73
-     - 25.44 / 25.37
-     - 23.2
-     - 0.128 / 0.092
+     - 6.16
+     - 4.70
+     - 25.26 / 25.18
+     - 21.8
+     - 0.128 / 0.091
    * - slow_hot
      - 8.20
-     - 6.38
-     - 18.71 / 18.60
-     - 35.5
-     - 0.203 / 0.134
+     - 6.35
+     - 18.61 / 18.47
+     - 31.5
+     - 0.203 / 0.133
    * - slow_cold
-     - 6.54
-     - 4.85
-     - 21.31 / 21.21
-     - 24.3
-     - 0.139 / 0.094
+     - 6.50
+     - 4.79
+     - 21.23 / 21.11
+     - 22.6
+     - 0.138 / 0.093
    * - fast_cold
-     - 4.69
-     - 3.59
-     - 31.39 / 31.36
-     - 15.9
+     - 4.68
+     - 3.58
+     - 30.93 / 30.86
+     - 20.0
      - 0.091 / 0.071
 
 - The offset is what a Dicke radiometer reads with the antenna at die temperature. It
   comes from the states' different source impedance at com (the amplifier's noise
   follows it) and the switch's own losses, and it is a calibration constant, judged by
   no row.
-- With all wiring counted the noise figure is 6.72 dB at tt and 8.87 dB at slow_hot, so
+- With all wiring counted the noise figure is 6.76 dB at tt and 8.93 dB at slow_hot, so
   wiring_frontend_nf and wiring_frontend_nf_tt stand in ``signoff/pending``.
-- K of the front end is at least 11.2 (fast_cold) and B1 at least 0.00020 from 1 to
+- K of the front end is at least 10.8 (fast_cold) and B1 at least 0.00020 from 1 to
   200 GHz in both states with both coil models.
 
 Switch faults
@@ -2190,3 +2318,9 @@ Each entry gives what went wrong, its cause and its fix.
   non-zero. The switch's benches in the main job and its plot now go on past missed rows
   and stop on any other failure.
 
+- **P1dB at 77 GHz lost at ff_wcs.** The tuning search scored the 77 GHz gain at tt,
+  slow_hot and fast_cold only, and the crossings judged S21 alone of the RF figures, so
+  no run paired wcs capacitors with fast transistors at 77 GHz. There the input P1dB was
+  -29.98 dBm against -25 dBm. The p1db bench now runs at ff_wcs as a row, and the search
+  scores the 77 GHz gain and the drive at the bases of stages 3 and 4 there. The row is
+  still missed, at -25.82 dBm (Crossings, Compression at ff_wcs).
