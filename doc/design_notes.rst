@@ -657,9 +657,8 @@ there (``signoff sim signoff/spelna_crossings.toml p1db --corner ff_wcs``), agai
   lower skirt. On the capacitance extraction at fast_cold, each DC block of stages 2 to
   4 made 22% larger alone raised the 77 GHz gain by 2.2 to 2.7 dB, the four decoupling
   capacitors together by 1.9 dB, and the DC blocks, trap and output capacitor together
-  by 8.5 dB (landed coils). The trap capacitor
-  alone moved it by less than 0.01 dB. Fast transistors at -20 C and 1.26 V add their
-  gain on top.
+  by 8.5 dB (landed coils). The trap capacitor alone moved it by less than 0.01 dB.
+  Fast transistors at -20 C and 1.26 V add their gain on top.
 - **Proxy.** ``make tuning`` takes the 77 GHz gain at ff_wcs and the tone's drive at the
   bases of stages 3 and 4 from AC runs, because the bench takes about 6 CPU-minutes.
   The drive (dB over the source's EMF) was 9.3 and 11.4 dB at ff_wcs with the landed
@@ -1526,10 +1525,11 @@ with its PTAT reference at the corner of its card, because each card is fitted a
 corner. It is built only from ``ddt``, ``tanh`` and ``white_noise``, since OpenVAF's
 cross, timer, transition, idtmod and absdelay compile and then behave wrongly.
 
-The figures of this section and the next two come from the model bench of the
-sign-off run before the core was redrawn, and have not been read again since. The
-retuned core's model figures and NETD are in the README, from the fresh clone's run of
-``bash .ci/run`` named there, where model_gain is at most 0.081 dB.
+The fit figures and the comparison table of the next section come from the model
+bench of the fresh clone's run of ``bash .ci/run`` named in the README, with the coils
+retuned for ff_wcs, where model_gain is at most 0.116 dB. The figures of Second circuit
+fault come from a patched copy before the core was redrawn and have not been read again
+since.
 
 The model reads block by block like the amplifier.
 
@@ -2283,7 +2283,9 @@ Each entry gives what went wrong, its cause and its fix.
 - **A fault patch that no longer applied.** The planted swapped_base_coils patch held
   the old coil values, so it failed to apply after the retune and the faults check of
   ``signoff/spelna.toml`` failed. It is regenerated for the retuned coils, and still
-  fails S11 (-2.44 dB at tt, -2.05 dB at fast_cold, ``signoff sim`` on a copy).
+  fails S11 (-2.44 dB at tt, -2.05 dB at fast_cold, ``signoff sim`` on a copy). The
+  retune for ff_wcs broke it the same way in the first fresh clone's run. It is
+  regenerated again and fails S11 at -2.87 dB at tt (``signoff sim`` on a copy).
 - **Layout faults built side by side.** The first fresh clone's CI of the retuned core
   failed the planted fault single_cut_input of ``signoff/spelna_wiring.toml``, because
   its layout build ran beside another fault's and the kit's PCell library, which writes
@@ -2317,7 +2319,6 @@ Each entry gives what went wrong, its cause and its fix.
   bench because spdt_loss_94, an open row, is missed at tt and ``signoff sim`` then exits
   non-zero. The switch's benches in the main job and its plot now go on past missed rows
   and stop on any other failure.
-
 - **P1dB at 77 GHz lost at ff_wcs.** The tuning search scored the 77 GHz gain at tt,
   slow_hot and fast_cold only, and the crossings judged S21 alone of the RF figures, so
   no run paired wcs capacitors with fast transistors at 77 GHz. There the input P1dB was

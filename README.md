@@ -199,8 +199,9 @@ and `signoff/spelna_wiring_crossings.toml`, and SIGNOFF OPEN for
 with everything that failed on the pending list. `signoff/spelna.toml` ended SIGNOFF FAIL,
 and the run exited 2, because the planted fault that swaps the base coils of stages 1 and
 2 still held the coil values before the retune, so its patch did not apply. Commit
-dd5f2f1 mended the patch, and `signoff run signoff/spelna.toml --only faults` then caught
-both of that configuration's faults.
+dd5f2f1 mended the patch, `signoff run signoff/spelna.toml --only faults` then caught
+both of that configuration's faults, and the fresh clone of commit 77b6551 gave SIGNOFF
+PASS there (Bench times).
 
 The slow_hot mismatch row is judged with all of the wiring counted
 (wiring_s21_mismatch_slow_hot, 20 samples on the band-only deck
@@ -270,17 +271,17 @@ ff_wcs on the core before the retune for that crossing, with the shell's `time` 
 `signoff sim`, before they joined CI. The switch's rows were
 timed on its drawn core before the benches joined CI, with `/usr/bin/time` around
 `signoff sim` at every corner, and give the slowest. No bench takes more
-than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` (a clone of commit
-c099f52 with a copy of the shared folder beside it and an empty HOME) took 37.8
-minutes of wall time on 8 cores with the switch's two configurations added (34.1
-before them), against the 45 minutes that CI must stay under and
-the specification's aim of 30. The p1db and model benches at fast_cold are the longest
-single jobs. Later commits change documents, the reasons in `signoff/pending` and the
-datasheet's table generator, whose tables come from that run. Fresh clones of commits
-07dd2b9 and 1c1edd2 (the last change to code) then exited 0 in 35.6 and 29.8 minutes with
-the same verdicts, the eight faults caught and every figure of the switch the same (the amplifier's wake-up with
-its wiring counted moved by under 0.03 ns, as the resistance extraction orders its
-elements anew at each run).
+than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` of commit 4927546 (a clone
+with a copy of the shared folder beside it and an empty HOME) took 16.1 minutes of wall
+time on 8 cores with the seven configurations, against the 45 minutes that CI must stay
+under and the specification's aim of 30, and ended on the planted fault's patch (see
+Results). A fresh clone of commit 77b6551, which adds the mended patch and documents, then
+exited 0 in 17.9 minutes with 285 tests passed, the verdicts above with SIGNOFF PASS for
+`signoff/spelna.toml`, all eight planted faults caught, and every figure the same but
+those of the resistance extraction, which moved by under 0.02 ns of wake-up and 0.01 of K
+because that extraction orders its elements anew at each run. The datasheet's generated
+tables come from that run. The p1db and model benches at fast_cold are the longest single
+jobs.
 
 ## Ports
 
