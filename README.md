@@ -359,8 +359,8 @@ run the same steps directly. Other targets:
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
-| `make tuning` | the tuning search of the coils on the core with all of its wiring counted, with ss_bcs held on the capacitance extraction (about 20 minutes) |
-| `make tuning-report` | the committed coils at every corner and ss_bcs with all wiring counted and on the capacitance extraction, and the strap sweep at slow_hot |
+| `make tuning` | the tuning search of the coils, which lowers the 77 GHz gain at ff_wcs while S21 with all of the wiring counted and at ss_bcs on the capacitance extraction, S11, K, B1 and the noise figure keep their budgets (about 25 minutes) |
+| `make tuning-report` | the committed coils at every corner, ss_bcs and ff_wcs with all wiring counted and on the capacitance extraction, and the strap sweep at slow_hot |
 | `make sizing` | the one-device sweep behind the stage sizes |
 | `make sizing-switch` | the one-device runs of Ron and Coff at 94 GHz behind the switch's shunt devices |
 
