@@ -254,9 +254,9 @@ sizing:
 sizing-switch:
 	python3 sizing/switch_device.py --out build/sizing_switch
 
-# The coils are tuned on the core extracted with its wiring resistance, and ss_bcs is held
-# on the core extracted with capacitance alone, where the crossings judge it. signoff
-# extract writes both to one name, so they are taken in turn.
+# The coils are tuned on the core extracted with its wiring resistance, and the 77 GHz tone
+# at ff_wcs and S22 are taken on the core extracted with capacitance alone, where their
+# rows are judged. signoff extract writes both to one name, so they are taken in turn.
 EXTRACTED := build/extracted/spelna_core.spice
 CAPACITANCE := build/extracted/spelna_core_capacitance.spice
 
@@ -267,7 +267,7 @@ $(EXTRACTED) $(CAPACITANCE) &: build/spelna_core.gds build/spelna_core.spice sig
 
 tuning: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --out build/tuning --extracted $(EXTRACTED) --capacitance $(CAPACITANCE) \
-	  --vary coils --quick --robust --generations 6 --population 12 --jobs 6 --spread 0.08
+	  --vary coils --quick --robust --generations 10 --population 14 --jobs 7 --spread 0.12
 
 tuning-report: $(EXTRACTED) $(CAPACITANCE) build/spelna_core_paths.inc
 	python3 sizing/rf_tuning.py --report-only --out build/tuning-report --extracted $(EXTRACTED) \

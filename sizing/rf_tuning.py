@@ -389,13 +389,14 @@ def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=Non
 # source's EMF). Each budget missed costs 10 for each dB, so the search can cross a region
 # where one is missed:
 # - S21 in the band at slow_hot and tt with all wiring counted, at the plan's 16 and 20 dB
-#   with 0.1 and 0.3 dB to spare (--extracted), and with --robust ss_bcs on the capacitance
-#   extraction (the crossing_s21 row) and slow_hot with the straps at half their estimate.
+#   with 0.1 and 0.3 dB to spare (--extracted), and with --robust ss_bcs with all wiring
+#   counted at 15 dB with 0.1 dB to spare (the crossing_wiring_s21 row) and slow_hot with the
+#   straps at half their estimate.
 # - S11 at the plan's -10 dB, -8.5 dB at the fast corners, and K and B1 with both coil forms.
 # - The noise figure at tt and slow_hot, and the base drive at fast_cold and at slow_cold
 #   with all wiring counted (the p1db_77 and wiring_p1db_77 rows).
-# - The stretch row S22 at -10.3 dB, at a third of the weight, at the three corners where it
-#   is met.
+# - The stretch row S22 at -10.1 dB on the capacitance extraction, where the s22 row is
+#   judged, at the three corners where it is met.
 TARGETS = {"slow_hot": 17.3, "tt": None, "robust": None, "straps": None, "drive_fast": 1.5, "drive_slow_cold": 3.2}
 FAST = ("fast_cold", "ff_wcs")
 MISS = 10
@@ -417,7 +418,7 @@ def score(figures):
         miss += max(0, 1.2 - corner["k_min"]) + 1e3 * max(0, 1e-5 - corner["b1_min"])
         miss += 0.5 * max(0, corner["s21_peak_db"] - corner["gain_94_db"] - 1.5)
         if name not in FAST:
-            miss += max(0, corner["s22_max_db"] + 10.3) / 3
+            miss += max(0, figures[f"{name}_capacitance"]["s22_max_db"] + 10.1)
     miss += max(0, 1.2 - crossing["k_min"]) + 1e3 * max(0, 1e-5 - crossing["b1_min"])
     miss += max(0, typical["nf_94_db"] - 5.0) + max(0, slow["nf_94_db"] - 6.8)
     for stage in ("drive_b3_db", "drive_b4_db"):
@@ -436,13 +437,16 @@ def evaluate(design, folder, start, vector, names):
         figures["slow_cold"] = measure(design, folder / "slow_cold", "slow_cold", values, with_noise=False,
                                        with_drive=True)
         figures["fast_cold"] = measure(design, folder / "fast_cold", "fast_cold", values, with_noise=False)
+        for corner in ("tt", "slow_hot", "slow_cold"):
+            figures[f"{corner}_capacitance"] = measure(crossing, folder / f"{corner}_capacitance", corner, values,
+                                                       with_noise=False)
         crossing.write(folder / "fast_cold_capacitance", values)
         figures["fast_cold"].update(drive(crossing, folder / "fast_cold_capacitance", "fast_cold"))
         figures["ff_wcs"] = measure(design, folder / "ff_wcs", "ff_wcs", values, with_noise=False)
         figures["ff_wcs_capacitance"] = measure(crossing, folder / "ff_wcs_capacitance", "ff_wcs", values,
                                                 with_noise=False, with_drive=True)
         if TARGETS["robust"] is not None:
-            figures["ss_bcs"] = measure(crossing, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
+            figures["ss_bcs"] = measure(design, folder / "ss_bcs", "ss_bcs", values, with_noise=False)
             figures["straps_half"] = measure(design, folder / "straps_half", "slow_hot", values, strap_scale=0.5,
                                              with_noise=False)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
@@ -552,7 +556,8 @@ def main():
     parser.add_argument("--extracted", help="an extracted spelna_core (signoff extract) in place of the leaves; "
                                             "only the coils can then be tuned")
     parser.add_argument("--capacitance", help="the core extracted with capacitance alone (signoff extract "
-                                               "signoff/spelna.toml), on which --robust holds ss_bcs")
+                                               "signoff/spelna.toml), on which the drive at fast_cold and "
+                                               "the 77 GHz gain and drive at ff_wcs are taken")
     parser.add_argument("--quick", action="store_true", help="both coil forms at 50 pH of supply wiring alone")
     parser.add_argument("--robust", action="store_true",
                         help="also hold S21 at ss_bcs and with the straps at half their estimate at slow_hot")
@@ -564,7 +569,7 @@ def main():
         if not PATHS["extracted"].is_file():
             sys.exit(f"{PATHS['extracted']} is missing; run make layout first")
     if args.robust:
-        TARGETS.update(robust=15.2, straps=15.0)
+        TARGETS.update(robust=15.1, straps=15.0)
 
     folder = pathlib.Path(args.out)
     shutil.rmtree(folder, ignore_errors=True)

@@ -67,13 +67,13 @@ L1 a b {strap_scale*(ratio < 1 ? narrow : wide)/2.99792458e8*1e-6*length}
 * COIL VALUES
 * Each coil is tuned net of the straps at its ends by make tuning, which lowers the 77 GHz
 * gain at ff_wcs while S21 in the band keeps its budgets with both coil forms: with all of
-* the wiring counted at slow_hot and tt, at ss_bcs on the core extracted with capacitance
-* alone, and with the straps at half their estimate at slow_hot.
-.param lb1 = 94.46p le1 = 18.21p lc1 = 48.21p
-.param lb2 = 45.74p le2 = 12.29p lc2 = 48.14p
-.param ltrap = 616.44p
-.param lb3 = 82.93p lc3 = 44.73p
-.param lb4 = 80.75p lc4 = 57.13p
+* the wiring counted at slow_hot, tt and ss_bcs, and with the straps at half their
+* estimate at slow_hot.
+.param lb1 = 92.19p le1 = 11.88p lc1 = 52.56p
+.param lb2 = 42.36p le2 = 11.20p lc2 = 53.36p
+.param ltrap = 542.74p
+.param lb3 = 82.77p lc3 = 45.50p
+.param lb4 = 86.97p lc4 = 56.40p
 
 .subckt spelna rfin rfout vcc gnd en iref
 Xcore core_rfin core_rfout vcc gnd en iref

@@ -57,7 +57,9 @@ def corners():
             "slow_cold": dict(corner, **drive),
             "fast_cold": dict(corner, s21_min_db=24, s21_peak_db=26, gain_94_db=26, **drive),
             "ff_wcs": dict(corner, s21_min_db=28, s21_peak_db=30, gain_94_db=30),
-            "ff_wcs_capacitance": dict(corner, s21_min_db=29, **drive)}
+            "ff_wcs_capacitance": dict(corner, s21_min_db=29, **drive),
+            "tt_capacitance": dict(corner, s21_min_db=23), "slow_hot_capacitance": dict(corner),
+            "slow_cold_capacitance": dict(corner)}
 
 
 # Inside every budget the score is the 77 GHz gain at ff_wcs and half the larger base drive there.
@@ -115,10 +117,15 @@ def test_drive_at_the_other_corners_is_held_to_its_target():
     assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 1.0)
 
 
-def test_stretch_row_is_held_where_it_is_met_and_traded_at_the_fast_corners():
+def test_stretch_row_is_held_on_the_capacitance_extraction_where_it_is_met():
     figures = corners()
     figures["tt"]["s22_max_db"] = -9.3
-    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 / 3)
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
+    figures["tt_capacitance"]["s22_max_db"] = -9.6
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.5)
+    figures = corners()
+    figures["slow_cold_capacitance"]["s22_max_db"] = -10.0
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.1)
     figures = corners()
     figures["fast_cold"]["s22_max_db"] = -5
     figures["ff_wcs"]["s22_max_db"] = -5
@@ -150,3 +157,44 @@ def test_quick_sweeps_take_both_coil_forms(monkeypatch):
         assert figures["k_min"] == 12
     with pytest.raises(RuntimeError, match="1 of 2"):
         rf_tuning.sweep_figures(output(order[:1]))
+
+
+def test_robust_search_holds_ss_bcs_and_the_straps(monkeypatch):
+    monkeypatch.setitem(rf_tuning.TARGETS, "robust", 15.1)
+    monkeypatch.setitem(rf_tuning.TARGETS, "straps", 15.0)
+    figures = corners()
+    figures["ss_bcs"] = dict(figures["slow_hot"], s21_min_db=15.3)
+    figures["straps_half"] = dict(figures["slow_hot"], s21_min_db=15.2)
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE)
+    figures["ss_bcs"]["s21_min_db"] = 14.6
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.5)
+    figures["straps_half"]["s21_min_db"] = 14.8
+    assert rf_tuning.score(figures) == pytest.approx(INSIDE + 10 * 0.7)
+
+
+def test_robust_search_takes_ss_bcs_with_all_wiring_counted(monkeypatch, tmp_path):
+    monkeypatch.setitem(rf_tuning.TARGETS, "robust", 15.1)
+    monkeypatch.setitem(rf_tuning.TARGETS, "straps", 15.0)
+    taken = {}
+
+    def measure(design, folder, corner, values, strap_scale=1.0, emitter_lengths=None, with_noise=True,
+                with_drive=False):
+        taken[folder.name] = design.name
+        return dict(corners()["slow_hot"], drive_b3_db=0, drive_b4_db=0)
+
+    class Netlist:
+        def __init__(self, name):
+            self.name = name
+
+        def write(self, folder, values, strap_scale=1.0, emitter_lengths=None):
+            pass
+
+    monkeypatch.setattr(rf_tuning, "measure", measure)
+    monkeypatch.setattr(rf_tuning, "drive", lambda design, folder, corner: {"drive_b3_db": 0, "drive_b4_db": 0})
+    design = Netlist("extracted")
+    design.capacitance = Netlist("capacitance")
+    cost, values, figures = rf_tuning.evaluate(design, tmp_path, {}, [], [])
+    assert "error" not in figures
+    assert taken["ss_bcs"] == "extracted"
+    for corner in ("ff_wcs", "tt", "slow_hot", "slow_cold"):
+        assert taken[f"{corner}_capacitance"] == "capacitance"
