@@ -3,7 +3,7 @@ SPELNA datasheet
 
 SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
 passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB of
-gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.17 dB at slow_hot
+gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.21 dB at slow_hot
 with every piece of its wiring counted. A bias cell mirrors the chip's PTAT reference current into each stage, so the
 stage currents track absolute temperature.
 The enable pin powers the amplifier down between image lines and wakes it within a
@@ -105,9 +105,12 @@ core extracted with capacitance. Its rows there are the stage currents over PTAT
 and the least S21 from 88 to 100 GHz (crossing_s21) at all three crossings, the input
 P1dB at 77 GHz (crossing_p1db_77) at ff_wcs alone, and the Dicke switch's loss, isolation,
 S11 and S22, reflection balance and supply current (crossing_spdt_loss to
-crossing_spdt_supply). Rollett K and B1 over both coil forms at ff_wcs, with all of the
-wiring counted, are judged in ``signoff/spelna_wiring_crossings.toml``
-(crossing_wiring_rollett_k and crossing_wiring_stability_b1).
+crossing_spdt_supply). ``signoff/spelna_wiring_crossings.toml`` judges ss_bcs and
+ff_wcs with all of the wiring counted, over both coil forms: the least S21 from 88 to
+100 GHz at ss_bcs (crossing_wiring_s21), and Rollett K and B1 at both
+(crossing_wiring_rollett_k and crossing_wiring_stability_b1). S21 at ss_bcs is 16.61 dB
+on the capacitance extraction and 15.14 dB with all of the wiring counted, against 15
+dB (extracted, the fresh clone's run of commit ca8cef7 named in the README).
 
 Performance
 -----------
@@ -122,12 +125,14 @@ made the figure.
 .. include:: datasheet_tables.rst
 
 The input P1dB at 94 GHz comes from the model alone. With all of the wiring counted,
-S21 is 16.17 dB at slow_hot and every one of 20 mismatch samples there is above 15.4
-dB. The input P1dB at 77 GHz is missed at the ff_wcs crossing, where it is -25.82 dBm
+S21 is 16.21 dB at slow_hot and every one of 20 mismatch samples there is above 15.3
+dB. The input P1dB at 77 GHz is missed at the ff_wcs crossing, where it is -28.77 dBm
 against the specification's -25 dBm. There wcs capacitors move the pass band's lower
-skirt down towards 77 GHz and fast transistors at -20 C add gain. At the four locked
-corners it is -20.46 dBm at worst (design notes, Crossings). That row and the stage 3
-and 4 currents at ff_wcs (1.142 of PTAT against 1.12) are listed in
+skirt down towards 77 GHz and fast transistors at -20 C add gain, and coils that lower
+that gain further lose S21 at 88 GHz at ss_bcs, where bcs capacitors move the skirt up.
+After seven recorded attempts the row is out of reach (design notes, Compression at
+ff_wcs). At the four locked corners it is -23.06 dBm at worst (slow_cold). That row
+and the stage 3 and 4 currents at ff_wcs (1.142 of PTAT against 1.12) are listed in
 ``signoff/pending``. The stretch row S22 is missed at fast_cold alone.
 
 Summary at tt, from the same run:
@@ -329,20 +334,20 @@ The generated tables give every row at every corner.
      -
    * - Noise figure of switch and amplifier (dB)
      - 6.0 at tt, 8.5
-     - 6.16, open
-     - 8.20 (slow_hot)
-     - 6.76 (tt) and 8.93 (slow_hot), open
+     - 6.20, open
+     - 8.22 (slow_hot)
+     - 6.76 (tt) and 8.91 (slow_hot), open
    * - NETD of the front end, amplifier alone (K)
      -
-     - 0.128, 0.091
-     - 0.203, 0.133 (slow_hot)
+     - 0.129, 0.092
+     - 0.204, 0.134 (slow_hot)
      -
 
 Open rows stand in ``signoff/pending`` with these figures. The isolation is least at
 77 GHz, where the radar leaks, and the match is worst at com in the reference state.
-The front end's gain from the selected source is 25.26 dB in the antenna state and
-25.18 dB in the reference state at tt, and a Dicke radiometer reading the antenna at die
-temperature sees an offset of 21.8 K at tt (20.0 to 31.5 K over the corners), a
+The front end's gain from the selected source is 25.39 dB in the antenna state and
+25.32 dB in the reference state at tt, and a Dicke radiometer reading the antenna at die
+temperature sees an offset of 24.1 K at tt (20.2 to 35.6 K over the corners), a
 calibration constant. The input P1dB row prints +10 dBm as a lower bound, since the
 loss moves by 0.01 dB up to +10 dBm.
 

@@ -90,18 +90,19 @@ Matching and tuning
 
 The coils, the coupling capacitors and the supply decoupling are tuned together on
 the whole amplifier by ``make tuning`` (``sizing/rf_tuning.py``). It runs
-S-parameters at the four corners and at ff_wcs with both coil forms, .noise at 94 GHz
-at tt and slow_hot, and an AC run of the 77 GHz tone's drive at the bases of stages 3
-and 4. It lowers the 77 GHz gain at ff_wcs while S21 and S11 in the band, the noise
-figure, K and B1 from 1 to 200 GHz and the drive at the other corners keep their
-budgets (see Compression at ff_wcs). The search is a differential evolution with a
+S-parameters at the four corners, ss_bcs and ff_wcs with both coil forms, .noise at 94
+GHz at tt and slow_hot, and an AC run of the 77 GHz tone's drive at the bases of stages
+3 and 4. It lowers the 77 GHz gain at ff_wcs while S21 and S11 in the band, S22 where
+it is met, the noise figure, K and B1 from 1 to 200 GHz and the drive at the other
+corners keep their budgets (see Compression at ff_wcs). S21 at ss_bcs is held with all
+of the wiring counted, at 15 dB with 0.1 dB to spare. The search is a differential evolution with a
 fixed seed and a fixed number of generations. ``make tuning-report`` reruns the score
 and the strap sweep of the committed values.
 
 Each coil is an inductor of Q = 15 at 94 GHz. Its DC resistance is that of a drawn
 TopMetal2 line, 2.2 mohm for each pH, and the rest of its 94 GHz loss sits in a
 resistor that a small inductor bypasses below the band, the way skin effect does.
-The bias cell sees only the DC resistance (0.040 ohm in Le1 and 0.027 ohm in Le2),
+The bias cell sees only the DC resistance (0.026 ohm in Le1 and 0.025 ohm in Le2),
 so the reference emitter resistors no longer stand for any coil loss. The stability
 rows also run the parallel form of the same coil, which keeps the DC resistance.
 The two forms differ only in an inductance and a capacitance, so they share one DC
@@ -139,20 +140,20 @@ the rfin strap.
      - Stage 3
      - Stage 4
    * - Base
-     - 94.5
-     - 45.7
-     - 82.9
-     - 80.8
+     - 92.2
+     - 42.4
+     - 82.8
+     - 87.0
    * - Emitter
-     - 18.2
-     - 12.3
+     - 11.9
+     - 11.2
      - 2.2 (strap)
      - 2.2 (strap)
    * - Collector
-     - 48.2
-     - 48.1
-     - 44.7
-     - 57.1
+     - 52.6
+     - 53.4
+     - 45.5
+     - 56.4
 
 - The input DC block is 31.6 fF in stages 1 and 2 and 17.0 fF in stages 3 and 4 (an
   AC run at tt). Each is the series capacitor of its stage's input match, so its size
@@ -161,13 +162,13 @@ the rfin strap.
   The resistor damps the supply loop that the four coils share.
 - Stages 3 and 4 carry a 3.4 kohm rppd across their collector coil. Without it, the
   parallel coil form left K below 1 (see the failures below).
-- The branch at the input of stage 3 (616 pH and its 8 um strap to gnd through
-  19.6 fF) resonates near 46 GHz. At 77 and 94 GHz it is a shunt inductance, which
+- The branch at the input of stage 3 (543 pH and its 8 um strap to gnd through
+  19.6 fF) resonates near 49 GHz. At 77 and 94 GHz it is a shunt inductance, which
   with the 17 fF coupling capacitor forms a high-pass section. With the stagger of
-  the four collector tunings it holds the 77 GHz gain 11.5 to 23.8 dB below the 94 GHz
-  gain over the four corners and 15.0 dB below at ff_wcs, with all wiring counted
-  (tuning report of the retuned coils). The branch keeps the name trap, but it is no
-  longer a notch.
+  the four collector tunings it holds the 77 GHz gain 8.4 to 20.4 dB below the 94 GHz
+  gain over the four corners and 11.0 dB below at ff_wcs, with all wiring counted
+  (the report of ``make tuning`` for the committed coils). The branch keeps the name
+  trap, but it is no longer a notch.
 
 Before the core was redrawn for its wiring resistance, the coils were tuned on the
 schematic with wire loads, then raised 7% together on the capacitance-extracted core
@@ -453,8 +454,8 @@ wiring_s21_mismatch_slow_hot at slow_hot with all of the wiring counted).
 
 The mean of 20 samples has a standard error near 2.5% at this spread, so each mean
 row sits about two standard errors wide of a centred trim. Over the 20 samples at tt
-S21 runs from 23.05 to 24.16 dB on the capacitance extraction, and at slow_hot with all
-wiring counted from 15.44 to 16.48 dB (Mismatch with all of the wiring counted).
+S21 runs from 22.95 to 24.26 dB on the capacitance extraction, and at slow_hot with all
+wiring counted from 15.37 to 16.58 dB (Mismatch with all of the wiring counted).
 
 Cold corners
 ------------
@@ -506,43 +507,42 @@ in the README, which gives every row with its limit.
      - K least
      - Input P1dB at 77 GHz (dBm)
    * - tt
-     - 26.3 (24.9 with all wiring)
-     - 23.77 (22.63)
-     - -14.6 (-14.3)
-     - -10.7 (-11.3)
-     - 4.70 (4.94)
-     - 17.6 (28.6)
-     - above -20
+     - 26.3 (25.1 with all wiring)
+     - 23.78 (22.73)
+     - -13.3 (-13.2)
+     - -10.7 (-11.2)
+     - 4.75 (4.96)
+     - 16.9 (29.3)
+     - -21.43
    * - slow_hot
-     - 19.9 (18.6)
-     - 17.34 (16.17)
-     - -16.2 (-16.2)
-     - -11.9 (-12.5)
-     - 6.35 (6.67)
-     - 29.9 (55.7)
+     - 19.9 (18.7)
+     - 17.33 (16.21)
+     - -13.7 (-14.0)
+     - -12.1 (-12.7)
+     - 6.39 (6.67)
+     - 29.0 (53.4)
      - above -20
    * - slow_cold
      - 22.4 (21.2)
-     - 19.82 (18.72)
-     - -16.0 (-15.8)
-     - -11.2 (-11.8)
-     - 4.79 (5.05)
-     - 16.1 (30.2)
-     - -20.46 (above -20)
+     - 19.77 (18.74)
+     - -13.0 (-13.2)
+     - -11.3 (-11.8)
+     - 4.86 (5.09)
+     - 15.5 (28.8)
+     - -23.06 (-21.80)
    * - fast_cold
-     - 31.8 (30.3)
-     - 27.27 (25.44)
-     - -8.1 (-8.8)
-     - -9.5 (-10.4)
-     - 3.58 (3.76)
-     - 10.4 (14.5)
-     - above -20
+     - 32.1 (30.8)
+     - 29.50 (27.71)
+     - -10.6 (-10.7)
+     - -9.4 (-10.1)
+     - 3.61 (3.76)
+     - 11.3 (14.1)
+     - -22.90
 
-Figures in brackets count all of the wiring. The wiring costs 1.17 dB of S21 at
-slow_hot and 0.33 dB of noise figure. "Above -20" means that the gain falls by less
-than 1 dB up to the bench's highest power. The retune for the 77 GHz tone at ff_wcs
-(Crossings, Compression at ff_wcs) took S11 at fast_cold from -10.9 to -8.1 dB, within
-the specification's -7 dB, and S22 is missed at fast_cold alone, as before.
+Figures in brackets count all of the wiring. The wiring costs 1.12 dB of S21 at
+slow_hot and 0.28 dB of noise figure. "Above -20" means that the gain falls by less
+than 1 dB up to the bench's highest power. The p1db bench with all wiring counted runs
+at slow_cold alone. S22 is missed at fast_cold alone, on the capacitance extraction.
 
 .. list-table:: Stage currents over PTAT (mirror bench, the same run)
    :header-rows: 1
@@ -553,9 +553,9 @@ the specification's -7 dB, and S22 is missed at fast_cold alone, as before.
      - Stages 1, 2, all wiring
      - Stages 3, 4, all wiring
    * - tt
-     - 1.004
+     - 1.005
      - 1.014
-     - 1.014
+     - 1.014 to 1.015
      - 1.015 to 1.016
    * - slow_hot
      - 1.014
@@ -565,12 +565,12 @@ the specification's -7 dB, and S22 is missed at fast_cold alone, as before.
    * - slow_cold
      - 0.968 to 0.969
      - 0.960
-     - 0.976
+     - 0.976 to 0.977
      - 0.959 to 0.960
    * - fast_cold
-     - 1.004 to 1.005
+     - 1.005
      - 1.010 to 1.011
-     - 1.019
+     - 1.019 to 1.020
      - 1.015
 
 With the wiring counted, stages 3 and 4 at slow_cold sit at 0.959 to 0.960 of PTAT, against
@@ -586,8 +586,8 @@ capacitors at 85 C and 1.14 V (ss_bcs), ff transistors with wcs ones at -20 C an
 1.26 V (ff_wcs), and ff transistors at 85 C and 1.14 V (ff_hot). slow_cold is a
 locked corner. The same configuration holds the stage currents, the wake-up and S21
 at the crossings, and the input P1dB at 77 GHz at ff_wcs, as rows of our own, which CI
-runs. ``signoff/spelna_wiring_crossings.toml`` holds K and B1 at ff_wcs with all of the
-wiring counted. The figures below come from the sign-off runs of those configurations
+runs. ``signoff/spelna_wiring_crossings.toml`` holds S21 at ss_bcs and K and B1 at
+ss_bcs and ff_wcs with all of the wiring counted. The figures below come from the sign-off runs of those configurations
 in the fresh clone's run of ``bash .ci/run`` named in the README, K and S11 from the
 sparam runs. ``make crossings`` has not been run on the current core, so the crossings'
 idle current is not given.
@@ -604,38 +604,36 @@ idle current is not given.
      - K least
      - Input P1dB at 77 GHz (dBm)
    * - ss_bcs
-     - 15.32
-     - -11.9
-     - 0.964
+     - 16.61 (15.14 with all wiring)
+     - -12.1
+     - 0.965
      - 0.954
      - 94.5
-     - 18.0
+     - 17.5 (30.2 with all wiring)
      -
    * - ff_wcs
-     - 30.67
-     - -16.0
-     - 1.079
+     - 30.80
+     - -12.7
+     - 1.080
      - 1.142
      - 107.9
-     - 7.11 (10.1 with all wiring)
-     - -25.82
+     - 7.37 (10.3 with all wiring)
+     - -28.77
    * - ff_hot
-     - 25.43
-     - -9.0
-     - 0.985
+     - 27.16
+     - -10.9
+     - 0.986
      - 1.000
      - 108.0
-     - 17.9
+     - 17.8
      -
 
 Stages 3 and 4 run 14.2% above PTAT at ff_wcs, against the rows' 12%, which stands in
 ``signoff/pending``. The reference resistors were refitted for both extractions at the
 locked corners, where stage 3 runs at 0.960 at slow_cold, so a lower trim trades this
-crossing for that row. S21 at ss_bcs is 15.32 dB with the coils retuned for ff_wcs
-(16.70 dB before), and 13.48 dB with all wiring counted (tuning report, 15.12 dB
-before), which no row judges. K at ff_wcs on the capacitance extraction was -0.27 with
-the parallel coil form before the retune and is 7.11 now. The input P1dB at ff_wcs is
-missed, as the next part tells.
+crossing for that row. bcs capacitors put the pass band at its highest at ss_bcs, so
+S21 there is least at 88 GHz, and the wiring resistance takes 1.47 dB of it. The input
+P1dB at ff_wcs is missed, as the next part tells.
 
 Compression at ff_wcs
 ~~~~~~~~~~~~~~~~~~~~~
@@ -664,9 +662,10 @@ there (``signoff sim signoff/spelna_crossings.toml p1db --corner ff_wcs``), agai
   The drive (dB over the source's EMF) was 9.3 and 11.4 dB at ff_wcs with the landed
   coils, against 2.4 and 1.3 dB at fast_cold.
 
-We made five attempts on copies of the tuning deck, with the figures that the
-search's own report gives (quick sweeps, both coil forms), and ran the p1db bench on
-the candidates named.
+We made seven attempts, the first five on copies of the tuning deck, with the figures
+that the search's own report gives (quick sweeps, both coil forms, and the full sweeps
+for 6 and 7), and ran the p1db bench on the candidates named. The records of attempts
+2, 4, 6 and 7 are in ``signoff/out_of_reach``, named by the row's out_of_reach.
 
 .. list-table:: Attempts at the input P1dB at ff_wcs
    :header-rows: 1
@@ -704,19 +703,33 @@ the candidates named.
      - 77 GHz gain at ff_wcs 19.02 dB against 19.24 dB with the coils alone
      - 16.14
      - 0.22 dB was not worth a redrawn core
-   * - Committed: ``make tuning`` from the best of a search that held every budget
-     - -25.82 (``signoff sim``)
+   * - 6. ``make tuning`` from the best of a search that held every budget, with ss_bcs
+       held on the capacitance extraction alone (commit 4927546)
+     - -25.82 (fresh clone's run)
      - 16.17
-     - the 16 dB budget row at slow_hot
+     - crossing_wiring_s21: 13.48 dB at ss_bcs with all wiring counted, against 15 dB
+   * - 7. ``make tuning`` with ss_bcs held at 15.1 dB with all wiring counted, twice,
+       from the coils landed before attempt 6 (committed)
+     - -29.09 after the first run, -28.77 after the second (``signoff sim``)
+     - 16.21
+     - crossing_wiring_s21, 15.14 dB at ss_bcs
 
-Between attempt 2 and the committed coils each dB of P1dB at ff_wcs cost about 0.5 dB
-of S21 at slow_hot with all wiring counted, where the budget row holds 16 dB and the 20
-mismatch samples the specification's 15 dB. Both corners have wcs capacitors, so the
-skirt that must pass 88 GHz at slow_hot lies just as low at ff_wcs. The row stays in
-``signoff/pending`` at -25.82 dBm. The retune moved the input P1dB at the four locked
-corners from -24.59 dBm at worst to -20.46 dBm at worst (slow_cold), and at tt, slow_hot
-and fast_cold the gain falls less than 1 dB up to -20 dBm, so the bench gives -20 dBm as
-a lower bound there.
+Attempts 1 to 6 lowered the 77 GHz gain at ff_wcs by moving the pass band's lower skirt
+up. Between attempt 2 and attempt 6 each dB of P1dB at ff_wcs cost about 0.5 dB of S21
+at slow_hot with all wiring counted, where both corners have wcs capacitors. At ss_bcs
+bcs capacitors put the band at its highest, and slow transistors at 85 C give the least
+gain, so the same skirt reached 88 GHz there. ff_wcs and ss_bcs lie at the two ends of
+the capacitor corners, and the 77 GHz gain at ff_wcs falls only as far as the skirt at
+ss_bcs leaves 88 GHz above 15 dB with all of the wiring counted. With that held, the
+two runs of attempt 7 reach -28.77 dBm, 1.21 dB above the coils landed before attempt 6
+and 3 dB short of attempt 6. The second run's score still fell by 0.12 in its last
+generation, so a longer search may add a few tenths of a dB, not the 3.8 dB that the
+row needs. The 77 GHz drive at the bases of stages 3 and 4 at ff_wcs is
+5.7 and 8.5 dB (report of ``make tuning``, capacitance extraction). The row stays in
+``signoff/pending`` as out of reach at -28.77 dBm. At the four locked corners the input
+P1dB is -23.06 dBm at worst (slow_cold), -21.43 dBm at tt and -22.90 dBm at fast_cold,
+and at slow_hot the gain falls less than 1 dB up to -20 dBm, so the bench gives -20 dBm
+as a lower bound there.
 
 Schematics
 ----------
@@ -1045,8 +1058,8 @@ and the locked corners kept K above 6 in both extractions. With the redrawn stag
 wiring and the coils retuned for the wiring the same cases gave K = -0.27 on the
 capacitance extraction at ff_wcs (the crossings' sparam run) and K = 4.93 with all wiring counted (a copy of ``signoff/spelna_wiring.toml`` with
 that corner, ``signoff sim`` of sparam), while the locked corners kept K above 8. The
-coils retuned for ff_wcs give 7.11 and 10.1 there, and crossing_wiring_rollett_k now
-holds the case with all wiring counted (Crossings).
+committed coils give 7.37 and 10.3 there, and crossing_wiring_rollett_k now holds the
+case with all wiring counted (Crossings).
 
 Mismatch with all of the wiring counted
 ---------------------------------------
@@ -1109,8 +1122,8 @@ These three runs are on the core before the redraw of the next section. On the
 redrawn and retuned core the same band run gave 15.73 to 16.76 dB, 16.28 dB on
 average, with the least at sample 11 (``signoff sim`` of sparam_band at slow_hot with
 20 samples, 1 min 44 s of wall time and 597 CPU-seconds), and every sample finished.
-With the coils retuned for ff_wcs the row gives 15.44 to 16.48 dB, again least at
-sample 11, in the fresh clone's run named in the README.
+With the committed coils the row gives 15.37 to 16.58 dB, again least at sample 11, in
+the fresh clone's run named in the README.
 
 The least before the redraw is sample 5. The two decks give each sample the same figure to the four
 decimals printed. On copies of the decks with one extracted netlist, every band point
@@ -1272,24 +1285,25 @@ tuning``.
    * - The retuned core with the PCell's own emitter Via1 rows added to the emitter paths
      - 16.21
      - -0.12 against 16.33
-   * - Coils retuned for the 77 GHz tone at ff_wcs (``make tuning``, Crossings), all
-       wiring counted
-     - 16.17
-     - -0.16 against 16.33
+   * - Committed coils, which lower the 77 GHz gain at ff_wcs and hold ss_bcs with all
+       wiring counted (``make tuning``, Compression at ff_wcs), all wiring counted
+     - 16.21
+     - -0.12 against 16.33
    * - The same on the capacitance extraction
-     - 17.34
-     - +1.17
+     - 17.33
+     - +1.12
 
 The plan asked for about 17 dB at slow_hot on the capacitance extraction, and the
-core gives 17.34 dB there with the coils retuned for ff_wcs. The wiring costs 1.17 dB
-at slow_hot, of which the twelve transistor paths took 0.74 dB with the coils before.
+core gives 17.33 dB there with the committed coils. The wiring costs 1.12 dB at
+slow_hot, of which the twelve transistor paths took 0.74 dB with the coils of the
+redraw.
 
 The PCell's own Via1 rows under each emitter (0.188 ohm at Nx = 6 and 0.281 ohm at Nx
 = 4) belong to the device as the kit draws it, and no kit document says whether the
 card holds them. The recorded run above adds them in series with the emitter paths
 (0.369 and 0.534 ohm in all). With the coils before the retune for ff_wcs, S21 at
 slow_hot fell by 0.12 dB to 16.21 dB and the noise figure rose from 6.64 to 6.66 dB, so
-the budgets held either way. We have not rerun it with the coils retuned for ff_wcs.
+the budgets held either way. We have not rerun it with the committed coils.
 
 Levers
 ~~~~~~
@@ -1340,17 +1354,17 @@ lower than with the landed coils (13.47 dB).
 
 The tuning search (``make tuning``) runs both coil forms at 50 pH of supply wiring,
 because the parallel form sets the band's least S21 and the series form alone read
-0.7 dB high at slow_hot. Since the retune for ff_wcs it lowers the 77 GHz gain at ff_wcs
-on the capacitance extraction and half the larger drive at the bases of stages 3 and 4
-there, and costs 10 for each dB that a budget is missed: S21 at slow_hot (16.1 dB) and tt
-(20.3 dB) with all wiring counted, ss_bcs on the capacitance extraction (15.2 dB), the
-straps at half their estimate at slow_hot (15 dB), S11, K and B1 at the four corners and
-ff_wcs, the noise figure, the drive at fast_cold and slow_cold, and S22 where it is met.
-The committed coils come from six generations of twelve (``make tuning``, about 20
-minutes with six ngspice runs at once), started from the best of six generations of
-twenty-four of a search on copies, which held the same budgets with 16.3 dB at slow_hot,
-scored the larger drive at the bases alone, and was seeded from attempt 2 in Crossings,
-Compression at ff_wcs. ``make tuning`` starts from the committed coils.
+0.7 dB high at slow_hot. It lowers the 77 GHz gain at ff_wcs on the capacitance
+extraction and half the larger drive at the bases of stages 3 and 4 there, and costs 10
+for each dB that a budget is missed: S21 at slow_hot (16.1 dB), tt (20.3 dB) and ss_bcs
+(15.1 dB) with all wiring counted, the straps at half their estimate at slow_hot (15 dB),
+S11, K and B1 at the four corners and ff_wcs, the noise figure, the drive at fast_cold and
+slow_cold, and S22 on the capacitance extraction at tt, slow_hot and slow_cold (-10.1 dB),
+where its stretch row is met. The committed coils come from two runs of ``make tuning``
+(ten generations of fourteen, about 40 minutes each with seven ngspice runs at once), the
+first from the coils landed before the retune of commit 4927546 and the second from the
+first's coils. The first run took S22 on the resistance extraction, which the second
+mended (Design failures). ``make tuning`` starts from the committed coils.
 
 .. list-table:: Report of make tuning for the committed coils (series and parallel coil forms)
    :header-rows: 1
@@ -1361,49 +1375,49 @@ Compression at ff_wcs. ``make tuning`` starts from the committed coils.
      - NF at 94 GHz (dB)
      - Gain at 77 GHz (dB)
    * - tt, all wiring counted
-     - 22.64
-     - -14.33
-     - 4.94
-     - 7.45
+     - 22.73
+     - -13.15
+     - 4.96
+     - 11.21
    * - slow_hot, all wiring counted
-     - 16.17
-     - -16.23
+     - 16.21
+     - -13.96
      - 6.67
-     - 7.42
+     - 10.69
    * - slow_cold, all wiring counted
-     - 18.73
-     - -15.78
-     - 5.05
-     - 8.53
+     - 18.74
+     - -13.20
+     - 5.09
+     - 12.01
    * - fast_cold, all wiring counted
-     - 25.44
-     - -8.77
+     - 27.72
+     - -10.71
      - 3.76
-     - 6.68
+     - 10.61
    * - ss_bcs, all wiring counted
-     - 13.48
-     - -11.98
-     - 7.37
-     - -3.01
+     - 15.14
+     - -12.02
+     - 7.30
+     - 0.41
    * - ss_bcs, capacitance extraction
-     - 15.33
-     - -11.85
-     - 6.99
-     - -1.89
+     - 16.61
+     - -12.12
+     - 6.97
+     - 1.63
    * - ff_wcs, all wiring counted
-     - 29.65
-     - -16.25
-     - 3.32
-     - 17.98
+     - 29.83
+     - -12.98
+     - 3.36
+     - 22.12
    * - ff_wcs, capacitance extraction
-     - 30.67
-     - -16.10
-     - 3.16
-     - 19.24
+     - 30.80
+     - -12.74
+     - 3.22
+     - 23.58
 
-The straps at half and one and a half times their estimate give 16.06 and 15.99 dB at
+The straps at half and one and a half times their estimate give 16.20 and 16.02 dB at
 slow_hot with all wiring counted. At ff_wcs on the capacitance extraction the drive at
-the bases of stages 3 and 4 is 2.16 and 4.03 dB over the source's EMF.
+the bases of stages 3 and 4 is 5.73 and 8.53 dB over the source's EMF.
 
 With every piece of wiring counted and on the capacitance extraction the core gives the
 figures below (the fresh clone's run of ``bash .ci/run`` named in the README).
@@ -1417,31 +1431,31 @@ figures below (the fresh clone's run of ``bash .ci/run`` named in the README).
      - Transient gain at 94 GHz (dB)
      - Stage currents over PTAT, all wiring counted
    * - tt
-     - 23.77 / 22.63
-     - 4.70 / 4.94
-     - 26.3 / 24.9
+     - 23.78 / 22.73
+     - 4.75 / 4.96
+     - 26.3 / 25.1
      - 1.014 to 1.016
    * - slow_hot
-     - 17.34 / 16.17
-     - 6.35 / 6.67
-     - 19.9 / 18.6
-     - 1.011 to 1.018
+     - 17.33 / 16.21
+     - 6.39 / 6.67
+     - 19.9 / 18.7
+     - 1.011 to 1.019
    * - slow_cold
-     - 19.82 / 18.72
-     - 4.79 / 5.05
+     - 19.77 / 18.74
+     - 4.86 / 5.09
      - 22.4 / 21.2
-     - 0.959 to 0.976
+     - 0.959 to 0.977
    * - fast_cold
-     - 27.27 / 25.44
-     - 3.58 / 3.76
-     - 31.8 / 30.3
-     - 1.015 to 1.019
+     - 29.50 / 27.71
+     - 3.61 / 3.76
+     - 32.1 / 30.8
+     - 1.015 to 1.020
 
-The input P1dB at 77 GHz is -20.46 dBm at slow_cold on the capacitance extraction, and
-at tt, slow_hot and fast_cold, and at slow_cold with all wiring counted, the gain falls by
-less than 1 dB up to -20 dBm. Before the retune for ff_wcs it was -24.59 dBm at
-fast_cold. The stretch row S22 is missed at fast_cold alone (-9.47 dB), and met at the
-other three corners.
+The input P1dB at 77 GHz on the capacitance extraction is -23.06 dBm at slow_cold, the
+worst corner, -21.43 dBm at tt and -22.90 dBm at fast_cold, and -21.80 dBm at slow_cold
+with all wiring counted. At slow_hot the gain falls by less than 1 dB up to -20 dBm. The
+stretch row S22 is missed at fast_cold alone (-9.36 dB), and met at the other three
+corners.
 
 Reference temperature
 ---------------------
@@ -1526,8 +1540,8 @@ corner. It is built only from ``ddt``, ``tanh`` and ``white_noise``, since OpenV
 cross, timer, transition, idtmod and absdelay compile and then behave wrongly.
 
 The fit figures and the comparison table of the next section come from the model
-bench of the fresh clone's run of ``bash .ci/run`` named in the README, with the coils
-retuned for ff_wcs, where model_gain is at most 0.116 dB. The figures of Second circuit
+bench of the fresh clone's run of ``bash .ci/run`` named in the README, with the
+committed coils, where model_gain is at most 0.140 dB. The figures of Second circuit
 fault come from a patched copy before the core was redrawn and have not been read again
 since.
 
@@ -1640,36 +1654,36 @@ bench's after the long power-down, the edge that the model is fitted to.
      - Noise figure at 94 GHz, extracted / model (dB)
      - Settling, long power-down, extracted / model (ns)
    * - tt
-     - 26.30 / 26.26
-     - above -20 / -19.4
+     - 26.35 / 26.32
+     - -21.4 / -21.9
      - 1.58 / -23.6
-     - 4.70 / 4.76
+     - 4.75 / 4.80
      - 99.9 / 79.8
    * - slow_hot
-     - 19.90 / 19.92
-     - above -20 / -17.5
-     - 0.43 / -17.5
-     - 6.35 / 6.41
+     - 19.91 / 19.93
+     - above -20 / -19.5
+     - 0.44 / -17.6
+     - 6.39 / 6.42
      - 88.7 / 71.6
    * - slow_cold
-     - 22.44 / 22.45
-     - -20.5 / -21.1
-     - 0.95 / -21.2
-     - 4.79 / 4.85
-     - 157.2 / 140.6
+     - 22.38 / 22.39
+     - -23.1 / -23.2
+     - 0.95 / -21.1
+     - 4.86 / 4.90
+     - 157.2 / 140.7
    * - fast_cold
-     - 31.81 / 31.70
-     - above -20 / -20.8
-     - 4.68 / -29.6
-     - 3.58 / 3.60
+     - 32.05 / 31.91
+     - -22.9 / -23.3
+     - 4.87 / -29.9
+     - 3.61 / 3.64
      - 113.2 / 86.7
 
-The gain agrees within 0.12 dB at every corner against the locked 1 dB. The P1dB at
-77 GHz agrees within 0.7 dB at slow_cold, the one corner where the transistors compress
-by 1 dB below -20 dBm, and the model puts it at or above -21.1 dBm at the other three.
-The model's noise figure sits 0.02 to 0.07 dB above the figure at 94 GHz, because it is
-the band's. The model settles 17 to 26 ns sooner than the transistors after the long
-power-down. It does not know the short power-down of the wakeup bench, after which the
+The gain agrees within 0.14 dB at every corner against the locked 1 dB. The P1dB at
+77 GHz agrees within 0.45 dB at tt, slow_cold and fast_cold, where the transistors
+compress by 1 dB below -20 dBm, and the model puts it at -19.5 dBm at slow_hot, where they
+compress by less than 1 dB up to -20 dBm. The model's noise figure sits 0.03 to 0.05 dB
+above the figure at 94 GHz, because it is the band's. The model settles 16 to 27 ns
+sooner than the transistors after the long power-down. It does not know the short power-down of the wakeup bench, after which the
 transistors take 77.1 ns at tt and 79.2 ns at fast_cold, because its fit sees one edge.
 
 NETD
@@ -1990,7 +2004,7 @@ their noise at rfout), the offset between the states referred to the input in ke
 and the NETD of ``scripts/netd.py`` from the front end's noise figure beside the
 amplifier's alone (tau is the 30 ms line less the specification's 500 ns of wake-up).
 
-.. list-table:: The front end with capacitance extracted (``signoff sim signoff/spelna_spdt.toml frontend_noise``, coils retuned for ff_wcs)
+.. list-table:: The front end with capacitance extracted (frontend_noise in the fresh clone's run named in the README, committed coils)
    :header-rows: 1
 
    * - Corner
@@ -2000,35 +2014,35 @@ amplifier's alone (tau is the 30 ms line less the specification's 500 ns of wake
      - Offset (K)
      - NETD, front end / amplifier alone (K)
    * - tt
-     - 6.16
-     - 4.70
-     - 25.26 / 25.18
-     - 21.8
-     - 0.128 / 0.091
+     - 6.20
+     - 4.75
+     - 25.39 / 25.32
+     - 24.1
+     - 0.129 / 0.092
    * - slow_hot
-     - 8.20
-     - 6.35
-     - 18.61 / 18.47
-     - 31.5
-     - 0.203 / 0.133
+     - 8.22
+     - 6.39
+     - 18.68 / 18.56
+     - 35.6
+     - 0.204 / 0.134
    * - slow_cold
-     - 6.50
-     - 4.79
-     - 21.23 / 21.11
-     - 22.6
-     - 0.138 / 0.093
+     - 6.56
+     - 4.86
+     - 21.23 / 21.13
+     - 24.4
+     - 0.139 / 0.095
    * - fast_cold
-     - 4.68
-     - 3.58
-     - 30.93 / 30.86
-     - 20.0
-     - 0.091 / 0.071
+     - 4.71
+     - 3.61
+     - 31.30 / 31.24
+     - 20.2
+     - 0.092 / 0.071
 
 - The offset is what a Dicke radiometer reads with the antenna at die temperature. It
   comes from the states' different source impedance at com (the amplifier's noise
   follows it) and the switch's own losses, and it is a calibration constant, judged by
   no row.
-- With all wiring counted the noise figure is 6.76 dB at tt and 8.93 dB at slow_hot, so
+- With all wiring counted the noise figure is 6.76 dB at tt and 8.91 dB at slow_hot, so
   wiring_frontend_nf and wiring_frontend_nf_tt stand in ``signoff/pending``.
 - K of the front end is at least 10.8 (fast_cold) and B1 at least 0.00020 from 1 to
   200 GHz in both states with both coil models.
@@ -2284,8 +2298,9 @@ Each entry gives what went wrong, its cause and its fix.
   the old coil values, so it failed to apply after the retune and the faults check of
   ``signoff/spelna.toml`` failed. It is regenerated for the retuned coils, and still
   fails S11 (-2.44 dB at tt, -2.05 dB at fast_cold, ``signoff sim`` on a copy). The
-  retune for ff_wcs broke it the same way in the first fresh clone's run. It is
-  regenerated again and fails S11 at -2.87 dB at tt (``signoff sim`` on a copy).
+  retune for ff_wcs broke it the same way in the first fresh clone's run. The patch is
+  now regenerated in the commit of each retune, and the fresh clone's run named in the
+  README caught it.
 - **Layout faults built side by side.** The first fresh clone's CI of the retuned core
   failed the planted fault single_cut_input of ``signoff/spelna_wiring.toml``, because
   its layout build ran beside another fault's and the kit's PCell library, which writes
@@ -2293,6 +2308,16 @@ Each entry gives what went wrong, its cause and its fix.
   lost a file to the other run. The third layout fault of that configuration made the
   clash likely. The layout script now gives the library a temporary directory of its
   own for each run, and two runs at once both finish.
+- **A crossing held on one extraction alone.** The retune for ff_wcs held S21 at ss_bcs
+  on the core extracted with capacitance alone, which read 15.3 dB, and no run took
+  ss_bcs with all of the wiring counted, where it was 13.48 dB. The wiring resistance
+  took about 1.8 dB there with those coils. ss_bcs with all of the wiring counted is now a
+  row of ``signoff/spelna_wiring_crossings.toml`` (crossing_wiring_s21), and the tuning
+  search holds it at 15.1 dB.
+- **S22 scored on the other extraction.** The first search that held ss_bcs with all of
+  the wiring counted read S22 at tt as -10.46 dB on the resistance extraction, while the
+  capacitance extraction, where the stretch row is judged, gave -9.96 dB. The score now
+  takes S22 on the capacitance extraction at tt, slow_hot and slow_cold, at full weight.
 - **The reference load unbalanced the states.** The first reference load was rsil, which
   moves from 37 to 66 ohm over the corners (bcs at -20 C to wcs at 85 C), so the
   reflection at com was 0.115 apart between the states at fast_cold on the schematic.
@@ -2324,4 +2349,4 @@ Each entry gives what went wrong, its cause and its fix.
   no run paired wcs capacitors with fast transistors at 77 GHz. There the input P1dB was
   -29.98 dBm against -25 dBm. The p1db bench now runs at ff_wcs as a row, and the search
   scores the 77 GHz gain and the drive at the bases of stages 3 and 4 there. The row is
-  still missed, at -25.82 dBm (Crossings, Compression at ff_wcs).
+  still missed, at -28.77 dBm, and out of reach (Crossings, Compression at ff_wcs).

@@ -29,7 +29,7 @@ First review
      - The reference is PTAT, so gm holds over temperature. Stage sizes come from
        one-device runs at tt and at slow_hot.
      - s21 and main_gain at slow_hot, ``make sizing``
-     - Met with capacitance extracted: S21 is 17.34 dB and the 94 GHz gain 19.9 dB at slow_hot. With all wiring counted they were 14.04 and 16.3 dB before the stage wiring was redrawn and the coils retuned, and are now 16.17 and 18.6 dB with the coils retuned for the 77 GHz tone at ff_wcs (Reading of the revised plan).
+     - Met with capacitance extracted: S21 is 17.33 dB and the 94 GHz gain 19.9 dB at slow_hot. With all wiring counted they were 14.04 and 16.3 dB before the stage wiring was redrawn and the coils retuned, and are now 16.21 and 18.7 dB with the committed coils (Reading of the revised plan).
    * - 2
      - A 1:10 area mirror forces Nx = 10 stages, which have too little gain and a
        noise match far from 50 ohm.
@@ -45,10 +45,10 @@ First review
      - The interstage network and the stagger of the collector tunings hold the
        77 GHz gain well below the 94 GHz gain. Stages 3 and 4 run at 4 mA.
      - p1db_77 at every corner, crossing_p1db_77 at ff_wcs
-     - In part. The input P1dB is -20.46 dBm at worst over the four corners (slow_cold),
+     - In part. The input P1dB is -23.06 dBm at worst over the four corners (slow_cold),
        extracted, in the fresh clone's run named in the README. At the ff_wcs crossing,
-       where wcs capacitors move the band's lower skirt down, it is -25.82 dBm, open in
-       ``signoff/pending`` after five recorded attempts.
+       where wcs capacitors move the band's lower skirt down, it is -28.77 dBm, open in
+       ``signoff/pending`` and out of reach after seven recorded attempts.
    * - 4
      - At slow_hot NFmin, input loss and lost stage gain add up to about 8.5 dB of
        noise figure.
@@ -219,7 +219,7 @@ now covers it. "Extracted" means the drawn core with its coils and strap inducto
      - Coils, DC blocks and trap retuned by ``make tuning``, and the stage
        currents follow PTAT within 5%.
      - s21 at every corner, ``make tuning-report``
-     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gave 15.56 dB (15.29 dB with the wiring resistance). With each stage's own ground strap and the strap inductance over the plane it gives 16.16 dB, and 14.04 dB with all wiring counted, against the plan's 16 dB. The redraw of the stage wiring and the retune gave 17.45 dB on the capacitance extraction and 16.33 dB with all wiring counted (Reading of the revised plan), and the coils retuned for the 77 GHz tone at ff_wcs give 17.34 and 16.17 dB.
+     - Met. 17.34 dB at slow_hot on the schematic with wire-load estimates and assumed straps, before the core was drawn. On the extracted core with the drawn straps it was 17.01 dB, and it was 16.70 dB once the coils went up 7% to hold 15 dB at the ss_bcs crossing. The redrawn core, with its collector lines as straps, gave 15.56 dB (15.29 dB with the wiring resistance). With each stage's own ground strap and the strap inductance over the plane it gives 16.16 dB, and 14.04 dB with all wiring counted, against the plan's 16 dB. The redraw of the stage wiring and the retune gave 17.45 dB on the capacitance extraction and 16.33 dB with all wiring counted (Reading of the revised plan), and the committed coils give 17.33 and 16.21 dB.
    * - 4
      - Twenty mismatch samples at slow_hot spanned 15.36 to 16.86 dB.
      - serious
@@ -414,8 +414,8 @@ from the fresh clone's run of ``bash .ci/run`` named in the README.
      - every row of ``signoff/spelna_wiring.toml``, ``tests/test_stage_paths.py``
      - Counted. S21 was 14.04 dB at slow_hot and 20.17 dB at tt with all wiring
        counted, under the specification's 15 dB. The redraw and retune of rows 10 to
-       13 give 16.33 and 22.89 dB, 16.17 and 22.63 dB with the coils retuned for the
-       77 GHz tone at ff_wcs, and the tool row stays in ``signoff/pending``.
+       13 give 16.33 and 22.89 dB, 16.21 and 22.73 dB with the committed coils, and the
+       tool row stays in ``signoff/pending``.
    * - 2
      - The four ground straps were one inductor of a quarter of one strap's, shared by
        every stage, while each stage returned through its own strap (6.06 pH more in
@@ -428,9 +428,9 @@ from the fresh clone's run of ``bash .ci/run`` named in the README.
        own straps.
      - sparam at every corner, the strap sweep at slow_hot
      - Modelled. At slow_hot with all wiring counted the straps at half and one and a
-       half times their estimate give 16.06 and 15.99 dB against 16.17 dB with the
-       coils retuned for ff_wcs (tuning report). At the ff_wcs crossing K is 7.11 on the
-       capacitance extraction and 10.1 with all wiring counted, which
+       half times their estimate give 16.20 and 16.02 dB against 16.21 dB with the
+       committed coils (report of ``make tuning``). At the ff_wcs crossing K is 7.37 on the
+       capacitance extraction and 10.3 with all wiring counted, which
        crossing_wiring_rollett_k holds (design notes, Crossings).
    * - 3
      - The strap inductance an um was the microstrip figure at 9.7 um height (0.55 pH
@@ -488,7 +488,7 @@ from the fresh clone's run of ``bash .ci/run`` named in the README.
        band-only deck, ``benches/sparam_band.sp``, which gives the full bench's figure
        for every sample.
      - wiring_s21_mismatch_slow_hot
-     - Met. 15.44 to 16.48 dB over the 20 samples with all wiring counted, every
+     - Met. 15.37 to 16.58 dB over the 20 samples with all wiring counted, every
        one finished.
    * - 8
      - The wiring table took 1.05 of PTAT for the stage currents, while the crossings
@@ -543,10 +543,9 @@ README.
        capacitance as well as its resistance, and the coils retuned with both coil
        forms and every piece of wiring counted.
      - wiring_s21, wiring_s21_budget_slow_hot, wiring_s21_mismatch_slow_hot
-     - Met. With all wiring counted S21 is 16.17 dB at slow_hot and 22.63 dB at
-       tt, and the noise figure 6.67 dB at slow_hot, with the coils retuned for the
-       77 GHz tone at ff_wcs. The capacitance extraction gives 17.34 dB at slow_hot,
-       and ss_bcs 13.48 dB with all wiring counted (tuning report).
+     - Met. With all wiring counted S21 is 16.21 dB at slow_hot and 22.73 dB at
+       tt, and the noise figure 6.67 dB at slow_hot, with the committed coils. The
+       capacitance extraction gives 17.33 dB at slow_hot.
    * - 11
      - The PCell puts the emitter on Metal2 over 8 Via1 cuts a finger (0.281 ohm at Nx
        = 4, 0.188 ohm at Nx = 6), so 0.15 ohm counted from Metal1 is out of reach.
@@ -579,6 +578,13 @@ README.
      - ``tests/test_wiring.py``
      - Met. 0.872 ohm in stages 1 and 2 and 0.654 ohm in stages 3 and 4, with 6.5 and
        5.3 fF to the emitter.
+   * - 14
+     - The retune for ff_wcs left S21 at ss_bcs 13.48 dB with all wiring counted, which no
+       row judged.
+     - serious
+     - A row there, held by the tuning search.
+     - crossing_wiring_s21
+     - Met. 15.14 dB.
 
 Review of the front end plan
 ----------------------------

@@ -2,7 +2,7 @@
 
 SPELNA is a 94 GHz low-noise amplifier hard macro in IHP SG13G2 for a Dicke
 passive-imaging radiometer. Four common-emitter npn13G2 stages give more than 15 dB
-of gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.17 dB at slow_hot
+of gain from 88 to 100 GHz between 50 ohm ports at every corner, 16.21 dB at slow_hot
 with every piece of its wiring counted. A bias cell mirrors the chip's PTAT
 reference current into each stage, and an enable pin powers the amplifier down
 between image lines and wakes it within a known time. Coils are lumped inductors of
@@ -31,7 +31,7 @@ The runs count the wiring as follows:
 | Configurations | Extraction of the core | Each stage transistor's path to its pins | Straps and ground returns |
 |---|---|---|---|
 | `signoff/spelna.toml`, `signoff/spelna_core.toml`, `signoff/spelna_crossings.toml` (sign-off) | capacitance | joined, `spice/stage_paths_joined.inc` | series inductors of their drawn length and width over the plane |
-| `signoff/spelna_wiring.toml`, and `signoff/spelna_wiring_crossings.toml` for K and B1 at ff_wcs | capacitance and wiring resistance, each via cut at the kit's value | in series, from `build/spelna_core_paths.inc` | the same inductors |
+| `signoff/spelna_wiring.toml`, and `signoff/spelna_wiring_crossings.toml` for S21 at ss_bcs and K and B1 at ss_bcs and ff_wcs | capacitance and wiring resistance, each via cut at the kit's value | in series, from `build/spelna_core_paths.inc` | the same inductors |
 
 The extraction with resistance ties each npn13G2 to its net's port node, so it holds
 no wiring between a stage transistor's bars and its pins. `make layout` writes those
@@ -70,47 +70,47 @@ together, the front of the receiver.
 
 The figures below come from the fresh clone's run of `bash .ci/run` on 8 cores
 (`signoff run` on the seven configurations in signoff/, side by side, on commit
-4927546), on the extracted core, with the coils retuned for the input P1dB at 77 GHz
-at the ff_wcs crossing. The worst column gives the corner where the figure is
+ca8cef7), on the extracted core, with the coils tuned to hold S21 at the ss_bcs
+crossing with all of the wiring counted. The worst column gives the corner where the figure is
 worst. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
 | Transient gain at 94 GHz (dB) | at least 15 | 26.3 | 19.9 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15 | 23.77 | 17.34 | slow_hot |
-| S21 over 20 mismatch samples (dB) | at least 15 | | 23.05 | tt sample 11 |
-| S21 at the crossings (dB, own row) | at least 15 | | 15.32 | ss_bcs |
-| S11, 88 to 100 GHz (dB) | at most -7 | -14.6 | -8.1 | fast_cold |
-| S22, 88 to 100 GHz (dB), stretch | at most -10 | -10.7 | -9.5, missed | fast_cold |
-| Rollett K, 1 to 200 GHz | at least 1 | 17.6 | 10.4 | fast_cold |
+| S21, 88 to 100 GHz (dB) | at least 15 | 23.78 | 17.33 | slow_hot |
+| S21 over 20 mismatch samples (dB) | at least 15 | | 22.95 | tt sample 11 |
+| S21 at the crossings (dB, own rows) | at least 15 | | 16.61, and 15.14 with all of the wiring counted | ss_bcs |
+| S11, 88 to 100 GHz (dB) | at most -7 | -13.3 | -10.6 | fast_cold |
+| S22, 88 to 100 GHz (dB), stretch | at most -10 | -10.7 | -9.4, missed | fast_cold |
+| Rollett K, 1 to 200 GHz | at least 1 | 16.9 | 11.3 | fast_cold |
 | B1, 1 to 200 GHz | at least 0 | 0.00033 | 0.00021 | fast_cold |
-| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.70 | 6.35 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | above -20 | -20.46 | slow_cold |
-| Input P1dB at 77 GHz at the ff_wcs crossing (dBm, own row) | at least -25 | | -25.82, missed, open | ff_wcs |
+| Noise figure at 94 GHz (dB) | at most 8, stretch 6.5 at tt | 4.75 | 6.39 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | -21.43 | -23.06 | slow_cold |
+| Input P1dB at 77 GHz at the ff_wcs crossing (dBm, own row) | at least -25 | | -28.77, missed, open, out of reach | ff_wcs |
 | Settling after en rises (ns) | at most 500, own budget 250 | 99.9 | 157.2 | slow_cold |
 | Settling at the crossings (ns, own row) | at most 250 | | 107.9 | ff_hot |
 | Powered-down current at 85 C (uA) | at most 2 | 0.128 | 0.479 | fast_cold |
 | Powered-down current at 85 C with a -20 dBm 77 GHz tone (uA, own row) | at most 2 | | 0.479 | fast_cold |
 | Supply power (mW) | at most 37 at tt | 18.73 | | |
-| Stage currents over PTAT (own rows) | 0.95 to 1.05 | 1.004 to 1.014 | 0.960 | slow_cold |
+| Stage currents over PTAT (own rows) | 0.95 to 1.05 | 1.005 to 1.014 | 0.960 | slow_cold |
 | Stage currents over PTAT at the crossings (own rows) | 0.88 to 1.12 | | 1.142, open | ff_wcs |
 | Mean stage currents over 20 samples (mA, own rows) | 3, 3, 4, 4 within 5% | 3.001, 3.054, 4.017, 4.136 | | tt |
 | Stage current spread, sigma over mean | none | 0.099 to 0.131 | | tt, 20 samples |
-| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 23.77 | 17.34 | slow_hot |
-| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.032 | 0.116 | fast_cold |
+| Drawn core: DRC, LVS, S21 (dB) | zero errors, match, at least 15 | pass, pass, 23.78 | 17.33 | slow_hot |
+| Verilog-A model's gain at 94 GHz against the extracted transistors (dB) | at most 1 | 0.028 | 0.140 | fast_cold |
 
 With every piece of the wiring counted (`signoff/spelna_wiring.toml`, same run):
 
 | Row | Limit | tt | Worst | Corner |
 |---|---|---|---|---|
-| Transient gain at 94 GHz (dB) | at least 15 | 24.9 | 18.6 | slow_hot |
-| S21, 88 to 100 GHz (dB) | at least 15, budget 16 at slow_hot and 20 at tt | 22.63 | 16.17 | slow_hot |
-| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.44 | slow_hot sample 11 |
-| S11, 88 to 100 GHz (dB) | at most -7 | -14.3 | -8.8 | fast_cold |
-| Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 28.6, 0.00039 | 14.5, 0.00026 | fast_cold |
-| Rollett K and B1, 1 to 200 GHz, at the ff_wcs crossing (own rows, `signoff/spelna_wiring_crossings.toml`) | at least 1 and 0 | | 10.1, 0.00045 | ff_wcs |
-| Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.94 | 6.67 | slow_hot |
-| Input P1dB at 77 GHz (dBm) | at least -25 | | above -20 | slow_cold |
+| Transient gain at 94 GHz (dB) | at least 15 | 25.1 | 18.7 | slow_hot |
+| S21, 88 to 100 GHz (dB) | at least 15, budget 16 at slow_hot and 20 at tt | 22.73 | 16.21 | slow_hot |
+| S21 over 20 mismatch samples at slow_hot (dB, own row) | at least 15 | | 15.37 | slow_hot sample 11 |
+| S11, 88 to 100 GHz (dB) | at most -7 | -13.2 | -10.7 | fast_cold |
+| Rollett K and B1, 1 to 200 GHz | at least 1 and 0 | 29.3, 0.00039 | 14.1, 0.00026 | fast_cold |
+| Rollett K and B1, 1 to 200 GHz, at the ss_bcs and ff_wcs crossings (own rows, `signoff/spelna_wiring_crossings.toml`) | at least 1 and 0 | | 10.3, 0.00033 | ff_wcs, ss_bcs |
+| Noise figure at 94 GHz (dB) | at most 8, budget 7.3 at slow_hot | 4.96 | 6.67 | slow_hot |
+| Input P1dB at 77 GHz (dBm) | at least -25 | | -21.80 | slow_cold |
 | Settling after en rises (ns) | at most 500 | 85.9 | 153.7 | slow_cold |
 | Powered-down current at 85 C (uA) | at most 2 | 0.128 | 0.479 | fast_cold |
 | Supply power (mW) | at most 37 | 18.82 | 21.28 | slow_hot |
@@ -125,21 +125,21 @@ The stage wiring was redrawn to the plan's tighter path budgets, drawn again for
 capacitance that the first redraw put at the transistor terminals, and the coils were
 retuned with every piece of wiring counted (design notes, Gain with all of the wiring
 counted). With all wiring counted S21 at slow_hot went from 14.04 to 16.33 dB and the
-noise figure there from 7.36 to 6.64 dB. The coils were then retuned for the 77 GHz
-tone at the ff_wcs crossing, which gives 16.17 dB and 6.67 dB there, and the capacitance
-extraction 17.34 dB at slow_hot. `make layout` prints the resistance of every path from
+noise figure there from 7.36 to 6.64 dB. The committed coils give 16.21 dB and 6.67 dB
+there, and the capacitance extraction 17.33 dB at slow_hot. `make layout` prints the resistance of every path from
 its cuts and squares and each DC path's current at the highest current a row allows against its capacity,
 and `tests/test_wiring.py` holds them to their budgets. The paths that the runs take
 are rows of `signoff/spelna_wiring.toml` too (`benches/paths.sp`).
 
 The input P1dB at 77 GHz is missed at the ff_wcs crossing (ff transistors with wcs
-resistors and capacitors, -20 C and 1.26 V): -25.82 dBm against the specification's
+resistors and capacitors, -20 C and 1.26 V): -28.77 dBm against the specification's
 -25 dBm, from the p1db bench on the core extracted with capacitance. wcs capacitors move
 the pass band's lower skirt down towards 77 GHz, and fast transistors add gain there.
-The retune took the figure from -29.98 dBm and the locked corners to -20.46 dBm at worst,
-and after five recorded attempts each further dB cost about 0.5 dB of S21 at slow_hot,
-where the budget row holds 16 dB (design notes, Crossings). The row stands in
-`signoff/pending`.
+bcs capacitors move the same skirt up at ss_bcs, where S21 at 88 GHz must hold 15 dB
+with all of the wiring counted, so coils that lower the 77 GHz gain at ff_wcs further
+lose the band's lower edge there. After seven recorded attempts the row stands in
+`signoff/pending` as out of reach, with its records in `signoff/out_of_reach` (design
+notes, Compression at ff_wcs).
 
 ### Dicke switch and front end
 
@@ -163,7 +163,7 @@ Rows marked open stand in `signoff/pending` with these figures.
 | Switching, 94 GHz envelope within 10% after a dicke edge (ns) | at most 20 | 0.56 | 0.86 | slow_hot | |
 | Input P1dB at 77 GHz, antenna state (dBm) | at least 0 | above 10 | above 10 | every corner | |
 | Supply current, either state (mA) | at most 3 | 1.40 | 2.05 | fast_cold | |
-| Noise figure of switch and amplifier from ant at 94 GHz (dB) | at most 6.0 at tt, 8.5 | 6.16, open | 8.20 | slow_hot | 6.76 at tt and 8.93 at slow_hot, open |
+| Noise figure of switch and amplifier from ant at 94 GHz (dB) | at most 6.0 at tt, 8.5 | 6.20, open | 8.22 | slow_hot | 6.76 at tt and 8.91 at slow_hot, open |
 | Rollett K and B1 of switch and amplifier, 1 to 200 GHz, both states | above 1 and 0 | 22.1, 0.00033 | 10.8, 0.00020 | fast_cold | |
 | Drawn switch core: DRC, LVS, loss in band (dB) | zero, match, at most 2.0 | pass, pass, 1.55 | 1.87 | slow_hot | |
 | Switch at the crossings: loss in band (dB), isolation (dB), match (dB) | 2.0, 20, -10 | | 1.96, 21.2, -11.0 | ss_bcs | |
@@ -175,10 +175,10 @@ amplifier's alone:
 
 | Corner | Gain, antenna / reference state (dB) | Offset (K) | NETD, front end / amplifier alone (K) |
 |---|---|---|---|
-| tt | 25.26 / 25.18 | 21.8 | 0.128 / 0.091 |
-| slow_hot | 18.61 / 18.47 | 31.5 | 0.203 / 0.133 |
-| slow_cold | 21.23 / 21.11 | 22.6 | 0.138 / 0.093 |
-| fast_cold | 30.93 / 30.86 | 20.0 | 0.091 / 0.071 |
+| tt | 25.39 / 25.32 | 24.1 | 0.129 / 0.092 |
+| slow_hot | 18.68 / 18.56 | 35.6 | 0.204 / 0.134 |
+| slow_cold | 21.23 / 21.13 | 24.4 | 0.139 / 0.095 |
+| fast_cold | 31.30 / 31.24 | 20.2 | 0.092 / 0.071 |
 
 The insertion loss misses its 1.3 dB at tt after four attempts on the schematic (best
 1.275 dB) and five on the drawn core: the coils of Q = 15 alone take 0.73 dB, and the
@@ -192,16 +192,11 @@ plane between the shunt devices and the core's gnd pin (design notes, Dicke swit
 The rows in `signoff/pending` are the input P1dB at 77 GHz and the stage 3 and 4
 currents at ff_wcs (1.142 of PTAT against 1.12), the switch's rows above that are marked
 open, the tool row for the bipolar terminals of the resistance-extracted netlist, and the
-detector and the sequencer, which are not built yet. In that run (285 tests passed) the
-verdicts were SIGNOFF PASS for `signoff/spelna_core.toml`, `signoff/spelna_spdt_core.toml`
-and `signoff/spelna_wiring_crossings.toml`, and SIGNOFF OPEN for
-`signoff/spelna_crossings.toml`, `signoff/spelna_spdt.toml` and `signoff/spelna_wiring.toml`,
-with everything that failed on the pending list. `signoff/spelna.toml` ended SIGNOFF FAIL,
-and the run exited 2, because the planted fault that swaps the base coils of stages 1 and
-2 still held the coil values before the retune, so its patch did not apply. Commit
-dd5f2f1 mended the patch, `signoff run signoff/spelna.toml --only faults` then caught
-both of that configuration's faults, and the fresh clone of commit 77b6551 gave SIGNOFF
-PASS there (Bench times).
+detector and the sequencer, which are not built yet. In that run (287 tests passed) the
+verdicts were SIGNOFF PASS for `signoff/spelna.toml`, `signoff/spelna_core.toml`,
+`signoff/spelna_spdt_core.toml` and `signoff/spelna_wiring_crossings.toml`, and SIGNOFF
+OPEN for `signoff/spelna_crossings.toml`, `signoff/spelna_spdt.toml` and
+`signoff/spelna_wiring.toml`, with everything that failed on the pending list.
 
 The slow_hot mismatch row is judged with all of the wiring counted
 (wiring_s21_mismatch_slow_hot, 20 samples on the band-only deck
@@ -211,16 +206,16 @@ The model's own figures and the NETD estimate, from the model bench in the same 
 
 | Figure (model) | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Gain at 94 GHz (dB) | 26.26 | 19.92 | 22.45 | 31.70 |
-| Noise figure, 88 to 100 GHz (dB) | 4.76 | 6.41 | 4.85 | 3.60 |
-| Input P1dB at 77 GHz (dBm) | -19.4 | -17.5 | -21.1 | -20.8 |
-| Input P1dB at 94 GHz (dBm) | -23.6 | -17.5 | -21.2 | -29.6 |
-| Settling after en rises (ns) | 79.8 | 71.6 | 140.6 | 86.7 |
-| NETD of the LNA alone (K) | 0.093 | 0.135 | 0.095 | 0.071 |
+| Gain at 94 GHz (dB) | 26.32 | 19.93 | 22.39 | 31.91 |
+| Noise figure, 88 to 100 GHz (dB) | 4.80 | 6.42 | 4.90 | 3.64 |
+| Input P1dB at 77 GHz (dBm) | -21.9 | -19.5 | -23.2 | -23.3 |
+| Input P1dB at 94 GHz (dBm) | -23.6 | -17.6 | -21.1 | -29.9 |
+| Settling after en rises (ns) | 79.8 | 71.6 | 140.7 | 86.7 |
+| NETD of the LNA alone (K) | 0.093 | 0.135 | 0.096 | 0.072 |
 
-The model's P1dB at 77 GHz at slow_cold lies 0.63 dB under the transistors' -20.46
-dBm, which the p1db row judges, and at the other corners the transistors compress by
-less than 1 dB up to -20 dBm. NETD is 2 (T_scene + T_rec) / sqrt(B tau) from
+The model's P1dB at 77 GHz lies 0.12 to 0.45 dB under the transistors' at tt,
+slow_cold and fast_cold (-21.43, -23.06 and -22.90 dBm, which the p1db row judges), and
+at slow_hot the transistors compress by less than 1 dB up to -20 dBm. NETD is 2 (T_scene + T_rec) / sqrt(B tau) from
 `scripts/netd.py`, with a 300 K scene, B = 12 GHz and a 30 ms line less the model's
 settling time. It is the LNA's alone. The front end's NETD with the switch's loss is in
 the table of the Dicke switch above.
@@ -248,7 +243,7 @@ straps went in, which add 16 elements to a netlist of about 6000.
 | Bench | Capacitance extracted (CPU s) | Wiring counted (CPU s) |
 |---|---|---|
 | tran94 | 162 (slow_cold) | 429 (slow_cold) |
-| sparam | 17 | 29, 22 at ff_wcs in `signoff/spelna_wiring_crossings.toml` |
+| sparam | 17 | 29, 22 at ff_wcs and 25 at ss_bcs in `signoff/spelna_wiring_crossings.toml` |
 | noise | 10 | 16 |
 | p1db | 679 (fast_cold), 351 at ff_wcs in `signoff/spelna_crossings.toml` (its only corner there) | 808 (slow_cold, its only corner) |
 | wakeup | 172 (tt) | 374 (slow_cold) |
@@ -266,22 +261,17 @@ straps went in, which add 16 elements to a netlist of about 6000.
 | switch p1db | 21 (slow_hot) | not judged |
 | frontend_sparam | 29 (slow_hot) | not judged |
 
-The sparam_band and paths rows were timed on the redrawn core, and the two benches at
-ff_wcs on the core before the retune for that crossing, with the shell's `time` around
-`signoff sim`, before they joined CI. The switch's rows were
+The sparam_band and paths rows were timed on the redrawn core, the two benches at
+ff_wcs on the core before the retune for that crossing, and sparam at ss_bcs on the
+committed coils, with the shell's `time` around `signoff sim`, before they joined CI. The switch's rows were
 timed on its drawn core before the benches joined CI, with `/usr/bin/time` around
 `signoff sim` at every corner, and give the slowest. No bench takes more
-than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` of commit 4927546 (a clone
+than 15 CPU-minutes a corner. The fresh clone's `bash .ci/run` of commit ca8cef7 (a clone
 with a copy of the shared folder beside it and an empty HOME) took 16.1 minutes of wall
 time on 8 cores with the seven configurations, against the 45 minutes that CI must stay
-under and the specification's aim of 30, and ended on the planted fault's patch (see
-Results). A fresh clone of commit 77b6551, which adds the mended patch and documents, then
-exited 0 in 17.9 minutes with 285 tests passed, the verdicts above with SIGNOFF PASS for
-`signoff/spelna.toml`, all eight planted faults caught, and every figure the same but
-those of the resistance extraction, which moved by under 0.02 ns of wake-up and 0.01 of K
-because that extraction orders its elements anew at each run. The datasheet's generated
-tables come from that run. The p1db and model benches at fast_cold are the longest single
-jobs.
+under and the specification's aim of 30. It passed 287 tests, gave the verdicts above
+and caught all eight planted faults. The datasheet's generated tables come from that
+run. The p1db and model benches at fast_cold are the longest single jobs.
 
 ## Ports
 
@@ -329,10 +319,10 @@ through their emitter straps alone.
 
 | Coil | Inductance (pH) | DC resistance (ohm) |
 |---|---|---|
-| Lb1, Lb2, Lb3, Lb4 | 94.5, 45.7, 82.9, 80.8 | 0.208, 0.101, 0.182, 0.178 |
-| Le1, Le2 | 18.2, 12.3 | 0.040, 0.027 |
-| Lc1, Lc2, Lc3, Lc4 | 48.2, 48.1, 44.7, 57.1 | 0.106, 0.106, 0.098, 0.126 |
-| Ltrap | 616.4 | 1.356 |
+| Lb1, Lb2, Lb3, Lb4 | 92.2, 42.4, 82.8, 87.0 | 0.203, 0.093, 0.182, 0.191 |
+| Le1, Le2 | 11.9, 11.2 | 0.026, 0.025 |
+| Lc1, Lc2, Lc3, Lc4 | 52.6, 53.4, 45.5, 56.4 | 0.116, 0.117, 0.100, 0.124 |
+| Ltrap | 542.7 | 1.194 |
 
 Each 0.1 ohm more in Le1 or Le2 lowers its stage's current by about 1.2% (the 0.3 mV
 that it drops at 3 mA over the thermal voltage, not simulated).
@@ -359,7 +349,7 @@ run the same steps directly. Other targets:
 | `make reference-temperature` | the stage currents with each bias reference 5 K warmer and 5 K cooler than modelled, at tt, slow_hot, slow_cold and fast_cold, once, outside CI |
 | `make plots` | the datasheet plots in doc/ from the extracted core and the model (about 4 minutes) |
 | `make datasheet-tables` | the datasheet's tables from the last run of `make test` |
-| `make tuning` | the tuning search of the coils, which lowers the 77 GHz gain at ff_wcs while S21 with all of the wiring counted and at ss_bcs on the capacitance extraction, S11, K, B1 and the noise figure keep their budgets (about 25 minutes) |
+| `make tuning` | the tuning search of the coils, which lowers the 77 GHz gain at ff_wcs while S21 with all of the wiring counted at slow_hot, tt and ss_bcs, S11, S22 where it is met, K, B1 and the noise figure keep their budgets (about 40 minutes) |
 | `make tuning-report` | the committed coils at every corner, ss_bcs and ff_wcs with all wiring counted and on the capacitance extraction, and the strap sweep at slow_hot |
 | `make sizing` | the one-device sweep behind the stage sizes |
 | `make sizing-switch` | the one-device runs of Ron and Coff at 94 GHz behind the switch's shunt devices |
@@ -409,7 +399,7 @@ bench, so `signoff run` leaves it out and `make test` is unchanged. The target c
 that each file has the option line `# Hz S RI R 50` and 399 frequency rows before it
 copies it.
 
-`make views` was run on the core with the coils retuned for ff_wcs, at commit dd5f2f1.
+`make views` was run on the committed coils, at commit ca8cef7.
 It wrote the four Touchstone files, the compiled model and the model cards of all four
 corners. No figure read back from the view files is given here.
 
