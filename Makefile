@@ -150,10 +150,12 @@ reference-temperature: layout
 # What an integrator takes away: Touchstone files of the extracted amplifier, the
 # compiled model and its card at each corner. signoff sim empties a bench's run folder
 # at each start, so the corners run in turn and each file is copied out before the next.
-# The model bench takes about 4 minutes a corner.
+# The model bench takes about 4 minutes a corner. Its runs here have a folder of their own,
+# because plot-model runs the same bench and make runs both targets at once.
 VIEW_CORNERS := tt slow_hot slow_cold fast_cold
 TOUCHSTONE_RUNS := build/signoff/spelna.sim.touchstone/spec/touchstone
-MODEL_RUNS := build/signoff/spelna.sim.model/spec/model
+MODEL_OUT := build/views/model_runs
+MODEL_RUNS := $(MODEL_OUT)/spec/model
 
 views: view-touchstone view-model build/views/spelna.osdi
 	@echo; echo "SPELNA views in build/views, extracted core (build/views/logs/BENCH.CORNER.log)"
@@ -180,7 +182,7 @@ view-model: layout
 	@for corner in $(VIEW_CORNERS); do \
 	  echo "simulating model at $$corner"; \
 	  rm -f build/views/spelna_$$corner.mod; \
-	  signoff sim signoff/spelna.toml model --corner $$corner --samples 0 > build/views/logs/model.$$corner.log 2>&1 \
+	  signoff sim signoff/spelna.toml model --corner $$corner --samples 0 --out $(MODEL_OUT) > build/views/logs/model.$$corner.log 2>&1 \
 	    || { cat build/views/logs/model.$$corner.log; exit 1; }; \
 	  card=$(MODEL_RUNS)/$$corner/spelna_model.mod; \
 	  test -s $$card || { cat build/views/logs/model.$$corner.log; echo "model wrote no card at $$corner"; exit 1; }; \

@@ -2318,6 +2318,11 @@ Each entry gives what went wrong, its cause and its fix.
   the wiring counted read S22 at tt as -10.46 dB on the resistance extraction, while the
   capacitance extraction, where the stretch row is judged, gave -9.96 dB. The score now
   takes S22 on the capacitance extraction at tt, slow_hot and slow_cold, at full weight.
+- **Views and plots side by side.** ``make views plots`` stopped at plot-model with
+  "another run is using build/signoff/spelna.sim.model", because make ran view-model and
+  plot-model at once and both used the model bench's default run folder. The model runs of
+  ``make views`` now have a folder of their own, build/views/model_runs, and both targets
+  finish together.
 - **The reference load unbalanced the states.** The first reference load was rsil, which
   moves from 37 to 66 ohm over the corners (bcs at -20 C to wcs at 85 C), so the
   reflection at com was 0.115 apart between the states at fast_cold on the schematic.
